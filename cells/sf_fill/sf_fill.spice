@@ -1,0 +1,2 @@
+.subckt sf_fill VDD VSS
+.ends

@@ -1,0 +1,2 @@
+.subckt sf_tap VDD VSS
+.ends

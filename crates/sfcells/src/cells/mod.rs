@@ -1,0 +1,2 @@
+pub mod frame_cells;
+pub mod inverter;
