@@ -287,21 +287,46 @@ def cell_figures(cell, gds_dir, lef_dir, root=None):
     return figures
 
 
+def netlist_cells(path):
+    """Cells of an extracted netlist, each of which must bring both supply ports."""
+    cells = []
+    for line in read_text(path, "netlist").splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise BenchError(f"{path}: .subckt without a name")
+            missing = [band for band in BANDS if band not in words[2:]]
+            if missing:
+                raise BenchError(f"{path}: {words[1]} has no port {' '.join(missing)}")
+            cells.append(words[1])
+    if not cells:
+        raise BenchError(f"{path}: no .subckt")
+    return cells
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--gds-dir", default="build/gds")
     parser.add_argument("--lef-dir", default="lef")
-    parser.add_argument("--cells", nargs="+", default=["sf_tap", "sf_fill"])
+    parser.add_argument("--cells", nargs="+")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     options = parser.parse_args(argv)
 
+    # Under signoff the extracted netlist names the cell, so the figures are that cell's.
     try:
         root = kit_root()
+        if options.cells:
+            cells = options.cells
+        elif options.netlist:
+            cells = netlist_cells(options.netlist)
+        else:
+            cells = ["sf_tap", "sf_fill"]
     except BenchError as error:
         print(f"frame: {error}", file=sys.stderr)
         return 1
 
     failed = False
-    for cell in options.cells:
+    for cell in cells:
         try:
             figures = cell_figures(cell, options.gds_dir, options.lef_dir, root)
         except BenchError as error:

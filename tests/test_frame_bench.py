@@ -368,3 +368,68 @@ def test_detached_piece_in_band(work):
 
     assert result.returncode == 0, result.stderr
     assert figures["tap_vdd_band_ohm"] == pytest.approx(HAND_RPERSQ * WIDTH / 4.0, rel=1e-3)
+
+
+# CELL NAMED BY THE EXTRACTED NETLIST
+
+def run_with_netlist(work, text):
+    netlist = work / "extracted.spice"
+    if text is not None:
+        netlist.write_text(text)
+    command = [
+        sys.executable, str(BENCH),
+        "--gds-dir", str(work / "gds"),
+        "--lef-dir", str(work / "lef"),
+        "--netlist", str(netlist),
+    ]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    figures = dict(
+        (match.group(1), float(match.group(2)))
+        for match in map(FIGURE.match, result.stdout.splitlines())
+        if match
+    )
+    return result, figures
+
+
+def test_netlist_names_the_cell(work):
+    make_cell(work, "sf_tap", plain_bands())
+    make_cell(work, "sf_fill", plain_bands())
+    result, figures = run_with_netlist(work, "* extracted\n.subckt sf_fill VDD VSS\nCw0 VDD VSS 1f\n.ends sf_fill\n")
+    assert result.returncode == 0, result.stderr
+    assert sorted(figures) == ["fill_vdd_band_ohm", "fill_vss_band_ohm"]
+
+
+def test_netlist_without_a_supply_port_fails(work):
+    make_cell(work, "sf_tap", plain_bands())
+    result, figures = run_with_netlist(work, ".subckt sf_tap VDD\n.ends\n")
+    assert_failed(result, figures, ["tap_vdd_band_ohm", "tap_vss_band_ohm"])
+
+
+def test_garbled_or_missing_netlist_fails(work):
+    make_cell(work, "sf_tap", plain_bands())
+    result, figures = run_with_netlist(work, "garbage\n")
+    assert_failed(result, figures, ["tap_vdd_band_ohm"])
+    result, figures = run_with_netlist(work, None)
+    assert_failed(result, figures, ["tap_vdd_band_ohm"])
+
+
+# THE BUILT FRAME CELLS
+
+def test_built_frame_cells_meet_the_band_limit(kit):
+    for cell in ("sf_tap", "sf_fill"):
+        assert (ROOT / "build" / "gds" / f"{cell}.gds").is_file(), "run `make gds` first"
+    result = subprocess.run(
+        [sys.executable, str(BENCH)], cwd=ROOT, capture_output=True, text=True, timeout=120
+    )
+    assert result.returncode == 0, result.stderr
+    figures = dict(
+        (match.group(1), float(match.group(2)))
+        for match in map(FIGURE.match, result.stdout.splitlines())
+        if match
+    )
+    limits = tomllib.loads(LIMITS.read_text())
+    rows = {row["figure"].split(".", 1)[1]: row["max"] for row in limits["spec"] if row["figure"].startswith("frame.")}
+    assert sorted(figures) == sorted(rows)
+    for name, limit in rows.items():
+        assert figures[name] <= limit, f"{name} = {figures[name]} over {limit}"
+        assert figures[name] == pytest.approx(HAND_RPERSQ * WIDTH / 3.0 / 2, rel=0.05)

@@ -103,12 +103,22 @@ pub fn mos(cell: &mut Cell, tech: &Tech, device: &Device, kind: Kind, x0: i64, g
         for y in &rows {
             contact(cell, tech, *x, *y);
         }
-        let strip = Rect::new(
+        let mut strip = Rect::new(
             x - tech.strip / 2,
             y0 + tech.cont_in_active - tech.m1_end,
             x + tech.strip / 2,
             y1 - tech.cont_in_active + tech.m1_end,
         );
+
+        // a strip on a narrow finger grows towards the rail until it holds M1_d
+        let least = (tech.m1_area + tech.strip - 1) / tech.strip;
+        let least = (least + tech.grid - 1) / tech.grid * tech.grid;
+        if strip.height() < least {
+            match kind {
+                Kind::N => strip.y0 = strip.y1 - least,
+                Kind::P => strip.y1 = strip.y0 + least,
+            }
+        }
         cell.draw(Layer::Metal1, strip);
         strips.push(strip);
     }

@@ -11,11 +11,12 @@ pub const VSS_BAND: (i64, i64) = (1200, 4200);
 pub const VDD_BAND: (i64, i64) = (18480, 21480);
 pub const PAD_STRIP: (i64, i64) = (0, 1200);
 pub const CORE_STRIP: (i64, i64) = (21480, 22680);
-/// Kept 0.96 um under the core edge so that a core row's NWell against that edge keeps NW_b.
-pub const NWELL: (i64, i64) = (11340, 21720);
+/// Kept 1.38 um under the core edge, so that a core row whose NWell overhangs that edge
+/// by 0.39 um (as the kit's cells do) still keeps NW_b to ours.
+pub const NWELL: (i64, i64) = (11340, 21300);
 pub const PTAP_ACTIVE: (i64, i64) = (1500, 3900);
 pub const PTAP_PSD: (i64, i64) = (1200, 4200);
-pub const NTAP_ACTIVE: (i64, i64) = (18780, 21180);
+pub const NTAP_ACTIVE: (i64, i64) = (18780, 21060);
 pub const PMOS_PSD: (i64, i64) = (11340, 18180);
 pub const NMOS_GATE_EDGE: i64 = 9600;
 pub const PMOS_GATE_EDGE: i64 = 12700;
@@ -27,7 +28,7 @@ pub const SLOT_PITCH: i64 = 4000;
 pub const PAD_PIN: (i64, i64) = (0, 900);
 pub const CORE_PIN: (i64, i64) = (21720, 22680);
 pub const PTAP_METAL: (i64, i64) = (1550, 3850);
-pub const NTAP_METAL: (i64, i64) = (18830, 21130);
+pub const NTAP_METAL: (i64, i64) = (18830, 21010);
 /// Half-width of the gap in a tap strip's Metal1 where a signal crosses on Metal1.
 pub const CROSSING_GAP: i64 = 600;
 
@@ -102,6 +103,8 @@ impl Frame {
         let tech = &self.tech;
         let width = self.width;
         let keep = 2 * tech.m1_wide_space.max(tech.m1_space);
+
+        cell.draw_boundary();
 
         // WELLS AND IMPLANTS
         cell.draw(Layer::NWell, Rect::new(0, NWELL.0, width, NWELL.1));

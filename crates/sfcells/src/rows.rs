@@ -54,6 +54,7 @@ pub fn layout(library: &Library, cell: &str) -> Result<Cell> {
         width += child.width;
     }
     row.width = width;
+    row.draw_boundary();
     row.add_pin("VSS", Direction::Inout, PinUse::Ground, Layer::Metal3, Rect::new(0, frame::VSS_BAND.0, width, frame::VSS_BAND.1));
     row.add_pin("VDD", Direction::Inout, PinUse::Power, Layer::Metal3, Rect::new(0, frame::VDD_BAND.0, width, frame::VDD_BAND.1));
     Ok(row)

@@ -18,6 +18,8 @@ pub struct Tech {
     pub m1_space: i64,
     pub m1_wide_space: i64,
     pub m1_end: i64,
+    /// Least Metal1 area (M1_d), in square nanometres.
+    pub m1_area: i64,
     pub via1: i64,
     pub via1_space: i64,
     pub via1_end: i64,
@@ -66,6 +68,7 @@ impl Tech {
             m1_space: rules.nm("M1_b")?,
             m1_wide_space: rules.nm("M1_e")?,
             m1_end: rules.nm("M1_c1")?,
+            m1_area: (rules.um("M1_d")? * 1e6).round() as i64,
             via1,
             via1_space: biggest(&["V1_b", "V1_b1"])?,
             via1_end,

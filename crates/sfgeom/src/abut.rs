@@ -26,6 +26,7 @@ fn spacing_rules(layer: Layer) -> &'static [&'static str] {
         Layer::Via1 => &["V1_b"],
         Layer::Metal2 | Layer::Metal3 => &["Mn_b", "Mn_e", "Mn_f"],
         Layer::Via2 => &["Vn_b"],
+        Layer::PrBoundary => &[],
     }
 }
 

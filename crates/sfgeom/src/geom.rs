@@ -13,10 +13,11 @@ pub enum Layer {
     Metal2,
     Via2,
     Metal3,
+    PrBoundary,
 }
 
 impl Layer {
-    pub const ALL: [Layer; 10] = [
+    pub const ALL: [Layer; 11] = [
         Layer::Activ,
         Layer::GatPoly,
         Layer::Cont,
@@ -27,6 +28,7 @@ impl Layer {
         Layer::Metal2,
         Layer::Via2,
         Layer::Metal3,
+        Layer::PrBoundary,
     ];
 
     pub fn kit_name(self) -> &'static str {
@@ -41,6 +43,7 @@ impl Layer {
             Layer::Metal2 => "Metal2",
             Layer::Via2 => "Via2",
             Layer::Metal3 => "Metal3",
+            Layer::PrBoundary => "prBoundary",
         }
     }
 
@@ -54,6 +57,7 @@ pub enum Purpose {
     Drawing,
     Pin,
     Text,
+    Boundary,
 }
 
 impl Purpose {
@@ -62,6 +66,7 @@ impl Purpose {
             Purpose::Drawing => "drawing",
             Purpose::Pin => "pin",
             Purpose::Text => "text",
+            Purpose::Boundary => "boundary",
         }
     }
 }
@@ -226,6 +231,15 @@ impl Cell {
 
     pub fn boundary(&self) -> Rect {
         Rect::new(0, 0, self.width, self.height)
+    }
+
+    /// The placement boundary, which also gives the cell its full height in a bare frame cell.
+    pub fn draw_boundary(&mut self) {
+        self.shapes.push(Shape {
+            layer: Layer::PrBoundary,
+            purpose: Purpose::Boundary,
+            rect: self.boundary(),
+        });
     }
 
     pub fn draw(&mut self, layer: Layer, rect: Rect) {

@@ -9,8 +9,6 @@ const PREDRIVER_X: i64 = 8000;
 const OUTPUT_X: i64 = 44000;
 /// Clearance from a device to the vertical links and risers beside it.
 const LINK_CLEARANCE: i64 = 500;
-/// Distance of a Metal2 track centre from the active edge it follows.
-const TRACK_INSET: i64 = 400;
 
 fn even(mos: &Mos) -> Vec<usize> {
     mos.sources().map(|(index, _)| index).collect()
@@ -69,19 +67,12 @@ pub fn inverter(frame: &Frame, schematic: &Schematic) -> Result<Cell> {
         }
         None => None,
     };
-    let mut lowest = pull_down.active.y0;
     if let Some(pull_up) = &pull_up {
         check_row(schematic, pull_up)?;
         ensure!(pull_up.right() + LINK_CLEARANCE < axis - tech.strip, "pull-up runs into the A riser");
-        lowest = lowest.max(pull_up.active.y0);
     }
-    let y_track = lowest + TRACK_INSET;
-    let near_track = frame::NMOS_GATE_EDGE - TRACK_INSET;
-    ensure!(
-        pull_up.is_none() || y_track + tech.track + tech.mn_wide_space <= near_track,
-        "{}: NMOS fingers too short for two Metal2 tracks",
-        schematic.name
-    );
+    let inset = tech.cont_in_active - tech.m1_end + tech.track / 2;
+    let y_track = pull_down.active.y0 + inset;
     let y_lower = strips_to_track(&mut cell, tech, &pull_down, &odd(&pull_down), y_track, &[y_link])?;
     let parallel_track = (parallel.active.y0 + parallel.active.y1) / 2;
     let y_upper = strips_to_track(&mut cell, tech, &parallel, &odd(&parallel), parallel_track, &[y_link])?;
@@ -130,6 +121,13 @@ pub fn inverter(frame: &Frame, schematic: &Schematic) -> Result<Cell> {
         );
 
         // pull-up drain to VDD through Metal3 straps, source onto the Y track
+        let near_track = pull_up.active.y1 - inset;
+        let far_track = pull_up.active.y0 + inset;
+        ensure!(
+            far_track + tech.track + tech.mn_space <= near_track,
+            "{}: pull-up fingers too short for two Metal2 tracks",
+            schematic.name
+        );
         let supply = strips_to_track(&mut cell, tech, pull_up, &odd(pull_up), near_track, &[])?;
         for (_, x) in pull_up.drains() {
             via2(&mut cell, tech, x, near_track);
@@ -138,7 +136,10 @@ pub fn inverter(frame: &Frame, schematic: &Schematic) -> Result<Cell> {
                 Rect::new(x - tech.strip, supply.y0, x + tech.strip, frame::VDD_BAND.0 + 500),
             );
         }
-        strips_to_track(&mut cell, tech, pull_up, &even(pull_up), y_track, &[pull_down.columns[1]])?;
+        let jog = pull_up.right() + LINK_CLEARANCE + half;
+        strips_to_track(&mut cell, tech, pull_up, &even(pull_up), far_track, &[jog])?;
+        cell.draw(Layer::Metal2, Rect::new(jog - half, far_track.min(y_track) - half, jog + half, far_track.max(y_track) + half));
+        cell.draw(Layer::Metal2, Rect::new(jog - half, y_track - half, pull_down.columns[1], y_track + half));
     }
 
     // A TRUNK

@@ -1,0 +1,28 @@
+SFCELLS := target/release/sfcells
+PYTHON ?= python3
+ROWS := sf_row_inv_4 sf_row_inv_4_cmos sf_row_tap sf_row_fill
+
+.PHONY: all gds views test signoff check clean
+
+all: gds
+
+gds:
+	cargo build --release
+	$(SFCELLS) build
+
+# copy the generated LEF and row netlists to their committed places
+views: gds
+	cp build/lef/*.lef lef/
+	for row in $(ROWS); do mkdir -p cells/$$row && cp build/rows/$$row.spice cells/$$row/$$row.spice; done
+
+test:
+	cargo test --release
+	$(PYTHON) -m pytest -q tests
+
+signoff: gds
+	signoff run signoff/sfcells.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

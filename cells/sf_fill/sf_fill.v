@@ -1,0 +1,3 @@
+// Frame filler, no logic.
+module sf_fill ();
+endmodule

@@ -1,0 +1,8 @@
+// CMOS twin of sf_inv_4 with the same input capacitance.
+`timescale 1ns/1ps
+module sf_inv_4_cmos (Y, A);
+  output Y;
+  input A;
+
+  not (Y, A);
+endmodule

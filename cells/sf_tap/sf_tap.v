@@ -1,0 +1,3 @@
+// Well and substrate ties, no logic.
+module sf_tap ();
+endmodule

@@ -1,0 +1,47 @@
+# The cell frame
+
+Every sfcells cell is a block of one pad pitch by six core rows. The cells are placed in a row along the inner edge of the sg13g2_io pad ring, with the pad side (y = 0) facing the pads. A cell may be mirrored about its vertical axis (FN) and never about the horizontal one. Every number that the frame fixes is listed once below, in micrometres, and the generator takes them from `crates/sfcells/src/frame.rs`. Rule values come from the kit's rule file by name and are never typed in.
+
+## Numbers
+
+| quantity | value | source or reason |
+|---|---|---|
+| width | 80.000 | SIZE of every sg13g2_io macro of CLASS PAD INPUT, OUTPUT, INOUT and POWER, read from the kit's LEF at build time (all must agree) |
+| height | 22.680 | six core rows of 3.78 |
+| VSS band, Metal2 and Metal3 | y = 1.200 to 4.200, x = 0 to 80 | pad side, joins the neighbour's band |
+| VDD band, Metal2 and Metal3 | y = 18.480 to 21.480, x = 0 to 80 | core side |
+| band stitching | Via2 rows at twice the Via2 pitch (Vn_a plus Vn_b1) | |
+| pad-side pin strip | y = 0 to 1.200 | only pins reach y = 0 |
+| core-side pin strip | y = 21.480 to 22.680 | only pins reach the top edge |
+| pad-side pin rectangles | y = 0 to 0.900 | one Mn_e space short of the VSS band |
+| core-side pin rectangles | y = 21.720 to 22.680 | one Mn_e space clear of the VDD band |
+| pad-side data pin | x = 39.660 to 40.340, Metal2 | symmetric about x = 40.000 and covering the Metal2 p2c of sg13g2_IOPadIn (39.830 to 40.120, read from the kit's LEF) in N and FN |
+| core-side pin slots | centre at x = 4.000 k, Metal2, 0.680 wide | a 0.68 pin always covers a 0.48 pitch Metal2 track |
+| NWell | y = 11.340 to 21.300, x = 0 to 80 | top edge kept 1.38 under the core edge (see below) |
+| pSD over the ptap strip | y = 1.200 to 4.200, x = 0 to 80 | |
+| pSD over the PMOS row | y = 11.340 to 18.180, x = 0 to 80 | |
+| ptap1 strip (Activ) | y = 1.500 to 3.900 | under the VSS band |
+| ntap1 strip (Activ) | y = 18.780 to 21.060 | under the VDD band, NWell enclosure 0.24 (NW_e) |
+| tap strip ends | 0.240 from each side | largest of NW_e and pSD_c1, and at least half of Act_b |
+| tap Metal1 | y = 1.550 to 3.850 and 18.830 to 21.010 | gapped 0.600 either side of every signal that crosses the band on Metal1 |
+| NMOS row | active y = 5.200 to 9.600, gate side up | NMOS fingers up to 4.40 |
+| PMOS row | active y = 12.700 to 17.700, gate side down | PMOS fingers up to 5.00 |
+| poly finger pitch | 0.600 | a Via1 with its end enclosure fits every source and drain strip |
+
+The tap strips are not drawn across the sides. A strip that reaches a side leaves a lone cell, or the end of a row, with no NWell enclosure of the ntap (NW.e) and no pSD enclosure of the ptap (pSD.c1). Each strip therefore stops 0.24 short of both sides, and two neighbours leave 0.48 of field between their strips, above Act_b.
+
+## Abutment rule
+
+The geometry core refuses a cell that breaks this rule, before any GDS is written.
+
+- On each fixed y range (both bands on Metal2 and Metal3, the NWell and both pSD ranges) the cell draws the layer from side to side. There is no choice, because a cell that stops short beside one that crosses leaves half a spacing (pSD.b fails at 0.155).
+- Every other shape keeps half of its layer's spacing from both sides, rounded up to the grid. For a metal the spacing is the largest of the layer's rules, wide-metal rules included (M1_f and Mn_f, 0.60), so every metal shape keeps 0.30. A neighbour's wide line can then never meet a narrow one closer than the wide-metal space.
+- No shape reaches past the cell.
+
+## Core edge
+
+The NWell ends at y = 21.30, not at 22.08 as first planned. On the left and right sides of the die the row is rotated and the core rows end against our core edge, each bringing its NWell up to that edge, and a core row with its VDD rail on the edge does the same on the top and bottom sides. The kit's standard cells draw their NWell 0.39 past the cell edge (4.17 on a 3.78 row, read from the kit's GDS), so a NWell top of 21.72 would leave 0.57, under NW_b (0.62). At 21.30 the gap is 0.99. The ntap strip was lowered with it and keeps NW_e.
+
+## Signals across the bands
+
+Signals cross a band on Metal1, under the Metal2 and Metal3 band, through a gap in the tap strip's Metal1. Metal4 and above are free, so the core's straps can drop vias onto the Metal3 bands and the core router can pass over the row.
