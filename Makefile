@@ -15,14 +15,15 @@ views: gds
 	cp build/lef/*.lef lef/
 	for row in $(ROWS); do mkdir -p cells/$$row && cp build/rows/$$row.spice cells/$$row/$$row.spice; done
 
-test:
+test: gds
 	cargo test --release
 	$(PYTHON) -m pytest -q tests
 
 signoff: gds
 	signoff run signoff/sfcells.toml
 
-check: test signoff
+check: test
+	signoff run signoff/sfcells.toml
 
 clean:
 	rm -rf build
