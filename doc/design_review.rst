@@ -1,0 +1,94 @@
+Design review
+=============
+
+This table carries the findings of the design review of the architecture (rows 1 to 11) and the cases of the second review of the plan (rows S1 to S5). Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the release step that will cover it, and its open item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - 1
+     - A deleted parallel PMOS still creeps up to 0.88 to 0.95 VDD unloaded, so a settled high level does not show it.
+     - high
+     - Levels are taken at DC with 10 uA drawn from the output when high and pushed in when low (limits 0.95 and 0.05 VDD).
+     - Release step 3: the levels bench and the pmos_deleted fault on sf_dfrbp_4. The first point of sf_inv_4 reads 0.994 and 0.991 VDD high in schematic simulation (``python3 study/first_point/run.py``).
+   * - 2
+     - The band fault never reaches DRC, because the geometry core refuses a band 0.10 um short of a side and a stopped build is no catch.
+     - high
+     - The fault moves the band in the built GDS of sf_row_inv_4, after the core's check. A unit test shows that the core refuses the same cell.
+     - Fault ``band_off_pitch`` in ``signoff run`` (caught by drc of sf_row_inv_4, rule M2.b at x = 160.05); ``band_off_pitch_is_refused`` in ``crates/sfcells/tests/frame.rs``.
+   * - 3
+     - The delay bench rewards a sizing that loses in cascades (ring 0.3 to 26 percent slower than the twin ring).
+     - high
+     - The sizing study weighs every load, the time to 90 percent, the ring period and the receiver delay together.
+     - Release step 2: the delay and ring benches and the full study. The first point holds the time to 90 percent under 1.25 times the twin's at every load and prints the receiver delay (``doc/sizing.md``).
+   * - 4
+     - x = 40.000 is not the axis of most pads' core pins, so a cell beside an IOPadInOut has an open input.
+     - medium
+     - The pad-side pin is symmetric about x = 40.000 and covers the Metal2 p2c of sg13g2_IOPadIn (39.830 to 40.120, read from the kit's LEF) in N and FN. Only IOPadIn abuts directly.
+     - ``pad_pin_covers_p2c_in_both_orientations`` in ``crates/sfcells/tests/frame.rs``; ring-segment LVS in release step 5.
+   * - 5
+     - Reading every pad macro's width stops the build, because the corner and filler macros differ.
+     - medium
+     - The width is read from the macros of CLASS PAD INPUT, OUTPUT, INOUT and POWER only, which must all agree.
+     - Unit tests in ``crates/sfgeom/src/kitlef.rs`` on the kit's LEF (80.000 um) and on ``tests/cases/pads_disagree.lef`` and ``pads_missing.lef``, which must fail.
+   * - 6
+     - A cell that draws pSD across a side beside one that keeps half of pSD_b leaves 0.155 um, and pSD.b fails.
+     - medium
+     - On each fixed y range every cell draws the layer from side to side. Elsewhere a shape keeps half of its layer's spacing from both sides.
+     - ``psd_short_of_the_side_on_a_fixed_range_is_refused`` and ``half_spacing_is_the_limit`` in ``crates/sfcells/tests/frame.rs``; DRC of the four abutment rows in ``signoff run``.
+   * - 7
+     - The frame bench cannot measure band resistance on a capacitance-only extraction, and the standby current of sf_tap and sf_fill is exactly zero.
+     - medium
+     - ``benches/frame.py`` computes the end-to-end resistance from the drawn GDS and the kit's sheet resistances (limit 2.0 ohm).
+     - ``tests/test_frame_bench.py``: hand value 2.747 ohm a layer and 1.373 ohm for both within 5 percent, bands just past and just under the limit, a missing band. Built cells read 1.3733 ohm. Signoff runs the bench for sf_tap only (see the tool rows of ``signoff/pending``).
+   * - 8
+     - The ring segment fails LVS on the kit pad as shipped (an rppd in the CDL, shorted grounds in the SPICE view).
+     - medium
+     - The segment's schematic instances the pads from the SPICE view in its own port order, with vss, iovss and our VSS on one net.
+     - Release step 5: signoff run on the one-pad segment.
+   * - 9
+     - The rule name M2_b does not exist in the kit's rule file.
+     - low
+     - Rule names follow the kit's file (Mn_b, V1_a, Vn_a and so on), and a missing name stops the build with its name.
+     - ``missing_rule_names_itself`` and the garbled-file tests in ``crates/sfgeom/src/rules.rs``.
+   * - 10
+     - The all-pairs abutment row cannot be signed off inside CI (4n^2 + 1 cells).
+     - high
+     - One short row per cell (sf_fill N, X N, X N, X FN, X N, sf_fill FN), signed off as a cell of its own.
+     - DRC and LVS of sf_row_inv_4, sf_row_inv_4_cmos, sf_row_tap and sf_row_fill in ``signoff run``; step times in the README.
+   * - 11
+     - No sizing makes the NCMOS ring faster than the CMOS ring.
+     - medium
+     - The ring row binds at no slower than the twin, and the paper's figure is a stretch row.
+     - Release step 2: the ring bench on the chosen sizing at tt and ss.
+   * - S1
+     - The twin's PMOS/NMOS split was left open, so a badly split twin inflates the speed-up and eases the time-to-90-percent limit.
+     - high
+     - Every twin is the split with the least average delay at the fixed input capacitance, chosen by a listed sweep of splits and finger rules that is committed with the study.
+     - ``python3 study/first_point/run.py`` (twin sweep in ``doc/sizing.md``). The chosen twin is within 2 ps of sg13g2_inv_4 at 1.0 pF. At ss the next split is 0.4 percent faster, below the sweep step.
+   * - S2
+     - Wide metal beside a neighbour's narrow metal can break the wide-metal spacing in a pair that no row tests.
+     - medium
+     - Every metal shape that does not cross a side keeps half of the layer's largest spacing, wide-metal rules included (0.30 um for Metal1 to Metal3).
+     - ``half_spacing_is_the_limit`` and ``wide_metal_keeps_half_the_wide_spacing`` in ``crates/sfcells/tests/frame.rs``.
+   * - S3
+     - The NWell ends 0.60 um under the core edge, and a core row against that edge brings its NWell up to it.
+     - medium
+     - The kit's cells overhang their edge by 0.39 um, so 21.72 um would still fail. The NWell top is 21.30 um and the ntap strip was lowered with it (``doc/frame.md``).
+     - ``tests/edge/core_edge.py``: kit DRC of assemblies with kit cells against the core edge, upright and rotated, with a control at 22.08 um that must fail.
+   * - S4
+     - Switching power is never measured, so a pull-up that conducts with the pull-down on every falling edge goes unseen.
+     - medium
+     - The delay and clk2q benches will print the supply energy per output cycle at every load beside the twin and the stock cell, and the sizing study will weigh it.
+     - Release steps 2 and 3; open as ``miss:energy_per_cycle``. The first point's schematic estimate is 0.016 pJ a cycle above the twin at tt.
+   * - S5
+     - Nothing checks that the register twin's output stage has the same input capacitance, and a small twin flatters every register ratio.
+     - medium
+     - The clk2q bench will measure both output stages' input capacitance by charge over swing at the internal node and hold the ratio to 0.95 to 1.05.
+     - Release step 3; open as ``miss:register_stage_cin``.
