@@ -1,0 +1,65 @@
+# sfcells
+
+sfcells is a library of I/O-side cells for IHP SG13G2. The cells are placed in a row along the core side of the sg13g2_io pad ring, one per pad pitch, and drive long nets of 0.3 to 1.0 pF. Each logic cell has an NCMOS output: a CMOS pre-driver drives the gate of an sg13_lv_nmos pull-up (a source follower), and an sg13_lv_pmos in parallel takes the output the rest of the way to VDD. Every NCMOS cell has a CMOS twin of equal input capacitance, drawn and extracted the same way, and both are compared with the kit's sg13g2_inv_4 or sg13g2_dfrbp_1.
+
+Every cell is an 80 um by 22.68 um block with supply bands on Metal2 and Metal3 along both long sides, so that cells join their bands by abutment. The frame is described in [doc/frame.md](doc/frame.md), the first sizing point in [doc/sizing.md](doc/sizing.md) and the review findings in [doc/design_review.rst](doc/design_review.rst).
+
+## Cells
+
+| cell | function | output | status |
+|---|---|---|---|
+| sf_inv_4 | Y = !A | NCMOS | drawn, DRC and LVS clean |
+| sf_inv_4_cmos | Y = !A | CMOS twin | drawn, DRC and LVS clean |
+| sf_tap | well and substrate ties | none | drawn, DRC and LVS clean |
+| sf_fill | frame only | none | drawn, DRC and LVS clean |
+
+Every other cell of the specification, with every unmet figure, is listed in `signoff/pending`.
+
+| pin | side | layer | place |
+|---|---|---|---|
+| A | pad side | Metal2 | x = 39.66 to 40.34, covers the p2c pin of sg13g2_IOPadIn in N and FN |
+| A, Y | core side | Metal2 | slots every 4.00 um (A at 40.00) |
+| VDD, VSS | both long sides | Metal3 | the bands, x = 0 to 80 |
+
+## Building and testing
+
+On a fresh machine with the kit in `$PDK_ROOT` (the default is /opt/pdk):
+
+```
+make          # builds the library: GDS, LEF and the abutment rows under build/
+make check    # runs the unit tests and then sign-off
+```
+
+`.ci/run` installs what the tests need and runs `make` and `make check`. After a change to a generator or a schematic, `make views` copies the rebuilt LEF and row netlists to `lef/` and `cells/`, where sign-off compares them with every fresh build.
+
+## Tools
+
+- Rust (cargo) for the geometry core in `crates/sfgeom` and the cell generators in `crates/sfcells`. GDS is written through the gds21 crate.
+- Python 3 with the klayout module and pytest, for the frame bench and its tests.
+- ngspice, Magic, netgen and KLayout, as installed on the machine.
+- `signoff`, the project's sign-off command. It runs the kit's DRC and LVS, extraction, the benches and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+
+## Layout
+
+The layout comes from our own code. Rule values are read from the kit's `sg13g2_tech_default.json` by their names (Mn_b, Cnt_a, pSD_b and so on) and layer numbers from the kit's `sg13g2.lyp`. The cell width and the pad-side pin span are read from the kit's sg13g2_io LEF. Device sizes are read from the hand-written schematics in `cells/NAME/NAME.spice`. No kit cell or PCell is used in a library cell.
+
+The geometry core refuses a cell that breaks the abutment rule of `doc/frame.md`. Each cell is also proven in an abutment row (sf_fill N, X N, X N, X FN, X N, sf_fill FN), which sign-off treats as a cell of its own. The row netlists in `cells/sf_row_*` are written by `sfcells build`.
+
+## Step times
+
+The times below come from `.ci/run` on a clean clone of commit fc55e81 with an empty HOME, on eight cores.
+
+| step | time |
+|---|---|
+| tool and package check | 2 s |
+| `cargo build --release` from scratch, crates fetched | 21 s |
+| `sfcells build` (8 cells, 4 LEF, 4 row netlists) | 0.05 s |
+| cargo tests | 4 s |
+| pytest | 13 s |
+| `signoff extract` (8 cells) | 4 s |
+| `signoff run`, kit DRC of 8 cells | 18 s |
+| `signoff run`, LVS and extraction | 8 s |
+| `signoff run`, specification and logic benches | 13 s |
+| `signoff run`, planted faults (2) | 25 s |
+| `signoff run` in all | 64 s |
+| `.ci/run` in all | 87 s |
