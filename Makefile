@@ -23,6 +23,7 @@ signoff: gds
 	signoff run signoff/sfcells.toml
 
 check: test
+	@date -u +"== %H:%M:%S  signoff run"
 	signoff run signoff/sfcells.toml
 
 clean:

@@ -21,6 +21,7 @@ NEAR = 3.0  # band either side of the core edge
 NWELL_TOP = 21.30
 CONTROL_TOP = 22.08
 CONTROL_RULE = "NW.b"
+SUBSTRATE_MARGIN = 1.0  # frame past both row ends
 
 ROW_CELLS = ("sg13g2_inv_1", "sg13g2_fill_1", "sg13g2_nand2_1", "sg13g2_fill_2")
 ROTATED_ROWS = 21  # 21 rows of 3.78 um fit in 80 um
@@ -105,7 +106,7 @@ def boundaries(layout, paths, names):
     heights = {size[1] for size in sizes.values()}
     if len(heights) != 1:
         raise EdgeError(f"kit cells differ in row height: {sorted(heights)}")
-    return sizes, heights.pop()
+    return sizes, heights.pop(), boundary
 
 
 def row(top, layout, sizes, origin, length, first=0):
@@ -169,6 +170,14 @@ def control_cell(layout, nwell):
     shapes.clear()
     shapes.insert((merged + raised).merged())
     return cell.name
+
+
+def frame(layout, top, boundary):
+    # The kit deck traces NWell nets through the substrate, and the layout extent bounds that
+    # substrate. A row whose NWell spans the whole extent cuts it in two and turns NW.b into the
+    # different-net NW.b1, so a prBoundary frame wider than the row keeps it whole as on a die.
+    margin = round(SUBSTRATE_MARGIN / layout.dbu)
+    top.shapes(boundary).insert(top.bbox().enlarged(margin, 0))
 
 
 def write(layout, top, path):
@@ -322,7 +331,7 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
 
     layout = load(paths, ROW_CELLS)
-    sizes, height = boundaries(layout, paths, ROW_CELLS)
+    sizes, height, boundary = boundaries(layout, paths, ROW_CELLS)
     nwell = layout.layer(*layer_number(paths["lyp"], "NWell.drawing"))
 
     assemblies = {}
@@ -335,6 +344,7 @@ def main():
     assemblies[top.name] = (top, note + f", our NWell top at {CONTROL_TOP} um")
 
     for name, (top, note) in assemblies.items():
+        frame(layout, top, boundary)
         write(layout, top, OUT / f"{name}.gds")
         print(f"{name}: {note}")
 
