@@ -304,15 +304,24 @@ def netlist_cells(path):
     return cells
 
 
+def default_netlist():
+    """Under signoff, the netlist of the cells that the bench holds."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return os.environ["SIGNOFF_NETLIST"]
+    if os.environ.get("SIGNOFF_DIR"):
+        return os.path.join(os.environ["SIGNOFF_DIR"], "cells.spice")
+    return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--gds-dir", default="build/gds")
     parser.add_argument("--lef-dir", default="lef")
     parser.add_argument("--cells", nargs="+")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--netlist", default=default_netlist())
     options = parser.parse_args(argv)
 
-    # Under signoff the extracted netlist names the cell, so the figures are that cell's.
+    # Under signoff the extracted netlist names the cells, so the figures are theirs.
     try:
         root = kit_root()
         if options.cells:

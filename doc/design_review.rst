@@ -46,7 +46,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - The frame bench cannot measure band resistance on a capacitance-only extraction, and the standby current of sf_tap and sf_fill is exactly zero.
      - medium
      - ``benches/frame.py`` computes the end-to-end resistance from the drawn GDS and the kit's sheet resistances (limit 2.0 ohm).
-     - ``tests/test_frame_bench.py``: hand value 2.747 ohm a layer and 1.373 ohm for both within 5 percent, bands just past and just under the limit, a missing band. Built cells read 1.3733 ohm. Signoff runs the bench for sf_tap only (see the tool rows of ``signoff/pending``).
+     - ``tests/test_frame_bench.py``: hand value 2.747 ohm a layer and 1.373 ohm for both within 5 percent, bands just past and just under the limit, a missing band. Signoff runs it as the post script of ``benches/frame.sp``, which holds both cells, and reads 1.3733 ohm for every band at tt and ss.
    * - 8
      - The ring segment fails LVS on the kit pad as shipped (an rppd in the CDL, shorted grounds in the SPICE view).
      - medium

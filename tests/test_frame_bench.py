@@ -399,6 +399,19 @@ def test_netlist_names_the_cell(work):
     assert sorted(figures) == ["fill_vdd_band_ohm", "fill_vss_band_ohm"]
 
 
+def test_cells_of_a_signoff_run_folder(work):
+    make_cell(work, "sf_tap", plain_bands())
+    make_cell(work, "sf_fill", plain_bands())
+    (work / "cells.spice").write_text(".subckt sf_tap VDD VSS\n.ends\n.subckt sf_fill VDD VSS\n.ends\n")
+    command = [sys.executable, str(BENCH), "--gds-dir", str(work / "gds"), "--lef-dir", str(work / "lef")]
+    environment = dict(os.environ, SIGNOFF_DIR=str(work))
+    environment.pop("SIGNOFF_NETLIST", None)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment, timeout=120)
+    assert result.returncode == 0, result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines() if not line.startswith("*")]
+    assert sorted(names) == ["fill_vdd_band_ohm", "fill_vss_band_ohm", "tap_vdd_band_ohm", "tap_vss_band_ohm"]
+
+
 def test_netlist_without_a_supply_port_fails(work):
     make_cell(work, "sf_tap", plain_bands())
     result, figures = run_with_netlist(work, ".subckt sf_tap VDD\n.ends\n")

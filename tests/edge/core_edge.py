@@ -135,7 +135,7 @@ def rotated(layout, sizes, height, name):
     top = layout.create_cell(name)
     top.insert(db.CellInstArray(layout.cell(CELL).cell_index(), db.Trans()))
 
-    # rows alternate in orientation as in a placed core so rails are shared
+    # alternate rows share rails
     edge = round(CORE_EDGE / layout.dbu)
     length = sum(sizes[cell][0] for cell in ROW_CELLS)
     turn = db.Trans(ROTATED_ROWS * height, edge) * db.Trans(db.Trans.R90)
@@ -239,7 +239,8 @@ def geometry(text):
 
 def cell_transforms(root):
     references = {}
-    for cell in root.iter("cell"):
+    cells = root.find("cells")
+    for cell in cells.iter("cell") if cells is not None else ():
         name = cell.findtext("name", "")
         variant = cell.findtext("variant", "")
         key = f"{name}:{variant}" if variant else name
@@ -379,13 +380,18 @@ def main():
         print(f"\n{name} ({run['report'].relative_to(ROOT)})")
         for problem in problems:
             print(f"  run problem: {problem}")
-        if near:
+        if near and control_case:
+            print(f"  markers within {NEAR} um of the core edge (rule, count, extent):")
+            print("\n".join(summary(near)))
+        elif near:
             print(f"  markers within {NEAR} um of the core edge:")
             for marker in near:
                 print(f"    {describe(marker)}")
         if far:
             print("  markers away from the core edge (rule, count, extent):")
             print("\n".join(summary(far)))
+        elif not problems:
+            print("  markers away from the core edge: none")
 
     print()
     print(f"{'assembly':<22} {'DRC s':>7} {'markers':>8} {'near edge':>10}  result")
