@@ -47,19 +47,18 @@ The geometry core refuses a cell that breaks the abutment rule of `doc/frame.md`
 
 ## Step times
 
-The times below come from `.ci/run` on a clean clone of commit fc55e81 with an empty HOME, on eight cores.
+The times below come from `.ci/run` on a clean clone with an empty HOME. The two-core run was pinned with `taskset -c 0,1` on commit e953164, the eight-core run used the whole machine on commit fc55e81. Sign-off runs its checks in parallel, so its per-check times overlap and add up to more than its total.
 
-| step | time |
-|---|---|
-| tool and package check | 2 s |
-| `cargo build --release` from scratch, crates fetched | 21 s |
-| `sfcells build` (8 cells, 4 LEF, 4 row netlists) | 0.05 s |
-| cargo tests | 4 s |
-| pytest | 13 s |
-| `signoff extract` (8 cells) | 4 s |
-| `signoff run`, kit DRC of 8 cells | 18 s |
-| `signoff run`, LVS and extraction | 8 s |
-| `signoff run`, specification and logic benches | 13 s |
-| `signoff run`, planted faults (2) | 25 s |
-| `signoff run` in all | 64 s |
-| `.ci/run` in all | 87 s |
+| step | two cores | eight cores |
+|---|---|---|
+| tool and package check | 3 s | 2 s |
+| `make`: `cargo build --release` from scratch with crates fetched, then `sfcells build` | 68 s | 21 s |
+| `sfcells build` alone (8 cells, 4 LEF, 4 row netlists) | | 0.05 s |
+| unit tests: cargo (with its test build) and pytest | 23 s | 18 s |
+| `signoff run`, kit DRC of 8 cells | 26 s | 18 s |
+| `signoff run`, LVS and extraction | 21 s | 8 s |
+| `signoff run`, planted faults (2) | 35 s | 25 s |
+| `signoff run` in all | 62 s | 46 s |
+| `.ci/run` in all | 156 s | 87 s |
+
+`signoff extract` alone takes 4 s for the 8 cells on eight cores.
