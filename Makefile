@@ -18,6 +18,7 @@ views: gds
 test: gds
 	cargo test --release
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) tests/edge/core_edge.py
 
 signoff: gds
 	signoff run signoff/sfcells.toml

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries the findings of the design review of the architecture (rows 1 to 11) and the cases of the second review of the plan (rows S1 to S5). Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the release step that will cover it, and its open item stands in ``signoff/pending``.
+This table carries the findings of the design review of the architecture (rows 1 to 11), the cases of the second review of the plan (rows S1 to S5) and faults found by our own probes (rows P1 and up). Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the release step that will cover it, and its open item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,8 @@ This table carries the findings of the design review of the architecture (rows 1
      - medium
      - The clk2q bench will measure both output stages' input capacitance by charge over swing at the internal node and hold the ratio to 0.95 to 1.05.
      - Release step 3; open as ``miss:register_stage_cin``.
+   * - P1
+     - The Metal1 under the Via1 of each core-side pin reached y = 22.345 um, 0.115 um from the VDD rail of a mirrored core row, whose 0.44 um rail reaches 0.22 um across our core edge (M1.b, 0.18 um). Found by the kit DRC of the core-edge assembly.
+     - medium
+     - The Via1 sits low in the pin, so the Metal1 ends at 22.045 um.
+     - ``tests/edge/core_edge.py`` (upright assembly clean after the fix, run by ``make test``).

@@ -74,7 +74,7 @@ MACRO sf_inv_4
       RECT 19.095 8.620 19.385 9.580 ;
       RECT 19.695 8.620 19.985 9.580 ;
       RECT 20.295 8.620 20.585 9.580 ;
-      RECT 39.855 0.305 40.145 22.345 ;
+      RECT 39.855 0.305 40.145 22.045 ;
       RECT 40.600 1.550 47.400 3.850 ;
       RECT 40.600 18.830 47.400 21.010 ;
       RECT 44.005 3.750 44.295 9.580 ;
@@ -90,7 +90,7 @@ MACRO sf_inv_4
       RECT 45.205 12.720 45.495 18.930 ;
       RECT 45.805 8.740 46.095 9.580 ;
       RECT 45.805 12.720 46.095 13.600 ;
-      RECT 47.855 17.710 48.145 22.345 ;
+      RECT 47.855 17.710 48.145 22.045 ;
       RECT 48.600 1.550 79.560 3.850 ;
       RECT 48.600 18.830 79.560 21.010 ;
     LAYER Metal2 ;

@@ -47,7 +47,7 @@ MACRO sf_inv_4_cmos
     LAYER Metal1 ;
       RECT 0.440 1.550 39.400 3.850 ;
       RECT 0.440 18.830 39.400 21.010 ;
-      RECT 39.855 0.305 40.145 22.345 ;
+      RECT 39.855 0.305 40.145 22.045 ;
       RECT 40.000 11.020 46.380 11.280 ;
       RECT 40.600 1.550 47.400 3.850 ;
       RECT 40.600 18.830 47.400 21.010 ;
@@ -66,7 +66,7 @@ MACRO sf_inv_4_cmos
       RECT 45.805 12.720 46.095 13.800 ;
       RECT 46.405 12.720 46.695 13.800 ;
       RECT 46.405 12.720 46.695 18.930 ;
-      RECT 47.855 17.710 48.145 22.345 ;
+      RECT 47.855 17.710 48.145 22.045 ;
       RECT 48.600 1.550 79.560 3.850 ;
       RECT 48.600 18.830 79.560 21.010 ;
     LAYER Metal2 ;

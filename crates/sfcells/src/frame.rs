@@ -185,6 +185,9 @@ pub fn pad_pin_y() -> i64 {
     (PAD_PIN.0 + PAD_PIN.1) / 2
 }
 
+/// The Via1 under a core-side pin sits low in the pin, so that its Metal1 stays 0.64 um
+/// under the core edge. A core row's VDD rail reaches 0.22 um across that edge, and
+/// M1.b must hold to it.
 pub fn core_pin_y() -> i64 {
-    (CORE_PIN.0 + CORE_PIN.1) / 2
+    CORE_PIN.0 + 180
 }
