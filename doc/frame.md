@@ -42,6 +42,8 @@ The geometry core refuses a cell that breaks this rule, before any GDS is writte
 
 The NWell ends at y = 21.30, not at 22.08 as first planned. On the left and right sides of the die the row is rotated and the core rows end against our core edge, each bringing its NWell up to that edge, and a core row with its VDD rail on the edge does the same on the top and bottom sides. The kit's standard cells draw their NWell 0.39 past the cell edge (4.17 on a 3.78 row, read from the kit's GDS), so a NWell top of 21.72 would leave 0.57, under NW_b (0.62). At 21.30 the gap is 0.99. The ntap strip was lowered with it and keeps NW_e.
 
+This holds because our NWell and the core's NWell are both on VDD, so NW_b applies and not NW_b1 (1.8, different nets). `tests/edge/core_edge.py` proves it with the kit's DRC on two assemblies of sf_inv_4 and kit cells against the core edge, one with a mirrored core row and one with rotated rows, and on a control with the NWell top back at 22.08, which must fail. The assemblies sit inside a prBoundary frame so that the kit's deck sees one substrate and traces the wells as one net, as on a die. A core row's VDD rail also reaches 0.22 across the edge, so our Metal1 under the core-side pins ends at 22.045.
+
 ## Signals across the bands
 
 Signals cross a band on Metal1, under the Metal2 and Metal3 band, through a gap in the tap strip's Metal1. Metal4 and above are free, so the core's straps can drop vias onto the Metal3 bands and the core router can pass over the row.
