@@ -20,6 +20,7 @@ MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
 STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 JOBS = 3
+COMMITTED = ["sf_inv_4", "sf_inv_4_cmos"]
 
 PERIOD_NS = 40.0
 EDGE_NS = 1.0
@@ -66,6 +67,12 @@ def kit_wrapper(kit_cell):
 
 def file_wrapper(path, cell):
     return [f".include {path}", ".subckt dut A Y VDD VSS", f"X0 A Y VDD VSS {cell}", ".ends"]
+
+
+def netlist_wrapper(path, cell):
+    # Copy the netlist into the deck, because a run is reused while its deck is unchanged and a
+    # new extraction must not be taken from an old run.
+    return path.read_text().splitlines() + [".subckt dut A Y VDD VSS", f"X0 A Y VDD VSS {cell}", ".ends"]
 
 
 # BENCH DECK
@@ -236,18 +243,21 @@ def compare(fig, ref, setup):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--grid", default=HERE / "grid.toml", type=Path)
-    parser.add_argument("--out", default=HERE / "results.csv", type=Path)
+    parser.add_argument("--out", type=Path)
+    parser.add_argument("--netlists", type=Path,
+                        help="simulate only the committed cells, from NAME.spice in this folder")
     args = parser.parse_args()
+    out = args.out or HERE / ("extracted.csv" if args.netlists else "results.csv")
 
     setup = tomllib.loads(args.grid.read_text())
     limits = setup["finger"]
     corners = setup["corners"]
 
-    def simulate(points):
+    def simulate(points, build=BUILD):
         jobs, keys = [], []
         for name, kind, sizes, dut in points:
             for corner_name, corner in corners.items():
-                folder = BUILD / name / corner_name
+                folder = build / name / corner_name
                 jobs.append((folder, deck(f"{name} {corner_name}", dut, corner, setup)))
                 keys.append((name, kind, sizes, corner_name))
         results = run_all(jobs)
@@ -261,6 +271,18 @@ def main():
     target = table[("sg13g2_inv_4", "tt")][2]["cin"]
     kit = {corner_name: table[("sg13g2_inv_4", corner_name)][2] for corner_name in corners}
     print(f"sg13g2_inv_4 Cin at tt: {target * 1e15:.3f} fF")
+
+    # Committed cells from other netlists, against their own twin
+    if args.netlists:
+        committed = []
+        for cell in COMMITTED:
+            path = args.netlists.resolve() / f"{cell}.spice"
+            committed.append((cell, "committed", {}, netlist_wrapper(path, cell)))
+        table.update(simulate(committed, BUILD.with_name(f"{BUILD.name}_{args.netlists.name}")))
+        ref = {corner_name: table[("sf_inv_4_cmos", corner_name)][2] for corner_name in corners}
+        write_results(out, table, ref, kit, setup, "sf_inv_4_cmos", {}, None)
+        return 0
+
     charge = {}
     calibration_points = []
     (p1, n1), (p2, n2) = setup["calibration"]["splits"]
@@ -338,7 +360,7 @@ def main():
 
     # Committed schematics
     committed = []
-    for cell in ["sf_inv_4", "sf_inv_4_cmos"]:
+    for cell in COMMITTED:
         path = ROOT / "cells" / cell / f"{cell}.spice"
         if path.exists():
             committed.append((cell, "committed", schematic_sizes(path), file_wrapper(path, cell)))
@@ -366,9 +388,22 @@ def main():
             best, best_score = name, worst
     print(f"chosen: {best} (worst-load speed-up {best_score:.4f})" if best else "chosen: none")
 
-    # Results table
+    write_results(out, table, ref, kit, setup, twin, scores, best)
+
+    if best:
+        for name in ["sf_inv_4", "sf_inv_4_cmos"]:
+            if (name, "tt") in table:
+                want = table[(best if name == "sf_inv_4" else twin, "tt")][1]
+                have = table[(name, "tt")][1]
+                if any(abs(have.get(key, 0) - value) > 1e-6 for key, value in want.items()
+                       if key != "finger"):
+                    print(f"warning: {name} differs from the study point: {have} against {want}")
+    return 0
+
+
+def write_results(path, table, ref, kit, setup, twin, scores, best):
     fields = None
-    with open(args.out, "w", newline="") as stream:
+    with open(path, "w", newline="") as stream:
         for (name, corner_name), (kind, sizes, fig) in table.items():
             cmp = compare(fig, ref[corner_name], setup)
             stock = compare(fig, kit[corner_name], setup)
@@ -388,17 +423,7 @@ def main():
                 writer = csv.DictWriter(stream, fieldnames=fields)
                 writer.writeheader()
             writer.writerow(row)
-    print(f"wrote {args.out.relative_to(ROOT)}")
-
-    if best:
-        for name in ["sf_inv_4", "sf_inv_4_cmos"]:
-            if (name, "tt") in table:
-                want = table[(best if name == "sf_inv_4" else twin, "tt")][1]
-                have = table[(name, "tt")][1]
-                if any(abs(have.get(key, 0) - value) > 1e-6 for key, value in want.items()
-                       if key != "finger"):
-                    print(f"warning: {name} differs from the study point: {have} against {want}")
-    return 0
+    print(f"wrote {path}")
 
 
 def fit_charge(samples):

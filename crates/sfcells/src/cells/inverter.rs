@@ -10,12 +10,16 @@ const OUTPUT_X: i64 = 44000;
 /// Clearance from a device to the vertical links and risers beside it.
 const LINK_CLEARANCE: i64 = 500;
 
-fn even(mos: &Mos) -> Vec<usize> {
+fn sources(mos: &Mos) -> Vec<usize> {
     mos.sources().map(|(index, _)| index).collect()
 }
 
-fn odd(mos: &Mos) -> Vec<usize> {
+fn drains(mos: &Mos) -> Vec<usize> {
     mos.drains().map(|(index, _)| index).collect()
+}
+
+fn middle(mos: &Mos) -> i64 {
+    (mos.active.y0 + mos.active.y1) / 2
 }
 
 fn check_row(schematic: &Schematic, mos: &Mos) -> Result<()> {
@@ -28,99 +32,104 @@ fn check_row(schematic: &Schematic, mos: &Mos) -> Result<()> {
     Ok(())
 }
 
+/// The pre-driver and the NMOS pull-up of an NCMOS output.
+struct PullUp {
+    pre_n: Mos,
+    pre_p: Mos,
+    pull_up: Mos,
+    /// x of the Metal2 link between the pre-driver drains (net G)
+    g_link: i64,
+}
+
+fn place_pull_up(cell: &mut Cell, frame: &Frame, schematic: &Schematic) -> Result<PullUp> {
+    let tech = &frame.tech;
+    let half = tech.track / 2;
+    let pre_n = mos(cell, tech, schematic.device("XNPRE")?, Kind::N, PREDRIVER_X, frame::NMOS_GATE_EDGE)?;
+    let pre_p = mos(cell, tech, schematic.device("XMPRE")?, Kind::P, PREDRIVER_X, frame::PMOS_GATE_EDGE)?;
+    let g_link = pre_n.right().max(pre_p.right()) + LINK_CLEARANCE + half;
+    let x0 = tech.snap(g_link + half + 2 * LINK_CLEARANCE);
+    let pull_up = mos(cell, tech, schematic.device("XMPU")?, Kind::N, x0, frame::NMOS_GATE_EDGE)?;
+    for device in [&pre_n, &pre_p, &pull_up] {
+        check_row(schematic, device)?;
+    }
+    ensure!(pull_up.right() + LINK_CLEARANCE < frame.axis() - tech.strip, "pull-up runs into the A riser");
+    Ok(PullUp {
+        pre_n,
+        pre_p,
+        pull_up,
+        g_link,
+    })
+}
+
 /// sf_inv_4 (NCMOS output) when the schematic has a pull-up, else its CMOS twin.
 pub fn inverter(frame: &Frame, schematic: &Schematic) -> Result<Cell> {
     let tech = &frame.tech;
+    let half = tech.track / 2;
     let mut cell = Cell::new(&schematic.name, frame.width, frame::HEIGHT);
     let axis = frame.axis();
     let ncmos = schematic.devices.iter().any(|device| device.name.eq_ignore_ascii_case("XMPU"));
     let bar_y = (frame::NMOS_GATE_EDGE + frame::PMOS_GATE_EDGE) / 2;
     let ptap_rail = frame::PTAP_METAL.1 - 100;
     let ntap_rail = frame::NTAP_METAL.0 + 100;
+    let inset = tech.cont_in_active - tech.m1_end + half;
 
-    // OUTPUT STAGE
+    // DEVICES
     let pull_down = mos(&mut cell, tech, schematic.device("XMPD")?, Kind::N, OUTPUT_X, frame::NMOS_GATE_EDGE)?;
     let parallel = mos(&mut cell, tech, schematic.device("XMPP")?, Kind::P, OUTPUT_X, frame::PMOS_GATE_EDGE)?;
     check_row(schematic, &pull_down)?;
     check_row(schematic, &parallel)?;
-    let output_bar = gate_bar(&mut cell, tech, &[&pull_down, &parallel], bar_y)?;
-    strips_to_rail(&mut cell, tech, &pull_down, &even(&pull_down), ptap_rail);
-    strips_to_rail(&mut cell, tech, &parallel, &even(&parallel), ntap_rail);
+    let stage = if ncmos { Some(place_pull_up(&mut cell, frame, schematic)?) } else { None };
 
-    // Y LINK AND CORE PIN
-    let y_link = frame.slot_at_or_right_of(pull_down.right().max(parallel.right()) + LINK_CLEARANCE + tech.track / 2);
-    let half = tech.track / 2;
-    let predriver = if ncmos {
-        let pre_n = mos(&mut cell, tech, schematic.device("XNPRE")?, Kind::N, PREDRIVER_X, frame::NMOS_GATE_EDGE)?;
-        let pre_p = mos(&mut cell, tech, schematic.device("XMPRE")?, Kind::P, PREDRIVER_X, frame::PMOS_GATE_EDGE)?;
-        check_row(schematic, &pre_n)?;
-        check_row(schematic, &pre_p)?;
-        let g_link = pre_n.right().max(pre_p.right()) + LINK_CLEARANCE + half;
-        Some((pre_n, pre_p, g_link))
-    } else {
-        None
-    };
-    let pull_up = match &predriver {
-        Some((_, _, g_link)) => {
-            let x0 = tech.snap(g_link + half + 2 * LINK_CLEARANCE);
-            Some(mos(&mut cell, tech, schematic.device("XMPU")?, Kind::N, x0, frame::NMOS_GATE_EDGE)?)
-        }
-        None => None,
-    };
-    if let Some(pull_up) = &pull_up {
-        check_row(schematic, pull_up)?;
-        ensure!(pull_up.right() + LINK_CLEARANCE < axis - tech.strip, "pull-up runs into the A riser");
-    }
-    let inset = tech.cont_in_active - tech.m1_end + tech.track / 2;
+    // GATES AND RAILS
+    let output_bar = gate_bar(&mut cell, tech, &[&pull_down, &parallel], bar_y)?;
+    strips_to_rail(&mut cell, tech, &pull_down, &sources(&pull_down), ptap_rail);
+    strips_to_rail(&mut cell, tech, &parallel, &sources(&parallel), ntap_rail);
+
+    // Y FROM BOTH DRAINS TO THE CORE-SIDE PIN
+    let y_link = frame.slot_at_or_right_of(pull_down.right().max(parallel.right()) + LINK_CLEARANCE + half);
     let y_track = pull_down.active.y0 + inset;
-    let y_lower = strips_to_track(&mut cell, tech, &pull_down, &odd(&pull_down), y_track, &[y_link])?;
-    let parallel_track = (parallel.active.y0 + parallel.active.y1) / 2;
-    let y_upper = strips_to_track(&mut cell, tech, &parallel, &odd(&parallel), parallel_track, &[y_link])?;
+    let y_lower = strips_to_track(&mut cell, tech, &pull_down, &drains(&pull_down), y_track, &[y_link])?;
+    let y_upper = strips_to_track(&mut cell, tech, &parallel, &drains(&parallel), middle(&parallel), &[y_link])?;
     let link_top = frame::PMOS_HIGHEST + 300;
-    cell.draw(Layer::Metal2, Rect::new(y_link - half, y_lower.y0, y_link + half, link_top));
     ensure!(y_upper.y1 <= link_top, "Y track above the link");
-    let via_y = link_top - half;
-    frame.riser(&mut cell, y_link, via_y, frame::core_pin_y());
+    cell.draw(Layer::Metal2, Rect::new(y_link - half, y_lower.y0, y_link + half, link_top));
+    frame.riser(&mut cell, y_link, link_top - half, frame::core_pin_y());
     via1(&mut cell, tech, y_link, frame::core_pin_y());
     frame.core_pin(&mut cell, "Y", Direction::Output, y_link);
 
-    // A RISER AND PINS
+    // A ON BOTH SIDES
     frame.pad_pin(&mut cell, "A", Direction::Input);
     frame.riser(&mut cell, axis, frame::pad_pin_y(), frame::core_pin_y());
     via1(&mut cell, tech, axis, frame::core_pin_y());
     frame.core_pin(&mut cell, "A", Direction::Input, axis);
     let mut trunk_left = axis;
-    let trunk_right = output_bar.x1.max(axis);
 
-    // PRE-DRIVER AND PULL-UP
-    if let (Some(pull_up), Some((pre_n, pre_p, g_link))) = (&pull_up, &predriver) {
+    if let Some(PullUp { pre_n, pre_p, pull_up, g_link }) = &stage {
         let g_link = *g_link;
+
+        // PRE-DRIVER
         let pre_bar = gate_bar(&mut cell, tech, &[pre_n, pre_p], bar_y)?;
         trunk_left = pre_bar.x0;
-        strips_to_rail(&mut cell, tech, pre_n, &even(pre_n), ptap_rail);
-        strips_to_rail(&mut cell, tech, pre_p, &even(pre_p), ntap_rail);
-
-        // G from the pre-driver drains to the pull-up gate
-        let g_low = strips_to_track(&mut cell, tech, pre_n, &odd(pre_n), (pre_n.active.y0 + pre_n.active.y1) / 2, &[g_link])?;
-        let g_high = strips_to_track(&mut cell, tech, pre_p, &odd(pre_p), (pre_p.active.y0 + pre_p.active.y1) / 2, &[g_link])?;
+        strips_to_rail(&mut cell, tech, pre_n, &sources(pre_n), ptap_rail);
+        strips_to_rail(&mut cell, tech, pre_p, &sources(pre_p), ntap_rail);
+        let g_low = strips_to_track(&mut cell, tech, pre_n, &drains(pre_n), middle(pre_n), &[g_link])?;
+        let g_high = strips_to_track(&mut cell, tech, pre_p, &drains(pre_p), middle(pre_p), &[g_link])?;
         cell.draw(Layer::Metal2, Rect::new(g_link - half, g_low.y0, g_link + half, g_high.y1));
 
-        let pull_up_gate_y = frame::NMOS_GATE_EDGE + tech.gate_endcap + (tech.cont + 2 * tech.cont_in_poly) / 2;
-        let pull_up_gate_y = tech.snap(pull_up_gate_y + tech.grid);
-        let gate_metal = gate_bar(&mut cell, tech, &[pull_up], pull_up_gate_y)?;
-        let g_via = pull_up.columns[0];
-        cell.draw(
-            Layer::Metal1,
-            Rect::new(g_via - tech.via1, gate_metal.y0, gate_metal.x0 + tech.cont, gate_metal.y1),
-        );
-        via1(&mut cell, tech, g_via, pull_up_gate_y);
-        cell.draw(Layer::Metal2, Rect::new(g_link - half, pull_up_gate_y - half, g_via + half, pull_up_gate_y + half));
+        // PULL-UP GATE ON G
+        let gate_y = frame::NMOS_GATE_EDGE + tech.gate_endcap + (tech.cont + 2 * tech.cont_in_poly) / 2;
+        let gate_y = tech.snap(gate_y + tech.grid);
+        let gate_metal = gate_bar(&mut cell, tech, &[pull_up], gate_y)?;
         ensure!(
             gate_metal.y1 + tech.m1_space <= bar_y - tech.cont / 2 - tech.m1_end,
             "pull-up gate metal runs into the A trunk"
         );
+        let g_via = pull_up.columns[0];
+        cell.draw(Layer::Metal1, Rect::new(g_via - tech.via1, gate_metal.y0, gate_metal.x0 + tech.cont, gate_metal.y1));
+        via1(&mut cell, tech, g_via, gate_y);
+        cell.draw(Layer::Metal2, Rect::new(g_link - half, gate_y - half, g_via + half, gate_y + half));
 
-        // pull-up drain to VDD through Metal3 straps, source onto the Y track
+        // PULL-UP DRAIN TO VDD OVER METAL3
         let near_track = pull_up.active.y1 - inset;
         let far_track = pull_up.active.y0 + inset;
         ensure!(
@@ -128,23 +137,22 @@ pub fn inverter(frame: &Frame, schematic: &Schematic) -> Result<Cell> {
             "{}: pull-up fingers too short for two Metal2 tracks",
             schematic.name
         );
-        let supply = strips_to_track(&mut cell, tech, pull_up, &odd(pull_up), near_track, &[])?;
+        let supply = strips_to_track(&mut cell, tech, pull_up, &drains(pull_up), near_track, &[])?;
         for (_, x) in pull_up.drains() {
             via2(&mut cell, tech, x, near_track);
-            cell.draw(
-                Layer::Metal3,
-                Rect::new(x - tech.strip, supply.y0, x + tech.strip, frame::VDD_BAND.0 + 500),
-            );
+            cell.draw(Layer::Metal3, Rect::new(x - tech.strip, supply.y0, x + tech.strip, frame::VDD_BAND.0 + 500));
         }
+
+        // PULL-UP SOURCE ONTO Y
         let jog = pull_up.right() + LINK_CLEARANCE + half;
-        strips_to_track(&mut cell, tech, pull_up, &even(pull_up), far_track, &[jog])?;
+        strips_to_track(&mut cell, tech, pull_up, &sources(pull_up), far_track, &[jog])?;
         cell.draw(Layer::Metal2, Rect::new(jog - half, far_track.min(y_track) - half, jog + half, far_track.max(y_track) + half));
         cell.draw(Layer::Metal2, Rect::new(jog - half, y_track - half, pull_down.columns[1], y_track + half));
     }
 
-    // A TRUNK
+    // A TRUNK OVER THE GATE BARS
     let trunk_half = tech.cont / 2 + tech.m1_end;
-    cell.draw(Layer::Metal1, Rect::new(trunk_left, bar_y - trunk_half, trunk_right, bar_y + trunk_half));
+    cell.draw(Layer::Metal1, Rect::new(trunk_left, bar_y - trunk_half, output_bar.x1.max(axis), bar_y + trunk_half));
 
     frame.draw(&mut cell, &[axis, y_link]);
     Ok(cell)
