@@ -9,8 +9,6 @@ use crate::tech::Tech;
 pub const HEIGHT: i64 = 22680;
 pub const VSS_BAND: (i64, i64) = (1200, 4200);
 pub const VDD_BAND: (i64, i64) = (18480, 21480);
-pub const PAD_STRIP: (i64, i64) = (0, 1200);
-pub const CORE_STRIP: (i64, i64) = (21480, 22680);
 /// Kept 1.38 um under the core edge, so that a core row whose NWell overhangs that edge
 /// by 0.39 um (as the kit's cells do) still keeps NW_b to ours.
 pub const NWELL: (i64, i64) = (11340, 21300);
@@ -54,16 +52,14 @@ impl Frame {
             .into_iter()
             .max()
             .unwrap_or(0);
-        let half = tech.snap((reach + tech.grid).max(PIN_WIDTH / 2) + tech.grid / 2);
+        let half = tech.ceil((reach + tech.grid).max(PIN_WIDTH / 2));
         let pad_pin = Rect::new(axis - half, PAD_PIN.0, axis + half, PAD_PIN.1);
         ensure!(
             pad_pin.x0 <= lo.min(mirror_lo) && pad_pin.x1 >= hi.max(mirror_hi),
             "pad-side pin {pad_pin:?} does not cover p2c in both orientations"
         );
         let half_space = (tech.active_space + 1) / 2;
-        let tap_inset = tech.snap(
-            kit.rules.nm("NW_e")?.max(kit.rules.nm("pSD_c1")?).max(half_space) + tech.grid / 2,
-        );
+        let tap_inset = tech.ceil(kit.rules.nm("NW_e")?.max(kit.rules.nm("pSD_c1")?).max(half_space));
         Ok(Frame { width, tap_inset, pad_pin, tech })
     }
 
@@ -88,11 +84,7 @@ impl Frame {
         AbutmentRule::new(&kit.rules, Frame::fixed_ranges())
     }
 
-    /// Centre of core-side slot k (k = 1 .. width / pitch - 1).
-    pub fn slot(&self, k: i64) -> i64 {
-        k * SLOT_PITCH
-    }
-
+    /// Centre of the first core-side slot at or right of x (slots every SLOT_PITCH).
     pub fn slot_at_or_right_of(&self, x: i64) -> i64 {
         (x + SLOT_PITCH - 1).div_euclid(SLOT_PITCH) * SLOT_PITCH
     }

@@ -104,4 +104,9 @@ impl Tech {
     pub fn snap(&self, value: i64) -> i64 {
         (value + self.grid / 2).div_euclid(self.grid) * self.grid
     }
+
+    /// The value rounded up to the grid.
+    pub fn ceil(&self, value: i64) -> i64 {
+        (value + self.grid - 1).div_euclid(self.grid) * self.grid
+    }
 }
