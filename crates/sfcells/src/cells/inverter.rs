@@ -5,10 +5,10 @@ use crate::devices::{gate_bar, mos, strips_to_rail, strips_to_track, via1, via2,
 use crate::frame::{self, Frame};
 use crate::schematic::Schematic;
 
-const PREDRIVER_X: i64 = 8000;
-const OUTPUT_X: i64 = 44000;
 /// Clearance from a device to the vertical links and risers beside it.
 const LINK_CLEARANCE: i64 = 500;
+/// Gap between the A riser and the devices on either side of it.
+const RISER_CLEARANCE: i64 = 1000;
 
 fn sources(mos: &Mos) -> Vec<usize> {
     mos.sources().map(|(index, _)| index).collect()
@@ -41,18 +41,32 @@ struct PullUp {
     g_link: i64,
 }
 
+fn width_of(frame: &Frame, fingers: usize) -> i64 {
+    let tech = &frame.tech;
+    fingers as i64 * tech.finger_pitch + 2 * (tech.cont_in_active + tech.cont / 2)
+}
+
+/// The pre-driver sits just left of the A riser and the pull-up left of it, so that
+/// the A trunk and the G net stay a few micrometres long.
 fn place_pull_up(cell: &mut Cell, frame: &Frame, schematic: &Schematic) -> Result<PullUp> {
     let tech = &frame.tech;
     let half = tech.track / 2;
-    let pre_n = mos(cell, tech, schematic.device("XNPRE")?, Kind::N, PREDRIVER_X, frame::NMOS_GATE_EDGE)?;
-    let pre_p = mos(cell, tech, schematic.device("XMPRE")?, Kind::P, PREDRIVER_X, frame::PMOS_GATE_EDGE)?;
-    let g_link = pre_n.right().max(pre_p.right()) + LINK_CLEARANCE + half;
-    let x0 = tech.snap(g_link + half + 2 * LINK_CLEARANCE);
-    let pull_up = mos(cell, tech, schematic.device("XMPU")?, Kind::N, x0, frame::NMOS_GATE_EDGE)?;
+    let pre_n_device = schematic.device("XNPRE")?;
+    let pre_p_device = schematic.device("XMPRE")?;
+    let pull_up_device = schematic.device("XMPU")?;
+
+    let pre_width = width_of(frame, pre_n_device.fingers.max(pre_p_device.fingers));
+    let pre_x = tech.snap(frame.axis() - RISER_CLEARANCE - pre_width);
+    let g_link = pre_x - LINK_CLEARANCE - half;
+    let pull_up_x = tech.snap(g_link - half - 2 * LINK_CLEARANCE - width_of(frame, pull_up_device.fingers));
+
+    let pre_n = mos(cell, tech, pre_n_device, Kind::N, pre_x, frame::NMOS_GATE_EDGE)?;
+    let pre_p = mos(cell, tech, pre_p_device, Kind::P, pre_x, frame::PMOS_GATE_EDGE)?;
+    let pull_up = mos(cell, tech, pull_up_device, Kind::N, pull_up_x, frame::NMOS_GATE_EDGE)?;
     for device in [&pre_n, &pre_p, &pull_up] {
         check_row(schematic, device)?;
     }
-    ensure!(pull_up.right() + LINK_CLEARANCE < frame.axis() - tech.strip, "pull-up runs into the A riser");
+    ensure!(pull_up.active.x0 >= LINK_CLEARANCE, "pull-up runs past the cell side");
     Ok(PullUp {
         pre_n,
         pre_p,
@@ -74,8 +88,9 @@ pub fn inverter(frame: &Frame, schematic: &Schematic) -> Result<Cell> {
     let inset = tech.cont_in_active - tech.m1_end + half;
 
     // DEVICES
-    let pull_down = mos(&mut cell, tech, schematic.device("XMPD")?, Kind::N, OUTPUT_X, frame::NMOS_GATE_EDGE)?;
-    let parallel = mos(&mut cell, tech, schematic.device("XMPP")?, Kind::P, OUTPUT_X, frame::PMOS_GATE_EDGE)?;
+    let output_x = axis + RISER_CLEARANCE;
+    let pull_down = mos(&mut cell, tech, schematic.device("XMPD")?, Kind::N, output_x, frame::NMOS_GATE_EDGE)?;
+    let parallel = mos(&mut cell, tech, schematic.device("XMPP")?, Kind::P, output_x, frame::PMOS_GATE_EDGE)?;
     check_row(schematic, &pull_down)?;
     check_row(schematic, &parallel)?;
     let stage = if ncmos { Some(place_pull_up(&mut cell, frame, schematic)?) } else { None };
@@ -87,7 +102,11 @@ pub fn inverter(frame: &Frame, schematic: &Schematic) -> Result<Cell> {
 
     // Y FROM BOTH DRAINS TO THE CORE-SIDE PIN
     let y_link = frame.slot_at_or_right_of(pull_down.right().max(parallel.right()) + LINK_CLEARANCE + half);
-    let y_track = pull_down.active.y0 + inset;
+    let lowest = match &stage {
+        Some(stage) => pull_down.active.y0.max(stage.pull_up.active.y0),
+        None => pull_down.active.y0,
+    };
+    let y_track = lowest + inset;
     let y_lower = strips_to_track(&mut cell, tech, &pull_down, &drains(&pull_down), y_track, &[y_link])?;
     let y_upper = strips_to_track(&mut cell, tech, &parallel, &drains(&parallel), middle(&parallel), &[y_link])?;
     let link_top = frame::PMOS_HIGHEST + 300;
@@ -124,16 +143,15 @@ pub fn inverter(frame: &Frame, schematic: &Schematic) -> Result<Cell> {
             gate_metal.y1 + tech.m1_space <= bar_y - tech.cont / 2 - tech.m1_end,
             "pull-up gate metal runs into the A trunk"
         );
-        let g_via = pull_up.columns[0];
-        cell.draw(Layer::Metal1, Rect::new(g_via - tech.via1, gate_metal.y0, gate_metal.x0 + tech.cont, gate_metal.y1));
+        let g_via = pull_up.columns[pull_up.columns.len() - 1];
+        cell.draw(Layer::Metal1, Rect::new(gate_metal.x1 - tech.cont, gate_metal.y0, g_via + tech.via1, gate_metal.y1));
         via1(&mut cell, tech, g_via, gate_y);
-        cell.draw(Layer::Metal2, Rect::new(g_link - half, gate_y - half, g_via + half, gate_y + half));
+        cell.draw(Layer::Metal2, Rect::new(g_via - half, gate_y - half, g_link + half, gate_y + half));
 
         // PULL-UP DRAIN TO VDD OVER METAL3
         let near_track = pull_up.active.y1 - inset;
-        let far_track = pull_up.active.y0 + inset;
         ensure!(
-            far_track + tech.track + tech.mn_space <= near_track,
+            y_track + tech.track + tech.mn_space <= near_track,
             "{}: pull-up fingers too short for two Metal2 tracks",
             schematic.name
         );
@@ -143,11 +161,8 @@ pub fn inverter(frame: &Frame, schematic: &Schematic) -> Result<Cell> {
             cell.draw(Layer::Metal3, Rect::new(x - tech.strip, supply.y0, x + tech.strip, frame::VDD_BAND.0 + 500));
         }
 
-        // PULL-UP SOURCE ONTO Y
-        let jog = pull_up.right() + LINK_CLEARANCE + half;
-        strips_to_track(&mut cell, tech, pull_up, &sources(pull_up), far_track, &[jog])?;
-        cell.draw(Layer::Metal2, Rect::new(jog - half, far_track.min(y_track) - half, jog + half, far_track.max(y_track) + half));
-        cell.draw(Layer::Metal2, Rect::new(jog - half, y_track - half, pull_down.columns[1], y_track + half));
+        // PULL-UP SOURCE ONTO THE Y TRACK
+        strips_to_track(&mut cell, tech, pull_up, &sources(pull_up), y_track, &[pull_down.columns[1]])?;
     }
 
     // A TRUNK OVER THE GATE BARS

@@ -147,6 +147,66 @@ The first point meets the input capacitance ratio, the t90 ratio at every load a
 
 The speed-up is also below the schematic estimate of about 8, 18 and 26 percent at 0.3, 0.5 and 1.0 pF. Most of the gap is the twin. Against the best widest-finger twin (752 ps at 1.0 pF and tt) the same 528 ps would be a 30 percent gain, but that twin is not the fastest split at this input capacitance.
 
+## After extraction
+
+We simulated the two committed cells again from their extracted layouts, with the same testbench, loads and corners as the schematics. The figures come from these commands, run in the repository root on the layout of this commit:
+
+```
+make gds
+signoff extract signoff/sfcells.toml
+python3 study/first_point/run.py --netlists build/extracted
+```
+
+With `--netlists`, the script simulates sg13g2_inv_4 and the two cells from build/extracted/NAME.spice, skips the calibration and the grid, runs under build/study/first_point_extracted/ and writes study/first_point/extracted.csv. results.csv is left as it is. The speed-up, t90 ratio and input capacitance ratio are taken against the extracted twin, so both sides carry their own wiring. The netlist text is copied into each deck, because a run is reused while its deck is unchanged.
+
+What was simulated:
+
+- Magic netlists with one device per finger, the drawn drain and source areas and perimeters, and pre_layout=0 on every device, which removes the overlap allowance that the kit's models add for schematics
+- wiring capacitance only (lumped to the rails and between nets), with no wire, contact or via resistance
+- the driver chain, the receiver and sg13g2_inv_4 as schematic netlists from the kit, as before
+
+The first layout placed the pre-driver at x = 8 um and the output stage at x = 44 um, so the A trunk ran 36 um and G crossed the pull-up. Its extracted input capacitance was 1.23 times the twin's and its speed-up at 0.3 pF was negative. The cells are now drawn compact around the A riser at x = 40 um (pull-up, pre-driver, riser, output stage), and the figures below are those of the compact layout.
+
+| figure | corner | 0.3 pF | 0.5 pF | 1.0 pF |
+|---|---|---|---|---|
+| td_avg sf_inv_4 (ps) | tt | 228 | 320 | 550 |
+| td_avg twin (ps) | tt | 232 | 356 | 666 |
+| speed-up (percent) | tt | 1.8 | 10.4 | 17.5 |
+| t90 ratio | tt | 1.29 | 1.22 | 1.16 |
+| receiver delay sf_inv_4 / twin (ps) | tt | 315 / 310 | 424 / 451 | 686 / 790 |
+| energy per cycle sf_inv_4 / twin (pJ) | tt | 0.483 / 0.454 | 0.771 / 0.742 | 1.491 / 1.462 |
+| td_avg sf_inv_4 (ps) | ss | 373 | 527 | 915 |
+| td_avg twin (ps) | ss | 373 | 573 | 1072 |
+| speed-up (percent) | ss | 0.1 | 8.1 | 14.7 |
+| t90 ratio | ss | 1.30 | 1.23 | 1.17 |
+| receiver delay sf_inv_4 / twin (ps) | ss | 522 / 505 | 709 / 736 | 1151 / 1286 |
+| energy per cycle sf_inv_4 / twin (pJ) | ss | 0.392 / 0.368 | 0.625 / 0.601 | 1.208 / 1.184 |
+
+| figure | tt | ss |
+|---|---|---|
+| Cin sf_inv_4 / twin (fF) | 15.80 / 15.49 | 15.24 / 14.93 |
+| Cin ratio | 1.020 | 1.021 |
+| high level with 10 uA drawn (VDD) | 0.9942 | 0.9906 |
+| low level with 10 uA pushed in (VDD) | 0.0022 | 0.0038 |
+| gain over sg13g2_inv_4 at 1.0 pF (percent) | 16.3 | 13.5 |
+
+Both cells carry about 3 fF more on A than their schematics, most of it on the A riser that runs from the pad-side pin to the core-side pin under both bands. The kit's netlist of sg13g2_inv_4 carries no wiring, so the gain over it is not a like-for-like figure.
+
+Targets after extraction:
+
+| target | limit | tt | ss | result |
+|---|---|---|---|---|
+| Cin ratio to the twin | 0.95 to 1.05 | 1.020 | 1.021 | met |
+| t90 ratio at 0.3 pF | at most 1.25 | 1.29 | 1.30 | missed |
+| t90 ratio at 0.5 pF | at most 1.25 | 1.22 | 1.23 | met |
+| t90 ratio at 1.0 pF | at most 1.25 | 1.16 | 1.17 | met |
+| high and low level | 0.95 and 0.05 VDD | 0.9942, 0.0022 | 0.9906, 0.0038 | met |
+| speed-up at 0.3 pF | at least 5 percent | 1.8 | 0.1 | missed |
+| speed-up at 0.5 pF | at least 15 percent | 10.4 | 8.1 | missed |
+| speed-up at 1.0 pF | at least 25 percent | 17.5 | 14.7 | missed |
+
+The first point meets the aims of this step after extraction (input capacitance equal to the twin's and a t90 ratio into 1.0 pF under 1.25), but it misses every speed-up row and the t90 row at 0.3 pF. The wiring on G (the poly bar across the 16 pull-up fingers and the short Metal2 link) and the small pre-driver slow the rising edge at light load most. The sizing study of the next step has to run on extracted cells.
+
 ## Not covered here
 
-The ring oscillator, the NAND2, the extracted netlists and any corner other than tt and ss were not simulated for this point.
+The ring oscillator, the NAND2 and any corner other than tt and ss were not simulated for this point. The extracted netlists were simulated without wire resistance.
