@@ -26,7 +26,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - The delay bench rewards a sizing that loses in cascades (ring 0.3 to 26 percent slower than the twin ring).
      - high
      - The sizing study weighs every load, the time to 90 percent, the ring period and the receiver delay together.
-     - Release step 2: the delay and ring benches and the full study. The first point holds the time to 90 percent under 1.25 times the twin's at every load and prints the receiver delay (``doc/sizing.md``).
+     - Release step 2: the delay and ring benches and the full study. The first point, extracted, holds the time to 90 percent under 1.25 times the twin's at 0.5 and 1.0 pF but not at 0.3 pF (1.29 at tt), and its receiver delay is printed beside the twin's (``doc/sizing.md``, ``miss:inv_first_point``).
    * - 4
      - x = 40.000 is not the axis of most pads' core pins, so a cell beside an IOPadInOut has an open input.
      - medium
@@ -86,7 +86,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - Switching power is never measured, so a pull-up that conducts with the pull-down on every falling edge goes unseen.
      - medium
      - The delay and clk2q benches will print the supply energy per output cycle at every load beside the twin and the stock cell, and the sizing study will weigh it.
-     - Release steps 2 and 3; open as ``miss:energy_per_cycle``. The first point's schematic estimate is 0.016 pJ a cycle above the twin at tt.
+     - Release steps 2 and 3; open as ``miss:energy_per_cycle``. The first point, extracted, draws 0.029 pJ a cycle more than the twin at tt at every load (``doc/sizing.md``).
    * - S5
      - Nothing checks that the register twin's output stage has the same input capacitance, and a small twin flatters every register ratio.
      - medium
