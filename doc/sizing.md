@@ -88,6 +88,8 @@ The grid has four axes, listed in grid.toml:
 
 The pre-driver takes the input charge that XMPD and XMPP leave. Drawn widths are rounded to equal fingers on the 0.01 um grid, so 2.75 um becomes three fingers of 0.92 um (2.76 um). Of the 72 combinations, 28 leave a pre-driver of at least 0.30 um on both devices and were simulated. The objective is fixed: maximise the worst speed-up over the three loads and both corners, subject to a t90 ratio of at most 1.25 at every load and corner and an input capacitance ratio to the twin between 0.95 and 1.05 at both corners. 16 points meet the constraints. The best, XMPU 16 um, XMPP 2.75 um, XMPD share 0.36 and pre-driver ratio 0.25, has a worst-load speed-up of 6.3 percent. The next (XMPU 12 um, XMPP 3.00 um, share 0.39, ratio 0.35) has 6.2 percent. With XMPP at 2.75 um, a larger XMPD share (0.39 or 0.42) gives up to 8.0 percent, but its t90 ratio is 1.26 to 1.31.
 
+grid.toml is the third grid of this step. The axis bounds of the first two were moved after their results were seen (the first had only a widest-finger twin, the second landed 4 to 9 percent over the twin's input capacitance), while the objective stayed as stated. Their results are not kept.
+
 Note that the chosen point sits on the low edge of three axes (XMPP, XMPD share and pre-driver ratio). The grid was bounded by the 0.30 um minimum pre-driver width and by t90, and the full study should extend it below these edges.
 
 ## Results at the chosen point
@@ -135,9 +137,9 @@ Input capacitance, DC levels and standby current:
 
 The levels are taken with 10 uA drawn from Y when high and pushed into Y when low. With A high, XMPU, XMPP and XMPRE all leak, so the worst-state standby current is 3.1 times the twin's at tt and 2.5 times at ss.
 
-## Targets missed
+## Targets in schematic simulation
 
-The first point meets the input capacitance ratio, the t90 ratio at every load and corner, the output levels, the 15 percent gain over sg13g2_inv_4 at 1.0 pF and the 0.3 pF speed-up limit. The following are missed:
+In schematic simulation the first point meets the input capacitance ratio, the t90 ratio at every load and corner, the output levels, the 15 percent gain over sg13g2_inv_4 at 1.0 pF and the 0.3 pF speed-up limit. The following are missed:
 
 | figure | limit | tt | ss |
 |---|---|---|---|
