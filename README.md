@@ -47,18 +47,19 @@ The geometry core refuses a cell that breaks the abutment rule of `doc/frame.md`
 
 ## Step times
 
-The times below come from `.ci/run` on a clean clone with an empty HOME. The two-core run was pinned with `taskset -c 0,1` on commit e953164, the eight-core run used the whole machine on commit fc55e81. Sign-off runs its checks in parallel, so its per-check times overlap and add up to more than its total.
+The times below come from `.ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, on commit 8688bec. Sign-off runs its checks in parallel, so its per-check times overlap and add up to more than its total.
 
-| step | two cores | eight cores |
-|---|---|---|
-| tool and package check | 3 s | 2 s |
-| `make`: `cargo build --release` from scratch with crates fetched, then `sfcells build` | 68 s | 21 s |
-| `sfcells build` alone (8 cells, 4 LEF, 4 row netlists) | | 0.05 s |
-| unit tests: cargo (with its test build) and pytest | 23 s | 18 s |
-| `signoff run`, kit DRC of 8 cells | 26 s | 18 s |
-| `signoff run`, LVS and extraction | 21 s | 8 s |
-| `signoff run`, planted faults (2) | 35 s | 25 s |
-| `signoff run` in all | 62 s | 46 s |
-| `.ci/run` in all | 156 s | 87 s |
+| step | time |
+|---|---|
+| tool and package check | 4 s |
+| `make`: `cargo build --release` from scratch with crates fetched, then `sfcells build` | 55 s |
+| `sfcells build` alone (8 cells, 4 LEF, 4 row netlists) | 0.05 s |
+| unit tests: cargo (with its test build) and pytest | 23 s |
+| core-edge assemblies: three kit DRC runs side by side (`tests/edge/core_edge.py`) | 356 s |
+| `signoff run`, kit DRC of 8 cells | 26 s |
+| `signoff run`, LVS and extraction | 23 s |
+| `signoff run`, planted faults (2) | 36 s |
+| `signoff run` in all | 64 s |
+| `.ci/run` in all | 502 s |
 
-`signoff extract` alone takes 4 s for the 8 cells on eight cores.
+`sfcells build` alone and `signoff extract` (4 s for the 8 cells) were timed on eight cores.
