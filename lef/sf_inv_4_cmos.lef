@@ -1,3 +1,4 @@
+# sf_inv_4_cmos: written by `sfcells build` (crates/sfgeom/src/lefout.rs)
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -22,6 +22,7 @@ fn rect_line(out: &mut String, indent: &str, rect: &Rect) {
 /// LEF abstract of a block: size, pins on their metal, and every other metal shape as an obstruction.
 pub fn abstract_of(cell: &Cell) -> String {
     let mut out = String::new();
+    let _ = writeln!(out, "# {}: written by `sfcells build` (crates/sfgeom/src/lefout.rs)", cell.name);
     out.push_str("VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n");
     let _ = writeln!(out, "MACRO {}", cell.name);
     out.push_str("  CLASS BLOCK ;\n");
