@@ -29,8 +29,8 @@ MACRO sf_fill
   END VDD
   OBS
     LAYER Metal1 ;
-      RECT 0.440 1.550 79.560 3.850 ;
-      RECT 0.440 18.830 79.560 21.010 ;
+      RECT 0.300 1.550 79.700 3.850 ;
+      RECT 0.300 18.830 79.700 21.010 ;
     LAYER Metal2 ;
       RECT 0.000 1.200 80.000 4.200 ;
       RECT 0.000 18.480 80.000 21.480 ;

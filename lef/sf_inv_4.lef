@@ -46,8 +46,8 @@ MACRO sf_inv_4
   END VDD
   OBS
     LAYER Metal1 ;
-      RECT 0.440 1.550 39.400 3.850 ;
-      RECT 0.440 18.830 39.400 21.010 ;
+      RECT 0.300 1.550 39.400 3.850 ;
+      RECT 0.300 18.830 39.400 21.010 ;
       RECT 26.415 8.620 26.705 9.580 ;
       RECT 26.730 9.805 35.990 10.065 ;
       RECT 27.015 8.620 27.305 9.580 ;
@@ -92,8 +92,8 @@ MACRO sf_inv_4
       RECT 42.805 8.740 43.095 9.580 ;
       RECT 42.805 12.720 43.095 13.600 ;
       RECT 43.855 17.710 44.145 22.045 ;
-      RECT 44.600 1.550 79.560 3.850 ;
-      RECT 44.600 18.830 79.560 21.010 ;
+      RECT 44.600 1.550 79.700 3.850 ;
+      RECT 44.600 18.830 79.700 21.010 ;
     LAYER Metal2 ;
       RECT 0.000 1.200 80.000 4.200 ;
       RECT 0.000 18.480 80.000 21.480 ;

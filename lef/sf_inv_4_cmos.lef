@@ -46,8 +46,8 @@ MACRO sf_inv_4_cmos
   END VDD
   OBS
     LAYER Metal1 ;
-      RECT 0.440 1.550 39.400 3.850 ;
-      RECT 0.440 18.830 39.400 21.010 ;
+      RECT 0.300 1.550 39.400 3.850 ;
+      RECT 0.300 18.830 39.400 21.010 ;
       RECT 39.855 0.305 40.145 22.045 ;
       RECT 40.000 11.020 43.380 11.280 ;
       RECT 40.600 1.550 47.400 3.850 ;
@@ -68,8 +68,8 @@ MACRO sf_inv_4_cmos
       RECT 43.405 12.720 43.695 13.800 ;
       RECT 43.405 12.720 43.695 18.930 ;
       RECT 47.855 17.710 48.145 22.045 ;
-      RECT 48.600 1.550 79.560 3.850 ;
-      RECT 48.600 18.830 79.560 21.010 ;
+      RECT 48.600 1.550 79.700 3.850 ;
+      RECT 48.600 18.830 79.700 21.010 ;
     LAYER Metal2 ;
       RECT 0.000 1.200 80.000 4.200 ;
       RECT 0.000 18.480 80.000 21.480 ;

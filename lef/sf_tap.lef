@@ -29,8 +29,8 @@ MACRO sf_tap
   END VDD
   OBS
     LAYER Metal1 ;
-      RECT 0.440 1.550 79.560 3.850 ;
-      RECT 0.440 18.830 79.560 21.010 ;
+      RECT 0.300 1.550 79.700 3.850 ;
+      RECT 0.300 18.830 79.700 21.010 ;
       RECT 2.160 5.160 77.840 6.840 ;
       RECT 3.710 3.750 4.290 5.260 ;
       RECT 11.710 3.750 12.290 5.260 ;

@@ -111,8 +111,7 @@ pub fn mos(cell: &mut Cell, tech: &Tech, device: &Device, kind: Kind, x0: i64, g
         );
 
         // a strip on a narrow finger grows towards the rail until it holds M1_d
-        let least = (tech.m1_area + tech.strip - 1) / tech.strip;
-        let least = (least + tech.grid - 1) / tech.grid * tech.grid;
+        let least = tech.ceil((tech.m1_area + tech.strip - 1) / tech.strip);
         if strip.height() < least {
             match kind {
                 Kind::N => strip.y0 = strip.y1 - least,

@@ -35,6 +35,8 @@ pub struct Frame {
     /// Tap strips stop this far from each side, so that a lone cell or a row end keeps
     /// NW_e and pSD_c1 around them and two neighbours keep Act_b between them.
     pub tap_inset: i64,
+    /// Least distance of Metal1 that does not cross a side, from the abutment rule.
+    pub metal_keep_out: i64,
     pub pad_pin: Rect,
     pub tech: Tech,
 }
@@ -60,7 +62,14 @@ impl Frame {
         );
         let half_space = (tech.active_space + 1) / 2;
         let tap_inset = tech.ceil(kit.rules.nm("NW_e")?.max(kit.rules.nm("pSD_c1")?).max(half_space));
-        Ok(Frame { width, tap_inset, pad_pin, tech })
+        let metal_keep_out = AbutmentRule::new(&kit.rules, Frame::fixed_ranges())?.keep_out(Layer::Metal1);
+        Ok(Frame {
+            width,
+            tap_inset,
+            metal_keep_out,
+            pad_pin,
+            tech,
+        })
     }
 
     pub fn axis(&self) -> i64 {
@@ -94,7 +103,7 @@ impl Frame {
     pub fn draw(&self, cell: &mut Cell, crossings: &[i64]) {
         let tech = &self.tech;
         let width = self.width;
-        let keep = 2 * tech.m1_wide_space.max(tech.m1_space);
+        let keep = self.metal_keep_out;
 
         cell.draw_boundary();
 

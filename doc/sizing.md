@@ -151,7 +151,7 @@ The speed-up is also below the schematic estimate of about 8, 18 and 26 percent 
 
 ## After extraction
 
-We simulated the two committed cells again from their extracted layouts, with the same testbench, loads and corners as the schematics. The figures come from these commands, run in the repository root on the layout of this commit:
+We simulated the two committed cells again from their extracted layouts, with the same testbench, loads and corners as the schematics. The figures come from these commands, run in the repository root on the layout of commit e2d5baf:
 
 ```
 make gds
