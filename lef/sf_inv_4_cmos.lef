@@ -8,7 +8,7 @@ MACRO sf_inv_4_cmos
   ORIGIN 0.000 0.000 ;
   FOREIGN sf_inv_4_cmos 0.000 0.000 ;
   SIZE 80.000 BY 22.680 ;
-  SYMMETRY Y ;
+  SYMMETRY X Y R90 ;
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
@@ -23,6 +23,9 @@ MACRO sf_inv_4_cmos
     PORT
       LAYER Metal2 ;
         RECT 39.660 0.000 40.340 0.900 ;
+    END
+    PORT
+      LAYER Metal2 ;
         RECT 39.660 21.720 40.340 22.680 ;
     END
   END A

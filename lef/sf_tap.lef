@@ -8,7 +8,7 @@ MACRO sf_tap
   ORIGIN 0.000 0.000 ;
   FOREIGN sf_tap 0.000 0.000 ;
   SIZE 80.000 BY 22.680 ;
-  SYMMETRY Y ;
+  SYMMETRY X Y R90 ;
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;

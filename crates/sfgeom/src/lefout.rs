@@ -19,6 +19,35 @@ fn rect_line(out: &mut String, indent: &str, rect: &Rect) {
     );
 }
 
+/// Two rectangles are one piece of metal when they overlap or share an edge of some length.
+fn touching(a: &Rect, b: &Rect) -> bool {
+    let dx = a.x1.min(b.x1) - a.x0.max(b.x0);
+    let dy = a.y1.min(b.y1) - a.y0.max(b.y0);
+    dx >= 0 && dy >= 0 && (dx > 0 || dy > 0)
+}
+
+/// The separate pieces of a pin, each in the order its rectangles were drawn.
+fn pieces(rects: &[Rect]) -> Vec<Vec<&Rect>> {
+    let mut piece_of: Vec<usize> = (0..rects.len()).collect();
+    for i in 0..rects.len() {
+        for j in 0..i {
+            if touching(&rects[i], &rects[j]) && piece_of[i] != piece_of[j] {
+                let (from, to) = (piece_of[i].max(piece_of[j]), piece_of[i].min(piece_of[j]));
+                for piece in piece_of.iter_mut().filter(|piece| **piece == from) {
+                    *piece = to;
+                }
+            }
+        }
+    }
+    let mut firsts: Vec<usize> = piece_of.clone();
+    firsts.sort();
+    firsts.dedup();
+    firsts
+        .iter()
+        .map(|first| rects.iter().zip(&piece_of).filter(|(_, piece)| *piece == first).map(|(rect, _)| rect).collect())
+        .collect()
+}
+
 /// LEF abstract of a block: size, pins on their metal, and every other metal shape as an obstruction.
 pub fn abstract_of(cell: &Cell) -> String {
     let mut out = String::new();
@@ -29,8 +58,8 @@ pub fn abstract_of(cell: &Cell) -> String {
     out.push_str("  ORIGIN 0.000 0.000 ;\n");
     let _ = writeln!(out, "  FOREIGN {} 0.000 0.000 ;", cell.name);
     let _ = writeln!(out, "  SIZE {} BY {} ;", um(cell.width), um(cell.height));
-    // FN only: the pad side must keep facing the pads
-    out.push_str("  SYMMETRY Y ;\n");
+    // the pad side must face the pads, so each side of the die takes two of the eight (doc/frame.md)
+    out.push_str("  SYMMETRY X Y R90 ;\n");
 
     // PINS
     for pin in &cell.pins {
@@ -50,12 +79,14 @@ pub fn abstract_of(cell: &Cell) -> String {
         if pin.usage != PinUse::Signal {
             out.push_str("    SHAPE ABUTMENT ;\n");
         }
-        out.push_str("    PORT\n");
-        let _ = writeln!(out, "      LAYER {} ;", pin.layer.kit_name());
-        for rect in &pin.rects {
-            rect_line(&mut out, "        ", rect);
+        for piece in pieces(&pin.rects) {
+            out.push_str("    PORT\n");
+            let _ = writeln!(out, "      LAYER {} ;", pin.layer.kit_name());
+            for rect in piece {
+                rect_line(&mut out, "        ", rect);
+            }
+            out.push_str("    END\n");
         }
-        out.push_str("    END\n");
         let _ = writeln!(out, "  END {}", pin.name);
     }
 
@@ -106,6 +137,64 @@ mod tests {
         assert!(text.contains("RECT 39.660 0.000 40.340 0.900 ;"));
         assert!(text.contains("OBS\n    LAYER Metal1 ;\n      RECT 1.000 1.000 2.000 2.000 ;"));
         assert!(!text.contains("LAYER Metal2 ;\n      RECT 39.660"), "a pin shape must not be an obstruction");
+    }
+
+    fn ports_of(text: &str, pin: &str) -> Vec<String> {
+        let body = text.split(&format!("  PIN {pin}\n")).nth(1).unwrap();
+        let body = body.split(&format!("  END {pin}\n")).next().unwrap();
+        body.split("    PORT\n").skip(1).map(|port| port.split("    END\n").next().unwrap().to_string()).collect()
+    }
+
+    fn demo_with_pin(rects: &[Rect]) -> String {
+        let mut cell = Cell::new("demo", 80000, 22680);
+        for rect in rects {
+            cell.add_pin("A", Direction::Input, PinUse::Signal, Layer::Metal2, *rect);
+        }
+        abstract_of(&cell)
+    }
+
+    #[test]
+    fn separate_pieces_are_separate_ports() {
+        let text = demo_with_pin(&[Rect::new(39660, 0, 40340, 900), Rect::new(39660, 21720, 40340, 22680)]);
+        let ports = ports_of(&text, "A");
+        assert_eq!(ports.len(), 2);
+        assert!(ports[0].contains("RECT 39.660 0.000 40.340 0.900 ;"));
+        assert!(ports[1].contains("RECT 39.660 21.720 40.340 22.680 ;"));
+        assert!(ports.iter().all(|port| port.matches("LAYER Metal2 ;").count() == 1));
+    }
+
+    #[test]
+    fn touching_rectangles_stay_one_port() {
+        let edge = demo_with_pin(&[Rect::new(0, 0, 1000, 500), Rect::new(1000, 0, 2000, 500)]);
+        assert_eq!(ports_of(&edge, "A").len(), 1);
+        let overlap = demo_with_pin(&[Rect::new(0, 0, 1000, 500), Rect::new(500, 200, 700, 3000)]);
+        assert_eq!(ports_of(&overlap, "A").len(), 1);
+    }
+
+    #[test]
+    fn corners_alone_do_not_join() {
+        let text = demo_with_pin(&[Rect::new(0, 0, 1000, 500), Rect::new(1000, 500, 2000, 1000)]);
+        assert_eq!(ports_of(&text, "A").len(), 2);
+    }
+
+    #[test]
+    fn a_bridge_joins_pieces_in_any_order() {
+        let left = Rect::new(0, 0, 1000, 500);
+        let right = Rect::new(3000, 0, 4000, 500);
+        let bridge = Rect::new(900, 100, 3100, 400);
+        let far = Rect::new(9000, 0, 9500, 500);
+        for order in [[left, right, bridge, far], [bridge, far, right, left], [far, left, bridge, right]] {
+            let ports = ports_of(&demo_with_pin(&order), "A");
+            assert_eq!(ports.len(), 2, "order {order:?}");
+            let joined = ports.iter().find(|port| port.contains("RECT 0.900 0.100 3.100 0.400 ;")).unwrap();
+            assert_eq!(joined.matches("RECT").count(), 3);
+        }
+    }
+
+    #[test]
+    fn symmetry_allows_every_side_of_the_die() {
+        let text = demo_with_pin(&[Rect::new(39660, 0, 40340, 900)]);
+        assert!(text.contains("  SYMMETRY X Y R90 ;\n"));
     }
 
     #[test]
