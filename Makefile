@@ -1,8 +1,9 @@
 SFCELLS := target/release/sfcells
 PYTHON ?= python3
+export FLOW_HOME ?= /opt/orfs/flow
 ROWS := sf_row_inv_4 sf_row_inv_4_cmos sf_row_tap sf_row_fill
 
-.PHONY: all gds views test signoff check clean
+.PHONY: all gds views test example signoff check clean
 
 all: gds
 
@@ -18,7 +19,12 @@ views: gds
 test: gds
 	cargo test --release
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) examples/padring/run.py
 	$(PYTHON) tests/edge/core_edge.py
+
+# place and route the committed abstracts beside kit pads
+example:
+	$(PYTHON) examples/padring/run.py
 
 signoff: gds
 	signoff run signoff/sfcells.toml

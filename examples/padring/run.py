@@ -1,0 +1,183 @@
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+SCRIPT = Path(__file__).resolve().with_name("padring.tcl")
+PAIRS = 5  # pads whose p2c meets a pad-side A
+
+DONE = "sfcells example: done"
+VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (.*)\.$")
+NO_ACCESS = re.compile(r"^#(macroNoAp|stdCellPinNoAp)\s*=\s*(.*)$")
+MEETS = re.compile(r"^sfcells: A of \S+ meets p2c of \S+$")
+
+
+class ExampleError(Exception):
+    pass
+
+
+# LOG
+
+def log_problems(log, drc_report, failed_vias):
+    """Every reason the run does not count as clean; the reports are None when missing."""
+    problems = []
+    lines = log.splitlines()
+    if DONE not in lines:
+        problems.append(f"the run did not reach '{DONE}'")
+    for line in lines:
+        if line.startswith("[ERROR") or line.startswith("Error:"):
+            problems.append(line)
+        elif line.startswith("[WARNING DRT-6000]") or line.startswith("[WARNING PDN-"):
+            problems.append(line)
+
+    counts = [VIOLATIONS.match(line) for line in lines]
+    counts = [found.group(1) for found in counts if found]
+    if not counts:
+        problems.append("detailed routing printed no violation count")
+    elif not counts[-1].isdigit():
+        problems.append(f"unreadable violation count '{counts[-1]}'")
+    elif int(counts[-1]) != 0:
+        problems.append(f"detailed routing ended with {counts[-1]} violations")
+
+    access = {}
+    for line in lines:
+        found = NO_ACCESS.match(line)
+        if found:
+            access[found.group(1)] = found.group(2)
+    for name in ("macroNoAp", "stdCellPinNoAp"):
+        if name not in access:
+            problems.append(f"pin access printed no {name}")
+        elif access[name] != "0":
+            problems.append(f"pins without access: {name} = {access[name]}")
+
+    met = sum(1 for line in lines if MEETS.match(line))
+    if met != PAIRS:
+        problems.append(f"{met} pad-side pins meet their p2c, not {PAIRS}")
+
+    if drc_report is None:
+        problems.append("detailed routing wrote no DRC report")
+    elif drc_report.strip():
+        problems.append("the DRC report of detailed routing is not empty")
+    if failed_vias is not None and failed_vias.strip():
+        problems.append("pdngen reported vias it could not place")
+    return problems
+
+
+# TRACKS
+
+def track_always_on_pin(pin_width, wire_width, pitch):
+    """A wire centred on some track lies wholly on the pin wherever the pin is placed."""
+    return round(pin_width - wire_width, 6) >= round(pitch, 6)
+
+
+def core_side_pin_widths(lef_text):
+    height = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", lef_text, re.M)
+    if not height:
+        raise ExampleError("LEF has no SIZE")
+    top = float(height.group(2))
+    widths = {}
+    for pin, body in re.findall(r"^\s*PIN (\S+)\n(.*?)^\s*END \1\n", lef_text, re.M | re.S):
+        if "USE SIGNAL" not in body:
+            continue
+        for x0, y0, x1, y1 in re.findall(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", body):
+            if abs(float(y1) - top) < 1e-6:
+                widths.setdefault(pin, []).append(float(x1) - float(x0))
+    return widths
+
+
+def tech_metal2(tech_lef_text):
+    layer = re.search(r"^LAYER Metal2\n(.*?)^END Metal2", tech_lef_text, re.M | re.S)
+    if not layer:
+        raise ExampleError("technology LEF has no Metal2")
+    values = {}
+    for key in ("PITCH", "WIDTH"):
+        found = re.search(rf"^\s*{key}\s+([\d.]+)\s*;", layer.group(1), re.M)
+        if not found:
+            raise ExampleError(f"technology LEF has no Metal2 {key}")
+        values[key] = float(found.group(1))
+    return values
+
+
+def flow_metal2_pitch(make_tracks_text):
+    found = re.search(r"^make_tracks Metal2 .*-x_pitch ([\d.]+)", make_tracks_text, re.M)
+    if not found:
+        raise ExampleError("make_tracks.tcl sets no Metal2 x pitch")
+    return float(found.group(1))
+
+
+def track_report(lef_dir, tech_lef, make_tracks):
+    metal2 = tech_metal2(tech_lef.read_text())
+    pitches = {"technology LEF": metal2["PITCH"], "ORFS make_tracks": flow_metal2_pitch(make_tracks.read_text())}
+    lines, problems = [], []
+    lefs = sorted(lef_dir.glob("sf_*.lef"))
+    if not lefs:
+        raise ExampleError(f"no sfcells LEF in {lef_dir}")
+    for lef in lefs:
+        for pin, widths in core_side_pin_widths(lef.read_text()).items():
+            for width in widths:
+                for source, pitch in pitches.items():
+                    ok = track_always_on_pin(width, metal2["WIDTH"], pitch)
+                    lines.append(f"{lef.stem} {pin}: {width:.3f} wide, {source} pitch {pitch:.2f}: {'covered' if ok else 'NOT covered'}")
+                    if not ok:
+                        problems.append(lines[-1])
+    return lines, problems
+
+
+# RUN
+
+def main():
+    parser = argparse.ArgumentParser(description="Place and route the pad-ring example and judge its log.")
+    parser.add_argument("--results", default="build/padring")
+    parser.add_argument("--lef", default="lef", help="folder of sfcells LEF abstracts")
+    args = parser.parse_args()
+
+    try:
+        openroad = shutil.which("openroad")
+        if not openroad:
+            raise ExampleError("missing tool: openroad")
+        for name in ("PDK_ROOT", "FLOW_HOME"):
+            if not os.environ.get(name):
+                raise ExampleError(f"{name} is not set")
+        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref"
+        tech_lef = kit / "sg13g2_stdcell/lef/sg13g2_tech.lef"
+        make_tracks = Path(os.environ["FLOW_HOME"]) / "platforms/ihp-sg13g2/make_tracks.tcl"
+        for path in (tech_lef, make_tracks):
+            if not path.exists():
+                raise ExampleError(f"missing file: {path}")
+
+        lines, problems = track_report(ROOT / args.lef, tech_lef, make_tracks)
+        print("\n".join(lines))
+
+        results = ROOT / args.results
+        if results.exists():
+            shutil.rmtree(results)
+        results.mkdir(parents=True)
+        env = dict(os.environ, RESULTS_DIR=str(results), SFCELLS_LEF=args.lef)
+        run = subprocess.run([openroad, "-no_init", "-exit", str(SCRIPT)], cwd=ROOT, env=env,
+                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        log = run.stdout + run.stderr
+        (results / "run.log").write_text(log)
+        if run.returncode != 0:
+            problems.append(f"openroad exited {run.returncode}")
+
+        def read(name):
+            path = results / name
+            return path.read_text() if path.exists() else None
+
+        problems += log_problems(log, read("route_drc.rpt"), read("pdn_failed_vias.rpt"))
+    except (ExampleError, OSError) as error:
+        problems = [str(error)]
+
+    for problem in dict.fromkeys(problems):
+        repeats = problems.count(problem)
+        print(f"padring: {problem}" + (f" ({repeats} times)" if repeats > 1 else ""), file=sys.stderr)
+    print(f"padring: {'FAIL' if problems else 'PASS'} ({args.results}/run.log)")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

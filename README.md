@@ -2,7 +2,7 @@
 
 sfcells is a library of I/O-side cells for IHP SG13G2. The cells are placed in a row along the core side of the sg13g2_io pad ring, one per pad pitch, and drive long nets of 0.3 to 1.0 pF. Each logic cell has an NCMOS output: a CMOS pre-driver drives the gate of an sg13_lv_nmos pull-up (a source follower), and an sg13_lv_pmos in parallel takes the output the rest of the way to VDD. Every NCMOS cell has a CMOS twin of equal input capacitance, drawn and extracted the same way, and both are compared with the kit's sg13g2_inv_4 or sg13g2_dfrbp_1.
 
-Every cell is an 80 um by 22.68 um block with supply bands on Metal2 and Metal3 along both long sides, so that cells join their bands by abutment. The frame is described in [doc/frame.md](doc/frame.md), the first sizing point in [doc/sizing.md](doc/sizing.md) and the review findings in [doc/design_review.rst](doc/design_review.rst).
+Every cell is an 80 um by 22.68 um block with supply bands on Metal2 and Metal3 along both long sides, so that cells join their bands by abutment. The frame, the legal orientations on each side of the die and the way a block feeds the bands are described in [doc/frame.md](doc/frame.md), the first sizing point in [doc/sizing.md](doc/sizing.md) and the review findings in [doc/design_review.rst](doc/design_review.rst).
 
 ## Cells
 
@@ -30,6 +30,8 @@ make          # builds the library: GDS, LEF and the abutment rows under build/
 make check    # runs the unit tests and then sign-off
 ```
 
+`make example` places and routes the committed LEF abstracts beside sg13g2_IOPadIn pads in OpenROAD (`examples/padring`), with a power grid joined to the bands, and fails on any routing violation, DRT-6000 or PDN warning. `make test` runs it too.
+
 `.ci/run` installs what the tests need and runs `make` and `make check`. After a change to a generator or a schematic, `make views` copies the rebuilt LEF and row netlists to `lef/` and `cells/`, where sign-off compares them with every fresh build.
 
 ## Tools
@@ -37,6 +39,7 @@ make check    # runs the unit tests and then sign-off
 - Rust (cargo) for the geometry core in `crates/sfgeom` and the cell generators in `crates/sfcells`. GDS is written through the gds21 crate.
 - Python 3 with the klayout module and pytest, for the frame bench and its tests.
 - ngspice, Magic, netgen and KLayout, as installed on the machine.
+- OpenROAD and the ihp-sg13g2 platform of OpenROAD-flow-scripts (`$FLOW_HOME`, default /opt/orfs/flow), for the placement example.
 - `signoff`, the project's sign-off command. It runs the kit's DRC and LVS, extraction, the benches and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ## Layout

@@ -1,6 +1,6 @@
 # The cell frame
 
-Every sfcells cell is a block of one pad pitch by six core rows. The cells are placed in a row along the inner edge of the sg13g2_io pad ring, with the pad side (y = 0) facing the pads. A cell may be mirrored about its vertical axis (FN) and never about the horizontal one. Every number that the frame fixes is listed once below, in micrometres, and the generator takes them from `crates/sfcells/src/frame.rs`. Rule values come from the kit's rule file by name and are never typed in.
+Every sfcells cell is a block of one pad pitch by six core rows. The cells are placed in a row along the inner edge of the sg13g2_io pad ring, with the pad side (y = 0) facing the pads. Within a row a cell may be mirrored about its vertical axis (FN), never about the horizontal one, and a row on another side of the die is the same row turned (see Orientations). Every number that the frame fixes is listed once below, in micrometres, and the generator takes them from `crates/sfcells/src/frame.rs`. Rule values come from the kit's rule file by name and are never typed in.
 
 ## Numbers
 
@@ -16,7 +16,7 @@ Every sfcells cell is a block of one pad pitch by six core rows. The cells are p
 | pad-side pin rectangles | y = 0 to 0.900 | one Mn_e space short of the VSS band |
 | core-side pin rectangles | y = 21.720 to 22.680 | one Mn_e space clear of the VDD band |
 | pad-side data pin | x = 39.660 to 40.340, Metal2 | symmetric about x = 40.000 and covering the Metal2 p2c of sg13g2_IOPadIn (39.830 to 40.120, read from the kit's LEF) in N and FN |
-| core-side pin slots | centre at x = 4.000 k, Metal2, 0.680 wide | a 0.68 pin always covers a 0.48 pitch Metal2 track |
+| core-side pin slots | centre at x = 4.000 k, Metal2, 0.680 wide | a 0.20 wire on a 0.48 pitch Metal2 track always lies on the pin (see Routing in a block) |
 | NWell | y = 11.340 to 21.300, x = 0 to 80 | top edge kept 1.38 under the core edge (see below) |
 | pSD over the ptap strip | y = 1.200 to 4.200, x = 0 to 80 | |
 | pSD over the PMOS row | y = 11.340 to 18.180, x = 0 to 80 | |
@@ -47,3 +47,41 @@ This holds because our NWell and the core's NWell are both on VDD, so NW_b appli
 ## Signals across the bands
 
 Signals cross a band on Metal1, under the Metal2 and Metal3 band, through a gap in the tap strip's Metal1. Metal4 and above are free, so the core's straps can drop vias onto the Metal3 bands and the core router can pass over the row.
+
+## Orientations
+
+The pad side must face the pads, so on each side of the die two of the eight orientations are legal: the one that turns the pad side outwards and its mirror along the row.
+
+| side of the die | LEF/DEF | OpenROAD |
+|---|---|---|
+| south | N, FN | R0, MY |
+| north | S, FS | R180, MX |
+| west | E, FW | R270, MXR90 |
+| east | W, FE | R90, MYR90 |
+
+Every orientation is legal on one side, so the LEF declares `SYMMETRY X Y R90`, as the kit's pad macros do. The placer cannot tell the sides apart, so the cells are placed FIRM beside their pads, as the pads themselves are. In the kit's own orientations a pad on the south side is R0 and one on the west side is R270, and a cell takes the same orientation as its pad (or its mirror), which puts the pad-side A on the pad's p2c.
+
+## Routing in a block
+
+`examples/padring` is an OpenROAD script in the style of the ORFS scripts. It reads the kit's technology, stdcell and io LEFs and our abstracts, places sg13g2_IOPadIn pads with sf_inv_4 and sf_inv_4_cmos on their core side on the south side (N and FN) and on the west side (E and FW), joins the bands to a core grid, places six kit cells that drive and receive the core-side pins, and routes with the global and detailed routers. `make example` runs it, and `make test` runs it too. It fails on an error, a routing violation, a DRT-6000 warning, a PDN warning, a via that pdngen could not place, a pin without access, a pad-side A that does not meet its pad's p2c, or a missing `openroad`.
+
+Each separate piece of a pin is a PORT of its own. A pin whose pieces shared one PORT gave TritonRoute's DRT-6000 warning once for every instance and pin (224 times in the example with the abstracts of 90e68f4).
+
+OpenROAD lays the core rows on a 3.78 grid from the die origin. Our six-row cells line up with the core rows only when the pads' inner edge lies on that grid, so the example moves the ring 1.44 in from the die edge, which puts the inner edge at 181.44 (row 48). The core area starts at that edge, and `cut_rows` removes the six rows under each cell. The first core row above a south-side cell then starts exactly at our core edge.
+
+The bands are joined to the core grid by the straps that cross them. A south or north row runs its bands along x on Metal3 and takes vias from TopMetal1 straps, and an east or west row takes them from TopMetal2 straps. A macro grid that connects Metal3 to TopMetal2 makes pdngen cut the core's TopMetal1 straps over the cell to leave room for the via stacks, and with one grid for both layers the south cells got no via at all. Each pair of sides therefore gets a macro grid of its own that connects Metal3 to one strap layer only:
+
+```
+add_pdn_stripe -grid core -layer TopMetal1 -width 2.2 -pitch $pad_pitch -offset 18.9
+add_pdn_stripe -grid core -layer TopMetal2 -width 2.2 -pitch $pad_pitch -offset 18.9
+
+set sfcells {sf_inv_4 sf_inv_4_cmos sf_tap sf_fill}
+define_pdn_grid -name bands_ns -macro -cells $sfcells -orient {R0 MY R180 MX}
+add_pdn_connect -grid bands_ns -layers {Metal3 TopMetal1}
+define_pdn_grid -name bands_ew -macro -cells $sfcells -orient {R90 R270 MXR90 MYR90}
+add_pdn_connect -grid bands_ew -layers {Metal3 TopMetal2}
+```
+
+The straps repeat at the 80 um pad pitch with a VSS strap 20 um and a VDD strap 60 um into every cell, counted from the ring's inner corner. A strap that lands on the boundary of two cells leaves its via stack split between two instances, and pdngen refuses it.
+
+The core-side pin width is chosen for the technology LEF's Metal2 pitch of 0.48. A 0.20 wire centred on a track lies wholly on a 0.68 pin wherever the cell is placed, because 0.68 - 0.20 = 0.48. ORFS sets a Metal2 pitch of 0.42 in its `make_tracks.tcl` for this kit, which is finer and leaves 0.06 to spare. The example's runner prints this check for every core-side pin against both pitches before it starts OpenROAD.
