@@ -98,17 +98,17 @@ This table carries the findings of the design review of the architecture (rows 1
      - The Via1 sits low in the pin, so the Metal1 ends at 22.045 um.
      - ``tests/edge/core_edge.py`` (upright assembly clean after the fix, run by ``make test``).
    * - P2
-     - Pin A listed its pad-side and core-side rectangles in one PORT, and TritonRoute printed DRT-6000 ("Macro pin has more than 1 polygon") for every instance, 224 times in the pad-ring example with the abstracts of 90e68f4. Found by placing the abstracts in an OpenROAD block.
+     - Pin A listed its pad-side and core-side rectangles in one PORT, and TritonRoute printed DRT-6000 ("Macro pin has more than 1 polygon") for every instance, 404 times in the pad-ring example with the abstracts of 90e68f4. Found by placing the abstracts in an OpenROAD block.
      - low
      - The LEF writer groups a pin's rectangles into pieces that overlap or share an edge and writes each piece as a PORT of its own.
-     - ``separate_pieces_are_separate_ports``, ``touching_rectangles_stay_one_port``, ``corners_alone_do_not_join`` and ``a_bridge_joins_pieces_in_any_order`` in ``crates/sfgeom/src/lefout.rs``; ``make example`` fails on any DRT-6000 line and reports 224 with the abstracts of 90e68f4 (``python3 examples/padring/run.py --lef DIR``).
+     - ``separate_pieces_are_separate_ports``, ``touching_rectangles_stay_one_port``, ``corners_alone_do_not_join`` and ``a_bridge_joins_pieces_in_any_order`` in ``crates/sfgeom/src/lefout.rs``; ``make example`` fails on any DRT-6000 line and reports 404 with the abstracts of 90e68f4 (``python3 examples/padring/run.py --lef DIR``).
    * - P3
      - The LEF declared ``SYMMETRY Y``, so a placer could not rotate the cells for the left, right and top sides of the die, where the frame has the row rotated.
      - low
      - The LEF declares ``SYMMETRY X Y R90`` as the kit's pad macros do, and ``doc/frame.md`` lists the two orientations that are legal on each side.
-     - ``symmetry_allows_every_side_of_the_die`` in ``crates/sfgeom/src/lefout.rs``; ``make example`` places cells in N, FN, E and FW and checks that each pad-side A meets its pad's p2c.
+     - ``symmetry_allows_every_side_of_the_die`` in ``crates/sfgeom/src/lefout.rs``; ``make example`` places cells on all four sides in all eight orientations and checks that each pad-side A meets its pad's p2c.
    * - P4
      - The Metal3 bands touch neither the pads' supply rings nor the core rails, so a block had no documented way to feed them.
      - medium
      - ``examples/padring`` joins them to a core grid with pdngen: straps at the 80 um pad pitch, and one macro grid per pair of sides that connects Metal3 to the crossing TopMetal1 or TopMetal2 strap.
-     - ``make example`` (run by ``make test``), which fails on any PDN warning or any via that pdngen could not place.
+     - ``make example`` (run by ``make test``), which fails on any PDN warning, any via that pdngen could not place, and any cell whose VDD or VSS band takes no via.

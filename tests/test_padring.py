@@ -38,10 +38,11 @@ def test_one_violation_left_fails():
 
 def test_the_last_violation_count_decides():
     counts = [line for line in CLEAN.splitlines() if line.startswith("[INFO DRT-0199]")]
-    assert counts == ["[INFO DRT-0199]   Number of violations = 6.", "[INFO DRT-0199]   Number of violations = 0."]
+    assert counts[0] == "[INFO DRT-0199]   Number of violations = 18."
+    assert counts[-1] == "[INFO DRT-0199]   Number of violations = 0."
     assert problems() == []
-    swapped = CLEAN.replace(counts[0], "@").replace(counts[1], counts[0]).replace("@", counts[1])
-    assert problems(swapped) == ["detailed routing ended with 6 violations"]
+    swapped = CLEAN.replace(counts[0], "@").replace(counts[-1], counts[0]).replace("@", counts[-1])
+    assert problems(swapped) == ["detailed routing ended with 18 violations"]
 
 
 def test_garbled_or_missing_violation_count_fails():
@@ -84,8 +85,15 @@ def test_pin_without_access_fails():
 def test_a_pad_side_pin_that_misses_fails():
     lines = [line for line in CLEAN.splitlines() if "meets p2c of pad_w2" not in line]
     log = "\n".join(lines + ["Error: padring.tcl, 91 A of cell_w2 misses p2c of pad_w2"])
-    assert "4 pad-side pins meet their p2c, not 5" in problems(log)
+    assert "8 pad-side pins meet their p2c, not 9" in problems(log)
     assert "Error: padring.tcl, 91 A of cell_w2 misses p2c of pad_w2" in problems(log)
+
+
+def test_a_band_without_supply_vias_fails():
+    fed = "sfcells: cell_e1 takes 1 VDD vias on its band"
+    assert problems(replace_once(CLEAN, fed, "")) == ["23 bands take supply vias, not 24"]
+    assert problems(replace_once(CLEAN, fed, fed.replace("takes 1", "takes 0"))) == [
+        "23 bands take supply vias, not 24"]
 
 
 def test_stopped_or_empty_run_fails():

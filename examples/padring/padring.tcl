@@ -11,6 +11,10 @@ set pad_pitch 80.0
 # pads' inner edge lies on a row boundary (181.44, row 48) and each cell covers six rows
 set ring 1.44
 set inner [expr {$ring + $pad_length}]
+set cell_height 22.68
+# the core spans whole sites and rows, so the north and east rows line up like the south and west ones
+set die_width [expr {2 * $inner + 1167 * 0.48}]
+set die_height [expr {2 * $inner + 148 * 3.78}]
 
 # LIBRARIES
 # sfcells has no Liberty yet, so only the kit's cells are read with timing
@@ -28,20 +32,31 @@ link_design padring
 # FLOORPLAN
 # the core area starts at the pads' inner edge, and the rows under each sfcells cell are cut once it is placed
 initialize_floorplan -site CoreSite \
-  -die_area {0 0 760 640} \
-  -core_area [list $inner $inner 740 620]
+  -die_area [list 0 0 $die_width $die_height] \
+  -core_area [list $inner $inner [expr {$die_width - $inner}] [expr {$die_height - $inner}]]
 source $platform/make_tracks.tcl
 
 # PADS AND SFCELLS
 proc place_slot {pad cell side slot orient_pad orient_cell} {
-  global ring inner pad_pitch
+  global ring inner pad_length pad_pitch cell_height die_width die_height
   set along [expr {$inner + $slot * $pad_pitch}]
-  if {$side == "south"} {
-    set pad_xy [list $along $ring]
-    set cell_xy [list $along $inner]
-  } else {
-    set pad_xy [list $ring $along]
-    set cell_xy [list $inner $along]
+  switch $side {
+    south {
+      set pad_xy [list $along $ring]
+      set cell_xy [list $along $inner]
+    }
+    west {
+      set pad_xy [list $ring $along]
+      set cell_xy [list $inner $along]
+    }
+    north {
+      set pad_xy [list $along [expr {$die_height - $ring - $pad_length}]]
+      set cell_xy [list $along [expr {$die_height - $inner - $cell_height}]]
+    }
+    east {
+      set pad_xy [list [expr {$die_width - $ring - $pad_length}] $along]
+      set cell_xy [list [expr {$die_width - $inner - $cell_height}] $along]
+    }
   }
   if {$pad != ""} {
     place_inst -name $pad -location $pad_xy -orientation $orient_pad -status FIRM
@@ -60,6 +75,10 @@ place_slot pad_s5 ""      south 5 R0 R0
 place_slot pad_w1 cell_w1 west 1 R270 R270
 place_slot pad_w2 cell_w2 west 2 R270 MXR90
 place_slot pad_w3 cell_w3 west 3 R270 R270
+place_slot pad_n1 cell_n1 north 1 R180 R180
+place_slot pad_n2 cell_n2 north 2 R180 MX
+place_slot pad_e1 cell_e1 east 1 R90 R90
+place_slot pad_e2 cell_e2 east 2 R90 MYR90
 place_io_terminals {pad_*/pad}
 cut_rows
 
@@ -84,7 +103,10 @@ proc touching {a b} {
   return [expr {$dx >= 0 && $dy >= 0 && ($dx > 0 || $dy > 0)}]
 }
 
-foreach {pad cell} {pad_s0 cell_s0 pad_s1 cell_s1 pad_s2 cell_s2 pad_w1 cell_w1 pad_w2 cell_w2} {
+foreach {pad cell} {
+  pad_s0 cell_s0 pad_s1 cell_s1 pad_s2 cell_s2 pad_w1 cell_w1 pad_w2 cell_w2
+  pad_n1 cell_n1 pad_n2 cell_n2 pad_e1 cell_e1 pad_e2 cell_e2
+} {
   set met 0
   foreach p2c [metal2_boxes $pad/p2c] {
     foreach a [metal2_boxes $cell/A] {
@@ -122,8 +144,45 @@ define_pdn_grid -name bands_ew -macro -cells $sfcells -orient {R90 R270 MXR90 MY
 add_pdn_connect -grid bands_ew -layers {Metal3 TopMetal2}
 pdngen -failed_via_report $results/pdn_failed_vias.rpt
 
+# every cell must take at least one via from each supply onto its bands
+proc band_vias {inst net} {
+  set box [$inst getBBox]
+  set count 0
+  foreach swire [[[ord::get_db_block] findNet $net] getSWires] {
+    foreach sbox [$swire getWires] {
+      if {![$sbox isVia]} {
+        continue
+      }
+      set via [$sbox getBlockVia]
+      if {$via == "NULL"} {
+        set via [$sbox getTechVia]
+      }
+      set x [expr {([$sbox xMin] + [$sbox xMax]) / 2}]
+      set y [expr {([$sbox yMin] + [$sbox yMax]) / 2}]
+      if {[[$via getBottomLayer] getName] == "Metal3"
+          && $x > [$box xMin] && $x < [$box xMax] && $y > [$box yMin] && $y < [$box yMax]} {
+        incr count
+      }
+    }
+  }
+  return $count
+}
+
+foreach inst [[ord::get_db_block] getInsts] {
+  if {[lsearch $sfcells [[$inst getMaster] getName]] < 0} {
+    continue
+  }
+  foreach net {VDD VSS} {
+    set count [band_vias $inst $net]
+    if {$count == 0} {
+      error "[$inst getName] takes no $net via on its band"
+    }
+    puts "sfcells: [$inst getName] takes $count $net vias on its band"
+  }
+}
+
 # CORE CELLS
-# the global placer diverges (GPL-0305) on six cells in a core this large, so each starts
+# the global placer diverges (GPL-0305) on seven cells in a core this large, so each starts
 # beside the pins it serves and the detailed placer puts it on a legal site
 foreach {inst x y} {
   core_rx   222 206
@@ -131,6 +190,7 @@ foreach {inst x y} {
   core_nor  230 270
   core_xor  230 330
   core_and  440 206
+  core_four 600 600
   core_out  560 186
 } {
   place_inst -name $inst -location [list $x $y] -status PLACED

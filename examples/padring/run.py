@@ -4,16 +4,19 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = Path(__file__).resolve().with_name("padring.tcl")
-PAIRS = 5  # pads whose p2c meets a pad-side A
+PAIRS = 9  # pads whose p2c meets a pad-side A
+CELLS = 12  # sfcells instances, each fed on VDD and VSS
 
 DONE = "sfcells example: done"
 VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (.*)\.$")
 NO_ACCESS = re.compile(r"^#(macroNoAp|stdCellPinNoAp)\s*=\s*(.*)$")
 MEETS = re.compile(r"^sfcells: A of \S+ meets p2c of \S+$")
+FED = re.compile(r"^sfcells: \S+ takes [1-9]\d* (VDD|VSS) vias on its band$")
 
 
 class ExampleError(Exception):
@@ -57,6 +60,9 @@ def log_problems(log, drc_report, failed_vias):
     met = sum(1 for line in lines if MEETS.match(line))
     if met != PAIRS:
         problems.append(f"{met} pad-side pins meet their p2c, not {PAIRS}")
+    fed = sum(1 for line in lines if FED.match(line))
+    if fed != 2 * CELLS:
+        problems.append(f"{fed} bands take supply vias, not {2 * CELLS}")
 
     if drc_report is None:
         problems.append("detailed routing wrote no DRC report")
@@ -157,8 +163,10 @@ def main():
             shutil.rmtree(results)
         results.mkdir(parents=True)
         env = dict(os.environ, RESULTS_DIR=str(results), SFCELLS_LEF=args.lef)
+        start = time.monotonic()
         run = subprocess.run([openroad, "-no_init", "-exit", str(SCRIPT)], cwd=ROOT, env=env,
                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        print(f"padring: openroad ran {time.monotonic() - start:.1f} s")
         log = run.stdout + run.stderr
         (results / "run.log").write_text(log)
         if run.returncode != 0:

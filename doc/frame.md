@@ -63,11 +63,11 @@ Every orientation is legal on one side, so the LEF declares `SYMMETRY X Y R90`, 
 
 ## Routing in a block
 
-`examples/padring` is an OpenROAD script in the style of the ORFS scripts. It reads the kit's technology, stdcell and io LEFs and our abstracts, places sg13g2_IOPadIn pads with sf_inv_4 and sf_inv_4_cmos on their core side on the south side (N and FN) and on the west side (E and FW), joins the bands to a core grid, places six kit cells that drive and receive the core-side pins, and routes with the global and detailed routers. `make example` runs it, and `make test` runs it too. It fails on an error, a routing violation, a DRT-6000 warning, a PDN warning, a via that pdngen could not place, a pin without access, a pad-side A that does not meet its pad's p2c, or a missing `openroad`.
+`examples/padring` is an OpenROAD script in the style of the ORFS scripts. It reads the kit's technology, stdcell and io LEFs and our abstracts, places sg13g2_IOPadIn pads with sf_inv_4 and sf_inv_4_cmos on their core side on all four sides of the die, in all eight orientations of the table above, joins the bands to a core grid, places seven kit cells that drive and receive the core-side pins, and routes with the global and detailed routers. `make example` runs it, and `make test` runs it too. It fails on an error, a routing violation, a DRT-6000 warning, a PDN warning, a via that pdngen could not place, a cell band without a via from its supply, a pin without access, a pad-side A that does not meet its pad's p2c, or a missing `openroad`.
 
-Each separate piece of a pin is a PORT of its own. A pin whose pieces shared one PORT gave TritonRoute's DRT-6000 warning once for every instance and pin (224 times in the example with the abstracts of 90e68f4).
+Each separate piece of a pin is a PORT of its own. A pin whose pieces shared one PORT gave TritonRoute's DRT-6000 warning again and again (404 times in the example with the abstracts of 90e68f4).
 
-OpenROAD lays the core rows on a 3.78 grid from the die origin. Our six-row cells line up with the core rows only when the pads' inner edge lies on that grid, so the example moves the ring 1.44 in from the die edge, which puts the inner edge at 181.44 (row 48). The core area starts at that edge, and `cut_rows` removes the six rows under each cell. The first core row above a south-side cell then starts exactly at our core edge.
+OpenROAD lays the core rows on a 3.78 grid from the die origin. Our six-row cells line up with the core rows only when the pads' inner edge lies on that grid, so the example moves the ring 1.44 in from the die edge, which puts the inner edge at 181.44 (row 48), and makes the core a whole number of rows high (148) and of sites wide. The core area starts at the pads' inner edges, and `cut_rows` removes the six rows under each cell. The first core row above a south-side cell, and the last one below a north-side cell, then meet our core edge exactly.
 
 The bands are joined to the core grid by the straps that cross them. A south or north row runs its bands along x on Metal3 and takes vias from TopMetal1 straps, and an east or west row takes them from TopMetal2 straps. A macro grid that connects Metal3 to TopMetal2 makes pdngen cut the core's TopMetal1 straps over the cell to leave room for the via stacks, and with one grid for both layers the south cells got no via at all. Each pair of sides therefore gets a macro grid of its own that connects Metal3 to one strap layer only:
 
