@@ -17,9 +17,13 @@ views: gds
 	for row in $(ROWS); do mkdir -p cells/$$row && cp build/rows/$$row.spice cells/$$row/$$row.spice; done
 
 test: gds
+	@date -u +"== %H:%M:%S  cargo test"
 	cargo test --release
+	@date -u +"== %H:%M:%S  pytest"
 	$(PYTHON) -m pytest -q tests
+	@date -u +"== %H:%M:%S  pad-ring example"
 	$(PYTHON) examples/padring/run.py
+	@date -u +"== %H:%M:%S  core-edge assemblies"
 	$(PYTHON) tests/edge/core_edge.py
 
 # place and route the committed abstracts beside kit pads
