@@ -50,19 +50,21 @@ The geometry core refuses a cell that breaks the abutment rule of `doc/frame.md`
 
 ## Step times
 
-The times below come from `.ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, on commit 8688bec. Sign-off runs its checks in parallel, so its per-check times overlap and add up to more than its total.
+The times below come from `.ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, on commit fc0b6bf. Sign-off runs its checks in parallel, so its per-check times overlap and add up to more than its total.
 
 | step | time |
 |---|---|
-| tool and package check | 4 s |
-| `make`: `cargo build --release` from scratch with crates fetched, then `sfcells build` | 55 s |
+| tool and package check | 2 s |
+| `make`: `cargo build --release` from scratch with crates fetched, then `sfcells build` | 34 s |
 | `sfcells build` alone (8 cells, 4 LEF, 4 row netlists) | 0.05 s |
-| unit tests: cargo (with its test build) and pytest | 23 s |
-| core-edge assemblies: three kit DRC runs side by side (`tests/edge/core_edge.py`) | 356 s |
-| `signoff run`, kit DRC of 8 cells | 26 s |
-| `signoff run`, LVS and extraction | 23 s |
-| `signoff run`, planted faults (2) | 36 s |
-| `signoff run` in all | 64 s |
-| `.ci/run` in all | 502 s |
+| unit tests: cargo, with its test build | 5 s |
+| unit tests: pytest | 9 s |
+| pad-ring example (`make example`), OpenROAD alone 3.9 s | 4 s |
+| core-edge assemblies: three kit DRC runs side by side (`tests/edge/core_edge.py`) | 180 s |
+| `signoff run`, kit DRC of 8 cells | 15 s |
+| `signoff run`, LVS and extraction | 16 s |
+| `signoff run`, planted faults (2) | 22 s |
+| `signoff run` in all | 39 s |
+| `.ci/run` in all | 273 s |
 
-`sfcells build` alone and `signoff extract` (4 s for the 8 cells) were timed on eight cores.
+`sfcells build` alone and `signoff extract` (4 s for the 8 cells) were timed on eight cores at 8688bec.
