@@ -58,13 +58,19 @@ proc place_slot {pad cell side slot orient_pad orient_cell} {
       set cell_xy [list [expr {$die_width - $inner - $cell_height}] $along]
     }
   }
-  if {$pad != ""} {
-    place_inst -name $pad -location $pad_xy -orientation $orient_pad -status FIRM
+  place_inst -name $pad -location $pad_xy -orientation $orient_pad -status FIRM
+  if {$cell == ""} {
+    return
   }
-  if {$cell != ""} {
-    place_inst -name $cell -location $cell_xy -orientation $orient_cell -status FIRM
+  place_inst -name $cell -location $cell_xy -orientation $orient_cell -status FIRM
+
+  # only IOPadIn puts its p2c under the pad-side A
+  if {[[[[ord::get_db_block] findInst $pad] getMaster] getName] == "sg13g2_IOPadIn"} {
+    lappend ::abutted $pad $cell
   }
 }
+
+set abutted {}
 
 place_slot pad_s0 cell_s0 south 0 R0 R0
 place_slot pad_s1 cell_s1 south 1 R0 MY
@@ -103,10 +109,7 @@ proc touching {a b} {
   return [expr {$dx >= 0 && $dy >= 0 && ($dx > 0 || $dy > 0)}]
 }
 
-foreach {pad cell} {
-  pad_s0 cell_s0 pad_s1 cell_s1 pad_s2 cell_s2 pad_w1 cell_w1 pad_w2 cell_w2
-  pad_n1 cell_n1 pad_n2 cell_n2 pad_e1 cell_e1 pad_e2 cell_e2
-} {
+foreach {pad cell} $abutted {
   set met 0
   foreach p2c [metal2_boxes $pad/p2c] {
     foreach a [metal2_boxes $cell/A] {
