@@ -20,7 +20,7 @@ test: gds
 	@date -u +"== %H:%M:%S  cargo test"
 	cargo test --release
 	@date -u +"== %H:%M:%S  pytest"
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/hand
 	@date -u +"== %H:%M:%S  pad-ring example"
 	$(PYTHON) examples/padring/run.py
 	@date -u +"== %H:%M:%S  core-edge assemblies"
@@ -33,9 +33,12 @@ example:
 signoff: gds
 	signoff run signoff/sfcells.toml
 
+# the hand checks and the energy-delay rows read the runs that sign-off leaves
 check: test
 	@date -u +"== %H:%M:%S  signoff run"
 	signoff run signoff/sfcells.toml
+	@date -u +"== %H:%M:%S  hand checks of the benches"
+	$(PYTHON) -m pytest -q -rxX tests/hand
 
 clean:
 	rm -rf build

@@ -1,14 +1,14 @@
 import argparse
 import math
 import os
-import re
 import sys
-import xml.etree.ElementTree as ElementTree
+from pathlib import Path
 
 import klayout.db as db
 
-LAYER_TABLE = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import sfkit
+
 BAND_LAYERS = ("Metal2", "Metal3")
 PIN_LAYER = "Metal3"
 BANDS = ("VDD", "VSS")
@@ -18,71 +18,12 @@ class BenchError(Exception):
     pass
 
 
-# KIT DATA
-
-def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    return root
-
-
 def read_text(path, what):
     try:
         with open(path, encoding="utf-8") as handle:
             return handle.read()
     except (OSError, UnicodeDecodeError) as error:
         raise BenchError(f"cannot read {what} {path}: {error}") from error
-
-
-def layer_table(root=None):
-    path = os.path.join(root or kit_root(), LAYER_TABLE)
-    try:
-        tree = ElementTree.fromstring(read_text(path, "layer table"))
-    except ElementTree.ParseError as error:
-        raise BenchError(f"cannot parse layer table {path}: {error}") from error
-
-    layers = {}
-    for entry in tree.iter("properties"):
-        name = (entry.findtext("name") or "").strip()
-        source = (entry.findtext("source") or "").strip().split("@")[0]
-        match = re.fullmatch(r"(\d+)/(\d+)", source)
-        if name and match:
-            layers.setdefault(name, (int(match.group(1)), int(match.group(2))))
-    return layers
-
-
-def drawing_layer(name, root=None):
-    layers = layer_table(root)
-    key = f"{name}.drawing"
-    if key not in layers:
-        raise BenchError(f"layer table has no {key}")
-    return layers[key]
-
-
-def lef_tokens(text):
-    # Split ';' off its neighbour, since "RECT 0 1 2 3;" is legal LEF.
-    return re.sub(r"#[^\n]*", "", text).replace(";", " ; ").split()
-
-
-def sheet_resistance(name, root=None):
-    path = os.path.join(root or kit_root(), TECH_LEF)
-    tokens = lef_tokens(read_text(path, "technology LEF"))
-
-    index = 0
-    while index < len(tokens) - 1:
-        if tokens[index] == "LAYER" and tokens[index + 1] == name:
-            end = index + 2
-            while end < len(tokens) - 1 and not (tokens[end] == "END" and tokens[end + 1] == name):
-                if tokens[end:end + 2] == ["RESISTANCE", "RPERSQ"]:
-                    try:
-                        return float(tokens[end + 2])
-                    except (IndexError, ValueError) as error:
-                        raise BenchError(f"bad RPERSQ for {name} in {path}") from error
-                end += 1
-            break
-        index += 1
-    raise BenchError(f"no RESISTANCE RPERSQ for {name} in {path}")
 
 
 # CELL LEF
@@ -97,7 +38,7 @@ def number(token, path):
 def read_cell_lef(path, cell):
     if not os.path.isfile(path):
         raise BenchError(f"LEF {path} is missing")
-    tokens = lef_tokens(read_text(path, "LEF"))
+    tokens = sfkit.lef_tokens(read_text(path, "LEF"))
 
     size = None
     pins = {}
@@ -185,9 +126,8 @@ def read_layout(path, cell):
     raise BenchError(f"{path}: cannot pick the top cell among {len(tops)}")
 
 
-def layer_region(layout, top, layer_name, root=None):
-    number_pair = drawing_layer(layer_name, root)
-    index = layout.find_layer(db.LayerInfo(*number_pair))
+def layer_region(layout, top, layer_name):
+    index = layout.find_layer(db.LayerInfo(*sfkit.layer(layer_name)))
     region = db.Region()
     if index is not None:
         region = db.Region(top.begin_shapes_rec(index))
@@ -263,7 +203,7 @@ def short_name(cell):
     return cell[3:] if cell.startswith("sf_") else cell
 
 
-def cell_figures(cell, gds_dir, lef_dir, root=None):
+def cell_figures(cell, gds_dir, lef_dir):
     lef_path = os.path.join(lef_dir, f"{cell}.lef")
     gds_path = os.path.join(gds_dir, f"{cell}.gds")
     (width, _), pins = read_cell_lef(lef_path, cell)
@@ -271,7 +211,7 @@ def cell_figures(cell, gds_dir, lef_dir, root=None):
 
     layers = {}
     for layer_name in BAND_LAYERS:
-        layers[layer_name] = (layer_region(layout, top, layer_name, root), sheet_resistance(layer_name, root))
+        layers[layer_name] = (layer_region(layout, top, layer_name), sfkit.sheet_resistance(layer_name))
 
     figures = {}
     for band in BANDS:
@@ -323,22 +263,22 @@ def main(argv=None):
 
     # Under signoff the extracted netlist names the cells, so the figures are theirs.
     try:
-        root = kit_root()
+        sfkit.root()  # refuse a missing kit before the first cell
         if options.cells:
             cells = options.cells
         elif options.netlist:
             cells = netlist_cells(options.netlist)
         else:
             cells = ["sf_tap", "sf_fill"]
-    except BenchError as error:
+    except (BenchError, sfkit.KitError) as error:
         print(f"frame: {error}", file=sys.stderr)
         return 1
 
     failed = False
     for cell in cells:
         try:
-            figures = cell_figures(cell, options.gds_dir, options.lef_dir, root)
-        except BenchError as error:
+            figures = cell_figures(cell, options.gds_dir, options.lef_dir)
+        except (BenchError, sfkit.KitError) as error:
             print(f"frame: {cell}: {error}", file=sys.stderr)
             failed = True
             continue

@@ -11,6 +11,9 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+import sfkit
+
 BENCH = ROOT / "benches" / "frame.py"
 LIMITS = ROOT / "signoff" / "sfcells.limits.toml"
 
@@ -31,10 +34,10 @@ FIGURE = re.compile(r"^([a-z0-9_]+) = (-?\d+\.\d{4})$")
 
 @pytest.fixture
 def kit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, and the frame bench tests need the ihp-sg13g2 kit")
-    return root
+    try:
+        return sfkit.root()
+    except sfkit.KitError as error:
+        pytest.fail(f"the frame bench tests need the kit: {error}")
 
 
 @pytest.fixture
@@ -61,7 +64,7 @@ def write_gds(path, cell, shapes, child_shapes=()):
 
     def draw(target, items):
         for layer, (x1, y1, x2, y2) in items:
-            index = layout.layer(*frame.drawing_layer(layer))
+            index = layout.layer(*sfkit.layer(layer))
             target.shapes(index).insert(db.DBox(x1, y1, x2, y2))
 
     draw(top, shapes)
@@ -141,7 +144,7 @@ def layer_resistances(work, cell, span):
     values = {}
     for layer in LAYERS:
         region = frame.layer_region(layout, top, layer)
-        rho = frame.sheet_resistance(layer)
+        rho = sfkit.sheet_resistance(layer)
         values[layer] = frame.band_resistance(region, width, span[0], span[1], rho, layout.dbu)
     return values
 
@@ -154,11 +157,6 @@ def assert_failed(result, figures, missing):
 
 
 # PLAIN BAND
-
-def test_kit_sheet_resistance(kit):
-    for layer in LAYERS:
-        assert frame.sheet_resistance(layer) == pytest.approx(HAND_RPERSQ)
-
 
 def test_plain_band_each_layer(work):
     make_cell(work, "sf_tap", plain_bands())
@@ -338,7 +336,7 @@ def test_pdk_root_unset(work):
     result, figures = run_bench(work, env=env)
 
     assert_failed(result, figures, ["tap_vdd_band_ohm", "tap_vss_band_ohm"])
-    assert "PDK_ROOT" in result.stderr
+    assert "frame: PDK_ROOT is not set" in result.stderr
 
 
 # METAL OUTSIDE THE BAND

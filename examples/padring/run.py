@@ -8,6 +8,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+import sfkit
+
 SCRIPT = Path(__file__).resolve().with_name("padring.tcl")
 PAIRS = 9  # pads whose p2c meets a pad-side A
 CELLS = 12  # sfcells instances, each fed on VDD and VSS
@@ -145,15 +148,12 @@ def main():
         openroad = shutil.which("openroad")
         if not openroad:
             raise ExampleError("missing tool: openroad")
-        for name in ("PDK_ROOT", "FLOW_HOME"):
-            if not os.environ.get(name):
-                raise ExampleError(f"{name} is not set")
-        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref"
-        tech_lef = kit / "sg13g2_stdcell/lef/sg13g2_tech.lef"
+        tech_lef = sfkit.path("tech_lef")
+        if not os.environ.get("FLOW_HOME"):
+            raise ExampleError("FLOW_HOME is not set")
         make_tracks = Path(os.environ["FLOW_HOME"]) / "platforms/ihp-sg13g2/make_tracks.tcl"
-        for path in (tech_lef, make_tracks):
-            if not path.exists():
-                raise ExampleError(f"missing file: {path}")
+        if not make_tracks.exists():
+            raise ExampleError(f"missing file: {make_tracks}")
 
         lines, problems = track_report(ROOT / args.lef, tech_lef, make_tracks)
         print("\n".join(lines))
@@ -177,7 +177,7 @@ def main():
             return path.read_text() if path.exists() else None
 
         problems += log_problems(log, read("route_drc.rpt"), read("pdn_failed_vias.rpt"))
-    except (ExampleError, OSError) as error:
+    except (ExampleError, sfkit.KitError, OSError) as error:
         problems = [str(error)]
 
     for problem in dict.fromkeys(problems):

@@ -3,9 +3,7 @@ import argparse
 import concurrent.futures
 import csv
 import math
-import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -13,12 +11,10 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT))
+import sfkit
+
 BUILD = ROOT / "build" / "study" / "first_point"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 JOBS = 3
 COMMITTED = ["sf_inv_4", "sf_inv_4_cmos"]
 
@@ -81,7 +77,7 @@ def tag(load):
     return f"{load:.1f}".replace(".", "p")
 
 
-def deck(title, dut_lines, corner, setup):
+def deck(title, dut_lines, corner, setup, kit_files):
     vdd = corner["vdd"]
     half = 0.5 * vdd
     ninety = 0.9 * vdd
@@ -90,8 +86,8 @@ def deck(title, dut_lines, corner, setup):
     stop = EDGE_NS + PERIOD_NS
     out = [
         f"* {title}",
-        f".lib {MODELS} {corner['models']}",
-        f".include {STDCELL}",
+        f".lib {kit_files['models']} {corner['models']}",
+        f".include {kit_files['stdcell']}",
         *dut_lines,
         f".temp {corner['temp']}",
         "",
@@ -165,7 +161,7 @@ MEAS = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
 
 
 def run(job):
-    folder, text = job
+    folder, text, env = job
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "ngspice.log"
     deck_file = folder / "bench.sp"
@@ -173,8 +169,7 @@ def run(job):
         if "Total analysis time" in log.read_text():
             return parse(log)
     deck_file.write_text(text)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    sfkit.copy_spiceinit(folder)
     with open(log, "w") as stream:
         subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=env,
                        stdout=stream, stderr=subprocess.STDOUT, check=False)
@@ -249,6 +244,14 @@ def main():
     args = parser.parse_args()
     out = args.out or HERE / ("extracted.csv" if args.netlists else "results.csv")
 
+    try:
+        kit_files = {"models": sfkit.path("models_lv"), "stdcell": sfkit.path("stdcell_spice")}
+        sfkit.path("spiceinit")  # copied into every run folder
+        env = sfkit.ngspice_env()
+    except sfkit.KitError as error:
+        print(f"first_point: {error}", file=sys.stderr)
+        return 1
+
     setup = tomllib.loads(args.grid.read_text())
     limits = setup["finger"]
     corners = setup["corners"]
@@ -258,7 +261,7 @@ def main():
         for name, kind, sizes, dut in points:
             for corner_name, corner in corners.items():
                 folder = build / name / corner_name
-                jobs.append((folder, deck(f"{name} {corner_name}", dut, corner, setup)))
+                jobs.append((folder, deck(f"{name} {corner_name}", dut, corner, setup, kit_files), env))
                 keys.append((name, kind, sizes, corner_name))
         results = run_all(jobs)
         table = {}

@@ -1,5 +1,3 @@
-import os
-import re
 import shutil
 import subprocess
 import sys
@@ -11,6 +9,9 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+import sfkit
+
 CELL = "sf_inv_4"
 CELL_GDS = ROOT / "build" / "gds" / f"{CELL}.gds"
 OUT = ROOT / "build" / "edge"
@@ -34,39 +35,11 @@ class EdgeError(Exception):
 # KIT FILES
 
 def kit_paths():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise EdgeError("PDK_ROOT is not set, and the edge check needs the ihp-sg13g2 kit")
-    kit = Path(root) / "ihp-sg13g2"
-    paths = {
-        "gds": kit / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds",
-        "lef": kit / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
-        "lyp": kit / "libs.tech/klayout/tech/sg13g2.lyp",
-        "drc": kit / "libs.tech/klayout/tech/drc/run_drc.py",
+    return {
+        "gds": sfkit.path("stdcell_gds"),
+        "lef": sfkit.path("stdcell_lef"),
+        "drc": sfkit.path("drc"),
     }
-    for name, path in paths.items():
-        if not path.exists():
-            raise EdgeError(f"kit {name} file {path} is missing")
-    return paths
-
-
-def layer_number(lyp, name):
-    found = re.search(rf"<name>{re.escape(name)}</name>\s*<source>(\d+)/(\d+)", lyp.read_text())
-    if not found:
-        raise EdgeError(f"{lyp}: no layer {name}")
-    return int(found.group(1)), int(found.group(2))
-
-
-def lef_sizes(lef, names):
-    sizes = {}
-    macro = None
-    for line in lef.read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["MACRO"]:
-            macro = words[1]
-        elif words[:1] == ["SIZE"] and macro in names:
-            sizes[macro] = (float(words[1]), float(words[3]))
-    return sizes
 
 
 # ASSEMBLY
@@ -91,8 +64,8 @@ def load(paths, names):
 
 
 def boundaries(layout, paths, names):
-    boundary = layout.layer(*layer_number(paths["lyp"], "prBoundary.boundary"))
-    lef = lef_sizes(paths["lef"], names)
+    boundary = layout.layer(*sfkit.layer("prBoundary", "boundary"))
+    lef = sfkit.lef_sizes(paths["lef"], names)
     sizes = {}
     for name in names:
         box = layout.cell(name).bbox_per_layer(boundary)
@@ -333,7 +306,7 @@ def main():
 
     layout = load(paths, ROW_CELLS)
     sizes, height, boundary = boundaries(layout, paths, ROW_CELLS)
-    nwell = layout.layer(*layer_number(paths["lyp"], "NWell.drawing"))
+    nwell = layout.layer(*sfkit.layer("NWell"))
 
     assemblies = {}
     top, note = upright(layout, sizes, height, "edge_upright", CELL)
@@ -403,6 +376,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except EdgeError as error:
+    except (EdgeError, sfkit.KitError) as error:
         print(f"core_edge: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,25 +1,22 @@
 # Deliberate test bug: moves one supply band of one instance of an abutment row by
 # 0.10 um along the ring, in the built GDS, after the geometry core has checked the cell.
-import os
-import re
 import sys
+from pathlib import Path
 
 import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+import sfkit
 
 SHIFT_UM = 0.10
 VICTIM = 2
 
 
 def metal_numbers():
-    lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-    text = open(lyp).read()
-    numbers = set()
-    for name in ("Metal2", "Metal3"):
-        found = re.search(rf"<name>{name}\.drawing</name>\s*<source>(\d+)/", text)
-        if not found:
-            sys.exit(f"{lyp}: no {name}.drawing")
-        numbers.add(int(found.group(1)))
-    return numbers
+    try:
+        return {sfkit.layer(name)[0] for name in ("Metal2", "Metal3")}
+    except sfkit.KitError as error:
+        sys.exit(f"band_off_pitch: {error}")
 
 
 def main(path):

@@ -1,0 +1,12 @@
+from .kit import (
+    KitError,
+    copy_spiceinit,
+    layer,
+    layers,
+    lef_sizes,
+    lef_tokens,
+    ngspice_env,
+    path,
+    root,
+    sheet_resistance,
+)

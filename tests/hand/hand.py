@@ -1,0 +1,243 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from benches.figures import FigureError, read_log  # noqa: E402
+from sfkit import kit  # noqa: E402
+
+RUNS = Path(os.environ.get("SFCELLS_RUNS", ROOT / "build/signoff/sfcells/spec"))
+EPSILON_0 = 8.8541878128e-12  # F/m
+CORNERS = {"tt": {"process": "tt", "vdd": 1.2, "temp": 25}, "ss": {"process": "ss", "vdd": 1.08, "temp": 125}}
+LOAD_CURRENT = 10e-6  # levels bench
+
+
+class HandError(Exception):
+    pass
+
+
+class HandMiss(HandError):
+    pass  # a figure outside its tolerance or limit, as against a check that could not run
+
+
+# SIGN-OFF RUNS
+
+def run_folder(bench, run):
+    folder = RUNS / bench / run
+    for name in ("run.log", "post.log", "cells.spice", "run.sp"):
+        if not (folder / name).is_file():
+            raise HandError(f"{folder / name} is missing; run `signoff run signoff/sfcells.toml` first")
+    return folder
+
+
+def printed(folder):
+    try:
+        return read_log(folder / "post.log"), read_log(folder / "run.log")
+    except FigureError as error:
+        raise HandError(str(error)) from error
+
+
+def value(values, name):
+    if name not in values or not math.isfinite(values[name]):
+        raise HandError(f"no printed value for {name}")
+    return values[name]
+
+
+# COMPARISON
+
+def within(measured, hand, tolerance, what):
+    if not (math.isfinite(measured) and math.isfinite(hand)) or hand <= 0 or measured <= 0:
+        raise HandError(f"{what}: cannot compare {measured:g} with the hand value {hand:g}")
+    error = measured / hand - 1
+    if abs(error) > tolerance:
+        raise HandMiss(f"{what}: {measured:.4g} against the hand value {hand:.4g} "
+                        f"({100 * error:+.1f} percent, allowed {100 * tolerance:.0f})")
+    return error
+
+
+def check_edges(trise, tfall, hand_rise, hand_fall, edge_tolerance=0.20, ratio_tolerance=0.10):
+    # Each edge alone is loose, because the input ramp adds to both. Their ratio is tight, so a
+    # rise and fall that were swapped are caught even where both lie inside the edge tolerance.
+    within(trise, hand_rise, edge_tolerance, "rise delay")
+    within(tfall, hand_fall, edge_tolerance, "fall delay")
+    within(trise / tfall, hand_rise / hand_fall, ratio_tolerance, "rise over fall delay")
+
+
+# SCHEMATICS AND EXTRACTED NETLISTS
+
+DEVICE = re.compile(r"^(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$")
+
+
+SCALE = {"": 1e6, "u": 1.0, "n": 1e-3}
+
+
+def devices_of(path, cell):
+    text = Path(path).read_text()
+    body = re.search(rf"^\.subckt {re.escape(cell)}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise HandError(f"{path} has no subcircuit {cell}")
+    devices = {}
+    for line in body.group(0).splitlines():
+        match = DEVICE.match(line.strip())
+        if not match:
+            continue
+        name, drain, gate, source, bulk, model, rest = match.groups()
+        sizes = {key: (float(number), unit) for key, number, unit
+                 in re.findall(r"\b(w|l|ng)=([0-9.eE+-]+?)([un]?)(?=\s|$)", rest)}
+        try:
+            width, length = (sizes[key][0] * SCALE[sizes[key][1]] for key in ("w", "l"))
+            fingers = int(sizes["ng"][0]) if "ng" in sizes else 1
+        except (KeyError, ValueError) as error:
+            raise HandError(f"{path}: cannot read the sizes of {name}") from error
+        devices[name] = {"model": model, "d": drain, "g": gate, "s": source, "b": bulk,
+                         "w": width, "l": length, "ng": fingers}
+    if not devices:
+        raise HandError(f"{path}: {cell} holds no sg13_lv device")
+    return devices
+
+
+def schematic_devices(cell):
+    path = ROOT / "cells" / cell / f"{cell}.spice"
+    if not path.is_file():
+        raise HandError(f"{path} is missing")
+    return devices_of(path, cell)
+
+
+def receiver_capacitance(process="tt"):
+    return gate_capacitance(devices_of(kit.path("stdcell_spice"), "sg13g2_inv_1"), "A", process)
+
+
+def net_capacitance(cells_spice, cell, net):
+    text = Path(cells_spice).read_text()
+    body = re.search(rf"^\.subckt {re.escape(cell)} .*?^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise HandError(f"{cells_spice} has no subcircuit {cell}")
+    total = 0.0
+    piece = re.compile(rf"^{re.escape(net)}(__\S+)?$", re.I)
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "Cc" and (piece.match(words[1]) or piece.match(words[2])):
+            total += float(words[3])
+    return total
+
+
+# KIT GATE CAPACITANCE
+
+def gate_capacitance_per_area(model, process):
+    # Cox is the oxide permittivity over toxo, with the corner's multiplier on toxo.
+    models = kit.path("models_lv")
+    corner_text = models.read_text()
+    section = re.search(rf"^\.LIB mos_{process}\s*$(.*?)^\.ENDL", corner_text, re.M | re.S | re.I)
+    if not section:
+        raise HandError(f"{models} has no section mos_{process}")
+    factor = re.search(rf"\.param\s+sg13g2_{model[5:]}_toxo\s*=\s*([0-9.eE+-]+)", section.group(1))
+    cards = (models.parent / "sg13g2_moslv_parm.lib").read_text()
+    card = re.search(rf"toxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_{model[5:]}_toxo'.*?epsroxo\s*=\s*([0-9.]+)",
+                     cards, re.S)
+    if not factor or not card:
+        raise HandError(f"cannot read toxo of {model} from the kit's models")
+    toxo = float(card.group(1)) * float(factor.group(1))
+    return float(card.group(2)) * EPSILON_0 / toxo  # F/m^2
+
+
+def gate_capacitance(devices, net, process):
+    total = 0.0
+    for device in devices.values():
+        if device["g"] == net:
+            area = device["w"] * device["l"] * 1e-12
+            total += area * gate_capacitance_per_area(device["model"], process)
+    return total
+
+
+# DEVICES ALONE
+
+def ngspice(folder, title, lines, corner):
+    setting = CORNERS[corner]
+    return ngspice_deck(folder, title, [f".lib {kit.path('models_lv')} mos_{setting['process']}",
+                                        f".temp {setting['temp']}", *lines])
+
+
+def ngspice_deck(folder, title, lines):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("\n".join([f"* {title}", *lines, ".end", ""]))
+    kit.copy_spiceinit(folder)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=kit.ngspice_env(),
+                            capture_output=True, text=True, timeout=600)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise HandError(f"ngspice failed in {folder}")
+    try:
+        return read_log(folder / "run.log")
+    except FigureError as error:
+        raise HandError(str(error)) from error
+
+
+def instance(device, d, g, s, b):
+    return (f"x1 {d} {g} {s} {b} {device['model']} w={device['w']}u l={device['l']}u ng={device['ng']}")
+
+
+def device_figures(device, corner, folder):
+    # Full gate drive, source on its rail. The drain is swept over the first half of the output
+    # swing for the average current, held at the other rail for the off current, and fed 10 uA
+    # for the drop.
+    vdd = CORNERS[corner]["vdd"]
+    nmos = device["model"] == "sg13_lv_nmos"
+    rail_on, rail_off = (vdd, 0.0) if nmos else (0.0, vdd)
+    source = 0.0 if nmos else vdd
+    start, stop = (vdd, vdd / 2) if nmos else (0.0, vdd / 2)
+    lines = [
+        f"vs s 0 {source}", f"vg g 0 {rail_on}", f"vd d 0 {start}", instance(device, "d", "g", "s", "s"),
+        f"vs2 s2 0 {source}", f"vg2 g2 0 {rail_off}", f"vd2 d2 0 {vdd - source}",
+        instance(device, "d2", "g2", "s2", "s2").replace("x1", "x2"),
+        f"vs3 s3 0 {source}", f"vg3 g3 0 {rail_on}", f"vd3 d3 0 {source}",
+        instance(device, "d3", "g3", "s3", "s3").replace("x1", "x3"),
+        f"vs4 s4 0 {source}", f"vg4 g4 0 {rail_on}",
+        f"i4 d4 0 {-LOAD_CURRENT if nmos else LOAD_CURRENT}",
+        instance(device, "d4", "g4", "s4", "s4").replace("x1", "x4"),
+        ".control", "set num_threads=1", "op",
+        "let ioff = abs(i(vd2))", "let irail = abs(i(vs3) + i(vd3))",
+        f"let drop = abs(v(d4) - {source})",
+        'echo "ioff = $&ioff"', 'echo "irail_on = $&irail"', 'echo "drop = $&drop"',
+        f"dc vd {min(start, stop)} {max(start, stop)} 0.005",
+        "let iavg = mean(abs(i(vd)))", 'echo "iavg = $&iavg"',
+        ".endc",
+    ]
+    values = ngspice(folder, f"{device['model']} alone", lines, corner)
+    return {name: value(values, name) for name in ("ioff", "irail_on", "drop", "iavg")}
+
+
+# ENERGY-DELAY ROWS
+
+EDP_MAX = 1.0
+LOADS = {"0p3": "0.3p", "0p5": "0.5p", "1p0": "1p"}
+
+
+def worst_edp(ratios, corners=("tt", "ss")):
+    missing = [corner for corner in corners if corner not in ratios]
+    if missing:
+        raise HandError(f"no energy-delay ratio at {', '.join(missing)}")
+    garbled = [corner for corner in corners if not math.isfinite(ratios[corner])]
+    if garbled:
+        raise HandError(f"energy-delay ratio at {', '.join(garbled)} is not a number")
+    corner = max(corners, key=lambda name: ratios[name])
+    return corner, ratios[corner]
+
+
+def check_edp(ratios, corners=("tt", "ss")):
+    corner, worst = worst_edp(ratios, corners)
+    if not worst <= EDP_MAX:
+        raise HandMiss(f"energy-delay ratio {worst:.4f} at {corner}, over {EDP_MAX}")
+    return corner, worst
+
+
+def edp_ratios(load):
+    ratios = {}
+    for corner in CORNERS:
+        figures, _ = printed(run_folder("delay", f"{corner}_cload_{LOADS[load]}"))
+        ratios[corner] = value(figures, "inv_edp_ratio")
+    return ratios

@@ -1,0 +1,154 @@
+import re
+import subprocess
+
+import pytest
+
+import hand
+from hand import HandError, value, within
+
+CORNER = "tt"
+VDD = hand.CORNERS[CORNER]["vdd"]
+CLOAD = 1e-12
+
+
+@pytest.fixture(scope="module")
+def work(tmp_path_factory):
+    return tmp_path_factory.mktemp("hand")
+
+
+@pytest.fixture(scope="module")
+def delay():
+    folder = hand.run_folder("delay", f"{CORNER}_cload_1p")
+    figures, raw = hand.printed(folder)
+    return folder, figures, raw
+
+
+@pytest.fixture(scope="module")
+def twin_devices(work):
+    devices = hand.schematic_devices("sf_inv_4_cmos")
+    return {name: hand.device_figures(devices[name], CORNER, work / f"cmos_{name}") for name in ("XMPP", "XMPD")}
+
+
+@pytest.fixture(scope="module")
+def ncmos_devices(work):
+    devices = hand.schematic_devices("sf_inv_4")
+    return {name: hand.device_figures(devices[name], CORNER, work / f"inv_{name}") for name in ("XMPP", "XMPD")}
+
+
+# DELAY
+
+def test_speedup_and_t90_ratio_from_printed_delays(delay):
+    _, figures, raw = delay
+    average = {}
+    for cell, key in (("sf_inv_4", "inv"), ("sf_inv_4_cmos", "cmos"), ("sg13g2_inv_4", "stock")):
+        rise, fall = value(raw, f"trise_{key}") * 1e12, value(raw, f"tfall_{key}") * 1e12
+        assert value(figures, f"{cell}_trise_ps") == pytest.approx(rise, rel=1e-4)
+        assert value(figures, f"{cell}_tfall_ps") == pytest.approx(fall, rel=1e-4)
+        average[key] = (rise + fall) / 2
+    speedup = 100 * (average["cmos"] - average["inv"]) / average["cmos"]
+    stock = 100 * (average["stock"] - average["inv"]) / average["stock"]
+    ratio = value(raw, "t90_inv") / value(raw, "t90_cmos")
+    assert value(figures, "inv_speedup_pct") == pytest.approx(speedup, abs=0.01)
+    assert value(figures, "inv_stock_speedup_pct") == pytest.approx(stock, abs=0.01)
+    assert value(figures, "inv_t90_ratio") == pytest.approx(ratio, rel=1e-4)
+
+
+def test_twin_edges_against_device_currents(delay, twin_devices):
+    folder, figures, _ = delay
+    load = CLOAD + hand.net_capacitance(folder / "cells.spice", "sf_inv_4_cmos", "Y")
+    hand_rise = load * VDD / 2 / twin_devices["XMPP"]["iavg"] * 1e12
+    hand_fall = load * VDD / 2 / twin_devices["XMPD"]["iavg"] * 1e12
+    hand.check_edges(value(figures, "sf_inv_4_cmos_trise_ps"), value(figures, "sf_inv_4_cmos_tfall_ps"),
+                     hand_rise, hand_fall)
+
+
+def test_twin_energy_per_cycle(delay):
+    folder, figures, _ = delay
+    own = hand.net_capacitance(folder / "cells.spice", "sf_inv_4_cmos", "Y") + hand.receiver_capacitance()
+    within(value(figures, "sf_inv_4_cmos_energy_pj"), (CLOAD + own) * VDD ** 2 * 1e12, 0.10,
+           "energy per cycle of sf_inv_4_cmos")
+
+
+@pytest.mark.parametrize("cell", ["sf_inv_4", "sf_inv_4_cmos"])
+def test_input_capacitance_against_gate_area(delay, cell):
+    _, figures, _ = delay
+    gate = hand.gate_capacitance(hand.schematic_devices(cell), "A", "tt")
+    within(value(figures, f"{cell}_cin_ff"), gate * 1e15, 0.25, f"input capacitance of {cell}")
+
+
+# RING
+
+@pytest.fixture(scope="module")
+def ring():
+    folder = hand.run_folder("ring", CORNER)
+    return folder, hand.printed(folder)[0]
+
+
+@pytest.fixture(scope="module")
+def light_delay():
+    return hand.printed(hand.run_folder("delay", f"{CORNER}_cload_0.3p"))[0]
+
+
+@pytest.mark.xfail(strict=True, raises=hand.HandMiss, reason="miss:ring_period_hand in signoff/pending")
+@pytest.mark.parametrize("cell", ["sf_inv_4", "sf_inv_4_cmos"])
+def test_ring_period_against_six_stage_delays(ring, light_delay, cell):
+    _, figures = ring
+    within(value(figures, f"{cell}_period_ps"), 6 * value(light_delay, f"{cell}_td_ps"), 0.30,
+           f"ring period of {cell}")
+
+
+@pytest.mark.parametrize("cell", ["sf_inv_4", "sf_inv_4_cmos"])
+def test_ring_period_against_an_open_chain(ring, work, cell):
+    # The ring's stages see the slow edge of the stage before them, which the delay bench's
+    # driver does not give. A chain of the same stages with the same loads does.
+    folder, figures = ring
+    header = [line for line in (folder / "run.sp").read_text().splitlines()
+              if re.match(r"^\.(lib|include|temp|param vdd|option)", line) and "cells.spice" not in line]
+    lines = header + [f".include {folder / 'cells.spice'}", "vdd vdd 0 {vdd}",
+                          "vin n0 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)"]
+    for stage in range(1, 5):
+        lines += [f"x{stage} n{stage - 1} n{stage} vdd 0 {cell}", f"c{stage} n{stage} 0 0.3p"]
+    lines += [".tran 10p 21n",
+              ".meas tran fall3 trig v(n2) val='0.5*vdd' rise=1 targ v(n3) val='0.5*vdd' fall=1",
+              ".meas tran rise3 trig v(n2) val='0.5*vdd' fall=1 targ v(n3) val='0.5*vdd' rise=1",
+              ".control", "set num_threads=1", "run", ".endc"]
+    values = hand.ngspice_deck(work / f"chain_{cell}", f"open chain of {cell}", lines)
+    stage = (value(values, "fall3") + value(values, "rise3")) / 2 * 1e12
+    within(value(figures, f"{cell}_period_ps"), 6 * stage, 0.10, f"ring period of {cell}")
+
+
+# LEVELS
+
+@pytest.fixture(scope="module")
+def levels():
+    return hand.printed(hand.run_folder("levels", CORNER))[0]
+
+
+def test_high_level_drop_against_mpp(levels, ncmos_devices):
+    drop = (1 - value(levels, "inv_4_high_frac")) * VDD
+    within(drop, ncmos_devices["XMPP"]["drop"], 0.20, "drop of the high level of sf_inv_4")
+
+
+def test_low_level_against_mpd(levels, ncmos_devices):
+    rise = value(levels, "inv_4_low_frac") * VDD
+    within(rise, ncmos_devices["XMPD"]["drop"], 0.20, "low level of sf_inv_4")
+
+
+# LEAKAGE
+
+@pytest.fixture(scope="module")
+def leakage():
+    return hand.printed(hand.run_folder("leakage", CORNER))[0]
+
+
+def test_twin_leakage_against_devices(leakage, twin_devices):
+    # With A low, MPD is off across the supply and MPP's gate leaks from the rail; with A high,
+    # MPP is off.
+    low = twin_devices["XMPD"]["ioff"] + twin_devices["XMPP"]["irail_on"]
+    high = twin_devices["XMPP"]["ioff"]
+    within(value(leakage, "sf_inv_4_cmos_a0_na"), low * 1e9, 0.20, "sf_inv_4_cmos with A low")
+    within(value(leakage, "sf_inv_4_cmos_a1_na"), high * 1e9, 0.20, "sf_inv_4_cmos with A high")
+
+
+def test_ngspice_is_present():
+    assert subprocess.run(["ngspice", "-v"], capture_output=True).returncode == 0
