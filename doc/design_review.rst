@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries the findings of the design review of the architecture (rows 1 to 11), the cases of the second review of the plan (rows S1 to S5) and faults found by our own probes (rows P1 and up). Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the release step that will cover it, and its open item stands in ``signoff/pending``.
+This table carries the findings of the design review of the architecture (rows 1 to 11), the cases of the second review of the plan (rows S1 to S5), the review of the second output-stage topology (rows T1 to T5, added as their parts are built) and faults found by our own probes (rows P1 and up). Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the release step that will cover it, and its open item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - A deleted parallel PMOS still creeps up to 0.88 to 0.95 VDD unloaded, so a settled high level does not show it.
      - high
      - Levels are taken at DC with 10 uA drawn from the output when high and pushed in when low (limits 0.95 and 0.05 VDD).
-     - Release step 3: the levels bench and the pmos_deleted fault on sf_dfrbp_4. The first point of sf_inv_4 reads 0.994 and 0.991 VDD high in schematic simulation (``python3 study/first_point/run.py``).
+     - Release step 3: the pmos_deleted fault on sf_dfrbp_4. The levels bench in ``signoff run`` reads sf_inv_4 at 0.9939 (tt) and 0.9902 (ss) VDD high and 0.0026 and 0.0042 VDD low, and the drop agrees with 10 uA through MPP alone within 6 percent (``tests/hand/test_hand.py``).
    * - 2
      - The band fault never reaches DRC, because the geometry core refuses a band 0.10 um short of a side and a stopped build is no catch.
      - high
@@ -26,7 +26,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - The delay bench rewards a sizing that loses in cascades (ring 0.3 to 26 percent slower than the twin ring).
      - high
      - The sizing study weighs every load, the time to 90 percent, the ring period and the receiver delay together.
-     - Release step 2: the delay and ring benches and the full study. The first point, extracted, holds the time to 90 percent under 1.25 times the twin's at 0.5 and 1.0 pF but not at 0.3 pF (1.29 at tt), and its receiver delay is printed beside the twin's (``doc/sizing.md``, ``miss:inv_first_point``).
+     - ``signoff run``: the delay bench prints the time to 90 percent, the 10 to 90 percent slew and the receiver delay of sf_inv_4, its twin and sg13g2_inv_4 at every load, and the ring bench the ring period, at tt and ss on RC-extracted cells. The first point holds the time to 90 percent at 0.5 and 1.0 pF and misses it at 0.3 pF (1.307 tt, 1.312 ss), and its ring is 12.3 percent (tt) and 14.6 percent (ss) slower than the twin's, both listed in ``signoff/pending`` (``doc/sizing.md``). The study that weighs them together is release step 2 (``todo:study:output_stage_sizing``).
    * - 4
      - x = 40.000 is not the axis of most pads' core pins, so a cell beside an IOPadInOut has an open input.
      - medium
@@ -66,7 +66,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - No sizing makes the NCMOS ring faster than the CMOS ring.
      - medium
      - The ring row binds at no slower than the twin, and the paper's figure is a stretch row.
-     - Release step 2: the ring bench on the chosen sizing at tt and ss.
+     - ``benches/ring.sp`` in ``signoff run``, on the first point: -12.32 percent at tt and -14.65 percent at ss, listed as ``sfcells:spec:ring_speedup*``. Both rings start from the same operating point. The chosen sizing of release step 2 is still to be run.
    * - S1
      - The twin's PMOS/NMOS split was left open, so a badly split twin inflates the speed-up and eases the time-to-90-percent limit.
      - high
@@ -86,12 +86,17 @@ This table carries the findings of the design review of the architecture (rows 1
      - Switching power is never measured, so a pull-up that conducts with the pull-down on every falling edge goes unseen.
      - medium
      - The delay and clk2q benches will print the supply energy per output cycle at every load beside the twin and the stock cell, and the sizing study will weigh it.
-     - Release steps 2 and 3; open as ``miss:energy_per_cycle``. The first point, extracted, draws 0.029 pJ a cycle more than the twin at tt at every load (``doc/sizing.md``).
+     - The delay bench in ``signoff run`` prints the energy per output cycle of sf_inv_4, its twin and sg13g2_inv_4 from each cell's own supply at 0.3, 0.5 and 1.0 pF, tt and ss. The first point draws 0.029 pJ (tt) and 0.023 to 0.024 pJ (ss) a cycle more than the twin at every load. The twin's figure agrees with the load's and its own charge within 1 percent (``tests/hand/test_hand.py``). The clk2q part stays open as ``miss:energy_per_cycle``.
    * - S5
      - Nothing checks that the register twin's output stage has the same input capacitance, and a small twin flatters every register ratio.
      - medium
      - The clk2q bench will measure both output stages' input capacitance by charge over swing at the internal node and hold the ratio to 0.95 to 1.05.
      - Release step 3; open as ``miss:register_stage_cin``.
+   * - T3
+     - The energy-delay rule had no figure and no limit, and its margin at 0.3 pF is small.
+     - medium
+     - The delay bench prints ``inv_edp_ratio`` (energy per cycle times average delay over the twin's) at every load and corner. Rows inv_edp_0p3, inv_edp_0p5 and inv_edp_1p0 hold it to at most 1.0. The locked pending list takes no new spec rows, so they stand in ``signoff/sfcells.toml`` as printed rows and bind in ``tests/hand/test_edp.py``, which ``make check`` runs on the sign-off runs.
+     - ``signoff run`` and ``tests/hand/test_edp.py``: 0.960 and 0.878 at tt, 0.974 and 0.893 at ss at 0.5 and 1.0 pF; 1.065 (tt) and 1.077 (ss) at 0.3 pF, listed as ``miss:inv_edp_0p3``.
    * - P1
      - The Metal1 under the Via1 of each core-side pin reached y = 22.345 um, 0.115 um from the VDD rail of a mirrored core row, whose 0.44 um rail reaches 0.22 um across our core edge (M1.b, 0.18 um). Found by the kit DRC of the core-edge assembly.
      - medium
@@ -112,3 +117,8 @@ This table carries the findings of the design review of the architecture (rows 1
      - medium
      - ``examples/padring`` joins them to a core grid with pdngen: straps at the 80 um pad pitch, and one macro grid per pair of sides that connects Metal3 to the crossing TopMetal1 or TopMetal2 strap.
      - ``make example`` (run by ``make test``), which fails on any PDN warning, any via that pdngen could not place, and any cell whose VDD or VSS band takes no via.
+   * - P5
+     - The gain over sg13g2_inv_4 compares our RC netlist with the kit cell's netlist, which sign-off extracts from the kit's layout with capacitance only, and whose input carries 3.2 fF less because it has no pad-to-core riser. Found by reading the cells that sign-off hands the delay bench.
+     - low
+     - None in the cells. The README's bench table and ``doc/sizing.md`` say which netlist each cell gets, and the delay bench prints the input capacitance of all three cells.
+     - Delay bench in ``signoff run``: Cin 15.71, 15.40 and 12.25 fF at tt for sf_inv_4, the twin and sg13g2_inv_4.

@@ -21,13 +21,28 @@ Every other cell of the specification, with every unmet figure, is listed in `si
 | A, Y | core side | Metal2 | slots every 4.00 um (A at 40.00) |
 | VDD, VSS | both long sides | Metal3 | the bands, x = 0 to 80 |
 
+## Benches
+
+Sign-off runs every bench at tt (1.20 V, 25 C) and ss (1.08 V, 125 C) on the netlists that `signoff extract` writes. Our cells with transistors are extracted with wire resistance (`parasitics = "rc"`), and sf_tap, sf_fill and their rows, which hold no MOS, with capacitance only. The kit cells in a deck (sg13g2_inv_1 and sg13g2_inv_4) are extracted by sign-off from the kit's own layouts with wiring capacitance and no wire resistance, so the comparison with sg13g2_inv_4 has wiring on both sides but resistance on ours only. `benches/figures.py` is the post script that turns each run's measures into figures.
+
+| bench | deck | cells | figures |
+|---|---|---|---|
+| delay | benches/delay.sp, at 0.3, 0.5 and 1.0 pF | sf_inv_4, sf_inv_4_cmos, sg13g2_inv_4, each driven through two sg13g2_inv_1 and loaded by an sg13g2_inv_1 receiver | inv_speedup_pct, inv_t90_ratio, inv_cin_ratio, inv_stock_speedup_pct, inv_edp_ratio; per cell the rise, fall and average delay, t90, slews, receiver delay, input capacitance and energy per cycle |
+| ring | benches/ring.sp | three sf_inv_4 and three sf_inv_4_cmos, 0.3 pF a stage, both started with stage 1 held at 0 V for the operating point | speedup_pct, both periods and both swings |
+| levels | benches/levels.sp | the three inverters with 10 uA drawn from Y high and pushed into Y low | inv_4_high_frac, inv_4_low_frac and the same for the twin and sg13g2_inv_4 |
+| leakage | benches/leakage.sp | the three inverters with A held low and high, each on its own source | inv_4_ratio and every state's current |
+| frame | benches/frame.sp with benches/frame.py | sf_tap, sf_fill | band resistance from the drawn GDS |
+| rows | benches/rows.sp | the four abutment rows | standby current with held inputs |
+
+`make check` runs tests/hand after sign-off. These tests check each bench at one point against a hand calculation or a second simulation, and bind our own energy-delay rows. doc/sizing.md lists the figures and the hand values.
+
 ## Building and testing
 
 On a fresh machine with the kit in `$PDK_ROOT` (the default is /opt/pdk):
 
 ```
 make          # builds the library: GDS, LEF and the abutment rows under build/
-make check    # runs the unit tests and then sign-off
+make check    # runs the unit tests, sign-off and the hand checks of the benches
 ```
 
 `make example` places and routes the committed LEF abstracts beside sg13g2_IOPadIn pads in OpenROAD (`examples/padring`), with a power grid joined to the bands, and fails on any routing violation, DRT-6000 or PDN warning. `make test` runs it too.
@@ -37,7 +52,7 @@ make check    # runs the unit tests and then sign-off
 ## Tools
 
 - Rust (cargo) for the geometry core in `crates/sfgeom` and the cell generators in `crates/sfcells`. GDS is written through the gds21 crate.
-- Python 3 with the klayout module and pytest, for the frame bench and its tests.
+- Python 3 with the klayout module and pytest, for the post scripts of the benches, the kit reader `sfkit` that every Python file uses, and the tests.
 - ngspice, Magic, netgen and KLayout, as installed on the machine.
 - OpenROAD and the ihp-sg13g2 platform of OpenROAD-flow-scripts (`$FLOW_HOME`, default /opt/orfs/flow), for the placement example.
 - `signoff`, the project's sign-off command. It runs the kit's DRC and LVS, extraction, the benches and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.

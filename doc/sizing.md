@@ -151,64 +151,76 @@ The speed-up is also below the schematic estimate of about 8, 18 and 26 percent 
 
 ## After extraction
 
-We simulated the two committed cells again from their extracted layouts, with the same testbench, loads and corners as the schematics. The figures come from these commands, run in the repository root on the layout of commit e2d5baf:
+Since the benches were built, sign-off measures the committed cells itself. `signoff run signoff/sfcells.toml` extracts sf_inv_4 and sf_inv_4_cmos from their layouts with wire resistance (`parasitics = "rc"`) and runs the delay, ring, levels and leakage benches (`benches/*.sp`) on those netlists at tt and ss. The post script `benches/figures.py` turns each run's measures into the figures of the specification. The figures below come from that run on commit 80daa78, read from build/signoff/sfcells/spec/. The C-only column comes from the same delay bench on the same layouts extracted without resistance, with the configuration study/parasitics/sfcells_c.toml:
 
 ```
-make gds
-signoff extract signoff/sfcells.toml
-python3 study/first_point/run.py --netlists build/extracted
+signoff run signoff/sfcells.toml
+signoff sim study/parasitics/sfcells_c.toml delay
 ```
 
-With `--netlists`, the script simulates sg13g2_inv_4 and the two cells from build/extracted/NAME.spice, skips the calibration and the grid, runs under build/study/first_point_extracted/ and writes study/first_point/extracted.csv. results.csv is left as it is. The speed-up, t90 ratio and input capacitance ratio are taken against the extracted twin, so both sides carry their own wiring. The netlist text is copied into each deck, because a run is reused while its deck is unchanged.
+The delay bench drives each cell from one pulse source through its own two sg13g2_inv_1, loads it with the load capacitor and an sg13g2_inv_1 receiver that drives a second sg13g2_inv_1, and feeds it from its own supply source. The kit cells in the deck (the drivers, the receivers and sg13g2_inv_4) are netlists that sign-off extracts from the kit's own layouts, with wiring capacitance and no wire resistance.
 
-What was simulated:
+Wire resistance costs the NCMOS cell more than its twin, because G runs on a poly bar across the 16 pull-up fingers and Y and G are long:
 
-- Magic netlists with one device per finger, the drawn drain and source areas and perimeters, and pre_layout=0 on every device, which removes the overlap allowance that the kit's models add for schematics
-- wiring capacitance only (lumped to the rails and between nets), with no wire, contact or via resistance
-- the driver chain, the receiver and sg13g2_inv_4 as schematic netlists from the kit, as before
+| load (pF) | corner | td_avg sf_inv_4, RC (ps) | td_avg twin, RC (ps) | speed-up, RC (%) | speed-up, C only (%) | t90 ratio, RC | t90 ratio, C only |
+|---|---|---|---|---|---|---|---|
+| 0.3 | tt | 237.4 | 237.0 | -0.2 | 1.7 | 1.307 | 1.291 |
+| 0.5 | tt | 336.2 | 363.7 | 7.5 | 10.3 | 1.239 | 1.216 |
+| 1.0 | tt | 586.0 | 680.1 | 13.8 | 17.5 | 1.187 | 1.159 |
+| 0.3 | ss | 382.1 | 377.9 | -1.1 | 0.1 | 1.312 | 1.302 |
+| 0.5 | ss | 543.8 | 580.4 | 6.3 | 8.1 | 1.243 | 1.229 |
+| 1.0 | ss | 951.4 | 1086.2 | 12.4 | 14.7 | 1.190 | 1.172 |
 
-The first layout placed the pre-driver at x = 8 um and the output stage at x = 44 um, so the A trunk ran 36 um and G crossed the pull-up. Its extracted input capacitance was 1.23 times the twin's and its speed-up at 0.3 pF was negative. The cells are now drawn compact around the A riser at x = 40 um (pull-up, pre-driver, riser, output stage), and the figures below are those of the compact layout.
+The C-only figures agree with those of `python3 study/first_point/run.py --netlists build/extracted` on the layout of e2d5baf within a picosecond, so the bench and the study measure the same thing.
+
+More figures of the RC run:
 
 | figure | corner | 0.3 pF | 0.5 pF | 1.0 pF |
 |---|---|---|---|---|
-| td_avg sf_inv_4 (ps) | tt | 228 | 320 | 550 |
-| td_avg twin (ps) | tt | 232 | 356 | 666 |
-| speed-up (percent) | tt | 1.8 | 10.4 | 17.5 |
-| t90 ratio | tt | 1.29 | 1.22 | 1.16 |
-| receiver delay sf_inv_4 / twin (ps) | tt | 315 / 310 | 424 / 451 | 686 / 790 |
-| energy per cycle sf_inv_4 / twin (pJ) | tt | 0.483 / 0.454 | 0.771 / 0.742 | 1.491 / 1.462 |
-| td_avg sf_inv_4 (ps) | ss | 373 | 527 | 915 |
-| td_avg twin (ps) | ss | 373 | 573 | 1072 |
-| speed-up (percent) | ss | 0.1 | 8.1 | 14.7 |
-| t90 ratio | ss | 1.30 | 1.23 | 1.17 |
-| receiver delay sf_inv_4 / twin (ps) | ss | 522 / 505 | 709 / 736 | 1151 / 1286 |
-| energy per cycle sf_inv_4 / twin (pJ) | ss | 0.392 / 0.368 | 0.625 / 0.601 | 1.208 / 1.184 |
+| t90 sf_inv_4 / twin (ps) | tt | 719 / 550 | 1091 / 880 | 2026 / 1707 |
+| receiver delay sf_inv_4 / twin (ps) | tt | 321 / 312 | 438 / 455 | 718 / 800 |
+| energy per cycle sf_inv_4 / twin / sg13g2_inv_4 (pJ) | tt | 0.482 / 0.453 / 0.450 | 0.770 / 0.741 / 0.739 | 1.490 / 1.461 / 1.459 |
+| energy-delay ratio to the twin | tt | 1.065 | 0.960 | 0.878 |
+| t90 sf_inv_4 / twin (ps) | ss | 1104 / 841 | 1671 / 1344 | 3095 / 2600 |
+| receiver delay sf_inv_4 / twin (ps) | ss | 528 / 507 | 721 / 739 | 1182 / 1294 |
+| energy per cycle sf_inv_4 / twin / sg13g2_inv_4 (pJ) | ss | 0.391 / 0.367 / 0.365 | 0.624 / 0.600 / 0.598 | 1.207 / 1.184 / 1.181 |
+| energy-delay ratio to the twin | ss | 1.077 | 0.974 | 0.893 |
 
 | figure | tt | ss |
 |---|---|---|
-| Cin sf_inv_4 / twin (fF) | 15.80 / 15.49 | 15.24 / 14.93 |
-| Cin ratio | 1.020 | 1.021 |
-| high level with 10 uA drawn (VDD) | 0.9942 | 0.9906 |
-| low level with 10 uA pushed in (VDD) | 0.0022 | 0.0038 |
-| gain over sg13g2_inv_4 at 1.0 pF (percent) | 16.3 | 13.5 |
+| Cin sf_inv_4 / twin / sg13g2_inv_4 (fF) | 15.71 / 15.40 / 12.25 | 15.22 / 14.91 / 11.74 |
+| gain over sg13g2_inv_4 at 1.0 pF (%) | 10.8 | 10.2 |
+| high level with 10 uA drawn (VDD) | 0.9939 | 0.9902 |
+| low level with 10 uA pushed in (VDD) | 0.0026 | 0.0042 |
+| standby current sf_inv_4, A low / A high (nA) | 0.12 / 0.55 | 0.52 / 4.43 |
+| standby current twin, A low / A high (nA) | 0.13 / 0.18 | 0.52 / 1.74 |
+| worst-state current over the twin's | 3.03 | 2.54 |
+| ring period sf_inv_4 / twin (ps) | 2557 / 2277 | 4200 / 3663 |
+| ring speed-up (%) | -12.3 | -14.6 |
+| ring high level sf_inv_4 / twin (VDD) | 0.959 / 0.988 | 0.969 / 0.992 |
 
-Both cells carry about 3 fF more on A than their schematics, most of it on the A riser that runs from the pad-side pin to the core-side pin under both bands. The kit's netlist of sg13g2_inv_4 carries no wiring, so the gain over it is not a like-for-like figure.
+sg13g2_inv_4 has the devices of the twin, but its input carries 3.2 fF less, because our cells bring A from the pad-side pin to the core-side pin under both bands. Its netlist also has no wire resistance, so the gain over it is not a like-for-like figure.
 
-Targets after extraction:
+Against the limits, the first point meets the input capacitance ratio, the t90 ratio at 0.5 and 1.0 pF, both output levels and the leakage row at both corners. It misses every speed-up row, the t90 ratio at 0.3 pF, the 15 percent gain over sg13g2_inv_4 and the ring row. Each miss stands in signoff/pending with the values above. Our own energy-delay rows (at most the twin's at every load, checked by tests/hand/test_edp.py on the sign-off runs) hold at 0.5 and 1.0 pF and miss at 0.3 pF, where the pre-driver's energy outweighs a gain that is no longer there.
 
-| target | limit | tt | ss | result |
-|---|---|---|---|---|
-| Cin ratio to the twin | 0.95 to 1.05 | 1.020 | 1.021 | met |
-| t90 ratio at 0.3 pF | at most 1.25 | 1.29 | 1.30 | missed |
-| t90 ratio at 0.5 pF | at most 1.25 | 1.22 | 1.23 | met |
-| t90 ratio at 1.0 pF | at most 1.25 | 1.16 | 1.17 | met |
-| high and low level | 0.95 and 0.05 VDD | 0.9942, 0.0022 | 0.9906, 0.0038 | met |
-| speed-up at 0.3 pF | at least 5 percent | 1.8 | 0.1 | missed |
-| speed-up at 0.5 pF | at least 15 percent | 10.4 | 8.1 | missed |
-| speed-up at 1.0 pF | at least 25 percent | 17.5 | 14.7 | missed |
+## Hand checks of the benches
 
-The first point meets the aims of this step after extraction (input capacitance equal to the twin's and a t90 ratio into 1.0 pF under 1.25), but it misses every speed-up row and the t90 row at 0.3 pF. The wiring on G (the poly bar across the 16 pull-up fingers and the short Metal2 link) and the small pre-driver slow the rising edge at light load most. The sizing study of the next step has to run on extracted cells.
+Each bench is checked at 1.0 pF (0.3 pF for the ring) and tt against a hand calculation or a second simulation, by tests/hand/test_hand.py on the runs that sign-off leaves. The device figures come from DC runs of the schematic's device alone with the kit's models.
+
+| figure | bench | hand value | tolerance |
+|---|---|---|---|
+| speed-up, t90 ratio, gain over the stock cell | 13.84 %, 1.187, 10.81 % | recomputed from the printed rise, fall and t90 | 0.01 % |
+| rise / fall delay of the twin | 741 / 620 ps | (CL + Y wiring) x VDD/2 over the mean current of MPP / MPD over the first half of the swing: 688 / 551 ps | 20 % each, 10 % on their ratio |
+| energy per cycle of the twin | 1.461 pJ | (CL + Y wiring + receiver gate) x VDD^2: 1.451 pJ | 10 % |
+| Cin of sf_inv_4 / twin | 15.71 / 15.40 fF | gate area on A x 3.9 eps0 / toxo of the kit's models: 15.38 / 15.98 fF | 25 % |
+| drop of the high level of sf_inv_4 | 7.30 mV | 10 uA through MPP alone: 6.92 mV | 20 % |
+| low level of sf_inv_4 | 3.07 mV | 10 uA through MPD alone: 2.68 mV | 20 % |
+| standby current of the twin, A low / A high | 0.128 / 0.180 nA | MPD off plus MPP's gate leakage / MPP off: 0.137 / 0.184 nA | 20 % |
+| ring period sf_inv_4 / twin | 2557 / 2277 ps | six stage delays of the delay bench at 0.3 pF: 1424 / 1422 ps | 30 %, missed |
+| ring period sf_inv_4 / twin | 2557 / 2277 ps | six delays of the third stage of an open chain of the same stages: 2608 / 2293 ps | 10 % |
+
+The ring misses its hand check by a factor of 1.8 (sf_inv_4) and 1.6 (twin), because each ring stage is driven by the slow edge of the stage before it (480 to 630 ps from 10 to 90 percent at 0.3 pF) while the delay bench drives the cell from an sg13g2_inv_1. The test stays in as miss:ring_period_hand. The open chain, whose third stage sees the same edge as a ring stage, agrees within 10 percent. A swapped rise and fall in the delay bench is caught by the ratio of the two edges, which the hand values put at 1.25 against 1.20 measured and 0.84 swapped.
 
 ## Not covered here
 
-The ring oscillator, the NAND2 and any corner other than tt and ss were not simulated for this point. The extracted netlists were simulated without wire resistance.
+The NAND2 and any corner other than tt and ss were not simulated for this point. Only the ring uses an NCMOS stage to drive an NCMOS stage.
