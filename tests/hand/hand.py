@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches.figures import FigureError, read_log  # noqa: E402
+from benches.figures import FigureError, need, read_log  # noqa: E402
 from sfkit import kit  # noqa: E402
 
 RUNS = Path(os.environ.get("SFCELLS_RUNS", ROOT / "build/signoff/sfcells/spec"))
@@ -218,12 +218,10 @@ LOADS = {"0p3": "0.3p", "0p5": "0.5p", "1p0": "1p"}
 
 
 def worst_edp(ratios, corners=("tt", "ss")):
-    missing = [corner for corner in corners if corner not in ratios]
-    if missing:
-        raise HandError(f"no energy-delay ratio at {', '.join(missing)}")
-    garbled = [corner for corner in corners if not math.isfinite(ratios[corner])]
-    if garbled:
-        raise HandError(f"energy-delay ratio at {', '.join(garbled)} is not a number")
+    try:
+        need(ratios, corners, "energy-delay ratios")
+    except FigureError as error:
+        raise HandError(str(error)) from error
     corner = max(corners, key=lambda name: ratios[name])
     return corner, ratios[corner]
 

@@ -65,21 +65,23 @@ The geometry core refuses a cell that breaks the abutment rule of `doc/frame.md`
 
 ## Step times
 
-The times below come from `.ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, on commit fc0b6bf. Sign-off runs its checks in parallel, so its per-check times overlap and add up to more than its total.
+The times below come from `.ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, on commit adf5d96. Sign-off runs its checks in parallel, so its per-check times overlap and add up to more than its total.
 
 | step | time |
 |---|---|
 | tool and package check | 2 s |
-| `make`: `cargo build --release` from scratch with crates fetched, then `sfcells build` | 34 s |
+| `make`: `cargo build --release` from scratch with crates fetched, then `sfcells build` | 31 s |
 | `sfcells build` alone (8 cells, 4 LEF, 4 row netlists) | 0.05 s |
-| unit tests: cargo, with its test build | 5 s |
+| unit tests: cargo, with its test build | 4 s |
 | unit tests: pytest | 9 s |
-| pad-ring example (`make example`), OpenROAD alone 3.9 s | 4 s |
-| core-edge assemblies: three kit DRC runs side by side (`tests/edge/core_edge.py`) | 180 s |
-| `signoff run`, kit DRC of 8 cells | 15 s |
-| `signoff run`, LVS and extraction | 16 s |
-| `signoff run`, planted faults (2) | 22 s |
-| `signoff run` in all | 39 s |
-| `.ci/run` in all | 273 s |
+| pad-ring example (`make example`) | 5 s |
+| core-edge assemblies: three kit DRC runs side by side (`tests/edge/core_edge.py`) | 162 s |
+| `signoff run`, kit DRC of 8 cells | 14 s |
+| `signoff run`, LVS and extraction, RC for the inverters and their rows | 24 s |
+| `signoff run`, benches: delay (3 loads), ring, levels, leakage, frame and rows at tt and ss, 16 ngspice runs | 47 s |
+| `signoff run`, planted faults (2) | 17 s |
+| `signoff run` in all | 66 s |
+| hand checks of the benches (`tests/hand`) | 7 s |
+| `.ci/run` in all | 286 s |
 
-`sfcells build` alone and `signoff extract` (4 s for the 8 cells) were timed on eight cores at 8688bec.
+`sfcells build` alone and `signoff extract` (4 s for the 8 cells) were timed on eight cores at 8688bec. On eight cores, one delay run takes about 8 s and one ring run about 15 s.
