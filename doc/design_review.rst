@@ -95,7 +95,7 @@ This table carries the findings of the design review of the architecture (rows 1
    * - T3
      - The energy-delay rule had no figure and no limit, and its margin at 0.3 pF is small.
      - medium
-     - The delay bench prints ``inv_edp_ratio`` (energy per cycle times average delay over the twin's) at every load and corner. Rows inv_edp_0p3, inv_edp_0p5 and inv_edp_1p0 hold it to at most 1.0. The locked pending list takes no new spec rows, so they stand in ``signoff/sfcells.toml`` as printed rows and bind in ``tests/hand/test_edp.py``, which ``make check`` runs on the sign-off runs.
+     - The delay bench prints ``inv_edp_ratio`` (energy per cycle times average delay over the twin's) at every load and corner. Rows inv_edp_0p3, inv_edp_0p5 and inv_edp_1p0 hold it to at most 1.0. The 0.5 and 1.0 pF rows bind in ``signoff/sfcells.toml``. The locked pending list takes no new spec rows, so the 0.3 pF row, which the first point misses, is a printed row there, and ``tests/hand/test_edp.py`` binds all three on the sign-off runs in ``make check``.
      - ``signoff run`` and ``tests/hand/test_edp.py``: 0.960 and 0.878 at tt, 0.974 and 0.893 at ss at 0.5 and 1.0 pF; 1.065 (tt) and 1.077 (ss) at 0.3 pF, listed as ``miss:inv_edp_0p3``.
    * - P1
      - The Metal1 under the Via1 of each core-side pin reached y = 22.345 um, 0.115 um from the VDD rail of a mirrored core row, whose 0.44 um rail reaches 0.22 um across our core edge (M1.b, 0.18 um). Found by the kit DRC of the core-edge assembly.

@@ -177,8 +177,8 @@ def ngspice_deck(folder, title, lines):
         raise HandError(str(error)) from error
 
 
-def instance(device, d, g, s, b):
-    return (f"x1 {d} {g} {s} {b} {device['model']} w={device['w']}u l={device['l']}u ng={device['ng']}")
+def instance(name, device, d, g, s, b):
+    return f"{name} {d} {g} {s} {b} {device['model']} w={device['w']}u l={device['l']}u ng={device['ng']}"
 
 
 def device_figures(device, corner, folder):
@@ -191,14 +191,14 @@ def device_figures(device, corner, folder):
     source = 0.0 if nmos else vdd
     start, stop = (vdd, vdd / 2) if nmos else (0.0, vdd / 2)
     lines = [
-        f"vs s 0 {source}", f"vg g 0 {rail_on}", f"vd d 0 {start}", instance(device, "d", "g", "s", "s"),
+        f"vs s 0 {source}", f"vg g 0 {rail_on}", f"vd d 0 {start}", instance("x1", device, "d", "g", "s", "s"),
         f"vs2 s2 0 {source}", f"vg2 g2 0 {rail_off}", f"vd2 d2 0 {vdd - source}",
-        instance(device, "d2", "g2", "s2", "s2").replace("x1", "x2"),
+        instance("x2", device, "d2", "g2", "s2", "s2"),
         f"vs3 s3 0 {source}", f"vg3 g3 0 {rail_on}", f"vd3 d3 0 {source}",
-        instance(device, "d3", "g3", "s3", "s3").replace("x1", "x3"),
+        instance("x3", device, "d3", "g3", "s3", "s3"),
         f"vs4 s4 0 {source}", f"vg4 g4 0 {rail_on}",
         f"i4 d4 0 {-LOAD_CURRENT if nmos else LOAD_CURRENT}",
-        instance(device, "d4", "g4", "s4", "s4").replace("x1", "x4"),
+        instance("x4", device, "d4", "g4", "s4", "s4"),
         ".control", "set num_threads=1", "op",
         "let ioff = abs(i(vd2))", "let irail = abs(i(vs3) + i(vd3))",
         f"let drop = abs(v(d4) - {source})",

@@ -201,7 +201,7 @@ More figures of the RC run:
 
 sg13g2_inv_4 has the devices of the twin, but its input carries 3.2 fF less, because our cells bring A from the pad-side pin to the core-side pin under both bands. Its netlist also has no wire resistance, so the gain over it is not a like-for-like figure.
 
-Against the limits, the first point meets the input capacitance ratio, the t90 ratio at 0.5 and 1.0 pF, both output levels and the leakage row at both corners. It misses every speed-up row, the t90 ratio at 0.3 pF, the 15 percent gain over sg13g2_inv_4 and the ring row. Each miss stands in signoff/pending with the values above. Our own energy-delay rows (at most the twin's at every load, checked by tests/hand/test_edp.py on the sign-off runs) hold at 0.5 and 1.0 pF and miss at 0.3 pF, where the pre-driver's energy outweighs a gain that is no longer there.
+Against the limits, the first point meets the input capacitance ratio, the t90 ratio at 0.5 and 1.0 pF, both output levels and the leakage row at both corners. It misses every speed-up row, the t90 ratio at 0.3 pF, the 15 percent gain over sg13g2_inv_4 and the ring row. Each miss stands in signoff/pending with the values above. Our own energy-delay rows (at most the twin's at every load) hold at 0.5 and 1.0 pF, where sign-off binds them, and miss at 0.3 pF, where only tests/hand/test_edp.py can bind the row and lists it as miss:inv_edp_0p3. At 0.3 pF the pre-driver's energy outweighs a gain that is no longer there.
 
 ## Hand checks of the benches
 
