@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -13,7 +14,8 @@ from sfkit import kit  # noqa: E402
 
 RUNS = Path(os.environ.get("SFCELLS_RUNS", ROOT / "build/signoff/sfcells/spec"))
 EPSILON_0 = 8.8541878128e-12  # F/m
-CORNERS = {"tt": {"process": "tt", "vdd": 1.2, "temp": 25}, "ss": {"process": "ss", "vdd": 1.08, "temp": 125}}
+CORNERS = {corner["name"]: corner for corner in
+           tomllib.loads((ROOT / "signoff/sfcells.limits.toml").read_text())["corner"]}
 LOAD_CURRENT = 10e-6  # levels bench
 
 
@@ -43,9 +45,10 @@ def printed(folder):
 
 
 def value(values, name):
-    if name not in values or not math.isfinite(values[name]):
-        raise HandError(f"no printed value for {name}")
-    return values[name]
+    try:
+        return need(values, [name], "printed values")[0]
+    except FigureError as error:
+        raise HandError(str(error)) from error
 
 
 # COMPARISON
@@ -76,13 +79,16 @@ DEVICE = re.compile(r"^(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos
 SCALE = {"": 1e6, "u": 1.0, "n": 1e-3}
 
 
-def devices_of(path, cell):
-    text = Path(path).read_text()
-    body = re.search(rf"^\.subckt {re.escape(cell)}\s.*?^\.ends", text, re.M | re.S | re.I)
+def subcircuit(path, cell):
+    body = re.search(rf"^\.subckt {re.escape(cell)}\s.*?^\.ends", Path(path).read_text(), re.M | re.S | re.I)
     if not body:
         raise HandError(f"{path} has no subcircuit {cell}")
+    return body.group(0).splitlines()
+
+
+def devices_of(path, cell):
     devices = {}
-    for line in body.group(0).splitlines():
+    for line in subcircuit(path, cell):
         match = DEVICE.match(line.strip())
         if not match:
             continue
@@ -113,13 +119,9 @@ def receiver_capacitance(process="tt"):
 
 
 def net_capacitance(cells_spice, cell, net):
-    text = Path(cells_spice).read_text()
-    body = re.search(rf"^\.subckt {re.escape(cell)} .*?^\.ends", text, re.M | re.S | re.I)
-    if not body:
-        raise HandError(f"{cells_spice} has no subcircuit {cell}")
     total = 0.0
     piece = re.compile(rf"^{re.escape(net)}(__\S+)?$", re.I)
-    for line in body.group(0).splitlines():
+    for line in subcircuit(cells_spice, cell):
         words = line.split()
         if len(words) >= 4 and words[0][0] in "Cc" and (piece.match(words[1]) or piece.match(words[2])):
             total += float(words[3])
@@ -217,7 +219,7 @@ EDP_MAX = 1.0
 LOADS = {"0p3": "0.3p", "0p5": "0.5p", "1p0": "1p"}
 
 
-def worst_edp(ratios, corners=("tt", "ss")):
+def worst_edp(ratios, corners=tuple(CORNERS)):
     try:
         need(ratios, corners, "energy-delay ratios")
     except FigureError as error:
@@ -226,7 +228,7 @@ def worst_edp(ratios, corners=("tt", "ss")):
     return corner, ratios[corner]
 
 
-def check_edp(ratios, corners=("tt", "ss")):
+def check_edp(ratios, corners=tuple(CORNERS)):
     corner, worst = worst_edp(ratios, corners)
     if not worst <= EDP_MAX:
         raise HandMiss(f"energy-delay ratio {worst:.4f} at {corner}, over {EDP_MAX}")
