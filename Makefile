@@ -1,7 +1,8 @@
 SFCELLS := target/release/sfcells
 PYTHON ?= python3
 export FLOW_HOME ?= /opt/orfs/flow
-ROWS := sf_row_inv_4 sf_row_inv_4_cmos sf_row_tap sf_row_fill
+CELL_LIST := signoff/cells.toml
+ROWS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(name for name in tomllib.load(open("$(CELL_LIST)", "rb"))["library"]["cells"] if name.startswith("sf_row_")))')
 
 .PHONY: all gds views test example signoff check clean
 

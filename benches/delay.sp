@@ -1,4 +1,5 @@
-* delay: sf_inv_4, sf_inv_4_cmos and sg13g2_inv_4 into {cload}, each driven through two sg13g2_inv_1
+* delay: sf_inv_4, sf_inv_4_cmos and sg13g2_inv_4 into {cload}, and the first two into a 2 mm Metal4 line,
+* each driven through two sg13g2_inv_1
 
 * SUPPLIES
 * The drivers and receivers share vdd. Each cell under test has its own source, so that its
@@ -7,6 +8,8 @@ vdd vdd 0 {vdd}
 vinv vdd_inv 0 {vdd}
 vcmos vdd_cmos 0 {vdd}
 vstock vdd_stock 0 {vdd}
+vinvl vdd_invl 0 {vdd}
+vcmosl vdd_cmosl 0 {vdd}
 
 * INPUT
 * A rises at about 1.1 ns and falls 10 ns later, long enough for 1 pF to settle at ss.
@@ -38,6 +41,59 @@ xstock y_stock a_stock vdd_stock 0 sg13g2_inv_4
 cl_stock y_stock 0 {cload}
 xr_stock r_stock y_stock vdd 0 sg13g2_inv_1
 xrl_stock rl_stock r_stock vdd 0 sg13g2_inv_1
+
+* METAL4 LINE
+* 2.0 mm of Metal4, 0.5 um wide, on the pad side, in 20 pi segments of 100 um. The values are
+* RESISTANCE RPERSQ, CAPACITANCE CPERSQDIST and EDGECAPACITANCE of LAYER Metal4 in the kit's
+* libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef, with the edge term counted on both edges.
+.param rseg=20.6      $ 0.103 ohm/sq * 100 um / 0.5 um
+.param cseg=9.447f    $ (8.94e-6 pF/um2 * 0.5 um + 2 * 4.5e-5 pF/um) * 100 um
+.param cfar=0.2p      $ far-end load at every cload
+
+.subckt m4seg near far
+r1 near far {rseg}
+c1 near 0 {cseg/2}
+c2 far 0 {cseg/2}
+.ends
+
+.subckt m4line near far
+x1 near n1 m4seg
+x2 n1 n2 m4seg
+x3 n2 n3 m4seg
+x4 n3 n4 m4seg
+x5 n4 n5 m4seg
+x6 n5 n6 m4seg
+x7 n6 n7 m4seg
+x8 n7 n8 m4seg
+x9 n8 n9 m4seg
+x10 n9 n10 m4seg
+x11 n10 n11 m4seg
+x12 n11 n12 m4seg
+x13 n12 n13 m4seg
+x14 n13 n14 m4seg
+x15 n14 n15 m4seg
+x16 n15 n16 m4seg
+x17 n16 n17 m4seg
+x18 n17 n18 m4seg
+x19 n18 n19 m4seg
+x20 n19 far m4seg
+.ends
+
+* SF_INV_4 ON THE LINE
+xd1_invl d1_invl in vdd 0 sg13g2_inv_1
+xd2_invl a_invl d1_invl vdd 0 sg13g2_inv_1
+xinvl a_invl y_invl vdd_invl 0 sf_inv_4
+xline_invl y_invl far_invl m4line
+cf_invl far_invl 0 {cfar}
+xr_invl r_invl far_invl vdd 0 sg13g2_inv_1
+
+* SF_INV_4_CMOS ON THE LINE
+xd1_cmosl d1_cmosl in vdd 0 sg13g2_inv_1
+xd2_cmosl a_cmosl d1_cmosl vdd 0 sg13g2_inv_1
+xcmosl a_cmosl y_cmosl vdd_cmosl 0 sf_inv_4_cmos
+xline_cmosl y_cmosl far_cmosl m4line
+cf_cmosl far_cmosl 0 {cfar}
+xr_cmosl r_cmosl far_cmosl vdd 0 sg13g2_inv_1
 
 .tran 5p 21n
 
@@ -77,6 +133,15 @@ xrl_stock rl_stock r_stock vdd 0 sg13g2_inv_1
 .meas tran qa_rise_stock integ i(va_stock) from=0.5n to=10.5n
 .meas tran qa_fall_stock integ i(va_stock) from=10.5n to=20.5n
 .meas tran qdd_stock integ i(vstock) from=0.5n to=20.5n
+
+* Far end of the Metal4 line
+.meas tran tfall_invl trig v(a_invl) val='0.5*vdd' rise=1 targ v(far_invl) val='0.5*vdd' fall=1
+.meas tran trise_invl trig v(a_invl) val='0.5*vdd' fall=1 targ v(far_invl) val='0.5*vdd' rise=1
+.meas tran t90_invl trig v(a_invl) val='0.5*vdd' fall=1 targ v(far_invl) val='0.9*vdd' rise=1
+
+.meas tran tfall_cmosl trig v(a_cmosl) val='0.5*vdd' rise=1 targ v(far_cmosl) val='0.5*vdd' fall=1
+.meas tran trise_cmosl trig v(a_cmosl) val='0.5*vdd' fall=1 targ v(far_cmosl) val='0.5*vdd' rise=1
+.meas tran t90_cmosl trig v(a_cmosl) val='0.5*vdd' fall=1 targ v(far_cmosl) val='0.9*vdd' rise=1
 .control
 set num_threads=1
 run

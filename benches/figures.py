@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 CELLS = {"inv": "sf_inv_4", "cmos": "sf_inv_4_cmos", "stock": "sg13g2_inv_4"}
+LONG_NET = {"invl": "sf_inv_4", "cmosl": "sf_inv_4_cmos"}  # far end of the Metal4 line
 STATES = ("a0", "a1")
 LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
@@ -85,6 +86,17 @@ def delay(values, vdd, where="delay"):
     figures["inv_cin_ratio"] = inv["cin_ff"] / cmos["cin_ff"]
     figures["inv_stock_speedup_pct"] = 100 * (stock["td_ps"] - inv["td_ps"]) / stock["td_ps"]
     figures["inv_edp_ratio"] = (inv["energy_pj"] * inv["td_ps"]) / (cmos["energy_pj"] * cmos["td_ps"])
+
+    # long net
+    far = {}
+    for key, cell in LONG_NET.items():
+        names = [f"{what}_{key}" for what in ("trise", "tfall", "t90")]
+        trise, tfall, t90 = (positive(name, value) for name, value in zip(names, need(values, names, where)))
+        far[key] = {"td_ps": (trise + tfall) / 2 * 1e12, "t90_ps": t90 * 1e12}
+        figures.update({f"{cell}_long_{name}": value for name, value in far[key].items()})
+
+    figures["inv_long_speedup_pct"] = 100 * (far["cmosl"]["td_ps"] - far["invl"]["td_ps"]) / far["cmosl"]["td_ps"]
+    figures["inv_long_t90_ratio"] = far["invl"]["t90_ps"] / far["cmosl"]["t90_ps"]
     return figures
 
 

@@ -9,4 +9,5 @@ from .kit import (
     path,
     root,
     sheet_resistance,
+    wire_capacitance,
 )

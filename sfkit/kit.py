@@ -51,7 +51,7 @@ def path(name):
     return file
 
 
-# layers() and sheet_resistance() take an argument called path, which hides path() inside them.
+# layers() and the LEF readers take an argument called path, which hides path() inside them.
 kit_file = path
 
 
@@ -133,26 +133,38 @@ def lef_tokens(text):
     return re.sub(r"#[^\n]*", "", text).replace(";", " ; ").split()
 
 
-def sheet_resistance(layer, path=None):
+def layer_value(layer, keys, path=None):
     file = Path(path) if path is not None else kit_file("tech_lef")
     tokens = lef_tokens(read_text(file, "technology LEF"))
+    name = " ".join(keys)
 
     for start in range(len(tokens) - 1):
         if tokens[start:start + 2] != ["LAYER", layer]:
             continue
         end = start + 2
         while end < len(tokens) - 1 and tokens[end:end + 2] != ["END", layer]:
-            if tokens[end:end + 2] == ["RESISTANCE", "RPERSQ"]:
+            if tokens[end:end + len(keys)] == list(keys):
                 try:
-                    value = float(tokens[end + 2])
+                    value = float(tokens[end + len(keys)])
                 except (IndexError, ValueError) as error:
-                    raise KitError(f"bad RESISTANCE RPERSQ for {layer} in {file}") from error
+                    raise KitError(f"bad {name} for {layer} in {file}") from error
                 if not math.isfinite(value) or value <= 0:
-                    raise KitError(f"bad RESISTANCE RPERSQ {value} for {layer} in {file}")
+                    raise KitError(f"bad {name} {value} for {layer} in {file}")
                 return value
             end += 1
         break
-    raise KitError(f"no RESISTANCE RPERSQ for {layer} in {file}")
+    raise KitError(f"no {name} for {layer} in {file}")
+
+
+def sheet_resistance(layer, path=None):
+    return layer_value(layer, ("RESISTANCE", "RPERSQ"), path)
+
+
+def wire_capacitance(layer, path=None):
+    # LEF units: pF per um2 of area and pF per um of each edge
+    area = layer_value(layer, ("CAPACITANCE", "CPERSQDIST"), path)
+    edge = layer_value(layer, ("EDGECAPACITANCE",), path)
+    return area, edge
 
 
 def lef_sizes(path, names):

@@ -93,6 +93,58 @@ def test_value_printed_twice_differently_fails(tmp_path):
         figures.read_log(path)
 
 
+# LONG NET
+
+def test_long_net_figures_of_the_committed_run():
+    result = delay_case()
+    assert result["sf_inv_4_long_td_ps"] == pytest.approx((419.8486 + 345.6979) / 2, abs=0.01)
+    assert result["sf_inv_4_cmos_long_td_ps"] == pytest.approx((365.2308 + 320.6250) / 2, abs=0.01)
+    assert result["sf_inv_4_long_t90_ps"] == pytest.approx(1164.957, abs=0.01)
+    assert result["inv_long_speedup_pct"] == pytest.approx(-11.62, abs=0.01)
+    assert result["inv_long_t90_ratio"] == pytest.approx(1164.957 / 874.3985, rel=1e-5)
+
+
+def test_long_net_leaves_the_lumped_figures_alone(tmp_path):
+    base = delay_case()
+    result = delay_case(tmp_path, replace={"trise_invl": "9e-10", "tfall_invl": "9e-10", "t90_invl": "3e-9"})
+    assert result["inv_long_speedup_pct"] < 0
+    for name in ("inv_speedup_pct", "inv_t90_ratio", "sf_inv_4_td_ps", "sf_inv_4_t90_ps"):
+        assert result[name] == base[name]
+
+
+@pytest.mark.parametrize("inv, cmos, speedup", [("3e-10", "4e-10", 25.0), ("4e-10", "3e-10", -100 / 3)])
+def test_long_net_speedup_sign_follows_the_faster_cell(tmp_path, inv, cmos, speedup):
+    result = delay_case(tmp_path, replace={"trise_invl": inv, "tfall_invl": inv,
+                                           "trise_cmosl": cmos, "tfall_cmosl": cmos})
+    assert result["inv_long_speedup_pct"] == pytest.approx(speedup)
+    assert (result["inv_long_speedup_pct"] > 0) == (float(inv) < float(cmos))
+
+
+@pytest.mark.parametrize("inv, cmos", [("1e-9", "2e-9"), ("2e-9", "1e-9")])
+def test_long_net_t90_ratio_is_not_inverted(tmp_path, inv, cmos):
+    result = delay_case(tmp_path, replace={"t90_invl": inv, "t90_cmosl": cmos})
+    assert result["inv_long_t90_ratio"] == pytest.approx(float(inv) / float(cmos))
+
+
+@pytest.mark.parametrize("name", ["trise_invl", "tfall_invl", "t90_invl", "trise_cmosl", "tfall_cmosl", "t90_cmosl"])
+def test_missing_long_net_measure_fails(tmp_path, name):
+    with pytest.raises(FigureError, match=name):
+        delay_case(tmp_path, drop=name)
+
+
+@pytest.mark.parametrize("word", ["failed", "nan", "inf", "-inf", "-"])
+@pytest.mark.parametrize("name", ["tfall_cmosl", "t90_invl"])
+def test_garbled_long_net_measure_fails(tmp_path, name, word):
+    with pytest.raises(FigureError, match=name):
+        delay_case(tmp_path, replace={name: word})
+
+
+@pytest.mark.parametrize("word", ["0", "-3e-10"])
+def test_long_net_delay_that_is_not_positive_fails(tmp_path, word):
+    with pytest.raises(FigureError, match="trise_cmosl"):
+        delay_case(tmp_path, replace={"trise_cmosl": word})
+
+
 # LEAKAGE
 
 def leakage(inv, cmos, stock=(1e-10, 2e-10)):

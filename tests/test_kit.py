@@ -19,6 +19,8 @@ END Metal2
 LAYER Metal3
   TYPE ROUTING ;
   RESISTANCE RPERSQ 0.103 ;
+  CAPACITANCE CPERSQDIST 1.20E-05 ;
+  EDGECAPACITANCE 4.48E-05 ;
 END Metal3
 END LIBRARY
 """
@@ -40,6 +42,12 @@ def test_absent_layer_is_named():
 @pytest.mark.parametrize("layer", ["Metal2", "Metal3"])
 def test_sheet_resistance(layer):
     assert sfkit.sheet_resistance(layer) == pytest.approx(0.103)
+
+
+def test_metal4_wire_capacitance():
+    area, edge = sfkit.wire_capacitance("Metal4")
+    assert area == pytest.approx(8.94e-6)
+    assert edge == pytest.approx(4.5e-5)
 
 
 def test_kit_cell_sizes():
@@ -129,3 +137,37 @@ def test_missing_rpersq_is_refused(tmp_path):
     assert sfkit.sheet_resistance("Metal3", lef) == pytest.approx(0.103)
     with pytest.raises(sfkit.KitError, match="no RESISTANCE RPERSQ for Metal2"):
         sfkit.sheet_resistance("Metal2", lef)
+
+
+def test_wire_capacitance_of_a_layer(tmp_path):
+    lef = tmp_path / "tech.lef"
+    lef.write_text(TECH_LEF)
+    assert sfkit.wire_capacitance("Metal3", lef) == (pytest.approx(1.2e-5), pytest.approx(4.48e-5))
+    with pytest.raises(sfkit.KitError, match="no CAPACITANCE CPERSQDIST for Metal2"):
+        sfkit.wire_capacitance("Metal2", lef)
+
+
+def test_missing_edge_capacitance_is_refused(tmp_path):
+    lef = tmp_path / "tech.lef"
+    lef.write_text(TECH_LEF.replace("  EDGECAPACITANCE 4.48E-05 ;\n", ""))
+    with pytest.raises(sfkit.KitError, match="no EDGECAPACITANCE for Metal3"):
+        sfkit.wire_capacitance("Metal3", lef)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("CPERSQDIST 1.20E-05", "CPERSQDIST 1.20E-05x"),
+    ("CPERSQDIST 1.20E-05", "CPERSQDIST nan"),
+    ("EDGECAPACITANCE 4.48E-05", "EDGECAPACITANCE"),
+    ("EDGECAPACITANCE 4.48E-05", "EDGECAPACITANCE -4.48E-05"),
+    ("EDGECAPACITANCE 4.48E-05", "EDGECAPACITANCE 0"),
+])
+def test_garbled_wire_capacitance_is_refused(tmp_path, old, new):
+    lef = tmp_path / "tech.lef"
+    lef.write_text(TECH_LEF.replace(old, new))
+    with pytest.raises(sfkit.KitError, match="bad (CAPACITANCE CPERSQDIST|EDGECAPACITANCE).* for Metal3"):
+        sfkit.wire_capacitance("Metal3", lef)
+
+
+def test_unreadable_technology_lef_is_refused(tmp_path):
+    with pytest.raises(sfkit.KitError, match="cannot read technology LEF"):
+        sfkit.wire_capacitance("Metal4", tmp_path / "absent.lef")

@@ -140,7 +140,7 @@ add_pdn_connect -grid core -layers {TopMetal1 TopMetal2}
 
 # bands along the row take vias from the straps that cross them: TopMetal1 on the south
 # and north sides, TopMetal2 on the east and west sides
-set sfcells {sf_inv_4 sf_inv_4_cmos sf_tap sf_fill}
+set sfcells $::env(SFCELLS_CELLS)
 define_pdn_grid -name bands_ns -macro -cells $sfcells -orient {R0 MY R180 MX}
 add_pdn_connect -grid bands_ns -layers {Metal3 TopMetal1}
 define_pdn_grid -name bands_ew -macro -cells $sfcells -orient {R90 R270 MXR90 MYR90}

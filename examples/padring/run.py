@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -162,7 +163,9 @@ def main():
         if results.exists():
             shutil.rmtree(results)
         results.mkdir(parents=True)
-        env = dict(os.environ, RESULTS_DIR=str(results), SFCELLS_LEF=args.lef)
+        cells = [name for name in tomllib.loads((ROOT / "signoff/cells.toml").read_text())["library"]["cells"]
+                 if not name.startswith("sf_row_")]
+        env = dict(os.environ, RESULTS_DIR=str(results), SFCELLS_LEF=args.lef, SFCELLS_CELLS=" ".join(cells))
         start = time.monotonic()
         run = subprocess.run([openroad, "-no_init", "-exit", str(SCRIPT)], cwd=ROOT, env=env,
                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
@@ -177,7 +180,7 @@ def main():
             return path.read_text() if path.exists() else None
 
         problems += log_problems(log, read("route_drc.rpt"), read("pdn_failed_vias.rpt"))
-    except (ExampleError, sfkit.KitError, OSError) as error:
+    except (ExampleError, sfkit.KitError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         problems = [str(error)]
 
     for problem in dict.fromkeys(problems):

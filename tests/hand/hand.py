@@ -128,6 +128,84 @@ def net_capacitance(cells_spice, cell, net):
     return total
 
 
+def net_piece(net):
+    return re.compile(rf"^{re.escape(net)}(__\S+)?$", re.I)
+
+
+def wire_resistance(cells_spice, cell, net, terminals):
+    """Resistance of the extracted wiring of net from its port to the given device terminals, all joined."""
+    piece = net_piece(net)
+    edges = []
+    for line in subcircuit(cells_spice, cell):
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "Rr" and piece.match(words[1]) and piece.match(words[2]):
+            try:
+                edges.append((words[1], words[2], float(words[3])))
+            except ValueError as error:
+                raise HandError(f"{cells_spice}: cannot read the resistor {words[0]}") from error
+    ground = set(terminals)
+    if not ground:
+        raise HandError(f"{cell}: no device terminal given on {net}")
+    if net in ground:
+        return 0.0
+
+    # keep the nodes that the port reaches
+    reached = {net}
+    grown = True
+    while grown:
+        grown = False
+        for a, b, _ in edges:
+            if (a in reached) != (b in reached) and not ({a, b} & ground and (a in ground and b in ground)):
+                reached |= {a, b}
+                grown = True
+    if not reached & ground:
+        raise HandError(f"{cell}: no wire of {net} reaches {', '.join(sorted(ground))}")
+
+    unknown = sorted(reached - ground)
+    index = {node: position for position, node in enumerate(unknown)}
+    size = len(unknown)
+    matrix = [[0.0] * (size + 1) for _ in range(size)]
+    for a, b, ohms in edges:
+        if a not in reached or b not in reached or ohms <= 0:
+            continue
+        conductance = 1.0 / ohms
+        for here, there in ((a, b), (b, a)):
+            if here in index:
+                matrix[index[here]][index[here]] += conductance
+                if there in index:
+                    matrix[index[here]][index[there]] -= conductance
+    matrix[index[net]][size] = 1.0
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(matrix[row][column]))
+        if abs(matrix[pivot][column]) < 1e-15:
+            raise HandError(f"{cell}: the wiring of {net} leaves a node without a path to the devices")
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        for row in range(size):
+            if row != column and matrix[row][column]:
+                scale = matrix[row][column] / matrix[column][column]
+                matrix[row] = [x - scale * y for x, y in zip(matrix[row], matrix[column])]
+    return matrix[index[net]][size] / matrix[index[net]][index[net]]
+
+
+def output_paths(cells_spice, cell, kind, supply):
+    """Resistance of Y and of the supply between the ports and the output devices of one type."""
+    y_piece, supply_piece = net_piece("Y"), net_piece(supply)
+    y_nodes, supply_nodes = set(), set()
+    for line in subcircuit(cells_spice, cell):
+        match = DEVICE.match(line.strip())
+        if not match or match.group(6) != kind:
+            continue
+        drain, source = match.group(2), match.group(4)
+        for here, there in ((drain, source), (source, drain)):
+            if y_piece.match(here) and supply_piece.match(there):
+                y_nodes.add(here)
+                supply_nodes.add(there)
+    if not y_nodes:
+        raise HandError(f"{cell}: no {kind} between Y and {supply} in {cells_spice}")
+    return (wire_resistance(cells_spice, cell, "Y", y_nodes)
+            + wire_resistance(cells_spice, cell, supply, supply_nodes))
+
+
 # KIT GATE CAPACITANCE
 
 def gate_capacitance_per_area(model, process):

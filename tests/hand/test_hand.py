@@ -124,14 +124,18 @@ def levels():
     return hand.printed(hand.run_folder("levels", CORNER))[0]
 
 
+# The load current also flows through the extracted wiring of Y and of the supply, which the
+# device alone leaves out.
 def test_high_level_drop_against_mpp(levels, ncmos_devices):
     drop = (1 - value(levels, "inv_4_high_frac")) * VDD
-    within(drop, ncmos_devices["XMPP"]["drop"], 0.20, "drop of the high level of sf_inv_4")
+    wiring = hand.output_paths(hand.run_folder("levels", CORNER) / "cells.spice", "sf_inv_4", "sg13_lv_pmos", "VDD")
+    within(drop, ncmos_devices["XMPP"]["drop"] + hand.LOAD_CURRENT * wiring, 0.20, "drop of the high level of sf_inv_4")
 
 
 def test_low_level_against_mpd(levels, ncmos_devices):
     rise = value(levels, "inv_4_low_frac") * VDD
-    within(rise, ncmos_devices["XMPD"]["drop"], 0.20, "low level of sf_inv_4")
+    wiring = hand.output_paths(hand.run_folder("levels", CORNER) / "cells.spice", "sf_inv_4", "sg13_lv_nmos", "VSS")
+    within(rise, ncmos_devices["XMPD"]["drop"] + hand.LOAD_CURRENT * wiring, 0.20, "low level of sf_inv_4")
 
 
 # LEAKAGE

@@ -1,0 +1,102 @@
+use sfcells::cells::inverter;
+use sfcells::cells::output_stage::{OutputStage, Topology};
+use sfcells::frame::{self, Frame};
+use sfcells::schematic::Schematic;
+use sfgeom::geom::{Cell, Layer, Rect};
+use sfgeom::Kit;
+
+const PRE: &str = "XMPRE G A VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=2\nXNPRE G A VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1\n";
+const H: &str = "XMPH H G VDD VDD sg13_lv_pmos w=2.50u l=0.13u ng=2\nXNH H G VSS VSS sg13_lv_nmos w=1.26u l=0.13u ng=1\n";
+const PULL_UP: &str = "XMPU VDD G Y VSS sg13_lv_nmos w=8.00u l=0.13u ng=8\n";
+const MPD: &str = "XMPD Y A VSS VSS sg13_lv_nmos w=3.60u l=0.13u ng=4\n";
+const MPP_H: &str = "XMPP Y H VDD VDD sg13_lv_pmos w=10.00u l=0.13u ng=10\n";
+
+fn schematic(body: &str) -> Schematic {
+    Schematic::parse(&format!(".subckt sf_inv_4 A Y VDD VSS\n{body}.ends\n"), "test").unwrap()
+}
+
+fn cases() -> Vec<(Topology, String)> {
+    vec![
+        (Topology::Cmos, "XMPP Y A VDD VDD sg13_lv_pmos w=3.92u l=0.13u ng=4\nXMPD Y A VSS VSS sg13_lv_nmos w=3.42u l=0.13u ng=3\n".into()),
+        (Topology::First, format!("{PRE}{PULL_UP}{MPD}XMPP Y A VDD VDD sg13_lv_pmos w=2.76u l=0.13u ng=3\n")),
+        (Topology::FirstControl, format!("{PRE}{MPD}XMPP Y A VDD VDD sg13_lv_pmos w=2.76u l=0.13u ng=3\n")),
+        (Topology::Tail, format!("{PRE}{H}{PULL_UP}{MPD}{MPP_H}")),
+        (Topology::Control, format!("{PRE}{H}{MPD}{MPP_H}")),
+        (Topology::Split, format!("{PRE}{H}{PULL_UP}{MPD}{MPP_H}XMPPA Y A VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1\n")),
+        (Topology::Chain, format!("{PRE}{H}{MPP_H}XMPD Y H VSS VSS sg13_lv_nmos w=6.00u l=0.13u ng=6\n")),
+    ]
+}
+
+fn touch(a: &Rect, b: &Rect) -> bool {
+    a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1
+}
+
+/// Poly rectangles joined to the given one through touching poly.
+fn poly_cluster(cell: &Cell, seed: &Rect) -> Vec<Rect> {
+    let poly: Vec<Rect> = cell.shapes_on(Layer::GatPoly).copied().collect();
+    let mut cluster = vec![*seed];
+    let mut grown = true;
+    while grown {
+        grown = false;
+        for rect in &poly {
+            if !cluster.contains(rect) && cluster.iter().any(|member| touch(member, rect)) {
+                cluster.push(*rect);
+                grown = true;
+            }
+        }
+    }
+    cluster
+}
+
+fn device_actives(cell: &Cell) -> Vec<Rect> {
+    cell.shapes_on(Layer::Activ)
+        .filter(|rect| rect.y0 >= frame::NMOS_LOWEST && rect.y1 <= frame::PMOS_HIGHEST)
+        .copied()
+        .collect()
+}
+
+#[test]
+fn every_topology_draws_within_the_abutment_rule() {
+    let kit = Kit::from_env("ihp-sg13g2").expect("PDK_ROOT must point at the kit");
+    let frame = Frame::new(&kit).unwrap();
+    let rule = frame.abutment_rule(&kit).unwrap();
+    for (topology, body) in cases() {
+        let schematic = schematic(&body);
+        assert_eq!(OutputStage::from_schematic(&schematic).unwrap().topology, topology);
+        let cell = inverter::inverter(&frame, &schematic).unwrap_or_else(|error| panic!("{topology:?}: {error:#}"));
+        rule.check(&cell.name, cell.width, &cell.shapes).unwrap();
+        assert_eq!(device_actives(&cell).len(), schematic.devices.len(), "{topology:?}: one active per device");
+        assert!(cell.pin("A").is_some() && cell.pin("Y").is_some());
+    }
+}
+
+#[test]
+fn pull_up_gate_touches_no_other_device() {
+    let kit = Kit::from_env("ihp-sg13g2").expect("PDK_ROOT must point at the kit");
+    let frame = Frame::new(&kit).unwrap();
+    for (topology, body) in cases() {
+        let schematic = schematic(&body);
+        if schematic.device("XMPU").is_err() {
+            continue;
+        }
+        let cell = inverter::inverter(&frame, &schematic).unwrap();
+
+        // the pull-up is the leftmost device of the NMOS row
+        let actives = device_actives(&cell);
+        let pull_up = *actives
+            .iter()
+            .filter(|rect| rect.y1 <= frame::NMOS_GATE_EDGE)
+            .min_by_key(|rect| rect.x0)
+            .unwrap();
+        let finger = cell.shapes_on(Layer::GatPoly).find(|rect| rect.overlaps(&pull_up)).copied().unwrap();
+        let cluster = poly_cluster(&cell, &finger);
+        for active in actives.iter().filter(|active| **active != pull_up) {
+            assert!(
+                !cluster.iter().any(|rect| rect.overlaps(active)),
+                "{topology:?}: the pull-up's gate poly reaches the device at {active:?}"
+            );
+        }
+        let contacts = cell.shapes_on(Layer::Cont).filter(|cut| cluster.iter().any(|rect| rect.contains(cut))).count();
+        assert!(contacts > 0, "{topology:?}: the pull-up's gate has no contact");
+    }
+}

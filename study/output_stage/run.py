@@ -1,0 +1,472 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import csv
+import hashlib
+import itertools
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(HERE))
+import picker  # noqa: E402
+from benches import figures as bench_figures  # noqa: E402
+
+BUILD = ROOT / "build" / "study" / "output_stage"
+SFCELLS = ROOT / "target" / "release" / "sfcells"
+LIMITS = ROOT / "signoff" / "sfcells.limits.toml"
+OWN = ROOT / "signoff" / "sfcells.toml"
+BENCHES = ["delay", "ring", "levels", "leakage"]
+COPIED = ["benches/delay.sp", "benches/ring.sp", "benches/levels.sp", "benches/leakage.sp", "benches/figures.py"]
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+
+
+# DEVICES
+
+def fingers(total, limits, model, target=None):
+    max_finger = limits["nmos_max"] if model == NMOS else limits["pmos_max"]
+    target = target or limits["target"]
+    count = max(1, math.ceil(total / max_finger - 1e-9), round(total / target))
+    finger = max(limits["min"], round(total / count, 2))
+    return round(finger * count, 2), count
+
+
+def device(name, drain, gate, source, body, model, width, limits, target=None):
+    total, count = fingers(width, limits, model, target)
+    return f"{name} {drain} {gate} {source} {body} {model} w={total:.2f}u l=0.13u ng={count}"
+
+
+def subckt(name, lines):
+    return "\n".join([f".subckt {name} A Y VDD VSS", *lines, ".ends"]) + "\n"
+
+
+def twin(pmos, nmos, limits, target):
+    return subckt("sf_inv_4_cmos", [
+        device("XMPP", "Y", "A", "VDD", "VDD", PMOS, pmos, limits, target),
+        device("XMPD", "Y", "A", "VSS", "VSS", NMOS, nmos, limits, target),
+    ])
+
+
+# INPUT CHARGE
+
+def fit_charge(samples):
+    """Least-squares fit of Cin = c0 + cn Wn + cp Wp over (wn, wp, cin) samples."""
+    if len(samples) < 3:
+        raise picker.PointError("fewer than three twin splits to fit the input charge")
+    sums = [[0.0] * 4 for _ in range(3)]
+    for wn, wp, cin in samples:
+        row = (1.0, wn, wp)
+        for i in range(3):
+            for j in range(3):
+                sums[i][j] += row[i] * row[j]
+            sums[i][3] += row[i] * cin
+    for column in range(3):
+        pivot = max(range(column, 3), key=lambda r: abs(sums[r][column]))
+        sums[column], sums[pivot] = sums[pivot], sums[column]
+        if abs(sums[column][column]) < 1e-12:
+            raise picker.PointError("the twin splits cannot separate NMOS and PMOS charge")
+        for r in range(3):
+            if r != column:
+                scale = sums[r][column] / sums[column][column]
+                sums[r] = [a - scale * b for a, b in zip(sums[r], sums[column])]
+    c0, cn, cp = (sums[i][3] / sums[i][i] for i in range(3))
+    return {"c0": c0, "cn": cn, "cp": cp}
+
+
+def ncmos(topology, sizes, model, goal, extra, limits):
+    """Schematic of an NCMOS point whose widths on A are solved for the input charge goal."""
+    gate_charge = goal - model["c0"] - extra
+    lines = []
+    pmos_on_a = 0.0
+    nmos_on_a = 0.0
+    mpp = sizes["mpp"]
+    if topology == "chain":
+        mpd = mpp * sizes["mpd_to_mpp"]
+        lines.append(device("XMPP", "Y", "H", "VDD", "VDD", PMOS, mpp, limits))
+        lines.append(device("XMPD", "Y", "H", "VSS", "VSS", NMOS, mpd, limits))
+    else:
+        mpd = sizes["mpd_share"] * gate_charge / model["cn"]
+        nmos_on_a += mpd
+        gate = "A" if topology in ("first", "first_control") else "H"
+        lines.append(device("XMPP", "Y", gate, "VDD", "VDD", PMOS, mpp, limits))
+        lines.append(device("XMPD", "Y", "A", "VSS", "VSS", NMOS, mpd, limits))
+        if gate == "A":
+            pmos_on_a += mpp
+    if "mpp_a" in sizes:
+        lines.append(device("XMPPA", "Y", "A", "VDD", "VDD", PMOS, sizes["mpp_a"], limits))
+        pmos_on_a += sizes["mpp_a"]
+
+    # pre-driver takes the rest: cn (mpd + r x) + cp (pmos + x) = gate charge
+    ratio = sizes["pre_n_to_p"]
+    left = gate_charge - model["cn"] * nmos_on_a - model["cp"] * pmos_on_a
+    pre_p = left / (model["cn"] * ratio + model["cp"])
+    pre_n = ratio * pre_p
+    if pre_n < limits["min"] or pre_p < limits["min"]:
+        raise picker.PointError(f"the pre-driver gets {pre_p:.2f} / {pre_n:.2f} um, under the least width")
+    lines.append(device("XMPRE", "G", "A", "VDD", "VDD", PMOS, pre_p, limits))
+    lines.append(device("XNPRE", "G", "A", "VSS", "VSS", NMOS, pre_n, limits))
+    if topology != "first" and topology != "first_control":
+        h_p = mpp * sizes["h_scale"]
+        lines.append(device("XMPH", "H", "G", "VDD", "VDD", PMOS, h_p, limits))
+        lines.append(device("XNH", "H", "G", "VSS", "VSS", NMOS, h_p / 2, limits))
+    if "mpu" in sizes:
+        lines.append(device("XMPU", "VDD", "G", "Y", "VSS", NMOS, sizes["mpu"], limits))
+    return subckt("sf_inv_4", lines)
+
+
+def without_pull_up(schematic):
+    lines = [line for line in schematic.splitlines() if not line.upper().startswith("XMPU ")]
+    if len(lines) == len(schematic.splitlines()):
+        raise picker.PointError("the point has no XMPU to take out")
+    return "\n".join(lines) + "\n"
+
+
+# POINT FOLDERS
+
+def point_toml(benches):
+    lines = [
+        'include = "signoff/sfcells.limits.toml"',
+        'name = "point"',
+        "",
+        "[library]",
+        'cells = ["sf_inv_4", "sf_inv_4_cmos"]',
+        'layout = "build/gds/{cell}.gds"',
+        'schematic = "cells/{cell}/{cell}.spice"',
+        "row = false",
+    ]
+    for cell in ("sf_inv_4", "sf_inv_4_cmos"):
+        lines += ["", "[[cell]]", f'name = "{cell}"', 'ports = "A Y VDD VSS"', 'parasitics = "rc"']
+    for bench in benches:
+        lines += ["", "[[bench]]", f'name = "{bench}"', f'deck = "benches/{bench}.sp"',
+                  f'post = "python3 benches/figures.py {bench}"']
+    return "\n".join(lines) + "\n"
+
+
+def inputs_of(point):
+    digest = hashlib.sha256()
+    for text in (point["ncmos"], point["twin"], " ".join(point["benches"])):
+        digest.update(text.encode())
+    for name in COPIED:
+        digest.update((ROOT / name).read_bytes())
+    digest.update(LIMITS.read_bytes())
+    digest.update(SFCELLS.read_bytes())
+    return digest.hexdigest()
+
+
+def folder_of(point):
+    return BUILD / "points" / f"{point['label']}-{point['inputs'][:10]}"
+
+
+def run_step(command, folder, log, allowed=(0,)):
+    with open(folder / log, "w") as out:
+        result = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    if result.returncode not in allowed:
+        tail = (folder / log).read_text(errors="replace").strip().splitlines()[-3:]
+        raise picker.PointError(f"{' '.join(command[:2])} failed: {' | '.join(tail)}")
+
+
+def collect(folder, benches, corners, loads):
+    """Figures of every run that the point needs, from the post scripts' logs."""
+    found = {}
+    for bench in benches:
+        for corner in corners:
+            keys = [f"{corner}_{picker.cload_key(load)}" for load in loads] if bench == "delay" else [corner]
+            for key in keys:
+                log = folder / "build" / "signoff" / f"point.sim.{'+'.join(benches)}" / "spec" / bench / key / "post.log"
+                try:
+                    values = bench_figures.read_log(log)
+                except bench_figures.FigureError as error:
+                    raise picker.PointError(str(error)) from error
+                if not values:
+                    raise picker.PointError(f"{log} holds no figures")
+                found[f"{bench}/{key}"] = values
+    return found
+
+
+def simulate(point, corners, loads):
+    """Draws, extracts and simulates one point in its own folder, unless it ran with the same inputs."""
+    folder = folder_of(point)
+    done = folder / "figures.json"
+    if done.exists():
+        record = json.loads(done.read_text())
+        # a failed point runs again, so that a mended step is not judged by an old failure
+        if record.get("inputs") == point["inputs"] and record.get("status") == "ok":
+            return record
+    if folder.exists():
+        shutil.rmtree(folder)
+    (folder / "signoff").mkdir(parents=True)
+    (folder / "benches").mkdir()
+    for name in COPIED:
+        shutil.copy(ROOT / name, folder / name)
+    shutil.copy(LIMITS, folder / "signoff" / LIMITS.name)
+    for cell, text in (("sf_inv_4", point["ncmos"]), ("sf_inv_4_cmos", point["twin"])):
+        (folder / "cells" / cell).mkdir(parents=True)
+        (folder / "cells" / cell / f"{cell}.spice").write_text(text)
+    (folder / "point.toml").write_text(point_toml(point["benches"]))
+
+    record = {"label": point["label"], "inputs": point["inputs"], "status": "ok", "figures": {}}
+    try:
+        run_step([str(SFCELLS), "draw", "--root", ".", "--out", "build", "sf_inv_4", "sf_inv_4_cmos"], folder, "draw.log")
+        run_step(["signoff", "extract", "point.toml", "sf_inv_4", "sf_inv_4_cmos"], folder, "extract.log")
+        for cell in ("sf_inv_4", "sf_inv_4_cmos"):
+            netlist = folder / "build" / "extracted" / f"{cell}.spice"
+            if not netlist.exists() or netlist.stat().st_size == 0:
+                raise picker.PointError(f"signoff extract wrote no {netlist.name}")
+        # signoff sim exits 1 when a row is missed, which the picker judges from the figures
+        run_step(["signoff", "sim", "point.toml", *point["benches"], "-j", "1"], folder, "sim.log", allowed=(0, 1))
+        record["figures"] = collect(folder, point["benches"], corners, loads)
+    except picker.PointError as error:
+        record["status"] = f"failed: {error}"
+    done.write_text(json.dumps(record, indent=1))
+    return record
+
+
+def simulate_all(points, corners, loads, jobs):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        records = list(pool.map(lambda point: simulate(point, corners, loads), points))
+    for point, record in zip(points, records):
+        point["status"] = record["status"]
+        point["figures"] = record["figures"]
+        print(f"  {point['label']}: {record['status']}", flush=True)
+    return points
+
+
+# GRID
+
+def combinations(axes):
+    names = [name for name in axes if isinstance(axes[name], list)]
+    for values in itertools.product(*(axes[name] for name in names)):
+        yield dict(zip(names, values))
+
+
+def label_of(topology, sizes):
+    return topology + "_" + "_".join(f"{key}{value:g}" for key, value in sorted(sizes.items()))
+
+
+def make_point(label, topology, ncmos_text, twin_text, benches, sizes=None):
+    point = {"label": label, "topology": topology, "ncmos": ncmos_text, "twin": twin_text,
+             "benches": benches, "sizes": sizes or {}}
+    point["inputs"] = inputs_of(point)
+    return point
+
+
+def spec_rows():
+    rows = tomllib.loads(LIMITS.read_text()).get("spec", [])
+    rows += tomllib.loads(OWN.read_text()).get("spec", [])
+    return rows
+
+
+def corners_of():
+    return [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--grid", default=str(HERE / "grid.toml"))
+    parser.add_argument("--out", default=str(HERE / "results.csv"))
+    args = parser.parse_args()
+
+    grid = tomllib.loads(Path(args.grid).read_text())
+    limits = grid["finger"]
+    loads = grid["bench"]["loads"]
+    corners = corners_of()
+    if not SFCELLS.exists():
+        sys.exit(f"{SFCELLS} is missing: run cargo build --release")
+    rows = spec_rows()
+    objective_rows = picker.rows_by_name(rows, grid["objective"]["rows"])
+    constraint_rows = picker.rows_by_name(rows, grid["objective"]["constraints"])
+    committed_ncmos = (ROOT / "cells/sf_inv_4/sf_inv_4.spice").read_text()
+
+    # TWIN SWEEP
+    print("twin splits", flush=True)
+    twins = []
+    for target in grid["twin"]["targets"]:
+        for pmos in grid["twin"]["pmos"]:
+            text = twin(pmos, grid["twin"]["total"] - pmos, limits, target)
+            twins.append(make_point(f"twin_p{pmos:g}_f{target:g}", "cmos", committed_ncmos, text, ["delay"],
+                                    {"pmos": pmos, "finger": target}))
+        for pmos, nmos in grid["twin"]["calibration"]:
+            text = twin(pmos, nmos, limits, target)
+            point = make_point(f"calibration_p{pmos:g}_n{nmos:g}_f{target:g}", "cmos", committed_ncmos, text, ["delay"],
+                               {"pmos": pmos, "nmos": nmos, "finger": target})
+            point["calibration"] = True
+            twins.append(point)
+    simulate_all(twins, corners, loads, args.jobs)
+    key = f"delay/tt_{picker.cload_key(grid['bench']['twin_load'])}"
+    ran = [point for point in twins if point["status"] == "ok" and not point.get("calibration")]
+    if not ran:
+        sys.exit("no twin split ran")
+    best_twin = min(ran, key=lambda point: point["figures"][key]["sf_inv_4_cmos_td_ps"])
+    balanced = min(ran, key=lambda point: abs(point["figures"][key]["sf_inv_4_cmos_trise_ps"]
+                                              - point["figures"][key]["sf_inv_4_cmos_tfall_ps"]))
+    same_rule = [point for point in twins
+                 if point["status"] == "ok" and point["sizes"]["finger"] == best_twin["sizes"]["finger"]]
+    samples = []
+    for point in same_rule:
+        widths = {}
+        for line in point["twin"].splitlines():
+            if line.startswith(("XMPP", "XMPD")):
+                widths[line.split()[0]] = float(line.split()[6][2:-1])
+        samples.append((widths["XMPD"], widths["XMPP"], point["figures"][key]["sf_inv_4_cmos_cin_ff"]))
+    model = fit_charge(samples)
+    goal = best_twin["figures"][key]["sf_inv_4_cmos_cin_ff"]
+    print(f"twin {best_twin['label']}, Cin {goal:.2f} fF; balanced {balanced['label']}; "
+          f"c0 {model['c0']:.2f} fF, cn {model['cn']:.3f}, cp {model['cp']:.3f} fF/um", flush=True)
+
+    # PROBES
+    print("probes", flush=True)
+    probes = []
+    for topology, sizes in grid["probe"].items():
+        text = ncmos(topology, sizes, model, goal, 0.0, limits)
+        probes.append(make_point(f"probe_{topology}", topology, text, best_twin["twin"], ["delay"], sizes))
+    simulate_all(probes, corners, loads, args.jobs)
+    extra = {}
+    for point in probes:
+        if point["status"] != "ok":
+            sys.exit(f"probe {point['label']} {point['status']}")
+        extra[point["topology"]] = point["figures"][key]["sf_inv_4_cin_ff"] - goal
+        print(f"  {point['topology']}: {extra[point['topology']]:+.2f} fF over the fitted charge", flush=True)
+
+    # GRID
+    print("grid", flush=True)
+    points = []
+    refused = []
+    for block, axes in grid["topology"].items():
+        topology = axes.get("kind", block)
+        for sizes in combinations(axes):
+            label = label_of(block, sizes)
+            try:
+                text = ncmos(topology, sizes, model, goal, extra[topology], limits)
+            except picker.PointError as error:
+                refused.append((label, str(error)))
+                continue
+            point = make_point(label, topology, text, best_twin["twin"], BENCHES, sizes)
+            point["candidate"] = axes.get("candidate", False)
+            points.append(point)
+    simulate_all(points, corners, loads, args.jobs)
+    for point in points:
+        if point["status"] != "ok":
+            continue
+        try:
+            point.update(picker.evaluate(point["figures"], objective_rows, constraint_rows, corners))
+        except picker.PointError as error:
+            point["status"] = f"failed: {error}"
+
+    # CONTROLS OF THE BEST CANDIDATES
+    candidates = [point for point in picker.rank(points) if point["candidate"]][:grid["objective"].get("controls", 6)]
+    controls = {}
+    control_points = []
+    for point in candidates:
+        text = without_pull_up(point["ncmos"])
+        control = make_point("control_of_" + point["label"], "control", text, best_twin["twin"], ["delay"], point["sizes"])
+        controls[point["label"]] = control
+        control_points.append(control)
+    print("controls", flush=True)
+    simulate_all(control_points, corners, loads, args.jobs)
+
+    def control_gain(point):
+        control = controls.get(point["label"])
+        if control is None:
+            raise picker.PointError("its control was not run")
+        if control["status"] != "ok":
+            raise picker.PointError(f"its control {control['status']}")
+        return picker.gain_over_control(point["figures"], control["figures"], corners, loads)
+
+    for point in candidates:
+        try:
+            point["control_gain"] = control_gain(point)
+        except picker.PointError as error:
+            point["control_gain"] = (str(error), math.nan)
+    chosen, passed_over = picker.pick([point for point in points if point["candidate"]], control_gain)
+    print(f"chosen {chosen['label']}: worst speed-up {chosen['objective'][1]:.2f} % at {chosen['objective'][0]}, "
+          f"misses {len(chosen['missed'])}", flush=True)
+    for label, why in passed_over:
+        print(f"  passed over {label}: {why}")
+
+    write_results(Path(args.out), twins, probes, points, control_points, chosen, best_twin, balanced, corners, loads,
+                  constraint_rows, refused)
+    out_dir = Path(args.out).parent
+    (out_dir / "chosen_sf_inv_4.spice").write_text(chosen["ncmos"])
+    (out_dir / "chosen_sf_inv_4_cmos.spice").write_text(best_twin["twin"])
+    (out_dir / "chosen_control.spice").write_text(controls[chosen["label"]]["ncmos"])
+    for cell, text in (("sf_inv_4", chosen["ncmos"]), ("sf_inv_4_cmos", best_twin["twin"])):
+        if (ROOT / "cells" / cell / f"{cell}.spice").read_text() != text:
+            print(f"warning: cells/{cell}/{cell}.spice differs from the chosen point")
+
+
+# TABLES
+
+def write_results(path, twins, probes, points, controls, chosen, best_twin, balanced, corners, loads, constraint_rows,
+                  refused):
+    columns = ["label", "kind", "topology", "sizes", "status", "chosen", "objective_pct", "objective_at", "misses",
+               "control_gain_pct"]
+    figures = []
+    for corner in corners:
+        for load in loads:
+            tag = f"{corner}_{load}"
+            figures += [f"speedup_{tag}", f"t90_ratio_{tag}", f"edp_{tag}", f"td_ps_{tag}", f"twin_td_ps_{tag}"]
+        figures += [f"cin_ratio_{corner}", f"ring_{corner}", f"long_net_{corner}", f"leak_ratio_{corner}",
+                    f"high_{corner}"]
+    columns += figures + ["missed"]
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        groups = [("twin", twins), ("probe", probes), ("grid", points), ("control", controls)]
+        for kind, group in groups:
+            for point in group:
+                writer.writerow(result_row("calibration" if point.get("calibration") else kind, point, chosen, best_twin, balanced, corners, loads, figures))
+        for label, why in refused:
+            writer.writerow([label, "grid", label.split("_")[0], "", f"not drawn: {why}"] + [""] * (len(columns) - 5))
+
+
+def result_row(kind, point, chosen, best_twin, balanced, corners, loads, figures):
+    values = {}
+    found = point.get("figures", {})
+
+    def get(where, name):
+        value = found.get(where, {}).get(name)
+        return "" if value is None else f"{value:.4g}"
+
+    for corner in corners:
+        for load in loads:
+            where = f"delay/{corner}_{picker.cload_key(load)}"
+            tag = f"{corner}_{load}"
+            values[f"speedup_{tag}"] = get(where, "inv_speedup_pct")
+            values[f"t90_ratio_{tag}"] = get(where, "inv_t90_ratio")
+            values[f"edp_{tag}"] = get(where, "inv_edp_ratio")
+            values[f"td_ps_{tag}"] = get(where, "sf_inv_4_td_ps")
+            values[f"twin_td_ps_{tag}"] = get(where, "sf_inv_4_cmos_td_ps")
+        values[f"cin_ratio_{corner}"] = get(f"delay/{corner}_cload_1p", "inv_cin_ratio")
+        values[f"ring_{corner}"] = get(f"ring/{corner}", "speedup_pct")
+        values[f"long_net_{corner}"] = get(f"delay/{corner}_cload_1p", "inv_long_speedup_pct")
+        values[f"leak_ratio_{corner}"] = get(f"leakage/{corner}", "inv_4_ratio")
+        values[f"high_{corner}"] = get(f"levels/{corner}", "inv_4_high_frac")
+    objective = point.get("objective")
+    gain = point.get("control_gain")
+    marks = []
+    if point is chosen:
+        marks.append("chosen")
+    if point is best_twin:
+        marks.append("twin")
+    if point is balanced:
+        marks.append("balanced")
+    sizes = " ".join(f"{key}={value:g}" for key, value in sorted(point.get("sizes", {}).items()))
+    return [point["label"], kind, point.get("topology", ""), sizes, point.get("status", ""), " ".join(marks),
+            f"{objective[1]:.3f}" if objective else "", objective[0] if objective else "",
+            len(point["missed"]) if "missed" in point else "",
+            f"{gain[1]:.3f}" if gain and isinstance(gain[1], float) else ""] + \
+        [values[name] for name in figures] + \
+        ["; ".join(f"{name} {where} {value:.4g}" for name, where, value in point.get("missed", []))]
+
+
+if __name__ == "__main__":
+    main()

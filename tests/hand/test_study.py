@@ -1,0 +1,42 @@
+import csv
+
+import pytest
+
+import hand
+
+RESULTS = hand.ROOT / "study/output_stage/results.csv"
+LOADS = ["0.3p", "0.5p", "1p"]
+TOLERANCE = 0.02
+
+
+def chosen_row():
+    try:
+        with open(RESULTS, newline="") as handle:
+            rows = [row for row in csv.DictReader(handle) if "chosen" in row["chosen"].split()]
+    except OSError as error:
+        raise hand.HandError(f"cannot read {RESULTS}: {error}") from error
+    if len(rows) != 1:
+        raise hand.HandError(f"{RESULTS} marks {len(rows)} points as chosen, not one")
+    return rows[0]
+
+
+def study_value(row, name):
+    try:
+        return float(row[name])
+    except (KeyError, ValueError) as error:
+        raise hand.HandError(f"{RESULTS}: {name} of the chosen point is {row.get(name)!r}") from error
+
+
+@pytest.mark.parametrize("corner", sorted(hand.CORNERS))
+@pytest.mark.parametrize("load", LOADS)
+def test_study_delays_agree_with_sign_off(corner, load):
+    # The study simulated its own extraction of the chosen schematics. Sign-off's delay bench on
+    # the committed cells is the second simulation of the same point.
+    row = chosen_row()
+    post, _ = hand.printed(hand.run_folder("delay", f"{corner}_cload_{load}"))
+    tag = f"{corner}_{load}"
+    for study_name, bench_name in ((f"td_ps_{tag}", "sf_inv_4_td_ps"), (f"twin_td_ps_{tag}", "sf_inv_4_cmos_td_ps")):
+        hand.within(study_value(row, study_name), hand.value(post, bench_name), TOLERANCE,
+                    f"{bench_name} at {tag}, study against sign-off")
+    speedup = study_value(row, f"speedup_{tag}")
+    assert abs(speedup - hand.value(post, "inv_speedup_pct")) <= 2.0, f"speed-up at {tag}"

@@ -27,7 +27,7 @@ Sign-off runs every bench at tt (1.20 V, 25 C) and ss (1.08 V, 125 C) on the net
 
 | bench | deck | cells | figures |
 |---|---|---|---|
-| delay | benches/delay.sp, at 0.3, 0.5 and 1.0 pF | sf_inv_4, sf_inv_4_cmos, sg13g2_inv_4, each driven through two sg13g2_inv_1 and loaded by an sg13g2_inv_1 receiver | inv_speedup_pct, inv_t90_ratio, inv_cin_ratio, inv_stock_speedup_pct, inv_edp_ratio; per cell the rise, fall and average delay, t90, slews, receiver delay, input capacitance and energy per cycle |
+| delay | benches/delay.sp, at 0.3, 0.5 and 1.0 pF | sf_inv_4, sf_inv_4_cmos, sg13g2_inv_4, each driven through two sg13g2_inv_1 and loaded by an sg13g2_inv_1 receiver; sf_inv_4 and sf_inv_4_cmos again on a 2.0 mm by 0.5 um Metal4 line (20 pi segments from the kit's tech LEF) with 0.2 pF and an sg13g2_inv_1 at the far end, whatever the load | inv_speedup_pct, inv_t90_ratio, inv_cin_ratio, inv_stock_speedup_pct, inv_edp_ratio, inv_long_speedup_pct, inv_long_t90_ratio; per cell the rise, fall and average delay, t90, slews, receiver delay, input capacitance and energy per cycle, and the far-end average delay and t90 on the line |
 | ring | benches/ring.sp | three sf_inv_4 and three sf_inv_4_cmos, 0.3 pF a stage, both started with stage 1 held at 0 V for the operating point | speedup_pct, both periods and both swings |
 | levels | benches/levels.sp | the three inverters with 10 uA drawn from Y high and pushed into Y low | inv_4_high_frac, inv_4_low_frac and the same for the twin and sg13g2_inv_4 |
 | leakage | benches/leakage.sp | the three inverters with A held low and high, each on its own source | inv_4_ratio and every state's current |
