@@ -25,8 +25,8 @@ This table carries the findings of the design review of the architecture (rows 1
    * - 3
      - The delay bench rewards a sizing that loses in cascades (ring 0.3 to 26 percent slower than the twin ring).
      - high
-     - The sizing study weighs every load, the time to 90 percent, the ring period and the receiver delay together.
-     - ``signoff run``: the delay bench prints the time to 90 percent, the 10 to 90 percent slew and the receiver delay of sf_inv_4, its twin and sg13g2_inv_4 at every load, and the ring bench the ring period, at tt and ss on RC-extracted cells. The first point holds the time to 90 percent at 0.5 and 1.0 pF and misses it at 0.3 pF (1.307 tt, 1.312 ss), and its ring is 12.3 percent (tt) and 14.6 percent (ss) slower than the twin's, both listed in ``signoff/pending`` (``doc/sizing.md``). The study that weighs them together is release step 2 (``todo:study:output_stage_sizing``).
+     - The sizing study weighs every load, the time to 90 percent, the ring period and the receiver delay together, on extracted layouts, with the ring as a constraint of its picker.
+     - ``python3 study/output_stage/run.py`` (``study/output_stage/results.csv``, ``doc/sizing.md``): 134 grid points with the ring, t90 and receiver delay of each. ``signoff run`` on the chosen point: t90 ratio 0.70 to 0.82 at every load and corner, ring 16.8 percent (tt) and 16.0 percent (ss) faster than the twin's, receiver delay 7 to 24 percent shorter than the twin's.
    * - 4
      - x = 40.000 is not the axis of most pads' core pins, so a cell beside an IOPadInOut has an open input.
      - medium
@@ -65,13 +65,13 @@ This table carries the findings of the design review of the architecture (rows 1
    * - 11
      - No sizing makes the NCMOS ring faster than the CMOS ring.
      - medium
-     - The ring row binds at no slower than the twin, and the paper's figure is a stretch row.
-     - ``benches/ring.sp`` in ``signoff run``, on the first point: -12.32 percent at tt and -14.65 percent at ss, listed as ``sfcells:spec:ring_speedup*``. Both rings start from the same operating point. The chosen sizing of release step 2 is still to be run.
+     - The ring row binds at no slower than the twin, and the paper's figure is a stretch row. The study tries the second topology, in which an NCMOS stage drives an NCMOS stage with XMPP off A.
+     - ``study/output_stage/run.py``: 84 of the 86 tail, split, control and chain points have a faster ring than the twin, and no first-topology point has. ``benches/ring.sp`` in ``signoff run`` on the chosen point: 16.8 percent (tt) and 16.0 percent (ss), so ``sfcells:spec:ring_speedup*`` was removed. The paper's 37.7 percent is not reached.
    * - S1
      - The twin's PMOS/NMOS split was left open, so a badly split twin inflates the speed-up and eases the time-to-90-percent limit.
      - high
-     - Every twin is the split with the least average delay at the fixed input capacitance, chosen by a listed sweep of splits and finger rules that is committed with the study.
-     - ``python3 study/first_point/run.py`` (twin sweep in ``doc/sizing.md``). The chosen twin is within 2 ps of sg13g2_inv_4 at 1.0 pF. At ss the next split is 0.4 percent faster, below the sweep step.
+     - Every twin is the split with the least average delay, chosen by a listed sweep of splits and finger rules that is committed with the study. The NCMOS cell is then solved to the twin's input capacitance.
+     - ``study/output_stage/run.py`` on extracted layouts: twelve splits of 7.36 um in two finger rules. The twin moved to XMPP 4.48 um in two fingers and XMPD 2.88 um in one, which is the fastest split at both corners and lighter than the same widths in fingers near 1 um (14.84 against 15.40 fF). It is 0.2 ps faster than sg13g2_inv_4 at 1.0 pF and tt.
    * - S2
      - Wide metal beside a neighbour's narrow metal can break the wide-metal spacing in a pair that no row tests.
      - medium
@@ -92,11 +92,31 @@ This table carries the findings of the design review of the architecture (rows 1
      - medium
      - The clk2q bench will measure both output stages' input capacitance by charge over swing at the internal node and hold the ratio to 0.95 to 1.05.
      - Release step 3; open as ``miss:register_stage_cin``.
+   * - T1
+     - With MPP behind H, a cell without the pull-up still gains, so no figure showed what the NMOS pull-up adds.
+     - high
+     - The twin of every topology is the one-stage CMOS inverter on A at equal input capacitance. The study builds the candidate without XMPU (its control) on extracted layout, and the chosen point must be faster than its control at every load and corner.
+     - ``study/output_stage/run.py``: the controls of the six best candidates. Five are slower than their controls at 0.3 pF and ss and were passed over. The chosen point gains 4.6 to 11.3 percent over its control (``doc/sizing.md``). The Cin-matched control topology is faster still at 0.3 pF, which the note says.
+   * - T2
+     - A register twin sized to the NCMOS stage's input capacitance shrinks when MPP leaves that input, so the register ratios pass by accounting.
+     - medium
+     - A register's stage input capacitance is fixed by its twin's sweep, and the NCMOS stage gets the same value.
+     - Release step 3, with the registers; open as ``miss:register_stage_cin``.
    * - T3
      - The energy-delay rule had no figure and no limit, and its margin at 0.3 pF is small.
      - medium
      - The delay bench prints ``inv_edp_ratio`` (energy per cycle times average delay over the twin's) at every load and corner. Rows inv_edp_0p3, inv_edp_0p5 and inv_edp_1p0 hold it to at most 1.0. The 0.5 and 1.0 pF rows bind in ``signoff/sfcells.toml``. The locked pending list takes no new spec rows, so the 0.3 pF row, which the first point misses, is a printed row there, and ``tests/hand/test_edp.py`` binds all three on the sign-off runs in ``make check``.
-     - ``signoff run`` and ``tests/hand/test_edp.py``: 0.960 and 0.878 at tt, 0.974 and 0.893 at ss at 0.5 and 1.0 pF; 1.065 (tt) and 1.077 (ss) at 0.3 pF, listed as ``miss:inv_edp_0p3``.
+     - ``signoff run`` and ``tests/hand/test_edp.py`` on the chosen point: 0.910 and 0.772 at tt, 0.916 and 0.774 at ss at 0.5 and 1.0 pF; 1.113 (tt) and 1.124 (ss) at 0.3 pF, listed as ``miss:inv_edp_0p3``. The study held all three rows as constraints, and no candidate met the 0.3 pF row (``doc/sizing.md`` lists the three closest).
+   * - T4
+     - G also drives the H inverter, so a gate-contact fault could leave XMPU's gate on G through poly run on to another device and pass LVS.
+     - medium
+     - XMPU has a gate bar of its own that touches no other device and joins G only through its contacts. The fault patch removes every contact on that bar.
+     - Fault ``pullup_gate_contact_cut`` on the redrawn sf_inv_4, caught by lvs in ``signoff run``; ``pull_up_gate_touches_no_other_device`` in ``crates/sfcells/tests/output_stage.rs`` checks every topology with a pull-up.
+   * - T5
+     - With Y low, XMPU, XMPP, the H inverter and the pre-driver leak together, and at ss the leakage row fails once MPP is large.
+     - low
+     - Leakage at both corners and the energy-delay rows are constraints of the study.
+     - ``study/output_stage/results.csv`` (``leak_ratio_*``): 34 grid points (25 tail, 4 split, 1 control and 4 chain) exceed 5 at tt or ss and miss the row. ``inv_4_leak`` in ``signoff run`` on the chosen point: 2.81 (tt) and 2.21 (ss).
    * - P1
      - The Metal1 under the Via1 of each core-side pin reached y = 22.345 um, 0.115 um from the VDD rail of a mirrored core row, whose 0.44 um rail reaches 0.22 um across our core edge (M1.b, 0.18 um). Found by the kit DRC of the core-edge assembly.
      - medium

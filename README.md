@@ -2,7 +2,7 @@
 
 sfcells is a library of I/O-side cells for IHP SG13G2. The cells are placed in a row along the core side of the sg13g2_io pad ring, one per pad pitch, and drive long nets of 0.3 to 1.0 pF. Each logic cell has an NCMOS output: a CMOS pre-driver drives the gate of an sg13_lv_nmos pull-up (a source follower), and an sg13_lv_pmos in parallel takes the output the rest of the way to VDD. Every NCMOS cell has a CMOS twin of equal input capacitance, drawn and extracted the same way, and both are compared with the kit's sg13g2_inv_4 or sg13g2_dfrbp_1.
 
-Every cell is an 80 um by 22.68 um block with supply bands on Metal2 and Metal3 along both long sides, so that cells join their bands by abutment. The frame, the legal orientations on each side of the die and the way a block feeds the bands are described in [doc/frame.md](doc/frame.md), the first sizing point in [doc/sizing.md](doc/sizing.md) and the review findings in [doc/design_review.rst](doc/design_review.rst).
+Every cell is an 80 um by 22.68 um block with supply bands on Metal2 and Metal3 along both long sides, so that cells join their bands by abutment. The frame, the legal orientations on each side of the die and the way a block feeds the bands are described in [doc/frame.md](doc/frame.md), the output-stage study that sized sf_inv_4 in [doc/sizing.md](doc/sizing.md) and the review findings in [doc/design_review.rst](doc/design_review.rst).
 
 ## Cells
 
@@ -60,6 +60,10 @@ make check    # runs the unit tests, sign-off and the hand checks of the benches
 ## Layout
 
 The layout comes from our own code. Rule values are read from the kit's `sg13g2_tech_default.json` by their names (Mn_b, Cnt_a, pSD_b and so on) and layer numbers from the kit's `sg13g2.lyp`. The cell width and the pad-side pin span are read from the kit's sg13g2_io LEF. Device sizes are read from the hand-written schematics in `cells/NAME/NAME.spice`. No kit cell or PCell is used in a library cell.
+
+`signoff/cells.toml` is the one list of library cells and abutment rows. `sfcells build`, the Makefile, the pad-ring example and sign-off all read it, so a new cell is added there once. The NCMOS output stage is one module, `crates/sfcells/src/cells/output_stage.rs`, which draws the pre-driver, the H inverter, the pull-up, MPP and MPD of every topology of the study and reads which topology a cell has from its schematic. The twin is the same module with MPP and MPD alone.
+
+The output-stage study (`python3 study/output_stage/run.py`, about 40 minutes with seven workers) draws every point with `sfcells draw`, extracts it with `signoff extract` and runs the committed benches on it with `signoff sim`, one folder a point under `build/study/output_stage/points`. It writes `study/output_stage/results.csv`, and `python3 study/output_stage/plot.py` draws `frontier.svg` from it.
 
 The geometry core refuses a cell that breaks the abutment rule of `doc/frame.md`. Each cell is also proven in an abutment row (sf_fill N, X N, X N, X FN, X N, sf_fill FN), which sign-off treats as a cell of its own. The row netlists in `cells/sf_row_*` are written by `sfcells build`.
 

@@ -1,226 +1,163 @@
-# First sizing point of sf_inv_4
+# Output-stage study of sf_inv_4
 
-sf_inv_4 drives its output through an NCMOS stage. A pre-driver inverter (XMPRE, XNPRE) turns A into G, G drives the gate of the NMOS pull-up XMPU, the PMOS XMPP finishes the rising edge and the NMOS XMPD pulls down. Its twin sf_inv_4_cmos is a plain inverter of XMPP and XMPD with the same input capacitance on A. This note records the first sizing point of both schematics and the listed sweep that chose it. The full output-stage study, with the ring and the NAND2, comes later.
+sf_inv_4 drives Y through an NCMOS stage in which MPP is driven from inside the cell. A pre-driver (XMPRE, XNPRE) turns A into G. G drives the gate of the NMOS pull-up XMPU and an inverter (XMPH, XNH) that makes H, and H drives the PMOS XMPP that finishes the rising edge. The pull-down XMPD stays on A. A therefore sees only XMPD and the pre-driver, and XMPP can be as large as the tail of the edge needs. Its twin sf_inv_4_cmos is a plain inverter of XMPP and XMPD on A, with the split of least average delay at the same input capacitance.
+
+This note records how the stage was chosen. Every figure comes from layouts drawn by our generator and extracted with wire resistance by `signoff extract`, unless it says otherwise.
 
 ## Chosen sizes
 
 Every device has L = 0.13 um. Widths are totals, split into ng fingers of equal width.
 
-| cell | device | model | W (um) | ng | finger (um) |
+| cell | device | model | gate | W (um) | ng |
 |---|---|---|---|---|---|
-| sf_inv_4 | XMPRE | sg13_lv_pmos | 1.37 | 1 | 1.37 |
-| sf_inv_4 | XNPRE | sg13_lv_nmos | 0.34 | 1 | 0.34 |
-| sf_inv_4 | XMPU | sg13_lv_nmos | 16.00 | 16 | 1.00 |
-| sf_inv_4 | XMPP | sg13_lv_pmos | 2.76 | 3 | 0.92 |
-| sf_inv_4 | XMPD | sg13_lv_nmos | 2.64 | 3 | 0.88 |
-| sf_inv_4_cmos | XMPP | sg13_lv_pmos | 4.48 | 4 | 1.12 |
-| sf_inv_4_cmos | XMPD | sg13_lv_nmos | 2.88 | 3 | 0.96 |
+| sf_inv_4 | XMPRE | sg13_lv_pmos | A | 1.54 | 2 |
+| sf_inv_4 | XNPRE | sg13_lv_nmos | A | 0.54 | 1 |
+| sf_inv_4 | XMPH | sg13_lv_pmos | G | 1.50 | 2 |
+| sf_inv_4 | XNH | sg13_lv_nmos | G | 0.75 | 1 |
+| sf_inv_4 | XMPU | sg13_lv_nmos | G | 4.00 | 4 |
+| sf_inv_4 | XMPP | sg13_lv_pmos | H | 6.00 | 6 |
+| sf_inv_4 | XMPD | sg13_lv_nmos | A | 4.04 | 4 |
+| sf_inv_4_cmos | XMPP | sg13_lv_pmos | A | 4.48 | 2 |
+| sf_inv_4_cmos | XMPD | sg13_lv_nmos | A | 2.88 | 1 |
 
-The schematics are cells/sf_inv_4/sf_inv_4.spice and cells/sf_inv_4_cmos/sf_inv_4_cmos.spice. Every finger is within the layout limits (NMOS at most 4.40 um, PMOS at most 5.00 um, at least 0.30 um, on the 0.01 um grid).
+In the layout, the output devices sit right of the A riser and the pre-driver, the H inverter and the pull-up left of it. A reaches the stage on a Metal1 trunk, G on Metal2 and H on Metal3. XMPU has a gate bar of its own, which touches no other device and joins G only through its contacts, Metal1 and a Via1, so that the pullup_gate_contact_cut fault (every contact on that bar removed) leaves its gate open. The same module draws every topology below, and the twin is that module with XMPP and XMPD alone.
 
-## How the numbers were made
+## Topologies
 
-Every figure in this note comes from one command, run in the repository root:
-
-```
-python3 study/first_point/run.py
-```
-
-It reads study/first_point/grid.toml, writes one ngspice deck per point and corner under build/study/first_point/, runs at most three single-threaded ngspice processes at a time and writes study/first_point/results.csv with one row per point and corner. A folder whose deck is unchanged and whose log is complete is not run again. The last stage simulates the two committed schematics from cells/ and prints a warning if they differ from the chosen grid point. They do not, and their rows (kind `committed`) are the figures below.
-
-What was simulated:
-
-- schematic netlists only, without layout parasitics, with the kit's cornerMOSlv.lib
-- corners tt (mos_tt, 1.20 V, 25 C) and ss (mos_ss, 1.08 V, 125 C)
-- input from a pulse source through two sg13g2_inv_1, one driver chain per load, loads of 0.3, 0.5 and 1.0 pF
-- an sg13g2_inv_1 receiver on Y, itself loaded with a second sg13g2_inv_1
-- a separate supply source for the cell under test, so that its energy and standby current exclude the driver and the receiver
-- static copies of the cell with A held low and 10 uA drawn from Y, with A held high and 10 uA pushed into Y, and with A held in each state and Y open
-
-Delays run from A at 50 percent to Y at 50 percent. The time to 90 percent (t90) runs from A falling through 50 percent to Y rising through 90 percent of VDD. The input capacitance is the charge delivered into A over a full rising and a full falling edge, averaged and divided by VDD, on the 1.0 pF copy. The energy per output cycle is the charge drawn from the cell's own VDD over one fall and one rise, times VDD. The receiver delay runs from A at 50 percent to the receiver output at 50 percent, averaged over both edges.
-
-## Finger rule and input charge
-
-The kit's models give a gate charge per um that falls as fingers get narrower. Two plain inverters of 4.48 um PMOS and 2.96 um NMOS (2.97 um when drawn as three fingers) read 15.15 fF at tt with one finger each and 12.92 fF with fingers near 1 um, while their delay at 1.0 pF moves by less than 2 percent. The finger count is therefore part of the split, and the twin sweep tries three rules: the widest legal finger, fingers near 2 um and fingers near 1 um. The NCMOS grid is drawn with the rule of the winning twin, so both cells are compared like for like.
-
-Before the grid, the study fits the input charge of the twin and calibration inverters of that rule as a charge per um and per finger for each type, and measures one NCMOS probe point for the charge that the pre-driver adds beyond its gate widths (0.73 fF at tt). The grid widths are solved from this model, and every grid point lands within 1.5 percent of the twin's input capacitance at both corners.
-
-## Twin split sweep
-
-The target input capacitance is that of sg13g2_inv_4, 12.77 fF at tt. For each finger rule and each listed PMOS width, the NMOS width is set by the linear charge per um of that rule. The twin is the split with the least average delay at 1.0 pF and tt.
-
-| fingers | MPP W (um, ng) | MPD W (um, ng) | Cin tt (fF) | td_avg 1.0 pF tt (ps) | td_avg 1.0 pF ss (ps) |
-|---|---|---|---|---|---|
-| widest | 2.80 (1) | 3.62 (1) | 13.48 | 800 | 1280 |
-| widest | 3.36 (1) | 2.98 (1) | 13.09 | 752 | 1209 |
-| widest | 3.92 (1) | 2.33 (1) | 12.67 | 759 | 1226 |
-| widest | 4.48 (1) | 1.68 (1) | 12.26 | 844 | 1372 |
-| widest | 5.04 (2) | 1.04 (1) | 11.10 | 1109 | 1817 |
-| widest | 5.60 (2) | 0.39 (1) | 10.60 | 2486 | 4158 |
-| widest | 6.16 (2) | 0.30 (1) | 11.35 | 3070 | 5127 |
-| near 2 um | 2.80 (1) | 3.92 (2) | 12.98 | 793 | 1270 |
-| near 2 um | 3.36 (2) | 3.30 (2) | 12.30 | 730 | 1168 |
-| near 2 um | 3.92 (2) | 2.66 (1) | 12.80 | 710 | 1140 |
-| near 2 um | 4.48 (2) | 2.03 (1) | 12.35 | 754 | 1218 |
-| near 2 um | 5.04 (3) | 1.40 (1) | 11.63 | 895 | 1456 |
-| near 2 um | 5.61 (3) | 0.77 (1) | 11.17 | 1373 | 2264 |
-| near 2 um | 6.15 (3) | 0.30 (1) | 11.01 | 3067 | 5122 |
-| near 1 um | 2.79 (3) | 4.48 (4) | 12.80 | 766 | 1215 |
-| near 1 um | 3.36 (3) | 3.96 (4) | 12.82 | 698 | 1113 |
-| near 1 um | 3.92 (4) | 3.42 (3) | 12.82 | 660 | 1054 |
-| near 1 um | 4.48 (4) | 2.88 (3) | 12.75 | 658 | 1058 |
-| near 1 um | 5.05 (5) | 2.34 (2) | 12.82 | 677 | 1091 |
-| near 1 um | 5.58 (6) | 1.80 (2) | 12.55 | 758 | 1231 |
-| near 1 um | 6.18 (6) | 1.27 (1) | 12.86 | 901 | 1467 |
-
-The twin is 4.48 um PMOS and 2.88 um NMOS with fingers near 1 um, which is within 0.08 um of sg13g2_inv_4 itself and matches its delay within 2 ps. The choice does not hold exactly at ss. There the next split (3.92 um PMOS, 3.42 um NMOS) is faster by 4 ps (0.4 percent), which is below the step of the sweep. The widest-finger rule makes the best twin 14 percent slower at 1.0 pF, so an NCMOS cell compared against it would show a speed-up that comes from the finger rule and not from the output stage.
-
-## NCMOS grid
-
-The grid has four axes, listed in grid.toml:
-
-| axis | values |
-|---|---|
-| XMPU width (um) | 6, 8, 12, 16 |
-| XMPP width (um) | 2.75, 3.00, 3.25 |
-| XMPD share of the input charge | 0.36, 0.39, 0.42 |
-| XNPRE over XMPRE width | 0.25, 0.35 |
-
-The pre-driver takes the input charge that XMPD and XMPP leave. Drawn widths are rounded to equal fingers on the 0.01 um grid, so 2.75 um becomes three fingers of 0.92 um (2.76 um). Of the 72 combinations, 28 leave a pre-driver of at least 0.30 um on both devices and were simulated. The objective is fixed: maximise the worst speed-up over the three loads and both corners, subject to a t90 ratio of at most 1.25 at every load and corner and an input capacitance ratio to the twin between 0.95 and 1.05 at both corners. 16 points meet the constraints. The best, XMPU 16 um, XMPP 2.75 um, XMPD share 0.36 and pre-driver ratio 0.25, has a worst-load speed-up of 6.3 percent. The next (XMPU 12 um, XMPP 3.00 um, share 0.39, ratio 0.35) has 6.2 percent. With XMPP at 2.75 um, a larger XMPD share (0.39 or 0.42) gives up to 8.0 percent, but its t90 ratio is 1.26 to 1.31.
-
-grid.toml is the third grid of this step. The axis bounds of the first two were moved after their results were seen (the first had only a widest-finger twin, the second landed 4 to 9 percent over the twin's input capacitance), while the objective stayed as stated. Their results are not kept.
-
-Note that the chosen point sits on the low edge of three axes (XMPP, XMPD share and pre-driver ratio). The grid was bounded by the 0.30 um minimum pre-driver width and by t90, and the full study should extend it below these edges.
-
-## Results at the chosen point
-
-Figures are those of the committed schematics. Speed-up is (td_avg of the twin - td_avg) / td_avg of the twin.
-
-Delay, t90 and receiver at tt:
-
-| load (pF) | td_avg sf_inv_4 (ps) | td_avg twin (ps) | speed-up (%) | t90 sf_inv_4 (ps) | t90 twin (ps) | t90 ratio | receiver sf_inv_4 (ps) | receiver twin (ps) |
-|---|---|---|---|---|---|---|---|---|
-| 0.3 | 207 | 225 | 8.0 | 644 | 526 | 1.23 | 292 | 302 |
-| 0.5 | 298 | 349 | 14.6 | 993 | 845 | 1.17 | 402 | 443 |
-| 1.0 | 528 | 658 | 19.7 | 1872 | 1645 | 1.14 | 664 | 783 |
-
-Delay, t90 and receiver at ss:
-
-| load (pF) | td_avg sf_inv_4 (ps) | td_avg twin (ps) | speed-up (%) | t90 sf_inv_4 (ps) | t90 twin (ps) | t90 ratio | receiver sf_inv_4 (ps) | receiver twin (ps) |
-|---|---|---|---|---|---|---|---|---|
-| 0.3 | 337 | 359 | 6.3 | 1002 | 810 | 1.24 | 485 | 491 |
-| 0.5 | 491 | 559 | 12.2 | 1547 | 1303 | 1.19 | 672 | 721 |
-| 1.0 | 879 | 1058 | 16.9 | 2916 | 2533 | 1.15 | 1115 | 1272 |
-
-sg13g2_inv_4 has td_avg of 224, 348 and 657 ps at tt and 359, 559 and 1058 ps at ss, so sf_inv_4 gains 19.6 percent (tt) and 16.9 percent (ss) over it at 1.0 pF.
-
-Supply energy per output cycle (pJ):
-
-| load (pF) | sf_inv_4 tt | twin tt | sg13g2_inv_4 tt | sf_inv_4 ss | twin ss | sg13g2_inv_4 ss |
+| topology | pre-driver on A | H inverter on G | XMPU on G | XMPP on | XMPD on | role |
 |---|---|---|---|---|---|---|
-| 0.3 | 0.466 | 0.450 | 0.450 | 0.377 | 0.364 | 0.364 |
-| 0.5 | 0.754 | 0.738 | 0.738 | 0.611 | 0.598 | 0.597 |
-| 1.0 | 1.474 | 1.458 | 1.458 | 1.194 | 1.181 | 1.181 |
+| first | yes | no | yes | A | A | the first sizing point |
+| tail | yes | yes | yes | H | A | the second table of "The output stage" in the architecture |
+| control | yes | yes | no | H | A | tail without XMPU, to show what the pull-up adds |
+| split | yes | yes | yes | H, and a small XMPPA on A | A | our own choice, see below |
+| chain | yes | yes | no | H | H | three-stage tapered CMOS chain, for comparison only |
 
-The pre-driver and G cost about 0.016 pJ per cycle at tt, independent of the load.
+The split topology keeps a small PMOS on A beside the large XMPP on H. In the tail topology XMPP turns on two gate delays after A falls, and at 0.3 pF those delays are a large share of the edge. A small XMPPA starts the rise with no delay and turns off with A, so it adds nothing to the fight on the falling edge. It costs input charge that MPD and the pre-driver would otherwise have.
 
-Input capacitance, DC levels and standby current:
-
-| cell | corner | Cin (fF) | Cin ratio to twin | high level (VDD) | low level (VDD) | IDD, A low (nA) | IDD, A high (nA) |
-|---|---|---|---|---|---|---|---|
-| sf_inv_4 | tt | 12.89 | 1.011 | 0.9942 | 0.0022 | 0.13 | 0.55 |
-| sf_inv_4_cmos | tt | 12.75 | | 0.9964 | 0.0020 | 0.14 | 0.18 |
-| sg13g2_inv_4 | tt | 12.77 | | 0.9964 | 0.0020 | 0.13 | 0.18 |
-| sf_inv_4 | ss | 12.07 | 1.013 | 0.9906 | 0.0038 | 0.52 | 4.43 |
-| sf_inv_4_cmos | ss | 11.91 | | 0.9942 | 0.0035 | 0.52 | 1.74 |
-| sg13g2_inv_4 | ss | 11.91 | | 0.9942 | 0.0035 | 0.49 | 1.74 |
-
-The levels are taken with 10 uA drawn from Y when high and pushed into Y when low. With A high, XMPU, XMPP and XMPRE all leak, so the worst-state standby current is 3.1 times the twin's at tt and 2.5 times at ss.
-
-## Targets in schematic simulation
-
-In schematic simulation the first point meets the input capacitance ratio, the t90 ratio at every load and corner, the output levels, the 15 percent gain over sg13g2_inv_4 at 1.0 pF and the 0.3 pF speed-up limit. The following are missed:
-
-| figure | limit | tt | ss |
-|---|---|---|---|
-| speed-up at 0.5 pF | at least 15 percent | 14.6 percent | 12.2 percent |
-| speed-up at 1.0 pF | at least 25 percent | 19.7 percent | 16.9 percent |
-| worst-state standby current over the twin's (stretch goal) | at most 1.5 | 3.1 | 2.5 |
-
-The speed-up is also below the schematic estimate of about 8, 18 and 26 percent at 0.3, 0.5 and 1.0 pF. Most of the gap is the twin. Against the best widest-finger twin (752 ps at 1.0 pF and tt) the same 528 ps would be a 30 percent gain, but that twin is not the fastest split at this input capacitance.
-
-## After extraction
-
-Since the benches were built, sign-off measures the committed cells itself. `signoff run signoff/sfcells.toml` extracts sf_inv_4 and sf_inv_4_cmos from their layouts with wire resistance (`parasitics = "rc"`) and runs the delay, ring, levels and leakage benches (`benches/*.sp`) on those netlists at tt and ss. The post script `benches/figures.py` turns each run's measures into the figures of the specification. The figures below come from that run on commit 80daa78, read from build/signoff/sfcells/spec/. The C-only column comes from the same delay bench on the same layouts extracted without resistance, with the configuration study/parasitics/sfcells_c.toml:
+## How the study runs
 
 ```
-signoff run signoff/sfcells.toml
-signoff sim study/parasitics/sfcells_c.toml delay
+python3 study/output_stage/run.py
+python3 study/output_stage/plot.py
 ```
 
-The delay bench drives each cell from one pulse source through its own two sg13g2_inv_1, loads it with the load capacitor and an sg13g2_inv_1 receiver that drives a second sg13g2_inv_1, and feeds it from its own supply source. The kit cells in the deck (the drivers, the receivers and sg13g2_inv_4) are netlists that sign-off extracts from the kit's own layouts, with wiring capacitance and no wire resistance.
+study/output_stage/grid.toml holds the objective, the constraints, the axes and the probes. A point is a pair of schematics (the candidate and the twin). For each point, run.py writes a folder under build/study/output_stage/points with both schematics, a copy of the benches, the limits file and a sign-off configuration (`point.toml`, both cells with `parasitics = "rc"`). In that folder it draws both cells with `sfcells draw`, extracts them with `signoff extract` and runs the delay, ring, levels and leakage benches with `signoff sim ... -j 1`. Each worker runs one point at a time and each run uses one ngspice thread. A folder whose inputs (schematics, decks, post script, limits file and generator binary) are unchanged and whose last run passed is not run again. A point fails when it cannot be drawn or extracted, or when a run printed no figures. A failed point is never counted as a pass or as a zero, and it runs again on the next call.
 
-Wire resistance costs the NCMOS cell more than its twin, because G runs on a poly bar across the 16 pull-up fingers and Y and G are long:
+The figures of a point are those that `benches/figures.py` prints for each run. The picker (study/output_stage/picker.py) reads every row it needs from the limits file and from our own rows in signoff/sfcells.toml, so the study and sign-off use the same limits.
 
-| load (pF) | corner | td_avg sf_inv_4, RC (ps) | td_avg twin, RC (ps) | speed-up, RC (%) | speed-up, C only (%) | t90 ratio, RC | t90 ratio, C only |
-|---|---|---|---|---|---|---|---|
-| 0.3 | tt | 237.4 | 237.0 | -0.2 | 1.7 | 1.307 | 1.291 |
-| 0.5 | tt | 336.2 | 363.7 | 7.5 | 10.3 | 1.239 | 1.216 |
-| 1.0 | tt | 586.0 | 680.1 | 13.8 | 17.5 | 1.187 | 1.159 |
-| 0.3 | ss | 382.1 | 377.9 | -1.1 | 0.1 | 1.312 | 1.302 |
-| 0.5 | ss | 543.8 | 580.4 | 6.3 | 8.1 | 1.243 | 1.229 |
-| 1.0 | ss | 951.4 | 1086.2 | 12.4 | 14.7 | 1.190 | 1.172 |
+The objective was fixed in grid.toml before the grid was run. The study maximises the worst value of the three speed-up rows over the three loads and both corners. A point must also meet these rows at every load and corner: the t90 ratio, the input capacitance ratio, the gain over sg13g2_inv_4, the ring, the long net, our three energy-delay rows, both output levels and the leakage row (so leakage at ss is a constraint). It must also be faster than its own control, the same schematic without XMPU, at every load and corner. The controls are run for the six best candidates. When no point meets every constraint, the point that misses the fewest row values wins, and a control that was not run or is not slower counts as one more miss. Only the first, tail and split topologies are candidates.
 
-The C-only figures agree with those of `python3 study/first_point/run.py --netlists build/extracted` on the layout of e2d5baf within a picosecond, so the bench and the study measure the same thing.
+### Twin splits and input charge
 
-More figures of the RC run:
+The twin was swept again on extracted layouts, with the total gate width on A of the first twin (7.36 um) and two finger rules. The twin is the split with the least average delay at 1.0 pF and tt.
 
-| figure | corner | 0.3 pF | 0.5 pF | 1.0 pF |
+| fingers near | XMPP W (um) | Cin tt (fF) | td_avg 1.0 pF tt (ps) | td_avg 1.0 pF ss (ps) |
 |---|---|---|---|---|
-| t90 sf_inv_4 / twin (ps) | tt | 719 / 550 | 1091 / 880 | 2026 / 1707 |
-| receiver delay sf_inv_4 / twin (ps) | tt | 321 / 312 | 438 / 455 | 718 / 800 |
-| energy per cycle sf_inv_4 / twin / sg13g2_inv_4 (pJ) | tt | 0.482 / 0.453 / 0.450 | 0.770 / 0.741 / 0.739 | 1.490 / 1.461 / 1.459 |
-| energy-delay ratio to the twin | tt | 1.065 | 0.960 | 0.878 |
-| t90 sf_inv_4 / twin (ps) | ss | 1104 / 841 | 1671 / 1344 | 3095 / 2600 |
-| receiver delay sf_inv_4 / twin (ps) | ss | 528 / 507 | 721 / 739 | 1182 / 1294 |
-| energy per cycle sf_inv_4 / twin / sg13g2_inv_4 (pJ) | ss | 0.391 / 0.367 / 0.365 | 0.624 / 0.600 / 0.598 | 1.207 / 1.184 / 1.181 |
-| energy-delay ratio to the twin | ss | 1.077 | 0.974 | 0.893 |
+| 1 um | 3.36 | 15.95 | 719 | 1139 |
+| 1 um | 3.92 | 15.69 | 679 | 1079 |
+| 1 um | 4.48 | 15.40 | 680 | 1086 |
+| 1 um | 5.04 | 15.25 | 701 | 1123 |
+| 1 um | 5.60 | 15.15 | 791 | 1278 |
+| 1 um | 6.16 | 14.84 | 961 | 1560 |
+| 2 um | 3.36 | 15.47 | 708 | 1123 |
+| 2 um | 3.92 | 15.20 | 675 | 1076 |
+| 2 um | 4.48 | 14.84 | 657 | 1048 |
+| 2 um | 5.04 | 14.77 | 684 | 1094 |
+| 2 um | 5.60 | 14.52 | 764 | 1232 |
+| 2 um | 6.16 | 14.22 | 966 | 1570 |
 
-| figure | tt | ss |
+After extraction the finger rule turns over. In schematic simulation, fingers near 1 um gave the least gate charge, but on the drawn layouts the wider fingers carry less wiring and diffusion charge. Every split is lighter with the 2 um rule, and all but the widest PMOS are faster. The twin moved to XMPP 4.48 um in two fingers and XMPD 2.88 um in one (14.84 fF at tt). It is also the fastest split at ss. The balanced twin, whose rise and fall are closest (XMPP 5.04 um), is 4 percent slower at 1.0 pF.
+
+The input charge of the twin splits and two calibration splits of other totals is fitted as 3.32 fF plus 1.834 fF per um of NMOS and 1.415 fF per um of PMOS on A. One probe of each topology then measures what its pre-driver adds on top (0.59 to 1.14 fF), and every grid point is solved from that model. Every grid point that ran lands at 0.99 to 1.03 of the twin's input capacitance at both corners.
+
+### Grid
+
+| block | points | axes |
 |---|---|---|
-| Cin sf_inv_4 / twin / sg13g2_inv_4 (fF) | 15.71 / 15.40 / 12.25 | 15.22 / 14.91 / 11.74 |
-| gain over sg13g2_inv_4 at 1.0 pF (%) | 10.8 | 10.2 |
-| high level with 10 uA drawn (VDD) | 0.9939 | 0.9902 |
-| low level with 10 uA pushed in (VDD) | 0.0026 | 0.0042 |
-| standby current sf_inv_4, A low / A high (nA) | 0.12 / 0.55 | 0.52 / 4.43 |
-| standby current twin, A low / A high (nA) | 0.13 / 0.18 | 0.52 / 1.74 |
-| worst-state current over the twin's | 3.03 | 2.54 |
-| ring period sf_inv_4 / twin (ps) | 2557 / 2277 | 4200 / 3663 |
-| ring speed-up (%) | -12.3 | -14.6 |
-| ring high level sf_inv_4 / twin (VDD) | 0.959 / 0.988 | 0.969 / 0.992 |
+| first | 36 | XMPU 12, 16, 24; XMPP 2.25, 2.50, 2.75; MPD share 0.30, 0.36; pre-driver n/p 0.15, 0.25 |
+| first (wide) | 12 | XMPU 12, 24; XMPP 2.25, 2.75, 3.25; MPD share 0.45, 0.55; pre-driver n/p 0.25 |
+| tail | 54 | XMPU 4, 8, 16; XMPP 6, 10, 14; MPD share 0.40, 0.55, 0.70; pre-driver n/p 0.35, 0.50 |
+| split | 8 | XMPU 4, 8; XMPP 10, 14; XMPPA 0.6, 1.2; MPD share 0.55; pre-driver n/p 0.50 |
+| control | 18 | the tail axes without XMPU |
+| chain | 6 | XMPP 8, 12, 16; XMPD 0.6 of XMPP; H inverter 0.20 and 0.30 of XMPP |
 
-sg13g2_inv_4 has the devices of the twin, but its input carries 3.2 fF less, because our cells bring A from the pad-side pin to the core-side pin under both bands. Its netlist also has no wire resistance, so the gain over it is not a like-for-like figure.
+The H inverter is 0.25 of XMPP (XMPH) and half that (XNH) in the tail, split and control blocks. MPD share is the share of the twin's gate charge on A taken by XMPD. The first topology's axes run past the three edges where the first grid stopped. The first (wide) block was added after the first run of the grid, with the objective unchanged, because the shares of the first block had left XMPD at 1.7 to 2.1 um, under the 2.64 um of the first point.
 
-Against the limits, the first point meets the input capacitance ratio, the t90 ratio at 0.5 and 1.0 pF, both output levels and the leakage row at both corners. It misses every speed-up row, the t90 ratio at 0.3 pF, the 15 percent gain over sg13g2_inv_4 and the ring row. Each miss stands in signoff/pending with the values above. Our own energy-delay rows (at most the twin's at every load) hold at 0.5 and 1.0 pF, where sign-off binds them, and miss at 0.3 pF, where only tests/hand/test_edp.py can bind the row and lists it as miss:inv_edp_0p3. At 0.3 pF the pre-driver's energy outweighs a gain that is no longer there.
+Of the 134 grid points, 98 ran in full. 16 first-topology points (ten of them in the wide block) would have had a pre-driver under the least width and were not drawn, and six could not be drawn because their narrow XNPRE finger holds no G track above the Y track. 14 first-topology points ran but failed at ss, because their ring is so slow that the ring bench's 40 ns window holds fewer than nine rising edges. Those rows of results.csv name the reason.
+
+## Results
+
+study/output_stage/results.csv has one row for every point, probe, twin split and control, with every figure of the picker at both corners. frontier.svg plots the worst speed-up of each grid point against its worst t90 ratio, with one colour a topology and the chosen point circled.
+
+Best point of each topology, worst values over both corners (speed-up in percent at 0.3, 0.5 and 1.0 pF):
+
+| topology | sizes | speed-up tt | speed-up ss | t90 ratio | ring (%) | leakage ratio tt / ss | EDP at 0.3 pF tt / ss | misses |
+|---|---|---|---|---|---|---|---|---|
+| first | XMPU 12, XMPP 2.75, share 0.30, n/p 0.25 | -20.1, -17.2, -14.9 | -22.6, -19.8, -17.6 | 1.24 | -42.2 | 3.0 / 2.3 | 1.26 / 1.28 | 12 |
+| tail (chosen) | XMPU 4, XMPP 6, share 0.70, n/p 0.35 | 6.8, 17.7, 26.3 | 6.1, 17.2, 26.0 | 0.82 | 16.0 | 2.8 / 2.2 | 1.11 / 1.12 | 2 |
+| tail, best objective | XMPU 4, XMPP 10, share 0.70, n/p 0.35 | 9.9, 23.6, 34.5 | 9.3, 23.2, 34.2 | 0.61 | 25.8 | 4.0 / 3.2 | 1.17 / 1.18 | 2 and its control |
+| split | XMPU 4, XMPP 10, XMPPA 0.6 | 5.5, 17.5, 27.2 | 4.8, 16.9, 26.6 | 0.58 | 21.3 | 4.2 / 3.4 | 1.16 / 1.17 | 2 |
+| control | XMPP 14, share 0.70, n/p 0.50 | 13.3, 26.5, 37.4 | 13.0, 26.3, 37.2 | 0.53 | 33.0 | 4.5 / 3.7 | 1.11 / 1.11 | 2 |
+| chain | XMPP 16, H 0.30 | 22.8, 38.9, 53.1 | 23.3, 39.4, 53.5 | 0.49 | 48.1 | 7.9 / 5.0 | 1.00 / 0.99 | 2 (leakage) |
+
+The first topology loses against the new twin at every load. With XMPP on A, the t90 limit and the twin's input charge leave it no sizing that beats a twin drawn with the 2 um finger rule. The second topology is what makes the cell faster than its twin at every load.
+
+The pull-up is the hard part. At the same widths, a tail point with XMPU is faster than its control at 0.5 and 1.0 pF, but at 0.3 pF the gate load of XMPU on G delays H and so XMPP. Five of the six best candidates by objective (XMPP 10 um) are 0.1 to 3.2 percent slower than their controls at 0.3 pF and ss, so the picker passed over them. The chosen point is faster than its control at every load and corner, by at least 4.6 percent (at ss and 0.3 pF) and by up to 11.3 percent (at tt and 1.0 pF). The best point of the control topology, which is Cin-matched in its own right, is faster still at 0.3 pF, so the pull-up earns its place against its own control and not against every cell without one.
+
+The three-stage chain is the fastest, as the architecture expected (23 to 54 percent over the twin), and meets the energy-delay rows. Its leakage is 7.9 times the twin's at tt (limit 5), and it has no pull-up, so it is a comparison only. Against the balanced twin (XMPP 5.04 um), the chosen point gains 10.1, 20.7 and 29.2 percent at tt (9.7, 20.5 and 29.1 at ss), the comparison of the paper's Table I.
+
+## The chosen point in sign-off
+
+sf_inv_4 and sf_inv_4_cmos were redrawn at the chosen point and pass DRC, LVS and logic in `signoff run signoff/sfcells.toml` on commit 5433e29. The figures below are sign-off's own, read from build/signoff/sfcells/spec/.
+
+| load (pF) | corner | td_avg sf_inv_4 / twin / sg13g2_inv_4 (ps) | speed-up (%) | gain over sg13g2_inv_4 (%) | t90 ratio | receiver delay sf_inv_4 / twin (ps) | energy sf_inv_4 / twin (pJ) | EDP ratio |
+|---|---|---|---|---|---|---|---|---|
+| 0.3 | tt | 212.9 / 228.5 / 224.1 | 6.8 | 5.0 | 0.816 | 279 / 303 | 0.541 / 0.453 | 1.113 |
+| 0.5 | tt | 289.0 / 351.0 / 347.9 | 17.7 | 16.9 | 0.755 | 370 / 442 | 0.819 / 0.741 | 0.910 |
+| 1.0 | tt | 484.3 / 656.8 / 657.0 | 26.3 | 26.3 | 0.707 | 591 / 775 | 1.529 / 1.461 | 0.772 |
+| 0.3 | ss | 341.7 / 364.0 / 360.4 | 6.1 | 5.2 | 0.818 | 455 / 491 | 0.439 / 0.367 | 1.124 |
+| 0.5 | ss | 463.3 / 559.7 / 560.1 | 17.2 | 17.3 | 0.754 | 603 / 716 | 0.664 / 0.600 | 0.916 |
+| 1.0 | ss | 776.1 / 1048 / 1059 | 26.0 | 26.7 | 0.704 | 960 / 1254 | 1.238 / 1.184 | 0.774 |
+
+| figure | tt | ss | limit |
+|---|---|---|---|
+| Cin sf_inv_4 / twin (fF) | 15.15 / 14.84 | 14.68 / 14.35 | |
+| Cin ratio | 1.021 | 1.023 | 0.95 to 1.05 |
+| ring period sf_inv_4 / twin (ps) | 1809 / 2175 | 2926 / 3484 | |
+| ring speed-up (%) | 16.8 | 16.0 | at least 0 |
+| long net, far-end speed-up (%) | 3.2 | 5.0 | at least 0 (our own row) |
+| long net, far-end t90 ratio | 0.871 | 0.848 | |
+| high level with 10 uA drawn (VDD) | 0.9971 | 0.9954 | at least 0.95 |
+| low level with 10 uA pushed in (VDD) | 0.0017 | 0.0028 | at most 0.05 |
+| standby current sf_inv_4, A low / A high (nA) | 0.29 / 0.45 | 1.41 / 3.77 | |
+| worst-state current over the twin's | 2.81 | 2.21 | at most 5 |
+
+The chosen point meets every speed-up row, the t90 ratio at every load, the input capacitance ratio, the 15 percent gain over sg13g2_inv_4, the ring row, both levels, the leakage row, the long net and the energy-delay rows at 0.5 and 1.0 pF. Their pending rows were removed. The paper's figures (25.2, 34.4 and 43.3 percent, and 37.7 percent for the ring) remain stretch rows and are not reached.
+
+The energy-delay product at 0.3 pF is 1.113 (tt) and 1.124 (ss) of the twin's, against our own limit of 1.0, and stays listed as miss:inv_edp_0p3. The pre-driver, the H inverter and the fight between XMPP and XMPD during the two gate delays before H rises cost 0.09 pJ a cycle at tt, which the 7 percent gain at 0.3 pF does not pay for. No candidate of the grid met this row. The three with the least product at 0.3 pF were all tail points with XMPU 4 um and XMPP 6 um:
+
+| MPD share, pre-driver n/p | EDP at 0.3 pF tt / ss | speed-up at 0.3 and 1.0 pF, ss (%) | other misses |
+|---|---|---|---|
+| 0.55, 0.50 | 1.105 / 1.114 | 2.6, 18.6 | the long net at tt (-0.04 percent) |
+| 0.70, 0.50 | 1.108 / 1.116 | 5.4, 25.5 | none |
+| 0.55, 0.35 | 1.113 / 1.124 | 2.8, 18.9 | none |
+
+Of all grid points only the chain comes under 1.0 (0.999 at tt, 0.989 at ss), and it is no candidate.
+
+## Second simulation
+
+tests/hand/test_study.py compares the study's figures of the chosen point (its own extraction and `signoff sim` runs) with the delay bench of `signoff run`. On commit 5433e29 the average delays of sf_inv_4 and of the twin agree within 0.1 percent at every load and corner, well inside the 2 percent that the test allows, and the speed-ups within 0.1 points.
 
 ## Hand checks of the benches
 
-Each bench is checked at 1.0 pF (0.3 pF for the ring) and tt against a hand calculation or a second simulation, by tests/hand/test_hand.py on the runs that sign-off leaves. The device figures come from DC runs of the schematic's device alone with the kit's models.
+Each bench is checked at 1.0 pF (0.3 pF for the ring) and tt against a hand calculation or a second simulation, by tests/hand/test_hand.py on the runs that sign-off leaves. The device figures come from DC runs of the schematic's device alone with the kit's models. The output levels now add the drop of the load current across the extracted wiring of Y and of the supply between the ports and the output devices, which is 36.6 ohm on the NMOS side and 31.4 ohm on the PMOS side of the redrawn cell. Without it, the low level of the redrawn cell missed its 20 percent tolerance (2.10 mV against 1.73 mV for MPD alone), because its larger MPD drops less and the wiring more.
 
-| figure | bench | hand value | tolerance |
-|---|---|---|---|
-| speed-up, t90 ratio, gain over the stock cell | 13.84 %, 1.187, 10.81 % | recomputed from the printed rise, fall and t90 | 0.01 % |
-| rise / fall delay of the twin | 741 / 620 ps | (CL + Y wiring) x VDD/2 over the mean current of MPP / MPD over the first half of the swing: 688 / 551 ps | 20 % each, 10 % on their ratio |
-| energy per cycle of the twin | 1.461 pJ | (CL + Y wiring + receiver gate) x VDD^2: 1.451 pJ | 10 % |
-| Cin of sf_inv_4 / twin | 15.71 / 15.40 fF | gate area on A x 3.9 eps0 / toxo of the kit's models: 15.38 / 15.98 fF | 25 % |
-| drop of the high level of sf_inv_4 | 7.30 mV | 10 uA through MPP alone: 6.92 mV | 20 % |
-| low level of sf_inv_4 | 3.07 mV | 10 uA through MPD alone: 2.68 mV | 20 % |
-| standby current of the twin, A low / A high | 0.128 / 0.180 nA | MPD off plus MPP's gate leakage / MPP off: 0.137 / 0.184 nA | 20 % |
-| ring period sf_inv_4 / twin | 2557 / 2277 ps | six stage delays of the delay bench at 0.3 pF: 1424 / 1422 ps | 30 %, missed |
-| ring period sf_inv_4 / twin | 2557 / 2277 ps | six delays of the third stage of an open chain of the same stages: 2608 / 2293 ps | 10 % |
+The ring misses its hand check of six stage delays of the delay bench, by a factor of 1.42 (sf_inv_4) and 1.59 (twin), because each ring stage is driven by the slow edge of the stage before it while the delay bench drives the cell from an sg13g2_inv_1. It stays listed as miss:ring_period_hand. An open chain of the same stages agrees within 10 percent.
 
-The ring misses its hand check by a factor of 1.8 (sf_inv_4) and 1.6 (twin), because each ring stage is driven by the slow edge of the stage before it (480 to 630 ps from 10 to 90 percent at 0.3 pF) while the delay bench drives the cell from an sg13g2_inv_1. The test stays in as miss:ring_period_hand. The open chain, whose third stage sees the same edge as a ring stage, agrees within 10 percent. A swapped rise and fall in the delay bench is caught by the ratio of the two edges, which the hand values put at 1.25 against 1.20 measured and 0.84 swapped.
+## History
+
+The first sizing point (XMPP on A, XMPU 16 um, XMPP 2.76 um, XMPD 2.64 um) was chosen by a schematic grid in study/first_point, whose note is in the history of this file. Extracted with wire resistance, it gained -0.2, 7.5 and 13.8 percent over the old twin at 0.3, 0.5 and 1.0 pF and tt, its t90 ratio at 0.3 pF was 1.31 and its ring was 12 percent slower than the twin's.
 
 ## Not covered here
 
-The NAND2 and any corner other than tt and ss were not simulated for this point. Only the ring uses an NCMOS stage to drive an NCMOS stage.
+Only the tt and ss corners were simulated. The study ran the controls for the six best candidates only. The ring bench cannot measure a period longer than about 4.5 ns, so the slowest first-topology points have no ring figure at ss. The NAND2 and the registers will call the same output-stage module, but their sizes are not studied yet.
