@@ -86,7 +86,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - Switching power is never measured, so a pull-up that conducts with the pull-down on every falling edge goes unseen.
      - medium
      - The delay and clk2q benches will print the supply energy per output cycle at every load beside the twin and the stock cell, and the sizing study will weigh it.
-     - The delay bench in ``signoff run`` prints the energy per output cycle of sf_inv_4, its twin and sg13g2_inv_4 from each cell's own supply at 0.3, 0.5 and 1.0 pF, tt and ss. The first point draws 0.029 pJ (tt) and 0.023 to 0.024 pJ (ss) a cycle more than the twin at every load. The twin's figure agrees with the load's and its own charge within 1 percent (``tests/hand/test_hand.py``). The clk2q part stays open as ``miss:energy_per_cycle``.
+     - The delay bench in ``signoff run`` prints the energy per output cycle of sf_inv_4, its twin and sg13g2_inv_4 from each cell's own supply at 0.3, 0.5 and 1.0 pF, tt and ss. The chosen point of the output-stage study draws 0.068 to 0.088 pJ (tt) and 0.054 to 0.072 pJ (ss) a cycle more than the twin, and the study holds the energy-delay rows as constraints. The twin's figure agrees with the load's and its own charge within 1 percent (``tests/hand/test_hand.py``). The clk2q part stays open as ``miss:energy_per_cycle``.
    * - S5
      - Nothing checks that the register twin's output stage has the same input capacitance, and a small twin flatters every register ratio.
      - medium
@@ -105,7 +105,7 @@ This table carries the findings of the design review of the architecture (rows 1
    * - T3
      - The energy-delay rule had no figure and no limit, and its margin at 0.3 pF is small.
      - medium
-     - The delay bench prints ``inv_edp_ratio`` (energy per cycle times average delay over the twin's) at every load and corner. Rows inv_edp_0p3, inv_edp_0p5 and inv_edp_1p0 hold it to at most 1.0. The 0.5 and 1.0 pF rows bind in ``signoff/sfcells.toml``. The locked pending list takes no new spec rows, so the 0.3 pF row, which the first point misses, is a printed row there, and ``tests/hand/test_edp.py`` binds all three on the sign-off runs in ``make check``.
+     - The delay bench prints ``inv_edp_ratio`` (energy per cycle times average delay over the twin's) at every load and corner. Rows inv_edp_0p3, inv_edp_0p5 and inv_edp_1p0 hold it to at most 1.0. The 0.5 and 1.0 pF rows bind in ``signoff/sfcells.toml``. The locked pending list takes no new spec rows, so the 0.3 pF row, which the chosen point misses, is a printed row there, and ``tests/hand/test_edp.py`` binds all three on the sign-off runs in ``make check``.
      - ``signoff run`` and ``tests/hand/test_edp.py`` on the chosen point: 0.910 and 0.772 at tt, 0.916 and 0.774 at ss at 0.5 and 1.0 pF; 1.113 (tt) and 1.124 (ss) at 0.3 pF, listed as ``miss:inv_edp_0p3``. The study held all three rows as constraints, and no candidate met the 0.3 pF row (``doc/sizing.md`` lists the three closest).
    * - T4
      - G also drives the H inverter, so a gate-contact fault could leave XMPU's gate on G through poly run on to another device and pass LVS.
