@@ -2,7 +2,6 @@
 import argparse
 import concurrent.futures
 import csv
-import math
 import re
 import subprocess
 import sys
@@ -13,6 +12,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 import sfkit
+from study.fingers import fingers  # noqa: E402
 
 BUILD = ROOT / "build" / "study" / "first_point"
 JOBS = 3
@@ -23,14 +23,6 @@ EDGE_NS = 1.0
 
 
 # DEVICES AND CELLS
-
-def fingers(total, max_finger, min_finger, target):
-    count = max(1, math.ceil(total / max_finger - 1e-9))
-    if target:
-        count = max(count, round(total / target))
-    finger = max(min_finger, round(total / count, 2))
-    return round(finger * count, 2), count
-
 
 def mos(name, d, g, s, b, model, width, limits):
     max_finger = limits["nmos_max"] if model == "sg13_lv_nmos" else limits["pmos_max"]

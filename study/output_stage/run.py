@@ -13,11 +13,14 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 import picker  # noqa: E402
+from study.fingers import fingers  # noqa: E402
 from benches import figures as bench_figures  # noqa: E402
 
 BUILD = ROOT / "build" / "study" / "output_stage"
@@ -31,16 +34,9 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
 # DEVICES
 
-def fingers(total, limits, model, target=None):
-    max_finger = limits["nmos_max"] if model == NMOS else limits["pmos_max"]
-    target = target or limits["target"]
-    count = max(1, math.ceil(total / max_finger - 1e-9), round(total / target))
-    finger = max(limits["min"], round(total / count, 2))
-    return round(finger * count, 2), count
-
-
 def device(name, drain, gate, source, body, model, width, limits, target=None):
-    total, count = fingers(width, limits, model, target)
+    max_finger = limits["nmos_max"] if model == NMOS else limits["pmos_max"]
+    total, count = fingers(width, max_finger, limits["min"], target or limits["target"])
     return f"{name} {drain} {gate} {source} {body} {model} w={total:.2f}u l=0.13u ng={count}"
 
 
@@ -61,24 +57,12 @@ def fit_charge(samples):
     """Least-squares fit of Cin = c0 + cn Wn + cp Wp over (wn, wp, cin) samples."""
     if len(samples) < 3:
         raise picker.PointError("fewer than three twin splits to fit the input charge")
-    sums = [[0.0] * 4 for _ in range(3)]
-    for wn, wp, cin in samples:
-        row = (1.0, wn, wp)
-        for i in range(3):
-            for j in range(3):
-                sums[i][j] += row[i] * row[j]
-            sums[i][3] += row[i] * cin
-    for column in range(3):
-        pivot = max(range(column, 3), key=lambda r: abs(sums[r][column]))
-        sums[column], sums[pivot] = sums[pivot], sums[column]
-        if abs(sums[column][column]) < 1e-12:
-            raise picker.PointError("the twin splits cannot separate NMOS and PMOS charge")
-        for r in range(3):
-            if r != column:
-                scale = sums[r][column] / sums[column][column]
-                sums[r] = [a - scale * b for a, b in zip(sums[r], sums[column])]
-    c0, cn, cp = (sums[i][3] / sums[i][i] for i in range(3))
-    return {"c0": c0, "cn": cn, "cp": cp}
+    widths = numpy.array([[1.0, wn, wp] for wn, wp, _ in samples])
+    charges = numpy.array([cin for _, _, cin in samples])
+    (c0, cn, cp), _, rank, _ = numpy.linalg.lstsq(widths, charges, rcond=None)
+    if rank < 3:
+        raise picker.PointError("the twin splits cannot separate NMOS and PMOS charge")
+    return {"c0": float(c0), "cn": float(cn), "cp": float(cp)}
 
 
 def ncmos(topology, sizes, model, goal, extra, limits):

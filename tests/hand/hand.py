@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
@@ -155,7 +157,7 @@ def wire_resistance(cells_spice, cell, net, terminals):
     while grown:
         grown = False
         for a, b, _ in edges:
-            if (a in reached) != (b in reached) and not ({a, b} & ground and (a in ground and b in ground)):
+            if (a in reached) != (b in reached):
                 reached |= {a, b}
                 grown = True
     if not reached & ground:
@@ -163,28 +165,22 @@ def wire_resistance(cells_spice, cell, net, terminals):
 
     unknown = sorted(reached - ground)
     index = {node: position for position, node in enumerate(unknown)}
-    size = len(unknown)
-    matrix = [[0.0] * (size + 1) for _ in range(size)]
+    conductance = numpy.zeros((len(unknown), len(unknown)))
     for a, b, ohms in edges:
         if a not in reached or b not in reached or ohms <= 0:
             continue
-        conductance = 1.0 / ohms
         for here, there in ((a, b), (b, a)):
             if here in index:
-                matrix[index[here]][index[here]] += conductance
+                conductance[index[here], index[here]] += 1.0 / ohms
                 if there in index:
-                    matrix[index[here]][index[there]] -= conductance
-    matrix[index[net]][size] = 1.0
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(matrix[row][column]))
-        if abs(matrix[pivot][column]) < 1e-15:
-            raise HandError(f"{cell}: the wiring of {net} leaves a node without a path to the devices")
-        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
-        for row in range(size):
-            if row != column and matrix[row][column]:
-                scale = matrix[row][column] / matrix[column][column]
-                matrix[row] = [x - scale * y for x, y in zip(matrix[row], matrix[column])]
-    return matrix[index[net]][size] / matrix[index[net]][index[net]]
+                    conductance[index[here], index[there]] -= 1.0 / ohms
+    current = numpy.zeros(len(unknown))
+    current[index[net]] = 1.0
+    try:
+        voltage = numpy.linalg.solve(conductance, current)
+    except numpy.linalg.LinAlgError as error:
+        raise HandError(f"{cell}: the wiring of {net} leaves a node without a path to the devices") from error
+    return float(voltage[index[net]])
 
 
 def output_paths(cells_spice, cell, kind, supply):

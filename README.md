@@ -52,7 +52,7 @@ make check    # runs the unit tests, sign-off and the hand checks of the benches
 ## Tools
 
 - Rust (cargo) for the geometry core in `crates/sfgeom` and the cell generators in `crates/sfcells`. GDS is written through the gds21 crate.
-- Python 3 with the klayout module and pytest, for the post scripts of the benches, the kit reader `sfkit` that every Python file uses, and the tests.
+- Python 3 with the klayout module, NumPy and pytest, for the post scripts of the benches, the kit reader `sfkit` that every Python file uses, and the tests.
 - ngspice, Magic, netgen and KLayout, as installed on the machine.
 - OpenROAD and the ihp-sg13g2 platform of OpenROAD-flow-scripts (`$FLOW_HOME`, default /opt/orfs/flow), for the placement example.
 - `signoff`, the project's sign-off command. It runs the kit's DRC and LVS, extraction, the benches and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.

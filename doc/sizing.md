@@ -87,7 +87,7 @@ Of the 134 grid points, 98 ran in full. 16 first-topology points (ten of them in
 
 ## Results
 
-study/output_stage/results.csv has one row for every point, probe, twin split and control, with every figure of the picker at both corners. frontier.svg plots the worst speed-up of each grid point against its worst t90 ratio, with one colour a topology and the chosen point circled.
+study/output_stage/results.csv has one row for every point, probe, twin split and control, with every figure of the picker at both corners. It was written by `python3 study/output_stage/run.py` on the tree of commit 5433e29, and a second call after the shared finger rule and the NumPy fit went in wrote the same file. The twin table above and every study figure below come from it. frontier.svg plots the worst speed-up of each grid point against its worst t90 ratio, with one colour a topology and the chosen point circled.
 
 Best point of each topology, worst values over both corners (speed-up in percent at 0.3, 0.5 and 1.0 pF):
 
