@@ -14,7 +14,7 @@ MACRO sf_inv_4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 47.660 21.720 48.340 22.680 ;
+        RECT 46.420 21.720 49.580 22.680 ;
     END
   END Y
   PIN A
@@ -51,81 +51,68 @@ MACRO sf_inv_4
     LAYER Metal1 ;
       RECT 0.300 1.550 39.400 3.850 ;
       RECT 0.300 18.830 39.400 21.010 ;
-      RECT 30.225 8.620 30.515 9.580 ;
-      RECT 30.540 9.805 32.600 10.065 ;
-      RECT 30.825 8.620 31.115 9.580 ;
-      RECT 31.425 8.620 31.715 9.580 ;
-      RECT 32.025 8.620 32.315 9.580 ;
-      RECT 32.440 9.805 32.960 10.065 ;
-      RECT 32.625 8.620 32.915 9.580 ;
       RECT 33.925 3.750 34.215 9.580 ;
-      RECT 33.925 8.870 34.215 9.580 ;
-      RECT 33.925 12.720 34.215 13.430 ;
+      RECT 33.925 8.620 34.215 9.580 ;
+      RECT 33.925 12.720 34.215 13.680 ;
       RECT 33.925 12.720 34.215 18.930 ;
       RECT 34.240 11.020 35.100 11.280 ;
-      RECT 34.525 8.870 34.815 9.580 ;
-      RECT 34.525 12.720 34.815 13.430 ;
+      RECT 34.525 8.620 34.815 9.580 ;
+      RECT 34.525 12.720 34.815 13.680 ;
       RECT 34.940 11.020 37.045 11.280 ;
-      RECT 35.125 12.720 35.415 13.430 ;
+      RECT 35.125 12.720 35.415 13.680 ;
       RECT 35.125 12.720 35.415 18.930 ;
       RECT 37.505 3.750 37.795 9.580 ;
-      RECT 37.505 9.080 37.795 9.580 ;
-      RECT 37.505 12.720 37.795 13.450 ;
+      RECT 37.505 8.690 37.795 9.580 ;
+      RECT 37.505 12.720 37.795 13.610 ;
       RECT 37.505 12.720 37.795 18.930 ;
       RECT 37.820 11.020 38.680 11.280 ;
-      RECT 37.820 11.020 43.380 11.280 ;
-      RECT 38.105 9.080 38.395 9.580 ;
-      RECT 38.105 12.720 38.395 13.450 ;
-      RECT 38.705 12.720 38.995 13.450 ;
+      RECT 37.820 11.020 42.090 11.280 ;
+      RECT 38.105 8.690 38.395 9.580 ;
+      RECT 38.105 12.720 38.395 13.610 ;
+      RECT 38.705 12.720 38.995 13.610 ;
       RECT 38.705 12.720 38.995 18.930 ;
       RECT 39.855 0.305 40.145 22.045 ;
-      RECT 40.570 12.235 41.480 12.495 ;
-      RECT 40.600 1.550 47.400 3.850 ;
-      RECT 40.600 18.830 47.400 21.010 ;
-      RECT 41.005 3.750 41.295 9.580 ;
-      RECT 41.005 8.610 41.295 9.580 ;
-      RECT 41.005 12.720 41.295 13.680 ;
-      RECT 41.005 12.720 41.295 18.930 ;
-      RECT 41.320 11.020 43.380 11.280 ;
-      RECT 41.320 12.235 44.580 12.495 ;
-      RECT 41.605 8.610 41.895 9.580 ;
-      RECT 41.605 12.720 41.895 13.680 ;
-      RECT 42.205 3.750 42.495 9.580 ;
-      RECT 42.205 8.610 42.495 9.580 ;
-      RECT 42.205 12.720 42.495 13.680 ;
-      RECT 42.205 12.720 42.495 18.930 ;
-      RECT 42.805 8.610 43.095 9.580 ;
-      RECT 42.805 12.720 43.095 13.680 ;
-      RECT 43.405 3.750 43.695 9.580 ;
-      RECT 43.405 8.610 43.695 9.580 ;
-      RECT 43.405 12.720 43.695 13.680 ;
-      RECT 43.405 12.720 43.695 18.930 ;
-      RECT 44.005 12.720 44.295 13.680 ;
-      RECT 44.605 12.720 44.895 13.680 ;
-      RECT 44.605 12.720 44.895 18.930 ;
-      RECT 47.855 17.710 48.145 22.045 ;
-      RECT 48.600 1.550 79.700 3.850 ;
-      RECT 48.600 18.830 79.700 21.010 ;
+      RECT 40.325 12.235 41.990 12.495 ;
+      RECT 40.600 1.550 45.965 3.850 ;
+      RECT 40.600 18.830 45.965 21.010 ;
+      RECT 41.105 6.140 41.805 9.580 ;
+      RECT 41.105 12.720 41.805 16.680 ;
+      RECT 41.515 6.140 41.805 9.580 ;
+      RECT 41.515 12.720 41.805 16.680 ;
+      RECT 41.830 11.020 42.090 11.280 ;
+      RECT 41.830 12.235 42.690 12.495 ;
+      RECT 42.115 3.750 42.405 9.580 ;
+      RECT 42.115 6.140 42.405 9.580 ;
+      RECT 42.115 12.720 42.405 16.680 ;
+      RECT 42.115 12.720 42.405 18.930 ;
+      RECT 42.715 12.720 43.005 16.680 ;
+      RECT 42.715 12.720 43.415 16.680 ;
+      RECT 46.420 5.815 49.580 22.045 ;
+      RECT 50.035 1.550 79.700 3.850 ;
+      RECT 50.035 18.830 79.700 21.010 ;
+      RECT 50.285 9.805 50.575 11.295 ;
+      RECT 50.875 5.620 51.575 9.580 ;
+      RECT 51.285 5.620 51.575 9.580 ;
+      RECT 51.730 9.820 52.330 18.930 ;
+      RECT 51.885 5.620 52.175 9.580 ;
+      RECT 51.885 5.620 52.175 18.930 ;
     LAYER Metal2 ;
       RECT 0.000 1.200 80.000 4.200 ;
       RECT 0.000 18.480 80.000 21.480 ;
-      RECT 30.225 8.620 41.895 8.910 ;
-      RECT 30.825 9.290 32.315 9.580 ;
-      RECT 32.625 9.790 37.000 10.080 ;
-      RECT 34.525 9.120 36.210 9.410 ;
-      RECT 34.525 12.930 36.210 13.220 ;
-      RECT 36.710 9.185 37.000 13.230 ;
-      RECT 36.710 9.185 38.395 9.475 ;
-      RECT 36.710 12.940 38.395 13.230 ;
-      RECT 40.410 12.220 41.110 12.510 ;
-      RECT 41.605 8.620 48.145 8.910 ;
-      RECT 41.605 13.055 48.145 13.345 ;
-      RECT 47.855 8.620 48.145 18.000 ;
+      RECT 34.525 8.955 36.210 9.245 ;
+      RECT 34.525 13.055 36.210 13.345 ;
+      RECT 36.710 8.990 37.000 13.310 ;
+      RECT 36.710 8.990 38.395 9.280 ;
+      RECT 36.710 13.020 38.395 13.310 ;
+      RECT 40.165 12.220 40.865 12.510 ;
+      RECT 41.105 5.815 51.575 9.440 ;
+      RECT 41.105 12.915 49.580 16.485 ;
+      RECT 46.420 5.815 49.580 18.240 ;
+      RECT 50.080 11.005 50.780 11.295 ;
     LAYER Metal3 ;
-      RECT 30.680 9.290 31.260 18.980 ;
-      RECT 31.880 9.290 32.460 18.980 ;
-      RECT 35.920 9.120 36.210 13.220 ;
-      RECT 35.920 12.220 40.905 12.510 ;
+      RECT 35.920 8.955 36.210 13.345 ;
+      RECT 35.920 12.220 40.660 12.510 ;
+      RECT 36.710 11.005 50.780 11.295 ;
   END
 END sf_inv_4
 

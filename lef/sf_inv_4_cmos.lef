@@ -14,7 +14,7 @@ MACRO sf_inv_4_cmos
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 43.660 21.720 44.340 22.680 ;
+        RECT 46.420 21.720 49.580 22.680 ;
     END
   END Y
   PIN A
@@ -52,27 +52,27 @@ MACRO sf_inv_4_cmos
       RECT 0.300 1.550 39.400 3.850 ;
       RECT 0.300 18.830 39.400 21.010 ;
       RECT 39.855 0.305 40.145 22.045 ;
-      RECT 40.000 11.020 42.180 11.280 ;
-      RECT 40.600 1.550 43.400 3.850 ;
-      RECT 40.600 18.830 43.400 21.010 ;
-      RECT 41.005 3.750 41.295 9.580 ;
-      RECT 41.005 6.740 41.295 9.580 ;
-      RECT 41.005 12.720 41.295 14.920 ;
-      RECT 41.005 12.720 41.295 18.930 ;
-      RECT 41.320 11.020 42.180 11.280 ;
-      RECT 41.605 6.740 41.895 9.580 ;
-      RECT 41.605 12.720 41.895 14.920 ;
-      RECT 42.205 12.720 42.495 14.920 ;
-      RECT 42.205 12.720 42.495 18.930 ;
-      RECT 43.855 17.710 44.145 22.045 ;
-      RECT 44.600 1.550 79.700 3.850 ;
-      RECT 44.600 18.830 79.700 21.010 ;
+      RECT 40.000 11.020 42.090 11.280 ;
+      RECT 40.600 1.550 45.965 3.850 ;
+      RECT 40.600 18.830 45.965 21.010 ;
+      RECT 41.105 6.740 41.805 9.580 ;
+      RECT 41.105 12.720 41.805 17.160 ;
+      RECT 41.515 6.740 41.805 9.580 ;
+      RECT 41.515 12.720 41.805 17.160 ;
+      RECT 41.830 11.020 42.090 11.280 ;
+      RECT 42.115 3.750 42.405 9.580 ;
+      RECT 42.115 6.740 42.405 9.580 ;
+      RECT 42.115 12.720 42.405 17.160 ;
+      RECT 42.115 12.720 42.405 18.930 ;
+      RECT 46.420 6.785 49.580 22.045 ;
+      RECT 50.035 1.550 79.700 3.850 ;
+      RECT 50.035 18.830 79.700 21.010 ;
     LAYER Metal2 ;
       RECT 0.000 1.200 80.000 4.200 ;
       RECT 0.000 18.480 80.000 21.480 ;
-      RECT 41.605 6.740 44.145 7.030 ;
-      RECT 41.605 13.675 44.145 13.965 ;
-      RECT 43.855 6.740 44.145 18.000 ;
+      RECT 41.105 6.785 49.580 9.535 ;
+      RECT 41.105 12.745 49.580 17.135 ;
+      RECT 46.420 6.785 49.580 18.240 ;
   END
 END sf_inv_4_cmos
 

@@ -17,6 +17,7 @@ FILES = {
     "drc": "libs.tech/klayout/tech/drc/run_drc.py",
     "models_lv": "libs.tech/ngspice/models/cornerMOSlv.lib",
     "spiceinit": "libs.tech/ngspice/.spiceinit",
+    "magic_extract": "libs.tech/magic/ihp-sg13g2-extract.tech",
 }
 
 ENTRIES = ("properties", "group-members")  # at any depth

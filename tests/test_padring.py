@@ -119,7 +119,7 @@ def test_pin_width_against_track_pitch():
 
 def test_core_side_pins_are_the_ones_on_the_top_edge():
     lef = (ROOT / "lef" / "sf_inv_4.lef").read_text()
-    assert padring.core_side_pin_widths(lef) == {"Y": [pytest.approx(0.68)], "A": [pytest.approx(0.68)]}
+    assert padring.core_side_pin_widths(lef) == {"Y": [pytest.approx(3.16)], "A": [pytest.approx(0.68)]}
 
 
 def test_garbled_track_inputs_fail():

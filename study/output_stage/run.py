@@ -36,7 +36,7 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
 def device(name, drain, gate, source, body, model, width, limits, target=None):
     max_finger = limits["nmos_max"] if model == NMOS else limits["pmos_max"]
-    total, count = fingers(width, max_finger, limits["min"], target or limits["target"])
+    total, count = fingers(width, max_finger, limits["min"], limits["target"] if target is None else target)
     return f"{name} {drain} {gate} {source} {body} {model} w={total:.2f}u l=0.13u ng={count}"
 
 
@@ -74,18 +74,18 @@ def ncmos(topology, sizes, model, goal, extra, limits):
     mpp = sizes["mpp"]
     if topology == "chain":
         mpd = mpp * sizes["mpd_to_mpp"]
-        lines.append(device("XMPP", "Y", "H", "VDD", "VDD", PMOS, mpp, limits))
-        lines.append(device("XMPD", "Y", "H", "VSS", "VSS", NMOS, mpd, limits))
+        lines.append(device("XMPP", "Y", "H", "VDD", "VDD", PMOS, mpp, limits, limits["output"]))
+        lines.append(device("XMPD", "Y", "H", "VSS", "VSS", NMOS, mpd, limits, limits["output"]))
     else:
         mpd = sizes["mpd_share"] * gate_charge / model["cn"]
         nmos_on_a += mpd
         gate = "A" if topology in ("first", "first_control") else "H"
-        lines.append(device("XMPP", "Y", gate, "VDD", "VDD", PMOS, mpp, limits))
-        lines.append(device("XMPD", "Y", "A", "VSS", "VSS", NMOS, mpd, limits))
+        lines.append(device("XMPP", "Y", gate, "VDD", "VDD", PMOS, mpp, limits, limits["output"]))
+        lines.append(device("XMPD", "Y", "A", "VSS", "VSS", NMOS, mpd, limits, limits["output"]))
         if gate == "A":
             pmos_on_a += mpp
     if "mpp_a" in sizes:
-        lines.append(device("XMPPA", "Y", "A", "VDD", "VDD", PMOS, sizes["mpp_a"], limits))
+        lines.append(device("XMPPA", "Y", "A", "VDD", "VDD", PMOS, sizes["mpp_a"], limits, limits["output"]))
         pmos_on_a += sizes["mpp_a"]
 
     # pre-driver takes the rest: cn (mpd + r x) + cp (pmos + x) = gate charge
@@ -102,7 +102,7 @@ def ncmos(topology, sizes, model, goal, extra, limits):
         lines.append(device("XMPH", "H", "G", "VDD", "VDD", PMOS, h_p, limits))
         lines.append(device("XNH", "H", "G", "VSS", "VSS", NMOS, h_p / 2, limits))
     if "mpu" in sizes:
-        lines.append(device("XMPU", "VDD", "G", "Y", "VSS", NMOS, sizes["mpu"], limits))
+        lines.append(device("XMPU", "VDD", "G", "Y", "VSS", NMOS, sizes["mpu"], limits, limits["output"]))
     return subckt("sf_inv_4", lines)
 
 

@@ -1,3 +1,4 @@
+import functools
 import math
 import os
 import re
@@ -6,15 +7,16 @@ import sys
 import tomllib
 from pathlib import Path
 
-import numpy
-
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from benches import paths  # noqa: E402
 from benches.figures import FigureError, need, read_log  # noqa: E402
+from benches.paths import DEVICE, PathError, PathMiss, net_piece  # noqa: E402
 from sfkit import kit  # noqa: E402
 
 RUNS = Path(os.environ.get("SFCELLS_RUNS", ROOT / "build/signoff/sfcells/spec"))
+NETLISTS = Path(os.environ.get("SFCELLS_NETLISTS", ROOT / "build/signoff/sfcells/netlists"))
 EPSILON_0 = 8.8541878128e-12  # F/m
 CORNERS = {corner["name"]: corner for corner in
            tomllib.loads((ROOT / "signoff/sfcells.limits.toml").read_text())["corner"]}
@@ -75,17 +77,34 @@ def check_edges(trise, tfall, hand_rise, hand_fall, edge_tolerance=0.20, ratio_t
 
 # SCHEMATICS AND EXTRACTED NETLISTS
 
-DEVICE = re.compile(r"^(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$")
-
-
 SCALE = {"": 1e6, "u": 1.0, "n": 1e-3}
 
 
-def subcircuit(path, cell):
-    body = re.search(rf"^\.subckt {re.escape(cell)}\s.*?^\.ends", Path(path).read_text(), re.M | re.S | re.I)
-    if not body:
-        raise HandError(f"{path} has no subcircuit {cell}")
-    return body.group(0).splitlines()
+# wiring solve of benches/paths.py, its errors raised as ours
+def handed(function):
+    @functools.wraps(function)
+    def wrapped(*args, **kwargs):
+        try:
+            return function(*args, **kwargs)
+        except PathMiss as error:
+            raise HandMiss(str(error)) from error
+        except PathError as error:
+            raise HandError(str(error)) from error
+    return wrapped
+
+
+subcircuit = handed(paths.subcircuit)
+wire_resistance = handed(paths.wire_resistance)
+output_paths = handed(paths.output_paths)
+device_paths = handed(paths.device_paths)
+check_paths = handed(paths.check_paths)
+
+
+def extracted_netlist(cell):
+    path = NETLISTS / f"{cell}.spice"
+    if not path.is_file():
+        raise HandError(f"{path} is missing; run `signoff run signoff/sfcells.toml` first")
+    return path
 
 
 def devices_of(path, cell):
@@ -122,84 +141,12 @@ def receiver_capacitance(process="tt"):
 
 def net_capacitance(cells_spice, cell, net):
     total = 0.0
-    piece = re.compile(rf"^{re.escape(net)}(__\S+)?$", re.I)
+    piece = net_piece(net)
     for line in subcircuit(cells_spice, cell):
         words = line.split()
         if len(words) >= 4 and words[0][0] in "Cc" and (piece.match(words[1]) or piece.match(words[2])):
             total += float(words[3])
     return total
-
-
-def net_piece(net):
-    return re.compile(rf"^{re.escape(net)}(__\S+)?$", re.I)
-
-
-def wire_resistance(cells_spice, cell, net, terminals):
-    """Resistance of the extracted wiring of net from its port to the given device terminals, all joined."""
-    piece = net_piece(net)
-    edges = []
-    for line in subcircuit(cells_spice, cell):
-        words = line.split()
-        if len(words) >= 4 and words[0][0] in "Rr" and piece.match(words[1]) and piece.match(words[2]):
-            try:
-                edges.append((words[1], words[2], float(words[3])))
-            except ValueError as error:
-                raise HandError(f"{cells_spice}: cannot read the resistor {words[0]}") from error
-    ground = set(terminals)
-    if not ground:
-        raise HandError(f"{cell}: no device terminal given on {net}")
-    if net in ground:
-        return 0.0
-
-    # keep the nodes that the port reaches
-    reached = {net}
-    grown = True
-    while grown:
-        grown = False
-        for a, b, _ in edges:
-            if (a in reached) != (b in reached):
-                reached |= {a, b}
-                grown = True
-    if not reached & ground:
-        raise HandError(f"{cell}: no wire of {net} reaches {', '.join(sorted(ground))}")
-
-    unknown = sorted(reached - ground)
-    index = {node: position for position, node in enumerate(unknown)}
-    conductance = numpy.zeros((len(unknown), len(unknown)))
-    for a, b, ohms in edges:
-        if a not in reached or b not in reached or ohms <= 0:
-            continue
-        for here, there in ((a, b), (b, a)):
-            if here in index:
-                conductance[index[here], index[here]] += 1.0 / ohms
-                if there in index:
-                    conductance[index[here], index[there]] -= 1.0 / ohms
-    current = numpy.zeros(len(unknown))
-    current[index[net]] = 1.0
-    try:
-        voltage = numpy.linalg.solve(conductance, current)
-    except numpy.linalg.LinAlgError as error:
-        raise HandError(f"{cell}: the wiring of {net} leaves a node without a path to the devices") from error
-    return float(voltage[index[net]])
-
-
-def output_paths(cells_spice, cell, kind, supply):
-    """Resistance of Y and of the supply between the ports and the output devices of one type."""
-    y_piece, supply_piece = net_piece("Y"), net_piece(supply)
-    y_nodes, supply_nodes = set(), set()
-    for line in subcircuit(cells_spice, cell):
-        match = DEVICE.match(line.strip())
-        if not match or match.group(6) != kind:
-            continue
-        drain, source = match.group(2), match.group(4)
-        for here, there in ((drain, source), (source, drain)):
-            if y_piece.match(here) and supply_piece.match(there):
-                y_nodes.add(here)
-                supply_nodes.add(there)
-    if not y_nodes:
-        raise HandError(f"{cell}: no {kind} between Y and {supply} in {cells_spice}")
-    return (wire_resistance(cells_spice, cell, "Y", y_nodes)
-            + wire_resistance(cells_spice, cell, supply, supply_nodes))
 
 
 # KIT GATE CAPACITANCE

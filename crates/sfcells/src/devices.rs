@@ -56,14 +56,15 @@ pub fn via2(cell: &mut Cell, tech: &Tech, x: i64, y: i64) {
     cell.draw(Layer::Via2, Rect::centered(x, y, tech.via2, tech.via2));
 }
 
-/// Positions of as many cuts as fit between lo and hi at the given pitch, centred.
+/// Positions of as many cuts as fit between lo and hi at the given pitch, centred to within
+/// 5 nm so that a cut on the 5 nm grid stays on it.
 pub fn cut_positions(lo: i64, hi: i64, cut: i64, pitch: i64) -> Vec<i64> {
     if hi - lo < cut {
         return Vec::new();
     }
     let count = (hi - lo - cut) / pitch + 1;
     let used = (count - 1) * pitch + cut;
-    let start = lo + (hi - lo - used) / 2 + cut / 2;
+    let start = lo + (hi - lo - used) / 10 * 5 + cut / 2;
     (0..count).map(|index| start + index * pitch).collect()
 }
 

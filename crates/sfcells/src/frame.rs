@@ -27,8 +27,8 @@ pub const PAD_PIN: (i64, i64) = (0, 900);
 pub const CORE_PIN: (i64, i64) = (21720, 22680);
 pub const PTAP_METAL: (i64, i64) = (1550, 3850);
 pub const NTAP_METAL: (i64, i64) = (18830, 21010);
-/// Half-width of the gap in a tap strip's Metal1 where a signal crosses on Metal1.
-pub const CROSSING_GAP: i64 = 600;
+/// Space between a tap strip's Metal1 and a signal that crosses it on Metal1.
+pub const CROSSING_SPACE: i64 = 455;
 
 pub struct Frame {
     pub width: i64,
@@ -98,9 +98,9 @@ impl Frame {
         (x + SLOT_PITCH - 1).div_euclid(SLOT_PITCH) * SLOT_PITCH
     }
 
-    /// Bands, wells, implants and tap strips. Metal1 over the taps leaves a gap at each
-    /// x in crossings, where a signal passes the band on Metal1.
-    pub fn draw(&self, cell: &mut Cell, crossings: &[i64]) {
+    /// Bands, wells, implants and tap strips. Metal1 over the taps leaves a gap around each
+    /// x span in crossings, where a signal passes the band on Metal1.
+    pub fn draw(&self, cell: &mut Cell, crossings: &[(i64, i64)]) {
         let tech = &self.tech;
         let width = self.width;
         let keep = self.metal_keep_out;
@@ -129,7 +129,7 @@ impl Frame {
         }
 
         // TAP STRIPS
-        let mut gaps: Vec<(i64, i64)> = crossings.iter().map(|x| (x - CROSSING_GAP, x + CROSSING_GAP)).collect();
+        let mut gaps: Vec<(i64, i64)> = crossings.iter().map(|(x0, x1)| (x0 - CROSSING_SPACE, x1 + CROSSING_SPACE)).collect();
         gaps.sort();
         let mut islands = Vec::new();
         let mut start = keep;
@@ -163,7 +163,13 @@ impl Frame {
 
     /// A signal pin of Metal2 in the core-side strip, centred on x.
     pub fn core_pin(&self, cell: &mut Cell, name: &str, direction: Direction, x: i64) -> Rect {
-        let rect = Rect::new(x - PIN_WIDTH / 2, CORE_PIN.0, x + PIN_WIDTH / 2, CORE_PIN.1);
+        self.wide_core_pin(cell, name, direction, (x - PIN_WIDTH / 2, x + PIN_WIDTH / 2))
+    }
+
+    /// A core-side pin over the x span given, for an output that takes more cuts than a
+    /// narrow pin holds.
+    pub fn wide_core_pin(&self, cell: &mut Cell, name: &str, direction: Direction, span: (i64, i64)) -> Rect {
+        let rect = Rect::new(span.0, CORE_PIN.0, span.1, CORE_PIN.1);
         cell.add_pin(name, direction, PinUse::Signal, Layer::Metal2, rect);
         rect
     }

@@ -22,6 +22,8 @@ pub struct Tech {
     pub m1_area: i64,
     pub via1: i64,
     pub via1_space: i64,
+    /// Via1 space in a single row or column of cuts, where V1_b1 does not apply.
+    pub via1_line_space: i64,
     pub via1_end: i64,
     pub mn_width: i64,
     pub mn_space: i64,
@@ -71,6 +73,7 @@ impl Tech {
             m1_area: (rules.um("M1_d")? * 1e6).round() as i64,
             via1,
             via1_space: biggest(&["V1_b", "V1_b1"])?,
+            via1_line_space: rules.nm("V1_b")?,
             via1_end,
             mn_width: rules.nm("Mn_a")?,
             mn_space: rules.nm("Mn_b")?,

@@ -7,9 +7,9 @@ use sfgeom::Kit;
 
 const PRE: &str = "XMPRE G A VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=2\nXNPRE G A VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1\n";
 const H: &str = "XMPH H G VDD VDD sg13_lv_pmos w=2.50u l=0.13u ng=2\nXNH H G VSS VSS sg13_lv_nmos w=1.26u l=0.13u ng=1\n";
-const PULL_UP: &str = "XMPU VDD G Y VSS sg13_lv_nmos w=8.00u l=0.13u ng=8\n";
-const MPD: &str = "XMPD Y A VSS VSS sg13_lv_nmos w=3.60u l=0.13u ng=4\n";
-const MPP_H: &str = "XMPP Y H VDD VDD sg13_lv_pmos w=10.00u l=0.13u ng=10\n";
+const PULL_UP: &str = "XMPU VDD G Y VSS sg13_lv_nmos w=8.00u l=0.13u ng=2\n";
+const MPD: &str = "XMPD Y A VSS VSS sg13_lv_nmos w=3.60u l=0.13u ng=1\n";
+const MPP_H: &str = "XMPP Y H VDD VDD sg13_lv_pmos w=10.00u l=0.13u ng=2\n";
 
 fn schematic(body: &str) -> Schematic {
     Schematic::parse(&format!(".subckt sf_inv_4 A Y VDD VSS\n{body}.ends\n"), "test").unwrap()
@@ -17,13 +17,13 @@ fn schematic(body: &str) -> Schematic {
 
 fn cases() -> Vec<(Topology, String)> {
     vec![
-        (Topology::Cmos, "XMPP Y A VDD VDD sg13_lv_pmos w=3.92u l=0.13u ng=4\nXMPD Y A VSS VSS sg13_lv_nmos w=3.42u l=0.13u ng=3\n".into()),
-        (Topology::First, format!("{PRE}{PULL_UP}{MPD}XMPP Y A VDD VDD sg13_lv_pmos w=2.76u l=0.13u ng=3\n")),
-        (Topology::FirstControl, format!("{PRE}{MPD}XMPP Y A VDD VDD sg13_lv_pmos w=2.76u l=0.13u ng=3\n")),
+        (Topology::Cmos, "XMPP Y A VDD VDD sg13_lv_pmos w=3.92u l=0.13u ng=1\nXMPD Y A VSS VSS sg13_lv_nmos w=3.42u l=0.13u ng=1\n".into()),
+        (Topology::First, format!("{PRE}{PULL_UP}{MPD}XMPP Y A VDD VDD sg13_lv_pmos w=2.76u l=0.13u ng=1\n")),
+        (Topology::FirstControl, format!("{PRE}{MPD}XMPP Y A VDD VDD sg13_lv_pmos w=2.76u l=0.13u ng=1\n")),
         (Topology::Tail, format!("{PRE}{H}{PULL_UP}{MPD}{MPP_H}")),
         (Topology::Control, format!("{PRE}{H}{MPD}{MPP_H}")),
-        (Topology::Split, format!("{PRE}{H}{PULL_UP}{MPD}{MPP_H}XMPPA Y A VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1\n")),
-        (Topology::Chain, format!("{PRE}{H}{MPP_H}XMPD Y H VSS VSS sg13_lv_nmos w=6.00u l=0.13u ng=6\n")),
+        (Topology::Split, format!("{PRE}{H}{PULL_UP}{MPD}{MPP_H}XMPPA Y A VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1\n")),
+        (Topology::Chain, format!("{PRE}{H}{MPP_H}XMPD Y H VSS VSS sg13_lv_nmos w=6.00u l=0.13u ng=2\n")),
     ]
 }
 
@@ -81,12 +81,12 @@ fn pull_up_gate_touches_no_other_device() {
         }
         let cell = inverter::inverter(&frame, &schematic).unwrap();
 
-        // the pull-up is the leftmost device of the NMOS row
+        // the pull-up is the rightmost device of the NMOS row
         let actives = device_actives(&cell);
         let pull_up = *actives
             .iter()
             .filter(|rect| rect.y1 <= frame::NMOS_GATE_EDGE)
-            .min_by_key(|rect| rect.x0)
+            .max_by_key(|rect| rect.x1)
             .unwrap();
         let finger = cell.shapes_on(Layer::GatPoly).find(|rect| rect.overlaps(&pull_up)).copied().unwrap();
         let cluster = poly_cluster(&cell, &finger);
@@ -98,5 +98,42 @@ fn pull_up_gate_touches_no_other_device() {
         }
         let contacts = cell.shapes_on(Layer::Cont).filter(|cut| cluster.iter().any(|rect| rect.contains(cut))).count();
         assert!(contacts > 0, "{topology:?}: the pull-up's gate has no contact");
+    }
+}
+
+#[test]
+fn output_devices_take_the_fewest_fingers_with_two_contacts() {
+    let kit = Kit::from_env("ihp-sg13g2").expect("PDK_ROOT must point at the kit");
+    let frame = Frame::new(&kit).unwrap();
+    let refused = [
+        // one finger more than the 4.4 um row needs
+        format!("{PRE}{H}{PULL_UP}{MPP_H}XMPD Y A VSS VSS sg13_lv_nmos w=3.60u l=0.13u ng=2\n"),
+        // 4.6 um in one finger does not fit the row
+        format!("{PRE}{H}{PULL_UP}{MPP_H}XMPD Y A VSS VSS sg13_lv_nmos w=4.60u l=0.13u ng=1\n"),
+        // a 0.60 um finger holds one contact
+        format!("{PRE}{H}{PULL_UP}{MPD}{MPP_H}XMPPA Y A VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1\n"),
+    ];
+    for body in refused {
+        assert!(inverter::inverter(&frame, &schematic(&body)).is_err(), "{body}");
+    }
+    let fits = format!("{PRE}{H}{PULL_UP}{MPD}{MPP_H}XMPPA Y A VDD VDD sg13_lv_pmos w=0.66u l=0.13u ng=1\n");
+    inverter::inverter(&frame, &schematic(&fits)).unwrap();
+}
+
+#[test]
+fn y_column_holds_the_pin_row_and_crosses_the_band_on_metal1() {
+    let kit = Kit::from_env("ihp-sg13g2").expect("PDK_ROOT must point at the kit");
+    let frame = Frame::new(&kit).unwrap();
+    for (topology, body) in cases() {
+        let cell = inverter::inverter(&frame, &schematic(&body)).unwrap();
+        let pin = cell.pin("Y").unwrap().rects[0];
+        let cuts = cell.shapes_on(Layer::Via1).filter(|cut| pin.contains(cut)).count();
+        assert!(cuts >= 4, "{topology:?}: {cuts} Via1 cuts under the Y pin");
+        assert!(pin.width() >= 1000, "{topology:?}: Y pin {} nm wide", pin.width());
+        let crossing = cell
+            .shapes_on(Layer::Metal1)
+            .find(|rect| rect.x0 == pin.x0 && rect.x1 == pin.x1 && rect.y1 >= pin.y0 && rect.y0 < frame::VDD_BAND.0)
+            .unwrap_or_else(|| panic!("{topology:?}: no Metal1 column under the Y pin"));
+        assert!(crossing.width() >= 1000);
     }
 }

@@ -1,9 +1,10 @@
 use anyhow::{bail, ensure, Result};
 use sfgeom::geom::{Cell, Layer, Rect};
 
-use crate::devices::{gate_bar, mos, strips_to_rail, strips_to_track, via1, via2, Kind, Mos};
+use crate::devices::{contact, cut_positions, gate_bar, mos, strips_to_rail, strips_to_track, via1, via2, Kind, Mos};
 use crate::frame::{self, Frame};
 use crate::schematic::{Device, Schematic};
+use crate::tech::Tech;
 
 /// Clearance from a device to the vertical links and risers beside it.
 const LINK_CLEARANCE: i64 = 500;
@@ -13,6 +14,10 @@ const RISER_CLEARANCE: i64 = 1000;
 const SPLIT_GAP: i64 = 1000;
 /// Length of the Metal2 landing between a Via1 and a Via2, enough for the Metal2 area rule.
 const LANDING: i64 = 700;
+/// Gap from the output devices to the Y column, and from the column to the G landing.
+const Y_CLEARANCE: i64 = 500;
+/// Via1 cuts in the one row that joins the Y column to its pin.
+const PIN_CUTS: i64 = 8;
 
 /// Where the output devices take their gates from, and which stages drive them.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -163,19 +168,17 @@ impl OutputStage {
     }
 }
 
-/// Nets of a drawn stage that the cell joins to its pins.
+/// Where the drawn stage leaves Y for the cell to take to its pin.
 pub struct Drawn {
-    /// x of the Metal2 link that carries Y to the core-side pin
-    pub y_link: i64,
-    /// top of that link
-    pub y_link_top: i64,
+    /// x span of the Y column, whose Metal1 runs up to the core-side pin row
+    pub y_column: (i64, i64),
 }
 
-fn sources(mos: &Mos) -> Vec<usize> {
+fn even(mos: &Mos) -> Vec<usize> {
     mos.sources().map(|(index, _)| index).collect()
 }
 
-fn drains(mos: &Mos) -> Vec<usize> {
+fn odd(mos: &Mos) -> Vec<usize> {
     mos.drains().map(|(index, _)| index).collect()
 }
 
@@ -208,10 +211,242 @@ fn via_stack(cell: &mut Cell, frame: &Frame, x: i64, y: i64) {
     via2(cell, tech, x, y);
 }
 
-/// Draws the stage in a cell of the frame: the output devices right of the A riser on the
-/// axis, the pre-driver, the H inverter and the pull-up left of it. A reaches the stage on
-/// a Metal1 trunk at bar_y, G on Metal2 and H on Metal3.
+/// An output device drawn with the fewest fingers that its row allows, each column
+/// holding at least two contacts.
+fn output_device(cell: &mut Cell, frame: &Frame, device: &Device, kind: Kind, x0: i64) -> Result<Mos> {
+    let tech = &frame.tech;
+    let (edge, height) = match kind {
+        Kind::N => (frame::NMOS_GATE_EDGE, frame::NMOS_GATE_EDGE - frame::NMOS_LOWEST),
+        Kind::P => (frame::PMOS_GATE_EDGE, frame::PMOS_HIGHEST - frame::PMOS_GATE_EDGE),
+    };
+    let fewest = (device.width + height - 1) / height;
+    ensure!(
+        device.fingers as i64 == fewest.max(1),
+        "{}: {} must have {} finger(s), the fewest that a {} nm row allows, not {}",
+        cell.name,
+        device.name,
+        fewest.max(1),
+        height,
+        device.fingers
+    );
+    let least = 2 * tech.cont + tech.cont_space + 2 * tech.cont_in_active;
+    ensure!(
+        device.finger_width() >= least,
+        "{}: {} fingers of {} nm hold fewer than two contacts",
+        cell.name,
+        device.name,
+        device.finger_width()
+    );
+    let mut mos = mos(cell, tech, device, kind, x0, edge)?;
+    widen_end(cell, tech, &mut mos, 0);
+    let last = mos.columns.len() - 1;
+    if last % 2 == 0 {
+        widen_end(cell, tech, &mut mos, last);
+    }
+    in_row(cell, &mos)?;
+    Ok(mos)
+}
+
+/// Gives an end column of Y a second column of contacts outside the first, on active drawn
+/// further out, and a strip wide enough for two columns of Via1. Contacts and Via1 cuts are
+/// most of the Y path's resistance.
+fn widen_end(cell: &mut Cell, tech: &Tech, mos: &mut Mos, index: usize) {
+    let outward = if index == 0 { -1 } else { 1 };
+    let x = mos.columns[index];
+    let contact_x = x + outward * (tech.cont + tech.cont_space);
+    let via_x = x + outward * (tech.via1 + tech.via1_line_space);
+    let strip = mos.strips[index];
+    for y in cut_positions(mos.active.y0 + tech.cont_in_active, mos.active.y1 - tech.cont_in_active, tech.cont, tech.cont + tech.cont_space) {
+        contact(cell, tech, contact_x, y);
+    }
+    let edge = contact_x + outward * (tech.cont / 2 + tech.cont_in_active);
+    let reach = via_x + outward * tech.strip / 2;
+    let old = mos.active;
+    let wide = if outward < 0 {
+        mos.active.x0 = edge;
+        Rect::new(reach, strip.y0, strip.x1, strip.y1)
+    } else {
+        mos.active.x1 = edge;
+        Rect::new(strip.x0, strip.y0, reach, strip.y1)
+    };
+    cell.shapes.retain(|shape| !(shape.layer == Layer::Activ && shape.rect == old));
+    cell.draw(Layer::Activ, mos.active);
+    cell.draw(Layer::Metal1, wide);
+    mos.strips[index] = wide;
+}
+
+/// A column of Via1 cuts along each Y strip of a device, the strip grown away from the gate
+/// where it is too short for two. Returns the lowest and highest cut edge.
+fn y_cuts(cell: &mut Cell, tech: &Tech, mos: &Mos) -> (i64, i64) {
+    let pitch = tech.via1 + tech.via1_line_space;
+    let least = 2 * tech.via1 + tech.via1_line_space + 2 * tech.via1_end;
+    let (mut low, mut high) = (i64::MAX, i64::MIN);
+    for index in even(mos) {
+        let mut strip = mos.strips[index];
+        if strip.height() < least {
+            match mos.kind {
+                Kind::N => strip.y0 = strip.y1 - least,
+                Kind::P => strip.y1 = strip.y0 + least,
+            }
+            cell.draw(Layer::Metal1, strip);
+        }
+        let inner = strip.grow_xy(-tech.via1_end, -tech.via1_end);
+        for y in cut_positions(inner.y0, inner.y1, tech.via1, pitch) {
+            for x in cut_positions(inner.x0, inner.x1, tech.via1, pitch) {
+                via1(cell, tech, x, y);
+            }
+            low = low.min(y - tech.via1 / 2);
+            high = high.max(y + tech.via1 / 2);
+        }
+    }
+    (low, high)
+}
+
+/// Devices of the output stage and where they sit.
+struct Placed {
+    pull_down: Mos,
+    parallel: Mos,
+    parallel_on_a: Option<Mos>,
+    pull_up: Option<Mos>,
+    /// x span of the Y column
+    column: (i64, i64),
+    /// x of the contact that joins the pull-up's own gate bar to G
+    g_landing: i64,
+}
+
+/// Draws the stage in a cell of the frame. The output devices sit right of the A riser on
+/// the axis: XMPD below XMPP (and XMPPA right of XMPP), then the Y column, then XMPU. The
+/// pre-driver and the H inverter sit left of the axis. A reaches the stage on a Metal1 trunk
+/// at bar_y, G on Metal2 and Metal3, and H on Metal3.
 pub fn draw(cell: &mut Cell, frame: &Frame, stage: &OutputStage) -> Result<Drawn> {
+    let placed = place(cell, frame, stage)?;
+    y_path(cell, frame, &placed);
+    supplies(cell, frame, &placed);
+    gates(cell, frame, stage, &placed)?;
+    Ok(Drawn { y_column: placed.column })
+}
+
+// PLACEMENT AND DEVICES
+
+fn place(cell: &mut Cell, frame: &Frame, stage: &OutputStage) -> Result<Placed> {
+    let tech = &frame.tech;
+
+    // the PMOS strap starts at the first strip and keeps a wide space to the H landing,
+    // whose Metal1 keeps M1_b to the A riser
+    let landing_left = frame.axis() + tech.strip / 2 + tech.m1_space + tech.via1;
+    let strap_left = landing_left + LANDING / 2 + tech.mn_wide_space;
+    let first_strip = tech.cont_in_active + tech.cont / 2 - tech.via1 - tech.via1_line_space - tech.strip / 2;
+    let x0 = tech.ceil((strap_left - first_strip).max(frame.axis() + RISER_CLEARANCE));
+    let pull_down = output_device(cell, frame, &stage.pull_down, Kind::N, x0)?;
+    let parallel = output_device(cell, frame, &stage.parallel, Kind::P, x0)?;
+    let parallel_on_a = match &stage.parallel_on_a {
+        Some(device) => Some(output_device(cell, frame, device, Kind::P, parallel.right() + SPLIT_GAP)?),
+        None => None,
+    };
+
+    // Y column on a core-side slot, G landing and pull-up right of it
+    let right = [Some(&pull_down), Some(&parallel), parallel_on_a.as_ref()]
+        .into_iter()
+        .flatten()
+        .map(|device| device.right())
+        .max()
+        .unwrap_or(x0);
+    let width = y_column_width(tech);
+    let centre = frame.slot_at_or_right_of(right + Y_CLEARANCE + width / 2);
+    let column = (centre - width / 2, centre + width / 2);
+    let g_landing = tech.snap(column.1 + Y_CLEARANCE + LANDING / 2);
+    let pull_up = match &stage.pull_up {
+        Some(device) => Some(output_device(cell, frame, device, Kind::N, g_landing + LANDING / 2 + LINK_CLEARANCE)?),
+        None => None,
+    };
+    Ok(Placed {
+        pull_down,
+        parallel,
+        parallel_on_a,
+        pull_up,
+        column,
+        g_landing,
+    })
+}
+
+/// Wide enough for PIN_CUTS Via1 cuts in one row under the pin.
+fn y_column_width(tech: &Tech) -> i64 {
+    tech.ceil(PIN_CUTS * tech.via1 + (PIN_CUTS - 1) * tech.via1_line_space + 2 * tech.via1_end)
+}
+
+// Y PATH
+
+/// Y strips of each row join a Metal2 strap over the row, both straps join the Metal2 of the Y
+/// column, and the column's Metal1 takes Y across the VDD band to the pin.
+fn y_path(cell: &mut Cell, frame: &Frame, placed: &Placed) {
+    let tech = &frame.tech;
+    let (left, right) = placed.column;
+
+    let mut nmos: Vec<&Mos> = vec![&placed.pull_down];
+    nmos.extend(placed.pull_up.as_ref());
+    let mut pmos: Vec<&Mos> = vec![&placed.parallel];
+    pmos.extend(placed.parallel_on_a.as_ref());
+    let mut bottom = i64::MAX;
+    for row in [nmos, pmos] {
+        let (mut low, mut high) = (i64::MAX, i64::MIN);
+        let mut start = left;
+        let mut end = right;
+        for device in &row {
+            let (cut_low, cut_high) = y_cuts(cell, tech, device);
+            low = low.min(cut_low);
+            high = high.max(cut_high);
+            for index in even(device) {
+                start = start.min(device.strips[index].x0);
+                end = end.max(device.strips[index].x1);
+            }
+        }
+        let strap = Rect::new(start, low - tech.via1_end, end, high + tech.via1_end);
+        cell.draw(Layer::Metal2, strap);
+        bottom = bottom.min(strap.y0);
+    }
+
+    // column: Metal1 to the pin row, Metal2 up to one wide space under the band
+    let pin_metal = frame::core_pin_y() + tech.via1 / 2 + tech.via1_end;
+    let metal2_top = frame::VDD_BAND.0 - tech.mn_wide_space;
+    cell.draw(Layer::Metal1, Rect::new(left, bottom, right, pin_metal));
+    cell.draw(Layer::Metal2, Rect::new(left, bottom, right, metal2_top));
+    let pitch = tech.via1 + tech.via1_space;
+    let margin = tech.via1_end;
+    for y in cut_positions(bottom + margin, metal2_top - margin, tech.via1, pitch) {
+        for x in cut_positions(left + margin, right - margin, tech.via1, pitch) {
+            via1(cell, tech, x, y);
+        }
+    }
+}
+
+// SUPPLIES
+
+/// Rail columns run on Metal1 to their tap strips: XMPD down to the ptap strip, XMPP and
+/// XMPPA up to the ntap strip. XMPU's drains rise past the PMOS row to the ntap strip, widened
+/// where its own Y strips have ended.
+fn supplies(cell: &mut Cell, frame: &Frame, placed: &Placed) {
+    let tech = &frame.tech;
+    let ptap_rail = frame::PTAP_METAL.1 - 100;
+    let ntap_rail = frame::NTAP_METAL.0 + 100;
+    strips_to_rail(cell, tech, &placed.pull_down, &odd(&placed.pull_down), ptap_rail);
+    strips_to_rail(cell, tech, &placed.parallel, &odd(&placed.parallel), ntap_rail);
+    if let Some(device) = &placed.parallel_on_a {
+        strips_to_rail(cell, tech, device, &odd(device), ntap_rail);
+    }
+    if let Some(pull_up) = &placed.pull_up {
+        let start = pull_up.active.y1 + tech.m1_wide_space;
+        let half = tech.finger_pitch / 2;
+        for index in odd(pull_up) {
+            let x = pull_up.columns[index];
+            strips_to_rail(cell, tech, pull_up, &[index], ntap_rail);
+            cell.draw(Layer::Metal1, Rect::new(x - half, start, x + half, ntap_rail));
+        }
+    }
+}
+
+// G AND H
+
+fn gates(cell: &mut Cell, frame: &Frame, stage: &OutputStage, placed: &Placed) -> Result<()> {
     let tech = &frame.tech;
     let half = tech.track / 2;
     let axis = frame.axis();
@@ -221,48 +456,31 @@ pub fn draw(cell: &mut Cell, frame: &Frame, stage: &OutputStage) -> Result<Drawn
     let high_bar_y = tech.snap(frame::PMOS_GATE_EDGE - tech.gate_endcap - bar_height / 2 - tech.grid);
     let ptap_rail = frame::PTAP_METAL.1 - 100;
     let ntap_rail = frame::NTAP_METAL.0 + 100;
-    let inset = tech.cont_in_active - tech.m1_end + half;
     let topology = stage.topology;
 
-    // OUTPUT DEVICES
-    let output_x = axis + RISER_CLEARANCE;
-    let pull_down = mos(cell, tech, &stage.pull_down, Kind::N, output_x, frame::NMOS_GATE_EDGE)?;
-    let parallel_on_a = match &stage.parallel_on_a {
-        Some(device) => Some(mos(cell, tech, device, Kind::P, output_x, frame::PMOS_GATE_EDGE)?),
-        None => None,
-    };
-    let parallel_x = parallel_on_a.as_ref().map_or(output_x, |device| device.right() + SPLIT_GAP);
-    let parallel = mos(cell, tech, &stage.parallel, Kind::P, parallel_x, frame::PMOS_GATE_EDGE)?;
-    in_row(cell, &pull_down)?;
-    in_row(cell, &parallel)?;
-
+    // GATE BARS OF THE OUTPUT DEVICES
     let mut on_a: Vec<&Mos> = Vec::new();
     let mut on_h: Vec<&Mos> = Vec::new();
     if stage.pull_down.gate.eq_ignore_ascii_case("H") {
-        on_h.push(&pull_down);
+        on_h.push(&placed.pull_down);
     } else {
-        on_a.push(&pull_down);
-    }
-    if let Some(device) = &parallel_on_a {
-        in_row(cell, device)?;
-        on_a.push(device);
+        on_a.push(&placed.pull_down);
     }
     if stage.parallel.gate.eq_ignore_ascii_case("H") {
-        on_h.push(&parallel);
+        on_h.push(&placed.parallel);
     } else {
-        on_a.push(&parallel);
+        on_a.push(&placed.parallel);
     }
+    on_a.extend(placed.parallel_on_a.as_ref());
     let a_bar = if on_a.is_empty() { None } else { Some(gate_bar(cell, tech, &on_a, bar_y)?) };
     let h_bar = if on_h.is_empty() { None } else { Some(gate_bar(cell, tech, &on_h, high_bar_y)?) };
-    strips_to_rail(cell, tech, &pull_down, &sources(&pull_down), ptap_rail);
-    strips_to_rail(cell, tech, &parallel, &sources(&parallel), ntap_rail);
-    if let Some(device) = &parallel_on_a {
-        strips_to_rail(cell, tech, device, &sources(device), ntap_rail);
-    }
 
-    // LEFT OF THE AXIS, RIGHT TO LEFT
+    // PRE-DRIVER LEFT OF THE AXIS, G ON A METAL2 LINK
     let mut next_right = axis - RISER_CLEARANCE;
-    let mut pre = None;
+    let mut trunk = (axis, axis);
+    if let Some(bar) = a_bar {
+        trunk = (trunk.0.min(bar.x0), trunk.1.max(bar.x1));
+    }
     let mut g_link = None;
     if let (Some(n), Some(p)) = (&stage.pre_n, &stage.pre_p) {
         let x = tech.snap(next_right - width_of(frame, n.fingers.max(p.fingers)));
@@ -271,138 +489,73 @@ pub fn draw(cell: &mut Cell, frame: &Frame, stage: &OutputStage) -> Result<Drawn
         in_row(cell, &pre_n)?;
         in_row(cell, &pre_p)?;
         let link = x - LINK_CLEARANCE - half;
+        let bar = gate_bar(cell, tech, &[&pre_n, &pre_p], bar_y)?;
+        trunk = (trunk.0.min(bar.x0), trunk.1.max(bar.x1));
+        strips_to_rail(cell, tech, &pre_n, &even(&pre_n), ptap_rail);
+        strips_to_rail(cell, tech, &pre_p, &even(&pre_p), ntap_rail);
+        let g_low = strips_to_track(cell, tech, &pre_n, &odd(&pre_n), middle(&pre_n), &[link])?;
+        let g_high = strips_to_track(cell, tech, &pre_p, &odd(&pre_p), middle(&pre_p), &[link])?;
+        cell.draw(Layer::Metal2, Rect::new(link - half, g_low.y0, link + half, g_high.y1));
         g_link = Some(link);
         next_right = link - half - 2 * LINK_CLEARANCE;
-        pre = Some((pre_n, pre_p));
     }
-    let mut h_inverter = None;
-    let mut h_link = None;
-    if let (Some(n), Some(p)) = (&stage.h_n, &stage.h_p) {
+    let trunk_half = tech.cont / 2 + tech.m1_end;
+    cell.draw(Layer::Metal1, Rect::new(trunk.0, bar_y - trunk_half, trunk.1, bar_y + trunk_half));
+
+    // H INVERTER FROM G, H OVER METAL3 TO A LANDING LEFT OF THE PMOS STRAP
+    if let (Some(n), Some(p), Some(g_link), Some(h_bar)) = (&stage.h_n, &stage.h_p, g_link, h_bar) {
         let link = next_right + LINK_CLEARANCE - half;
         let x = tech.snap(link - half - LINK_CLEARANCE - width_of(frame, n.fingers.max(p.fingers)));
         let h_n = mos(cell, tech, n, Kind::N, x, frame::NMOS_GATE_EDGE)?;
         let h_p = mos(cell, tech, p, Kind::P, x, frame::PMOS_GATE_EDGE)?;
         in_row(cell, &h_n)?;
         in_row(cell, &h_p)?;
-        h_link = Some(link);
-        next_right = x - 2 * LINK_CLEARANCE;
-        h_inverter = Some((h_n, h_p));
-    }
-    let mut pull_up = None;
-    if let Some(device) = &stage.pull_up {
-        let x = tech.snap(next_right - width_of(frame, device.fingers));
-        let drawn = mos(cell, tech, device, Kind::N, x, frame::NMOS_GATE_EDGE)?;
-        in_row(cell, &drawn)?;
-        pull_up = Some(drawn);
-    }
-
-    // Y FROM THE DRAINS TO THE CORE-SIDE LINK
-    let right = [Some(&pull_down), Some(&parallel), parallel_on_a.as_ref()]
-        .into_iter()
-        .flatten()
-        .map(|device| device.right())
-        .max()
-        .unwrap_or(output_x);
-    let y_link = frame.slot_at_or_right_of(right + LINK_CLEARANCE + half);
-    let lowest = match &pull_up {
-        Some(device) => pull_down.active.y0.max(device.active.y0),
-        None => pull_down.active.y0,
-    };
-    let y_track = lowest + inset;
-    let y_lower = strips_to_track(cell, tech, &pull_down, &drains(&pull_down), y_track, &[y_link])?;
-    // with a second PMOS the track sits as low as the H landing allows, so that a narrow
-    // XMPPA finger still holds its via
-    let lowest_upper = high_bar_y + tech.track + tech.mn_space;
-    let upper_y = if parallel_on_a.is_some() { lowest_upper } else { middle(&parallel).max(lowest_upper) };
-    let mut y_upper = strips_to_track(cell, tech, &parallel, &drains(&parallel), upper_y, &[y_link])?;
-    if let Some(device) = &parallel_on_a {
-        let track = strips_to_track(cell, tech, device, &drains(device), upper_y, &[y_link])?;
-        y_upper.y1 = y_upper.y1.max(track.y1);
-    }
-    let y_link_top = frame::PMOS_HIGHEST + 300;
-    ensure!(y_upper.y1 <= y_link_top, "Y track above the link");
-    cell.draw(Layer::Metal2, Rect::new(y_link - half, y_lower.y0, y_link + half, y_link_top));
-
-    // A TRUNK OVER THE GATE BARS
-    let mut trunk = (axis, axis);
-    if let Some(bar) = a_bar {
-        trunk = (trunk.0.min(bar.x0), trunk.1.max(bar.x1));
-    }
-
-    // PRE-DRIVER ONTO G
-    if let (Some((pre_n, pre_p)), Some(g_link)) = (&pre, g_link) {
-        let bar = gate_bar(cell, tech, &[pre_n, pre_p], bar_y)?;
-        trunk = (trunk.0.min(bar.x0), trunk.1.max(bar.x1));
-        strips_to_rail(cell, tech, pre_n, &sources(pre_n), ptap_rail);
-        strips_to_rail(cell, tech, pre_p, &sources(pre_p), ntap_rail);
-        // G stays one Mn_b above the Y track, which passes under the pre-driver
-        let low_y = middle(pre_n).max(y_lower.y1 + tech.mn_space + half);
-        let g_low = strips_to_track(cell, tech, pre_n, &drains(pre_n), low_y, &[g_link])?;
-        let g_high = strips_to_track(cell, tech, pre_p, &drains(pre_p), middle(pre_p), &[g_link])?;
-        cell.draw(Layer::Metal2, Rect::new(g_link - half, g_low.y0, g_link + half, g_high.y1));
-    }
-    let trunk_half = tech.cont / 2 + tech.m1_end;
-    cell.draw(Layer::Metal1, Rect::new(trunk.0, bar_y - trunk_half, trunk.1, bar_y + trunk_half));
-
-    // H INVERTER FROM G, H OVER METAL3 TO THE H BAR
-    if let (Some((h_n, h_p)), Some(h_link), Some(g_link), Some(h_bar)) = (&h_inverter, h_link, g_link, h_bar) {
-        let bar = gate_bar(cell, tech, &[h_n, h_p], bar_y)?;
+        let bar = gate_bar(cell, tech, &[&h_n, &h_p], bar_y)?;
         ensure!(bar.x1 < trunk.0 - tech.m1_space, "H inverter gate runs into the A trunk");
         cell.draw(Layer::Metal1, Rect::new(bar.x1 - tech.cont, bar.y0, g_link + tech.via1, bar.y1));
         via1(cell, tech, g_link, bar_y);
-        strips_to_rail(cell, tech, h_n, &sources(h_n), ptap_rail);
-        strips_to_rail(cell, tech, h_p, &sources(h_p), ntap_rail);
+        strips_to_rail(cell, tech, &h_n, &even(&h_n), ptap_rail);
+        strips_to_rail(cell, tech, &h_p, &even(&h_p), ntap_rail);
+        strips_to_track(cell, tech, &h_n, &odd(&h_n), middle(&h_n), &[link])?;
+        strips_to_track(cell, tech, &h_p, &odd(&h_p), middle(&h_p), &[link])?;
+        via2(cell, tech, link, middle(&h_n));
+        via2(cell, tech, link, middle(&h_p));
+        cell.draw(Layer::Metal3, Rect::new(link - half, middle(&h_n) - half, link + half, middle(&h_p) + half));
 
-        // the low track keeps Mn_b under the pull-up's G track and over the Y track
-        let low_y = middle(h_n).min(low_bar_y - tech.track - tech.mn_space).max(y_lower.y1 + tech.mn_space + half);
-        ensure!(low_y + half + tech.mn_space <= low_bar_y - half, "{}: no room for H between the Y and G tracks", cell.name);
-        strips_to_track(cell, tech, h_n, &drains(h_n), low_y, &[h_link])?;
-        strips_to_track(cell, tech, h_p, &drains(h_p), middle(h_p), &[h_link])?;
-        via2(cell, tech, h_link, low_y);
-        via2(cell, tech, h_link, middle(h_p));
-        cell.draw(Layer::Metal3, Rect::new(h_link - half, low_y - half, h_link + half, middle(h_p) + half));
-
-        let landing = h_bar.x0 - LANDING / 2 - tech.mn_space;
+        // the landing keeps a wide Metal2 space to the PMOS strap
+        let strap = placed.parallel.strips[0].x0;
+        let landing = tech.snap((h_bar.x0 - LANDING / 2 - tech.mn_space).min(strap - tech.mn_wide_space - LANDING / 2));
+        ensure!(
+            landing - tech.via1 - tech.m1_space >= axis + tech.strip / 2,
+            "{}: no room for the H landing beside the A riser",
+            cell.name
+        );
         cell.draw(Layer::Metal1, Rect::new(landing - tech.via1, h_bar.y0, h_bar.x0 + tech.cont, h_bar.y1));
         via_stack(cell, frame, landing, high_bar_y);
-        cell.draw(Layer::Metal3, Rect::new(h_link - half, high_bar_y - half, landing + half, high_bar_y + half));
+        cell.draw(Layer::Metal3, Rect::new(link - half, high_bar_y - half, landing + half, high_bar_y + half));
     } else if topology.has_h() {
         bail!("{}: the H inverter is not drawn", cell.name);
     }
 
-    // PULL-UP GATE ON ITS OWN BAR, JOINED TO G ON METAL2
-    if let (Some(pull_up), Some(g_link)) = (&pull_up, g_link) {
-        let gate_metal = gate_bar(cell, tech, &[pull_up], low_bar_y)?;
-        ensure!(
-            gate_metal.y1 + tech.m1_space <= bar_y - tech.cont / 2 - tech.m1_end,
-            "pull-up gate metal runs into the A trunk"
-        );
-        let g_via = pull_up.columns[pull_up.columns.len() - 1];
-        cell.draw(Layer::Metal1, Rect::new(gate_metal.x1 - tech.cont, gate_metal.y0, g_via + tech.via1, gate_metal.y1));
-        via1(cell, tech, g_via, low_bar_y);
-        cell.draw(Layer::Metal2, Rect::new(g_via - half, low_bar_y - half, g_link + half, low_bar_y + half));
-
-        // DRAIN TO VDD OVER METAL3
-        let near_track = pull_up.active.y1 - inset;
-        ensure!(
-            y_track + tech.track + tech.mn_space <= near_track,
-            "{}: pull-up fingers too short for two Metal2 tracks",
-            cell.name
-        );
-        let supply = strips_to_track(cell, tech, pull_up, &drains(pull_up), near_track, &[])?;
-        for (_, x) in pull_up.drains() {
-            via2(cell, tech, x, near_track);
-            cell.draw(Layer::Metal3, Rect::new(x - tech.strip, supply.y0, x + tech.strip, frame::VDD_BAND.0 + 500));
+    // PULL-UP GATE ON ITS OWN BAR, JOINED TO G OVER METAL3
+    if let (Some(pull_up), Some(g_link)) = (&placed.pull_up, g_link) {
+        let x = placed.g_landing;
+        let pad = tech.cont / 2 + tech.cont_in_poly;
+        for gate in &pull_up.gates {
+            cell.draw(
+                Layer::GatPoly,
+                Rect::new(gate - pull_up.length / 2, pull_up.gate_edge(), gate + pull_up.length / 2, low_bar_y),
+            );
         }
-        if let Some(h_link) = h_link {
-            ensure!(g_via + tech.strip + tech.mn_space < h_link - half, "pull-up supply runs into the H link");
-        }
-
-        // SOURCE ONTO THE Y TRACK
-        strips_to_track(cell, tech, pull_up, &sources(pull_up), y_track, &[pull_down.columns[1]])?;
+        let last = pull_up.gates[pull_up.gates.len() - 1];
+        cell.draw(Layer::GatPoly, Rect::new(x - pad, low_bar_y - pad, last + pull_up.length / 2, low_bar_y + pad));
+        contact(cell, tech, x, low_bar_y);
+        cell.draw(Layer::Metal1, Rect::new(x - half, low_bar_y - tech.cont / 2 - tech.m1_end, x + half, bar_y + half));
+        via_stack(cell, frame, x, bar_y);
+        via2(cell, tech, g_link, bar_y);
+        cell.draw(Layer::Metal3, Rect::new(g_link - half, bar_y - half, x + LANDING / 2, bar_y + half));
     }
-
-    Ok(Drawn { y_link, y_link_top })
+    Ok(())
 }
 
 #[cfg(test)]
