@@ -16,7 +16,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - A deleted parallel PMOS still creeps up to 0.88 to 0.95 VDD unloaded, so a settled high level does not show it.
      - high
      - Levels are taken at DC with 10 uA drawn from the output when high and pushed in when low (limits 0.95 and 0.05 VDD).
-     - Release step 3: the pmos_deleted fault on sf_dfrbp_4. The levels bench in ``signoff run`` reads sf_inv_4 at 0.9939 (tt) and 0.9902 (ss) VDD high and 0.0026 and 0.0042 VDD low, and the drop agrees with 10 uA through MPP alone within 6 percent (``tests/hand/test_hand.py``).
+     - Release step 3: the pmos_deleted fault on sf_dfrbp_4. The levels bench in ``signoff run`` on f2e23db reads sf_inv_4 at 0.9979 (tt) and 0.9966 (ss) VDD high and 0.0016 and 0.0026 VDD low, and at tt both levels agree within 0.2 percent with 10 uA through MPP or MPD alone and the extracted wiring (``tests/hand/test_hand.py``).
    * - 2
      - The band fault never reaches DRC, because the geometry core refuses a band 0.10 um short of a side and a stopped build is no catch.
      - high
@@ -26,7 +26,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - The delay bench rewards a sizing that loses in cascades (ring 0.3 to 26 percent slower than the twin ring).
      - high
      - The sizing study weighs every load, the time to 90 percent, the ring period and the receiver delay together, on extracted layouts, with the ring as a constraint of its picker.
-     - ``python3 study/output_stage/run.py`` (``study/output_stage/results.csv``, ``doc/sizing.md``): 134 grid points with the ring, t90 and receiver delay of each. ``signoff run`` on the chosen point: t90 ratio 0.70 to 0.82 at every load and corner, ring 16.8 percent (tt) and 16.0 percent (ss) faster than the twin's, receiver delay 7 to 24 percent shorter than the twin's.
+     - ``python3 study/output_stage/run.py`` (``study/output_stage/results.csv``, ``doc/sizing.md``): 134 grid points on the first drawing of the stage (5433e29) and 103 on the redrawn one (f2e23db), with the ring, t90 and receiver delay of each. ``signoff run`` on f2e23db: t90 ratio 0.55 to 0.66 at every load and corner, ring 27.4 percent (tt) and 27.0 percent (ss) faster than the twin's, receiver delay 16 to 31 percent shorter than the twin's.
    * - 4
      - x = 40.000 is not the axis of most pads' core pins, so a cell beside an IOPadInOut has an open input.
      - medium
@@ -66,12 +66,12 @@ This table carries the findings of the design review of the architecture (rows 1
      - No sizing makes the NCMOS ring faster than the CMOS ring.
      - medium
      - The ring row binds at no slower than the twin, and the paper's figure is a stretch row. The study tries the second topology, in which an NCMOS stage drives an NCMOS stage with XMPP off A.
-     - ``study/output_stage/run.py``: 84 of the 86 tail, split, control and chain points have a faster ring than the twin, and no first-topology point has. ``benches/ring.sp`` in ``signoff run`` on the chosen point: 16.8 percent (tt) and 16.0 percent (ss), so ``sfcells:spec:ring_speedup*`` was removed. The paper's 37.7 percent is not reached.
+     - ``study/output_stage/run.py``: on the first drawing, 84 of the 86 tail, split, control and chain points have a faster ring than the twin, and no first-topology point has. On the redrawn stage, 87 of the 89 tail, split and control points have. ``benches/ring.sp`` in ``signoff run`` on f2e23db: 27.4 percent (tt) and 27.0 percent (ss), so ``sfcells:spec:ring_speedup*`` stays removed. The paper's 37.7 percent is not reached.
    * - S1
      - The twin's PMOS/NMOS split was left open, so a badly split twin inflates the speed-up and eases the time-to-90-percent limit.
      - high
      - Every twin is the split with the least average delay, chosen by a listed sweep of splits and finger rules that is committed with the study. The NCMOS cell is then solved to the twin's input capacitance.
-     - ``study/output_stage/run.py`` on extracted layouts: twelve splits of 7.36 um in two finger rules. The twin moved to XMPP 4.48 um in two fingers and XMPD 2.88 um in one, which is the fastest split at both corners and lighter than the same widths in fingers near 1 um (14.84 against 15.40 fF). It is 0.2 ps faster than sg13g2_inv_4 at 1.0 pF and tt.
+     - ``study/output_stage/run.py`` on extracted layouts: twelve splits of 7.36 um in two finger rules on the first drawing, and six splits with the fewest fingers on the redrawn stage. The twin is XMPP 4.48 um and XMPD 2.88 um, each in one finger, the fastest split at both corners (14.97 fF at tt). It is 5.5 ps slower than sg13g2_inv_4 at 1.0 pF and tt, where the first drawing's twin, with XMPP in two fingers, was 0.2 ps faster. The kit's model gives one 4.48 um PMOS 1.4 percent less current than two of 2.24 um (``doc/sizing.md``).
    * - S2
      - Wide metal beside a neighbour's narrow metal can break the wide-metal spacing in a pair that no row tests.
      - medium
@@ -86,7 +86,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - Switching power is never measured, so a pull-up that conducts with the pull-down on every falling edge goes unseen.
      - medium
      - The delay and clk2q benches will print the supply energy per output cycle at every load beside the twin and the stock cell, and the sizing study will weigh it.
-     - The delay bench in ``signoff run`` prints the energy per output cycle of sf_inv_4, its twin and sg13g2_inv_4 from each cell's own supply at 0.3, 0.5 and 1.0 pF, tt and ss. The chosen point of the output-stage study draws 0.068 to 0.088 pJ (tt) and 0.054 to 0.072 pJ (ss) a cycle more than the twin, and the study holds the energy-delay rows as constraints. The twin's figure agrees with the load's and its own charge within 1 percent (``tests/hand/test_hand.py``). The clk2q part stays open as ``miss:energy_per_cycle``.
+     - The delay bench in ``signoff run`` prints the energy per output cycle of sf_inv_4, its twin and sg13g2_inv_4 from each cell's own supply at 0.3, 0.5 and 1.0 pF, tt and ss. On f2e23db sf_inv_4 draws 0.067 to 0.083 pJ (tt) and 0.055 to 0.068 pJ (ss) a cycle more than the twin, and the study holds the energy-delay rows as constraints. The twin's figure agrees with the load's and its own charge within 1 percent (``tests/hand/test_hand.py``). The clk2q part stays open as ``miss:energy_per_cycle``.
    * - S5
      - Nothing checks that the register twin's output stage has the same input capacitance, and a small twin flatters every register ratio.
      - medium
@@ -96,7 +96,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - With MPP behind H, a cell without the pull-up still gains, so no figure showed what the NMOS pull-up adds.
      - high
      - The twin of every topology is the one-stage CMOS inverter on A at equal input capacitance. The study builds the candidate without XMPU (its control) on extracted layout, and the chosen point must be faster than its control at every load and corner.
-     - ``study/output_stage/run.py``: the controls of the six best candidates. Five are slower than their controls at 0.3 pF and ss and were passed over. The chosen point gains 4.6 to 11.3 percent over its control (``doc/sizing.md``). The Cin-matched control topology is faster still at 0.3 pF, which the note says.
+     - ``study/output_stage/run.py``: the controls of the six best candidates. On the first drawing five were slower than their controls at 0.3 pF and ss and were passed over, and the Cin-matched control topology was faster still at 0.3 pF. On the redrawn stage the chosen point gains 5.3 to 10.8 percent over its own control and is faster than the best control point of the grid at every load and corner (``doc/sizing.md``).
    * - T2
      - A register twin sized to the NCMOS stage's input capacitance shrinks when MPP leaves that input, so the register ratios pass by accounting.
      - medium
@@ -106,7 +106,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - The energy-delay rule had no figure and no limit, and its margin at 0.3 pF is small.
      - medium
      - The delay bench prints ``inv_edp_ratio`` (energy per cycle times average delay over the twin's) at every load and corner. Rows inv_edp_0p3, inv_edp_0p5 and inv_edp_1p0 hold it to at most 1.0. The 0.5 and 1.0 pF rows bind in ``signoff/sfcells.toml``. The locked pending list takes no new spec rows, so the 0.3 pF row, which the chosen point misses, is a printed row there, and ``tests/hand/test_edp.py`` binds all three on the sign-off runs in ``make check``.
-     - ``signoff run`` and ``tests/hand/test_edp.py`` on the chosen point: 0.910 and 0.772 at tt, 0.916 and 0.774 at ss at 0.5 and 1.0 pF; 1.113 (tt) and 1.124 (ss) at 0.3 pF, listed as ``miss:inv_edp_0p3``. The study held all three rows as constraints, and no candidate met the 0.3 pF row (``doc/sizing.md`` lists the three closest).
+     - ``signoff run`` and ``tests/hand/test_edp.py`` on f2e23db: 0.989, 0.816 and 0.693 at tt, 0.995, 0.821 and 0.697 at ss at 0.3, 0.5 and 1.0 pF, so all three rows bind in ``signoff/sfcells.toml`` and ``miss:inv_edp_0p3`` was removed. The first study's pick missed the 0.3 pF row (1.113 at tt, 1.124 at ss). The study held all three rows as constraints, and three points of the redrawn grid meet them (``doc/sizing.md``).
    * - T4
      - G also drives the H inverter, so a gate-contact fault could leave XMPU's gate on G through poly run on to another device and pass LVS.
      - medium
@@ -116,7 +116,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - With Y low, XMPU, XMPP, the H inverter and the pre-driver leak together, and at ss the leakage row fails once MPP is large.
      - low
      - Leakage at both corners and the energy-delay rows are constraints of the study.
-     - ``study/output_stage/results.csv`` (``leak_ratio_*``): 34 grid points (25 tail, 4 split, 1 control and 4 chain) exceed 5 at tt or ss and miss the row. ``inv_4_leak`` in ``signoff run`` on the chosen point: 2.81 (tt) and 2.21 (ss).
+     - ``study/output_stage/results.csv`` (``leak_ratio_*``): on the first drawing 34 grid points (25 tail, 4 split, 1 control and 4 chain) exceeded 5 at tt or ss, and on the redrawn stage, whose grid ends at XMPP 10 um, none does. ``inv_4_leak`` in ``signoff run`` on f2e23db: 3.41 (tt) and 3.03 (ss).
    * - P1
      - The Metal1 under the Via1 of each core-side pin reached y = 22.345 um, 0.115 um from the VDD rail of a mirrored core row, whose 0.44 um rail reaches 0.22 um across our core edge (M1.b, 0.18 um). Found by the kit DRC of the core-edge assembly.
      - medium
@@ -141,4 +141,9 @@ This table carries the findings of the design review of the architecture (rows 1
      - The gain over sg13g2_inv_4 compares our RC netlist with the kit cell's netlist, which sign-off extracts from the kit's layout with capacitance only, and whose input carries 3.2 fF less because it has no pad-to-core riser. Found by reading the cells that sign-off hands the delay bench.
      - low
      - None in the cells. The README's bench table and ``doc/sizing.md`` say which netlist each cell gets, and the delay bench prints the input capacitance of all three cells.
-     - Delay bench in ``signoff run``: Cin 15.71, 15.40 and 12.25 fF at tt for sf_inv_4, the twin and sg13g2_inv_4.
+     - Delay bench in ``signoff run`` on f2e23db: Cin 15.00, 14.97 and 12.25 fF at tt for sf_inv_4, the twin and sg13g2_inv_4.
+   * - P6
+     - The output stage was drawn as a core-row cell, with 1 um fingers in the middle of the row, one cut at each layer change and 0.29 um Metal1 straps to the bands. Solved from sign-off's RC netlists on 507ef22, 28 to 35 ohm lay between the Y pin and the output devices of both inverters, and 14 ohm between XMPU and the VDD port. Found in the RC netlist of the first layout, with the wiring solve that the level hand checks use.
+     - medium
+     - The output devices take the fewest fingers that the row allows, with their rails on Metal1 straight to the tap strips and XMPU beside XMPD on the same Metal2 strap. Each end column of Y holds two contact columns and two Via1 columns, a wide Y column carries Y across the VDD band on Metal1, and a row of eight Via1 cuts joins it to a 3.16 um pin. ``benches/paths.py`` solves every path from the RC netlist.
+     - ``tests/hand/test_output_paths.py`` after ``signoff run`` in ``make check``: every Y path at most 5 ohm and every supply path at most 10 ohm, for sf_inv_4 and its twin (worst 3.42 and 4.27 ohm on f2e23db, values in ``doc/sizing.md``), and the twin's XMPD Y path against a hand calculation from the drawn cuts and the kit's sheet and cut resistances. ``tests/test_paths.py`` for the solve and the limits. ``output_devices_take_the_fewest_fingers_with_two_contacts`` and ``y_column_holds_the_pin_row_and_crosses_the_band_on_metal1`` in ``crates/sfcells/tests/output_stage.rs``.

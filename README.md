@@ -18,7 +18,7 @@ Every other cell of the specification, with every unmet figure, is listed in `si
 | pin | side | layer | place |
 |---|---|---|---|
 | A | pad side | Metal2 | x = 39.66 to 40.34, covers the p2c pin of sg13g2_IOPadIn in N and FN |
-| A, Y | core side | Metal2 | slots every 4.00 um (A at 40.00) |
+| A, Y | core side | Metal2 | slots every 4.00 um (A at 40.00, 0.68 um wide; Y 3.16 um wide over eight Via1 cuts, centred on its slot) |
 | VDD, VSS | both long sides | Metal3 | the bands, x = 0 to 80 |
 
 ## Benches
@@ -34,7 +34,7 @@ Sign-off runs every bench at tt (1.20 V, 25 C) and ss (1.08 V, 125 C) on the net
 | frame | benches/frame.sp with benches/frame.py | sf_tap, sf_fill | band resistance from the drawn GDS |
 | rows | benches/rows.sp | the four abutment rows | standby current with held inputs |
 
-`make check` runs tests/hand after sign-off. These tests check each bench at one point against a hand calculation or a second simulation, and bind our own energy-delay rows. doc/sizing.md lists the figures and the hand values.
+`make check` runs tests/hand after sign-off. These tests check each bench at one point against a hand calculation or a second simulation, and bind our own energy-delay rows and output-path rows. The output-path rows hold the series resistance from the Y pin to every output device at 5 ohm or less and from every output device to its supply port at 10 ohm or less, solved by `benches/paths.py` from the netlists that sign-off extracts. doc/sizing.md lists the figures and the hand values.
 
 ## Building and testing
 
@@ -61,7 +61,7 @@ make check    # runs the unit tests, sign-off and the hand checks of the benches
 
 The layout comes from our own code. Rule values are read from the kit's `sg13g2_tech_default.json` by their names (Mn_b, Cnt_a, pSD_b and so on) and layer numbers from the kit's `sg13g2.lyp`. The cell width and the pad-side pin span are read from the kit's sg13g2_io LEF. Device sizes are read from the hand-written schematics in `cells/NAME/NAME.spice`. No kit cell or PCell is used in a library cell.
 
-`signoff/cells.toml` is the one list of library cells and abutment rows. `sfcells build`, the Makefile, the pad-ring example and sign-off all read it, so a new cell is added there once. The NCMOS output stage is one module, `crates/sfcells/src/cells/output_stage.rs`, which draws the pre-driver, the H inverter, the pull-up, MPP and MPD of every topology of the study and reads which topology a cell has from its schematic. The twin is the same module with MPP and MPD alone.
+`signoff/cells.toml` is the one list of library cells and abutment rows. `sfcells build`, the Makefile, the pad-ring example and sign-off all read it, so a new cell is added there once. The NCMOS output stage is one module, `crates/sfcells/src/cells/output_stage.rs`, which draws the pre-driver, the H inverter, the pull-up, MPP and MPD of every topology of the study and reads which topology a cell has from its schematic. The twin is the same module with MPP and MPD alone. Every output device has the fewest fingers that its row allows, and the module refuses a schematic that asks for more, or for a finger too narrow for two contacts.
 
 The output-stage study (`python3 study/output_stage/run.py`, about 40 minutes with seven workers) draws every point with `sfcells draw`, extracts it with `signoff extract` and runs the committed benches on it with `signoff sim`, one folder a point under `build/study/output_stage/points`. It writes `study/output_stage/results.csv`, and `python3 study/output_stage/plot.py` draws `frontier.svg` from it.
 

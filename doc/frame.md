@@ -16,14 +16,15 @@ Every sfcells cell is a block of one pad pitch by six core rows. The cells are p
 | pad-side pin rectangles | y = 0 to 0.900 | one Mn_e space short of the VSS band |
 | core-side pin rectangles | y = 21.720 to 22.680 | one Mn_e space clear of the VDD band |
 | pad-side data pin | x = 39.660 to 40.340, Metal2 | symmetric about x = 40.000 and covering the Metal2 p2c of sg13g2_IOPadIn (39.830 to 40.120, read from the kit's LEF) in N and FN |
-| core-side pin slots | centre at x = 4.000 k, Metal2, 0.680 wide | a 0.20 wire on a 0.48 pitch Metal2 track always lies on the pin (see Routing in a block) |
+| core-side pin slots | centre at x = 4.000 k, Metal2, at least 0.680 wide | a 0.20 wire on a 0.48 pitch Metal2 track always lies on the pin (see Routing in a block) |
+| core-side output pin | Metal2, as wide as the Y column below it (3.160 for eight Via1 cuts in one row), centred on a slot | the Y path's resistance (see doc/sizing.md) |
 | NWell | y = 11.340 to 21.300, x = 0 to 80 | top edge kept 1.38 under the core edge (see below) |
 | pSD over the ptap strip | y = 1.200 to 4.200, x = 0 to 80 | |
 | pSD over the PMOS row | y = 11.340 to 18.180, x = 0 to 80 | |
 | ptap1 strip (Activ) | y = 1.500 to 3.900 | under the VSS band |
 | ntap1 strip (Activ) | y = 18.780 to 21.060 | under the VDD band, NWell enclosure 0.24 (NW_e) |
 | tap strip ends | 0.240 from each side | largest of NW_e and pSD_c1, and at least half of Act_b |
-| tap Metal1 | y = 1.550 to 3.850 and 18.830 to 21.010 | gapped 0.600 either side of every signal that crosses the band on Metal1 |
+| tap Metal1 | y = 1.550 to 3.850 and 18.830 to 21.010 | gapped 0.455 clear of every signal that crosses the band on Metal1 |
 | NMOS row | active y = 5.200 to 9.600, gate side up | NMOS fingers up to 4.40 |
 | PMOS row | active y = 12.700 to 17.700, gate side down | PMOS fingers up to 5.00 |
 | poly finger pitch | 0.600 | a Via1 with its end enclosure fits every source and drain strip |

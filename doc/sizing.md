@@ -2,7 +2,7 @@
 
 sf_inv_4 drives Y through an NCMOS stage in which MPP is driven from inside the cell. A pre-driver (XMPRE, XNPRE) turns A into G. G drives the gate of the NMOS pull-up XMPU and an inverter (XMPH, XNH) that makes H, and H drives the PMOS XMPP that finishes the rising edge. The pull-down XMPD stays on A. A therefore sees only XMPD and the pre-driver, and XMPP can be as large as the tail of the edge needs. Its twin sf_inv_4_cmos is a plain inverter of XMPP and XMPD on A, with the split of least average delay at the same input capacitance.
 
-This note records how the stage was chosen. Every figure comes from layouts drawn by our generator and extracted with wire resistance by `signoff extract`, unless it says otherwise.
+This note records how the stage was drawn and chosen. Every figure comes from layouts drawn by our generator and extracted with wire resistance by `signoff extract`, unless it says otherwise.
 
 ## Chosen sizes
 
@@ -10,17 +10,38 @@ Every device has L = 0.13 um. Widths are totals, split into ng fingers of equal 
 
 | cell | device | model | gate | W (um) | ng |
 |---|---|---|---|---|---|
-| sf_inv_4 | XMPRE | sg13_lv_pmos | A | 1.54 | 2 |
-| sf_inv_4 | XNPRE | sg13_lv_nmos | A | 0.54 | 1 |
-| sf_inv_4 | XMPH | sg13_lv_pmos | G | 1.50 | 2 |
-| sf_inv_4 | XNH | sg13_lv_nmos | G | 0.75 | 1 |
-| sf_inv_4 | XMPU | sg13_lv_nmos | G | 4.00 | 4 |
-| sf_inv_4 | XMPP | sg13_lv_pmos | H | 6.00 | 6 |
-| sf_inv_4 | XMPD | sg13_lv_nmos | A | 4.04 | 4 |
-| sf_inv_4_cmos | XMPP | sg13_lv_pmos | A | 4.48 | 2 |
+| sf_inv_4 | XMPRE | sg13_lv_pmos | A | 1.86 | 2 |
+| sf_inv_4 | XNPRE | sg13_lv_nmos | A | 0.93 | 1 |
+| sf_inv_4 | XMPH | sg13_lv_pmos | G | 2.00 | 2 |
+| sf_inv_4 | XNH | sg13_lv_nmos | G | 1.00 | 1 |
+| sf_inv_4 | XMPU | sg13_lv_nmos | G | 4.00 | 1 |
+| sf_inv_4 | XMPP | sg13_lv_pmos | H | 8.00 | 2 |
+| sf_inv_4 | XMPD | sg13_lv_nmos | A | 3.48 | 1 |
+| sf_inv_4_cmos | XMPP | sg13_lv_pmos | A | 4.48 | 1 |
 | sf_inv_4_cmos | XMPD | sg13_lv_nmos | A | 2.88 | 1 |
 
-In the layout, the output devices sit right of the A riser and the pre-driver, the H inverter and the pull-up left of it. A reaches the stage on a Metal1 trunk, G on Metal2 and H on Metal3. XMPU has a gate bar of its own, which touches no other device and joins G only through its contacts, Metal1 and a Via1, so that the pullup_gate_contact_cut fault (every contact on that bar removed) leaves its gate open. The same module draws every topology below, and the twin is that module with XMPP and XMPD alone.
+## Drawing the output path
+
+The output devices are drawn for a 1 pF load by the rules of "Drawing the output path" in the architecture. Each has the fewest fingers that its row allows (4.40 um NMOS, 5.00 um PMOS), and the generator refuses a schematic that asks for more fingers, or for a finger too narrow for two contacts. The pre-driver and the H inverter keep fingers near 1 um.
+
+- XMPD sits right of the A riser with XMPP above it, then comes the Y column, then XMPU, so that XMPU and XMPD share one Metal2 strap. XMPPA of the split topology sits right of XMPP.
+- Y takes the end columns of every output device. An end column of Y holds a second column of contacts on active drawn further out, and a 0.70 um strip with two columns of Via1 cuts along its whole length. The rail columns have one contact column each.
+- The Y strips of each row land on a Metal2 strap over the row. Both straps join the Y column, 3.16 um of Metal1 and Metal2 joined by an array of Via1 cuts, which carries Y across the VDD band on Metal1 through a gap in the ntap strip. A row of eight Via1 cuts joins the column to a 3.16 um Metal2 pin on the slot above it.
+- Rail columns run on Metal1 straight to their tap strips, XMPD down to the ptap strip and XMPP up to the ntap strip. XMPU's drains rise past the empty PMOS row to the ntap strip, widened to 0.60 um above the active.
+- A reaches the stage on a Metal1 trunk, G runs over Metal3 to a contact at the left end of XMPU's own poly bar, and H runs over Metal3 to a landing left of the PMOS strap. XMPU's bar touches no other device and joins G only through that one contact, so the pullup_gate_contact_cut fault leaves its gate open.
+
+`benches/paths.py` solves, from the RC netlist that sign-off extracts, the series resistance from the Y port to each output device (its fingers joined) and from each output device to its supply port. tests/hand/test_output_paths.py binds the rule's limits after `signoff run` in `make check`.
+
+| cell | device | Y path before / after (ohm) | supply path before / after (ohm) |
+|---|---|---|---|
+| sf_inv_4 | XMPU | 32.9 / 2.89 | 14.2 / 4.27 |
+| sf_inv_4 | XMPP | 28.2 / 2.22 | 3.22 / 3.57 |
+| sf_inv_4 | XMPD | 32.6 / 3.19 | 4.01 / 3.84 |
+| sf_inv_4_cmos | XMPP | 33.3 / 2.74 | 3.37 / 3.32 |
+| sf_inv_4_cmos | XMPD | 34.9 / 3.42 | 4.51 / 4.22 |
+| limit | | 5 | 10 |
+
+"Before" is `signoff run` on 507ef22, the cells of the first study. "After" is `signoff run` on f2e23db. Most of what is left is cuts. On the twin's XMPD, the 16 contacts on its Y column give 1.06 ohm, its 14 Via1 cuts 0.64 ohm and the eight cuts under the pin 1.13 ohm, against 0.50 ohm for the strap and the column together. The same test sums these parts from the drawn GDS and the kit's sheet and cut resistances (the plain style of the kit's Magic extraction rules, 17 ohm a contact, 9 ohm a Via1 cut, 0.110 and 0.088 ohm per square on Metal1 and Metal2) and gets 3.34 ohm against the 3.42 ohm solved from the netlist, inside the 20 percent that it allows.
 
 ## Topologies
 
@@ -45,119 +66,106 @@ study/output_stage/grid.toml holds the objective, the constraints, the axes and 
 
 The figures of a point are those that `benches/figures.py` prints for each run. The picker (study/output_stage/picker.py) reads every row it needs from the limits file and from our own rows in signoff/sfcells.toml, so the study and sign-off use the same limits.
 
-The objective was fixed in grid.toml before the grid was run. The study maximises the worst value of the three speed-up rows over the three loads and both corners. A point must also meet these rows at every load and corner: the t90 ratio, the input capacitance ratio, the gain over sg13g2_inv_4, the ring, the long net, our three energy-delay rows, both output levels and the leakage row (so leakage at ss is a constraint). It must also be faster than its own control, the same schematic without XMPU, at every load and corner. The controls are run for the six best candidates. When no point meets every constraint, the point that misses the fewest row values wins, and a control that was not run or is not slower counts as one more miss. Only the first, tail and split topologies are candidates.
+The objective was fixed in grid.toml before the grid was run. The study maximises the worst value of the three speed-up rows over the three loads and both corners. A point must also meet these rows at every load and corner: the t90 ratio, the input capacitance ratio, the gain over sg13g2_inv_4, the ring, the long net, our three energy-delay rows, both output levels and the leakage row (so leakage at ss is a constraint). It must also be faster than its own control, the same schematic without XMPU, at every load and corner. The controls are run for the six best candidates. When no point meets every constraint, the point that misses the fewest row values wins, and a control that was not run or is not slower counts as one more miss. Only the first, tail and split topologies are candidates, and the re-pick ran the tail and split topologies only.
 
 ### Twin splits and input charge
 
-The twin was swept again on extracted layouts, with the total gate width on A of the first twin (7.36 um) and two finger rules. The twin is the split with the least average delay at 1.0 pF and tt.
+The twin was swept again on the redrawn layouts, with the total gate width on A of the first twin (7.36 um) and the output rule of fewest fingers. The twin is the split with the least average delay at 1.0 pF and tt.
 
-| fingers near | XMPP W (um) | Cin tt (fF) | td_avg 1.0 pF tt (ps) | td_avg 1.0 pF ss (ps) |
+| XMPP W (um) | ng | Cin tt (fF) | td_avg 1.0 pF tt (ps) | td_avg 1.0 pF ss (ps) |
 |---|---|---|---|---|
-| 1 um | 3.36 | 15.95 | 719 | 1139 |
-| 1 um | 3.92 | 15.69 | 679 | 1079 |
-| 1 um | 4.48 | 15.40 | 680 | 1086 |
-| 1 um | 5.04 | 15.25 | 701 | 1123 |
-| 1 um | 5.60 | 15.15 | 791 | 1278 |
-| 1 um | 6.16 | 14.84 | 961 | 1560 |
-| 2 um | 3.36 | 15.47 | 708 | 1123 |
-| 2 um | 3.92 | 15.20 | 675 | 1076 |
-| 2 um | 4.48 | 14.84 | 657 | 1048 |
-| 2 um | 5.04 | 14.77 | 684 | 1094 |
-| 2 um | 5.60 | 14.52 | 764 | 1232 |
-| 2 um | 6.16 | 14.22 | 966 | 1570 |
+| 3.36 | 1 | 15.51 | 706 | 1128 |
+| 3.92 | 1 | 15.23 | 669 | 1073 |
+| 4.48 | 1 | 14.97 | 662 | 1066 |
+| 5.04 | 2 | 14.78 | 687 | 1106 |
+| 5.60 | 2 | 14.50 | 769 | 1245 |
+| 6.16 | 2 | 14.22 | 971 | 1584 |
 
-After extraction the finger rule turns over. In schematic simulation, fingers near 1 um gave the least gate charge, but on the drawn layouts the wider fingers carry less wiring and diffusion charge. Every split is lighter with the 2 um rule, and all but the widest PMOS are faster. The twin moved to XMPP 4.48 um in two fingers and XMPD 2.88 um in one (14.84 fF at tt). It is also the fastest split at ss. The balanced twin, whose rise and fall are closest (XMPP 5.04 um), is 4 percent slower at 1.0 pF.
+The twin stays at XMPP 4.48 um and XMPD 2.88 um, now both in one finger. It is the fastest split at both corners, but 0.9 percent slower at 1.0 pF and tt than the same widths in the first study's drawing (657 ps, with XMPP in two fingers). The difference is in the rise. In DC runs of the kit's model alone (tt, full gate drive, drain swept over the first half of the swing), one 4.48 um PMOS gives 1.4 percent less current than two of 2.24 um, because the model's current per um depends on the width of each device. The twin's input charge also rose, from 14.84 to 14.97 fF. The balanced twin, whose rise and fall are closest (XMPP 5.04 um), is 4 percent slower at 1.0 pF.
 
-The input charge of the twin splits and two calibration splits of other totals is fitted as 3.32 fF plus 1.834 fF per um of NMOS and 1.415 fF per um of PMOS on A. One probe of each topology then measures what its pre-driver adds on top (0.59 to 1.14 fF), and every grid point is solved from that model. Every grid point that ran lands at 0.99 to 1.03 of the twin's input capacitance at both corners.
+The input charge of these splits and two calibration splits of other totals is fitted as 3.72 fF plus 1.809 fF per um of NMOS and 1.356 fF per um of PMOS on A. One probe of each topology then measures what its pre-driver adds on top (0.74 fF for tail, 1.44 fF for split and 0.65 fF for control), and every grid point is solved from that model. Every grid point that ran lands at 0.99 to 1.01 of the twin's input capacitance at both corners.
 
 ### Grid
 
+The re-pick ran around the point that the first study chose (tail, XMPU 4, XMPP 6, MPD share 0.70, pre-driver n/p 0.35), which sat on the low edge of that study's XMPU, XMPP and pre-driver axes and on the high edge of its MPD share.
+
 | block | points | axes |
 |---|---|---|
-| first | 36 | XMPU 12, 16, 24; XMPP 2.25, 2.50, 2.75; MPD share 0.30, 0.36; pre-driver n/p 0.15, 0.25 |
-| first (wide) | 12 | XMPU 12, 24; XMPP 2.25, 2.75, 3.25; MPD share 0.45, 0.55; pre-driver n/p 0.25 |
-| tail | 54 | XMPU 4, 8, 16; XMPP 6, 10, 14; MPD share 0.40, 0.55, 0.70; pre-driver n/p 0.35, 0.50 |
-| split | 8 | XMPU 4, 8; XMPP 10, 14; XMPPA 0.6, 1.2; MPD share 0.55; pre-driver n/p 0.50 |
-| control | 18 | the tail axes without XMPU |
-| chain | 6 | XMPP 8, 12, 16; XMPD 0.6 of XMPP; H inverter 0.20 and 0.30 of XMPP |
+| tail | 54 | XMPU 2.5, 4, 6; XMPP 4, 6, 8; MPD share 0.60, 0.70, 0.80; pre-driver n/p 0.25, 0.35 |
+| tail (n/p 0.50) | 27 | XMPU 2.5, 4, 6; XMPP 6, 8, 10; MPD share 0.50, 0.60, 0.70; pre-driver n/p 0.50 |
+| split | 4 | XMPU 4; XMPP 6, 8; XMPPA 0.8, 1.2; MPD share 0.70; pre-driver n/p 0.35 |
+| control | 18 | the first tail block's axes without XMPU |
 
-The H inverter is 0.25 of XMPP (XMPH) and half that (XNH) in the tail, split and control blocks. MPD share is the share of the twin's gate charge on A taken by XMPD. The first topology's axes run past the three edges where the first grid stopped. The first (wide) block was added after the first run of the grid, with the objective unchanged, because the shares of the first block had left XMPD at 1.7 to 2.1 um, under the 2.64 um of the first point.
+The H inverter is 0.25 of XMPP (XMPH) and half that (XNH). MPD share is the share of the twin's gate charge on A taken by XMPD. The second tail block was added after the first run of the re-pick grid, with the objective unchanged. That run's pick (XMPU 4, XMPP 8, share 0.60, n/p 0.35) sat on the high edge of XMPP and the low edge of MPD share, and missed only the energy-delay row at 0.3 pF and ss (1.009), which n/p 0.25 had made worse at every point.
 
-Of the 134 grid points, 98 ran in full. 16 first-topology points (ten of them in the wide block) would have had a pre-driver under the least width and were not drawn, and six could not be drawn because their narrow XNPRE finger holds no G track above the Y track. 14 first-topology points ran but failed at ss, because their ring is so slow that the ring bench's 40 ns window holds fewer than nine rising edges. Those rows of results.csv name the reason.
+Of the 103 grid points, 89 ran in full. 14 (MPD share 0.80 with n/p 0.25, and split with XMPPA 1.2) would have had a pre-driver under the least width and were not drawn. The first study's split block at XMPPA 0.6 would now be refused, because a 0.60 um finger holds one contact. Those rows of results.csv name the reason.
 
 ## Results
 
-study/output_stage/results.csv has one row for every point, probe, twin split and control, with every figure of the picker at both corners. It was written by `python3 study/output_stage/run.py` on the tree of commit 5433e29, and a second call after the shared finger rule and the NumPy fit went in wrote the same file. The twin table above and every study figure below come from it. frontier.svg plots the worst speed-up of each grid point against its worst t90 ratio, with one colour a topology and the chosen point circled.
+study/output_stage/results.csv has one row for every point, probe, twin split and control, with every figure of the picker at both corners. It was written by `python3 study/output_stage/run.py` on the tree of f2e23db, in two calls, the second after the n/p 0.50 block went in. The twin table above and every study figure below come from it. frontier.svg plots the worst speed-up of each grid point against its worst t90 ratio, with one colour a topology and the chosen point circled.
 
-Best point of each topology, worst values over both corners (speed-up in percent at 0.3, 0.5 and 1.0 pF):
+Best point of each topology, speed-up in percent at 0.3, 0.5 and 1.0 pF:
 
-| topology | sizes | speed-up tt | speed-up ss | t90 ratio | ring (%) | leakage ratio tt / ss | EDP at 0.3 pF tt / ss | misses |
+| topology | sizes | speed-up tt | speed-up ss | t90 ratio | ring tt / ss (%) | leakage ratio tt / ss | EDP at 0.3 pF tt / ss | misses |
 |---|---|---|---|---|---|---|---|---|
-| first | XMPU 12, XMPP 2.75, share 0.30, n/p 0.25 | -20.1, -17.2, -14.9 | -22.6, -19.8, -17.6 | 1.24 | -42.2 | 3.0 / 2.3 | 1.26 / 1.28 | 12 |
-| tail (chosen) | XMPU 4, XMPP 6, share 0.70, n/p 0.35 | 6.8, 17.7, 26.3 | 6.1, 17.2, 26.0 | 0.82 | 16.0 | 2.8 / 2.2 | 1.11 / 1.12 | 2 |
-| tail, best objective | XMPU 4, XMPP 10, share 0.70, n/p 0.35 | 9.9, 23.6, 34.5 | 9.3, 23.2, 34.2 | 0.61 | 25.8 | 4.0 / 3.2 | 1.17 / 1.18 | 2 and its control |
-| split | XMPU 4, XMPP 10, XMPPA 0.6 | 5.5, 17.5, 27.2 | 4.8, 16.9, 26.6 | 0.58 | 21.3 | 4.2 / 3.4 | 1.16 / 1.17 | 2 |
-| control | XMPP 14, share 0.70, n/p 0.50 | 13.3, 26.5, 37.4 | 13.0, 26.3, 37.2 | 0.53 | 33.0 | 4.5 / 3.7 | 1.11 / 1.11 | 2 |
-| chain | XMPP 16, H 0.30 | 22.8, 38.9, 53.1 | 23.3, 39.4, 53.5 | 0.49 | 48.1 | 7.9 / 5.0 | 1.00 / 0.99 | 2 (leakage) |
+| tail (chosen) | XMPU 4, XMPP 8, share 0.60, n/p 0.50 | 16.1, 25.8, 33.7 | 15.8, 25.5, 33.4 | 0.66 | 27.4 / 27.0 | 3.41 / 3.03 | 0.989 / 0.995 | none |
+| split | XMPU 4, XMPP 6, XMPPA 0.8, share 0.70, n/p 0.35 | 8.4, 21.4, 31.8 | 7.8, 21.0, 31.5 | 0.77 | 18.6 / 18.0 | 2.91 / 2.53 | 1.124 / 1.144 | 2 |
+| control | XMPP 8, share 0.70, n/p 0.35 | 14.5, 23.3, 30.7 | 14.5, 23.4, 30.8 | 0.71 | 29.4 / 29.3 | 2.59 / 2.28 | 0.993 / 0.995 | none (no candidate) |
 
-The first topology loses against the new twin at every load. With XMPP on A, the t90 limit and the twin's input charge leave it no sizing that beats a twin drawn with the 2 um finger rule. The second topology is what makes the cell faster than its twin at every load.
+Three points meet every row, all tail points at MPD share 0.60 and n/p 0.50: XMPU 4 with XMPP 6 or 8, and XMPU 6 with XMPP 6. The chosen point has the best objective of the three. The energy-delay row at 0.3 pF, which no point of the first study met, now holds at all three. The pre-driver's split moves it in one direction. Of the tail points that ran at both n/p 0.25 and 0.35 with the other sizes equal, n/p 0.25 has the larger product at 0.3 pF in all 36 comparisons (18 pairs at two corners), and n/p 0.50 the smaller against 0.35 in all 24. We take the cause to be that a stronger NMOS in the pre-driver turns XMPU off sooner on a falling output, so that XMPU fights XMPD for less time, but this was reasoned and not simulated on its own.
 
-The pull-up is the hard part. At the same widths, a tail point with XMPU is faster than its control at 0.5 and 1.0 pF, but at 0.3 pF the gate load of XMPU on G delays H and so XMPP. Five of the six best candidates by objective (XMPP 10 um) are 0.1 to 3.2 percent slower than their controls at 0.3 pF and ss, so the picker passed over them. The chosen point is faster than its control at every load and corner, by at least 4.6 percent (at ss and 0.3 pF) and by up to 11.3 percent (at tt and 1.0 pF). The best point of the control topology, which is Cin-matched in its own right, is faster still at 0.3 pF, so the pull-up earns its place against its own control and not against every cell without one.
+The pull-up now earns its place against the whole control block. The chosen point is faster than its own control at every load and corner, by 5.6, 8.4 and 10.8 percent at tt and 5.3, 7.9 and 10.3 percent at ss. It is also faster than the best control point of the grid at every load. The control still has the better ring (29.4 percent) and long net and less leakage, because it has no XMPU to leak or to load G. Against the balanced twin (XMPP 5.04 um), the chosen point gains 18.5, 28.2 and 36.1 percent at tt (18.3, 27.9 and 35.8 at ss), the comparison of the paper's Table I.
 
-The three-stage chain is the fastest, as the architecture expected (23 to 54 percent over the twin), and meets the energy-delay rows. Its leakage is 7.9 times the twin's at tt (limit 5), and it has no pull-up, so it is a comparison only. Against the balanced twin (XMPP 5.04 um), the chosen point gains 10.1, 20.7 and 29.2 percent at tt (9.7, 20.5 and 29.1 at ss), the comparison of the paper's Table I.
+The two split points that were drawn gain 8.3 to 8.4 percent at 0.3 pF and tt, half of the chosen point, and miss the energy-delay row at 0.3 pF (1.12 to 1.21). Their XMPPA takes input charge that XMPD and the pre-driver would otherwise have.
 
-## The chosen point in sign-off
+## Before and after in sign-off
 
-sf_inv_4 and sf_inv_4_cmos were redrawn at the chosen point and pass DRC, LVS and logic in `signoff run signoff/sfcells.toml` on commit 5433e29. The figures below are sign-off's own, read from build/signoff/sfcells/spec/.
+sf_inv_4 and sf_inv_4_cmos were redrawn at the chosen point and pass DRC, LVS and logic in `signoff run signoff/sfcells.toml` on f2e23db, with both faults caught. "Before" is `signoff run` on 507ef22, whose cells are those of the first study's pick. Every figure below is sign-off's own, read from build/signoff/sfcells/spec/.
 
-| load (pF) | corner | td_avg sf_inv_4 / twin / sg13g2_inv_4 (ps) | speed-up (%) | gain over sg13g2_inv_4 (%) | t90 ratio | receiver delay sf_inv_4 / twin (ps) | energy sf_inv_4 / twin (pJ) | EDP ratio |
-|---|---|---|---|---|---|---|---|---|
-| 0.3 | tt | 212.9 / 228.5 / 224.1 | 6.8 | 5.0 | 0.816 | 279 / 303 | 0.541 / 0.453 | 1.113 |
-| 0.5 | tt | 289.0 / 351.0 / 347.9 | 17.7 | 16.9 | 0.755 | 370 / 442 | 0.819 / 0.741 | 0.910 |
-| 1.0 | tt | 484.3 / 656.8 / 657.0 | 26.3 | 26.3 | 0.707 | 591 / 775 | 1.529 / 1.461 | 0.772 |
-| 0.3 | ss | 341.7 / 364.0 / 360.4 | 6.1 | 5.2 | 0.818 | 455 / 491 | 0.439 / 0.367 | 1.124 |
-| 0.5 | ss | 463.3 / 559.7 / 560.1 | 17.2 | 17.3 | 0.754 | 603 / 716 | 0.664 / 0.600 | 0.916 |
-| 1.0 | ss | 776.1 / 1048 / 1059 | 26.0 | 26.7 | 0.704 | 960 / 1254 | 1.238 / 1.184 | 0.774 |
+| load (pF) | corner | td_avg sf_inv_4 before / after (ps) | td_avg twin before / after (ps) | sg13g2_inv_4 (ps) | speed-up before / after (%) | t90 ratio before / after | EDP ratio before / after |
+|---|---|---|---|---|---|---|---|
+| 0.3 | tt | 212.9 / 196.8 | 228.5 / 234.4 | 224.1 | 6.8 / 16.1 | 0.816 / 0.653 | 1.113 / 0.989 |
+| 0.5 | tt | 289.0 / 264.8 | 351.0 / 356.9 | 347.9 | 17.7 / 25.8 | 0.755 / 0.594 | 0.910 / 0.816 |
+| 1.0 | tt | 484.3 / 439.0 | 656.8 / 662.5 | 657.0 | 26.3 / 33.7 | 0.707 / 0.547 | 0.772 / 0.693 |
+| 0.3 | ss | 341.7 / 317.1 | 364.0 / 376.5 | 360.4 | 6.1 / 15.8 | 0.818 / 0.656 | 1.124 / 0.995 |
+| 0.5 | ss | 463.3 / 427.5 | 559.7 / 573.7 | 560.1 | 17.2 / 25.5 | 0.754 / 0.596 | 0.916 / 0.821 |
+| 1.0 | ss | 776.1 / 710.1 | 1048.5 / 1066.2 | 1058.9 | 26.0 / 33.4 | 0.704 / 0.547 | 0.774 / 0.697 |
 
-| figure | tt | ss | limit |
+| figure | before tt / ss | after tt / ss | limit |
 |---|---|---|---|
-| Cin sf_inv_4 / twin (fF) | 15.15 / 14.84 | 14.68 / 14.35 | |
-| Cin ratio | 1.021 | 1.023 | 0.95 to 1.05 |
-| ring period sf_inv_4 / twin (ps) | 1809 / 2175 | 2926 / 3484 | |
-| ring speed-up (%) | 16.8 | 16.0 | at least 0 |
-| long net, far-end speed-up (%) | 3.2 | 5.0 | at least 0 (our own row) |
-| long net, far-end t90 ratio | 0.871 | 0.848 | |
-| high level with 10 uA drawn (VDD) | 0.9971 | 0.9954 | at least 0.95 |
-| low level with 10 uA pushed in (VDD) | 0.0017 | 0.0028 | at most 0.05 |
-| standby current sf_inv_4, A low / A high (nA) | 0.29 / 0.45 | 1.41 / 3.77 | |
-| worst-state current over the twin's | 2.81 | 2.21 | at most 5 |
+| gain over sg13g2_inv_4 at 1.0 pF (%) | 26.3 / 26.7 | 33.2 / 32.9 | at least 15 |
+| receiver delay at 1.0 pF, sf_inv_4 / twin (ps) | 591 / 775, 960 / 1254 | 539 / 781, 885 / 1272 | |
+| energy per cycle at 1.0 pF, sf_inv_4 / twin (pJ) | 1.529 / 1.461, 1.238 / 1.184 | 1.542 / 1.475, 1.250 / 1.195 | |
+| energy per cycle at 0.3 pF, sf_inv_4 / twin (pJ) | 0.541 / 0.453, 0.439 / 0.367 | 0.550 / 0.467, 0.447 / 0.379 | |
+| Cin sf_inv_4 / twin (fF) | 15.15 / 14.84, 14.68 / 14.35 | 15.00 / 14.97, 14.53 / 14.48 | |
+| Cin ratio | 1.021 / 1.023 | 1.002 / 1.004 | 0.95 to 1.05 |
+| ring period sf_inv_4 / twin (ps) | 1809 / 2175, 2926 / 3484 | 1607 / 2213, 2617 / 3585 | |
+| ring speed-up (%) | 16.8 / 16.0 | 27.4 / 27.0 | at least 0 |
+| long net, far-end speed-up (%) | 3.2 / 5.0 | 11.3 / 13.7 | at least 0 (our own row) |
+| long net, far-end t90 ratio | 0.871 / 0.848 | 0.743 / 0.706 | |
+| high level with 10 uA drawn (VDD) | 0.9971 / 0.9954 | 0.9979 / 0.9966 | at least 0.95 |
+| low level with 10 uA pushed in (VDD) | 0.0017 / 0.0028 | 0.0016 / 0.0026 | at most 0.05 |
+| standby current sf_inv_4, A low / A high (nA) | 0.29 / 0.45, 1.41 / 3.77 | 0.40 / 0.55, 1.94 / 5.04 | |
+| worst-state current over the twin's | 2.81 / 2.21 | 3.41 / 3.03 | at most 5 |
 
-The chosen point meets every speed-up row, the t90 ratio at every load, the input capacitance ratio, the 15 percent gain over sg13g2_inv_4, the ring row, both levels, the leakage row, the long net and the energy-delay rows at 0.5 and 1.0 pF. Their pending rows were removed. The paper's figures (25.2, 34.4 and 43.3 percent, and 37.7 percent for the ring) remain stretch rows and are not reached.
-
-The energy-delay product at 0.3 pF is 1.113 (tt) and 1.124 (ss) of the twin's, against our own limit of 1.0, and stays listed as miss:inv_edp_0p3. The pre-driver, the H inverter and the fight between XMPP and XMPD during the two gate delays before H rises cost 0.09 pJ a cycle at tt, which the 7 percent gain at 0.3 pF does not pay for. No candidate of the grid met this row. The three with the least product at 0.3 pF were all tail points with XMPU 4 um and XMPP 6 um:
-
-| MPD share, pre-driver n/p | EDP at 0.3 pF tt / ss | speed-up at 0.3 and 1.0 pF, ss (%) | other misses |
-|---|---|---|---|
-| 0.55, 0.50 | 1.105 / 1.114 | 2.6, 18.6 | the long net at tt (-0.04 percent) |
-| 0.70, 0.50 | 1.108 / 1.116 | 5.4, 25.5 | none |
-| 0.55, 0.35 | 1.113 / 1.124 | 2.8, 18.9 | none |
-
-Of all grid points only the chain comes under 1.0 (0.999 at tt, 0.989 at ss), and it is no candidate.
+sf_inv_4 got faster at every load, by 7 to 8 percent at 0.3 pF and 8 to 9 percent at 1.0 pF. The twin did not. It got 0.9 to 3.4 percent slower, mostly on the rising edge at an unchanged output slew, for the reason given with the twin table, so a small part of the larger speed-up comes from the twin and most from sf_inv_4. The twin's fall, which XMPD drives through a Y path that dropped from 35 to 3.4 ohm, changed by less than 1 percent at 1.0 pF and grew by about 2 percent at 0.3 pF. The chosen point meets every speed-up row, the t90 ratio at every load, the input capacitance ratio, the gain over sg13g2_inv_4, the ring row, both levels, the leakage row, the long net and all three energy-delay rows, so miss:inv_edp_0p3 was removed and the 0.3 pF row binds in signoff/sfcells.toml. No row that was met before is missed now. Leakage rose from 2.8 to 3.4 times the twin's at tt, with XMPP grown from 6 to 8 um and the pre-driver's NMOS from 0.54 to 0.93 um, and stays under its limit of 5. The paper's figures (25.2, 34.4 and 43.3 percent, and 37.7 percent for the ring) remain stretch rows and are not reached.
 
 ## Second simulation
 
-tests/hand/test_study.py compares the study's figures of the chosen point (its own extraction and `signoff sim` runs) with the delay bench of `signoff run`. On commit 5433e29 the average delays of sf_inv_4 and of the twin agree within 0.1 percent at every load and corner, well inside the 2 percent that the test allows, and the speed-ups within 0.1 points.
+tests/hand/test_study.py compares the study's figures of the chosen point (its own extraction and `signoff sim` runs) with the delay bench of `signoff run`. On f2e23db the average delays of sf_inv_4 and of the twin agree within 0.03 percent at every load and corner, well inside the 2 percent that the test allows, and the speed-ups within 0.01 points.
 
 ## Hand checks of the benches
 
-Each bench is checked at 1.0 pF (0.3 pF for the ring) and tt against a hand calculation or a second simulation, by tests/hand/test_hand.py on the runs that sign-off leaves. The device figures come from DC runs of the schematic's device alone with the kit's models. The output levels now add the drop of the load current across the extracted wiring of Y and of the supply between the ports and the output devices, which is 36.6 ohm on the NMOS side and 31.4 ohm on the PMOS side of the redrawn cell. Without it, the low level of the redrawn cell missed its 20 percent tolerance (2.10 mV against 1.73 mV for MPD alone), because its larger MPD drops less and the wiring more.
+Each bench is checked at 1.0 pF (0.3 pF for the ring) and tt against a hand calculation or a second simulation, by tests/hand/test_hand.py on the runs that sign-off leaves. The device figures come from DC runs of the schematic's device alone with the kit's models. The output levels add the drop of the load current across the extracted wiring of Y and of the supply between the ports and the output devices, which is 7.0 ohm on the NMOS side and 5.8 ohm on the PMOS side of the redrawn cell (36.6 and 31.4 ohm before).
 
-The ring misses its hand check of six stage delays of the delay bench, by a factor of 1.42 (sf_inv_4) and 1.59 (twin), because each ring stage is driven by the slow edge of the stage before it while the delay bench drives the cell from an sg13g2_inv_1. It stays listed as miss:ring_period_hand. An open chain of the same stages agrees within 10 percent.
+The ring misses its hand check of six stage delays of the delay bench, by a factor of 1.36 (sf_inv_4) and 1.57 (twin), because each ring stage is driven by the slow edge of the stage before it while the delay bench drives the cell from an sg13g2_inv_1. It stays listed as miss:ring_period_hand. An open chain of the same stages agrees within 10 percent.
 
 ## History
 
 The first sizing point (XMPP on A, XMPU 16 um, XMPP 2.76 um, XMPD 2.64 um) was chosen by a schematic grid in study/first_point, whose note is in the history of this file. Extracted with wire resistance, it gained -0.2, 7.5 and 13.8 percent over the old twin at 0.3, 0.5 and 1.0 pF and tt, its t90 ratio at 0.3 pF was 1.31 and its ring was 12 percent slower than the twin's.
 
+The first study of this note (commit 5433e29) ran 134 grid points on the first drawing of the output stage, with fingers near 1 or 2 um, over the first, tail, split, control and chain topologies. Its grid, its results and its table of the best point of each topology are in the history of this file and of study/output_stage. It found that the first topology loses against the twin at every load (-15 to -23 percent), and that the three-stage chain is the fastest (23 to 54 percent over the twin) but leaks 7.9 times the twin's current, over the limit of 5. It chose the tail point XMPU 4, XMPP 6, share 0.70, n/p 0.35, which gained 6.8, 17.7 and 26.3 percent at tt and missed the energy-delay row at 0.3 pF (1.113 at tt, 1.124 at ss). Those are the "before" figures above.
+
 ## Not covered here
 
-Only the tt and ss corners were simulated. The study ran the controls for the six best candidates only. The ring bench cannot measure a period longer than about 4.5 ns, so the slowest first-topology points have no ring figure at ss. The NAND2 and the registers will call the same output-stage module, but their sizes are not studied yet.
+Only the tt and ss corners were simulated. The re-pick ran the tail, split and control topologies only, and ran the controls for the six best candidates only. The first and chain topologies were not run again on the redrawn stage. The NAND2 and the registers will call the same output-stage module, but their sizes are not studied yet.
