@@ -256,7 +256,8 @@ fn widen_end(cell: &mut Cell, tech: &Tech, mos: &mut Mos, index: usize) {
     let contact_x = x + outward * (tech.cont + tech.cont_space);
     let via_x = x + outward * (tech.via1 + tech.via1_line_space);
     let strip = mos.strips[index];
-    for y in cut_positions(mos.active.y0 + tech.cont_in_active, mos.active.y1 - tech.cont_in_active, tech.cont, tech.cont + tech.cont_space) {
+    let (low, high) = (mos.active.y0 + tech.cont_in_active, mos.active.y1 - tech.cont_in_active);
+    for y in cut_positions(low, high, tech.cont, tech.cont + tech.cont_space) {
         contact(cell, tech, contact_x, y);
     }
     let edge = contact_x + outward * (tech.cont / 2 + tech.cont_in_active);
