@@ -97,19 +97,12 @@ def wire_resistance(cells_spice, cell, net, terminals):
 
 def output_paths(cells_spice, cell, kind, supply):
     """Resistance of Y and of the supply between the ports and the output devices of one type."""
-    y_piece, supply_piece = net_piece("Y"), net_piece(supply)
-    y_nodes, supply_nodes = set(), set()
-    for line in subcircuit(cells_spice, cell):
-        match = DEVICE.match(line.strip())
-        if not match or match.group(6) != kind:
-            continue
-        drain, source = match.group(2), match.group(4)
-        for here, there in ((drain, source), (source, drain)):
-            if y_piece.match(here) and supply_piece.match(there):
-                y_nodes.add(here)
-                supply_nodes.add(there)
-    if not y_nodes:
+    devices = [device for device in output_devices(cells_spice, cell).values()
+               if device["model"] == kind and device["supply"] == supply]
+    if not devices:
         raise PathError(f"{cell}: no {kind} between Y and {supply} in {cells_spice}")
+    y_nodes = set().union(*(device["y_nodes"] for device in devices))
+    supply_nodes = set().union(*(device["supply_nodes"] for device in devices))
     return (wire_resistance(cells_spice, cell, "Y", y_nodes)
             + wire_resistance(cells_spice, cell, supply, supply_nodes))
 

@@ -56,10 +56,7 @@ def extraction_rules(variant=VARIANT, path=None):
 # DRAWN GEOMETRY
 
 def gds(cell):
-    path = GDS / f"{cell}.gds"
-    if not path.is_file():
-        raise HandError(f"{path} is missing; run `make gds` first")
-    return path
+    return hand.built(GDS / f"{cell}.gds", "make gds")
 
 
 def read_layers(path, cell):

@@ -100,11 +100,14 @@ device_paths = handed(paths.device_paths)
 check_paths = handed(paths.check_paths)
 
 
-def extracted_netlist(cell):
-    path = NETLISTS / f"{cell}.spice"
+def built(path, how):
     if not path.is_file():
-        raise HandError(f"{path} is missing; run `signoff run signoff/sfcells.toml` first")
+        raise HandError(f"{path} is missing; run `{how}` first")
     return path
+
+
+def extracted_netlist(cell):
+    return built(NETLISTS / f"{cell}.spice", "signoff run signoff/sfcells.toml")
 
 
 def devices_of(path, cell):

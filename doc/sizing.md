@@ -156,7 +156,7 @@ tests/hand/test_study.py compares the study's figures of the chosen point (its o
 
 ## Hand checks of the benches
 
-Each bench is checked at 1.0 pF (0.3 pF for the ring) and tt against a hand calculation or a second simulation, by tests/hand/test_hand.py on the runs that sign-off leaves. The device figures come from DC runs of the schematic's device alone with the kit's models. The output levels add the drop of the load current across the extracted wiring of Y and of the supply between the ports and the output devices, which is 7.0 ohm on the NMOS side and 5.8 ohm on the PMOS side of the redrawn cell (36.6 and 31.4 ohm before).
+Each bench is checked at 1.0 pF (0.3 pF for the ring) and tt against a hand calculation or a second simulation, by tests/hand/test_hand.py on the runs that sign-off leaves. The device figures come from DC runs of the schematic's device alone with the kit's models. The output levels add the drop of the load current across the extracted wiring of Y and of the supply between the ports and the output devices, which is 7.0 ohm on the NMOS side and 5.8 ohm on the PMOS side of the redrawn cell in `signoff run` on f2e23db (36.6 and 31.4 ohm on the first study's cells). On that run both levels agree with the hand values within 0.2 percent at tt.
 
 The ring misses its hand check of six stage delays of the delay bench, by a factor of 1.36 (sf_inv_4) and 1.57 (twin), because each ring stage is driven by the slow edge of the stage before it while the delay bench drives the cell from an sg13g2_inv_1. It stays listed as miss:ring_period_hand. An open chain of the same stages agrees within 10 percent.
 
