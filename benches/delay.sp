@@ -1,5 +1,5 @@
-* delay: sf_inv_4, sf_inv_4_cmos and sg13g2_inv_4 into {cload}, and the first two into a 2 mm Metal4 line,
-* each driven through two sg13g2_inv_1
+* delay: sf_inv_4, sf_inv_4_cmos, sg13g2_inv_4, sf_nand2_4 and sf_nand2_4_cmos into {cload}, and the
+* first two into a 2 mm Metal4 line, each driven through two sg13g2_inv_1
 
 * SUPPLIES
 * The drivers and receivers share vdd. Each cell under test has its own source, so that its
@@ -10,6 +10,11 @@ vcmos vdd_cmos 0 {vdd}
 vstock vdd_stock 0 {vdd}
 vinvl vdd_invl 0 {vdd}
 vcmosl vdd_cmosl 0 {vdd}
+vnand_a vdd_nand_a 0 {vdd}
+vnand_b vdd_nand_b 0 {vdd}
+vnandcmos_a vdd_nandcmos_a 0 {vdd}
+vnandcmos_b vdd_nandcmos_b 0 {vdd}
+vhold hold 0 {vdd}   $ the NAND2 input that does not switch
 
 * INPUT
 * A rises at about 1.1 ns and falls 10 ns later, long enough for 1 pF to settle at ss.
@@ -41,6 +46,42 @@ xstock y_stock a_stock vdd_stock 0 sg13g2_inv_4
 cl_stock y_stock 0 {cload}
 xr_stock r_stock y_stock vdd 0 sg13g2_inv_1
 xrl_stock rl_stock r_stock vdd 0 sg13g2_inv_1
+
+* SF_NAND2_4, A SWITCHING
+xd1_nand_a d1_nand_a in vdd 0 sg13g2_inv_1
+xd2_nand_a d2_nand_a d1_nand_a vdd 0 sg13g2_inv_1
+va_nand_a d2_nand_a a_nand_a 0
+xnand_a a_nand_a hold y_nand_a vdd_nand_a 0 sf_nand2_4
+cl_nand_a y_nand_a 0 {cload}
+xr_nand_a r_nand_a y_nand_a vdd 0 sg13g2_inv_1
+xrl_nand_a rl_nand_a r_nand_a vdd 0 sg13g2_inv_1
+
+* SF_NAND2_4, B SWITCHING
+xd1_nand_b d1_nand_b in vdd 0 sg13g2_inv_1
+xd2_nand_b d2_nand_b d1_nand_b vdd 0 sg13g2_inv_1
+vb_nand_b d2_nand_b b_nand_b 0
+xnand_b hold b_nand_b y_nand_b vdd_nand_b 0 sf_nand2_4
+cl_nand_b y_nand_b 0 {cload}
+xr_nand_b r_nand_b y_nand_b vdd 0 sg13g2_inv_1
+xrl_nand_b rl_nand_b r_nand_b vdd 0 sg13g2_inv_1
+
+* SF_NAND2_4_CMOS, A SWITCHING
+xd1_nandcmos_a d1_nandcmos_a in vdd 0 sg13g2_inv_1
+xd2_nandcmos_a d2_nandcmos_a d1_nandcmos_a vdd 0 sg13g2_inv_1
+va_nandcmos_a d2_nandcmos_a a_nandcmos_a 0
+xnandcmos_a a_nandcmos_a hold y_nandcmos_a vdd_nandcmos_a 0 sf_nand2_4_cmos
+cl_nandcmos_a y_nandcmos_a 0 {cload}
+xr_nandcmos_a r_nandcmos_a y_nandcmos_a vdd 0 sg13g2_inv_1
+xrl_nandcmos_a rl_nandcmos_a r_nandcmos_a vdd 0 sg13g2_inv_1
+
+* SF_NAND2_4_CMOS, B SWITCHING
+xd1_nandcmos_b d1_nandcmos_b in vdd 0 sg13g2_inv_1
+xd2_nandcmos_b d2_nandcmos_b d1_nandcmos_b vdd 0 sg13g2_inv_1
+vb_nandcmos_b d2_nandcmos_b b_nandcmos_b 0
+xnandcmos_b hold b_nandcmos_b y_nandcmos_b vdd_nandcmos_b 0 sf_nand2_4_cmos
+cl_nandcmos_b y_nandcmos_b 0 {cload}
+xr_nandcmos_b r_nandcmos_b y_nandcmos_b vdd 0 sg13g2_inv_1
+xrl_nandcmos_b rl_nandcmos_b r_nandcmos_b vdd 0 sg13g2_inv_1
 
 * METAL4 LINE
 * 2.0 mm of Metal4, 0.5 um wide, on the pad side, in 20 pi segments of 100 um. The values are
@@ -133,6 +174,51 @@ xr_cmosl r_cmosl far_cmosl vdd 0 sg13g2_inv_1
 .meas tran qa_rise_stock integ i(va_stock) from=0.5n to=10.5n
 .meas tran qa_fall_stock integ i(va_stock) from=10.5n to=20.5n
 .meas tran qdd_stock integ i(vstock) from=0.5n to=20.5n
+
+* NAND2 from its switching input, the other held high
+.meas tran tfall_nand_a trig v(a_nand_a) val='0.5*vdd' rise=1 targ v(y_nand_a) val='0.5*vdd' fall=1
+.meas tran trise_nand_a trig v(a_nand_a) val='0.5*vdd' fall=1 targ v(y_nand_a) val='0.5*vdd' rise=1
+.meas tran t90_nand_a trig v(a_nand_a) val='0.5*vdd' fall=1 targ v(y_nand_a) val='0.9*vdd' rise=1
+.meas tran slewf_nand_a trig v(y_nand_a) val='0.9*vdd' fall=1 targ v(y_nand_a) val='0.1*vdd' fall=1
+.meas tran slewr_nand_a trig v(y_nand_a) val='0.1*vdd' rise=1 targ v(y_nand_a) val='0.9*vdd' rise=1
+.meas tran rcvr_nand_a trig v(a_nand_a) val='0.5*vdd' rise=1 targ v(r_nand_a) val='0.5*vdd' rise=1
+.meas tran rcvf_nand_a trig v(a_nand_a) val='0.5*vdd' fall=1 targ v(r_nand_a) val='0.5*vdd' fall=1
+.meas tran qa_rise_nand_a integ i(va_nand_a) from=0.5n to=10.5n
+.meas tran qa_fall_nand_a integ i(va_nand_a) from=10.5n to=20.5n
+.meas tran qdd_nand_a integ i(vnand_a) from=0.5n to=20.5n
+
+.meas tran tfall_nand_b trig v(b_nand_b) val='0.5*vdd' rise=1 targ v(y_nand_b) val='0.5*vdd' fall=1
+.meas tran trise_nand_b trig v(b_nand_b) val='0.5*vdd' fall=1 targ v(y_nand_b) val='0.5*vdd' rise=1
+.meas tran t90_nand_b trig v(b_nand_b) val='0.5*vdd' fall=1 targ v(y_nand_b) val='0.9*vdd' rise=1
+.meas tran slewf_nand_b trig v(y_nand_b) val='0.9*vdd' fall=1 targ v(y_nand_b) val='0.1*vdd' fall=1
+.meas tran slewr_nand_b trig v(y_nand_b) val='0.1*vdd' rise=1 targ v(y_nand_b) val='0.9*vdd' rise=1
+.meas tran rcvr_nand_b trig v(b_nand_b) val='0.5*vdd' rise=1 targ v(r_nand_b) val='0.5*vdd' rise=1
+.meas tran rcvf_nand_b trig v(b_nand_b) val='0.5*vdd' fall=1 targ v(r_nand_b) val='0.5*vdd' fall=1
+.meas tran qb_rise_nand_b integ i(vb_nand_b) from=0.5n to=10.5n
+.meas tran qb_fall_nand_b integ i(vb_nand_b) from=10.5n to=20.5n
+.meas tran qdd_nand_b integ i(vnand_b) from=0.5n to=20.5n
+
+.meas tran tfall_nandcmos_a trig v(a_nandcmos_a) val='0.5*vdd' rise=1 targ v(y_nandcmos_a) val='0.5*vdd' fall=1
+.meas tran trise_nandcmos_a trig v(a_nandcmos_a) val='0.5*vdd' fall=1 targ v(y_nandcmos_a) val='0.5*vdd' rise=1
+.meas tran t90_nandcmos_a trig v(a_nandcmos_a) val='0.5*vdd' fall=1 targ v(y_nandcmos_a) val='0.9*vdd' rise=1
+.meas tran slewf_nandcmos_a trig v(y_nandcmos_a) val='0.9*vdd' fall=1 targ v(y_nandcmos_a) val='0.1*vdd' fall=1
+.meas tran slewr_nandcmos_a trig v(y_nandcmos_a) val='0.1*vdd' rise=1 targ v(y_nandcmos_a) val='0.9*vdd' rise=1
+.meas tran rcvr_nandcmos_a trig v(a_nandcmos_a) val='0.5*vdd' rise=1 targ v(r_nandcmos_a) val='0.5*vdd' rise=1
+.meas tran rcvf_nandcmos_a trig v(a_nandcmos_a) val='0.5*vdd' fall=1 targ v(r_nandcmos_a) val='0.5*vdd' fall=1
+.meas tran qa_rise_nandcmos_a integ i(va_nandcmos_a) from=0.5n to=10.5n
+.meas tran qa_fall_nandcmos_a integ i(va_nandcmos_a) from=10.5n to=20.5n
+.meas tran qdd_nandcmos_a integ i(vnandcmos_a) from=0.5n to=20.5n
+
+.meas tran tfall_nandcmos_b trig v(b_nandcmos_b) val='0.5*vdd' rise=1 targ v(y_nandcmos_b) val='0.5*vdd' fall=1
+.meas tran trise_nandcmos_b trig v(b_nandcmos_b) val='0.5*vdd' fall=1 targ v(y_nandcmos_b) val='0.5*vdd' rise=1
+.meas tran t90_nandcmos_b trig v(b_nandcmos_b) val='0.5*vdd' fall=1 targ v(y_nandcmos_b) val='0.9*vdd' rise=1
+.meas tran slewf_nandcmos_b trig v(y_nandcmos_b) val='0.9*vdd' fall=1 targ v(y_nandcmos_b) val='0.1*vdd' fall=1
+.meas tran slewr_nandcmos_b trig v(y_nandcmos_b) val='0.1*vdd' rise=1 targ v(y_nandcmos_b) val='0.9*vdd' rise=1
+.meas tran rcvr_nandcmos_b trig v(b_nandcmos_b) val='0.5*vdd' rise=1 targ v(r_nandcmos_b) val='0.5*vdd' rise=1
+.meas tran rcvf_nandcmos_b trig v(b_nandcmos_b) val='0.5*vdd' fall=1 targ v(r_nandcmos_b) val='0.5*vdd' fall=1
+.meas tran qb_rise_nandcmos_b integ i(vb_nandcmos_b) from=0.5n to=10.5n
+.meas tran qb_fall_nandcmos_b integ i(vb_nandcmos_b) from=10.5n to=20.5n
+.meas tran qdd_nandcmos_b integ i(vnandcmos_b) from=0.5n to=20.5n
 
 * Far end of the Metal4 line
 .meas tran tfall_invl trig v(a_invl) val='0.5*vdd' rise=1 targ v(far_invl) val='0.5*vdd' fall=1

@@ -8,6 +8,10 @@ from pathlib import Path
 CELLS = {"inv": "sf_inv_4", "cmos": "sf_inv_4_cmos", "stock": "sg13g2_inv_4"}
 LONG_NET = {"invl": "sf_inv_4", "cmosl": "sf_inv_4_cmos"}  # far end of the Metal4 line
 STATES = ("a0", "a1")
+NAND2 = {"nand": "sf_nand2_4", "nandcmos": "sf_nand2_4_cmos"}
+INPUTS = ("a", "b")
+NAND2_STATES = ("a0b0", "a0b1", "a1b0", "a1b1")
+NAND2_HIGH = ("a0b0", "a0b1", "a1b0")  # the states that give Y high
 LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 
@@ -57,28 +61,46 @@ def positive(name, value):
 
 # DELAY
 
+def switching(values, vdd, suffix, charge, cell, where):
+    names = [f"{what}_{suffix}" for what in
+             ("trise", "tfall", "t90", "slewr", "slewf", "rcvr", "rcvf", f"{charge}_rise", f"{charge}_fall", "qdd")]
+    trise, tfall, t90, slewr, slewf, rcvr, rcvf, qrise, qfall, qdd = need(values, names, where)
+    for name, value in zip(names[:7], (trise, tfall, t90, slewr, slewf, rcvr, rcvf)):
+        positive(name, value)
+    return {
+        "trise_ps": trise * 1e12,
+        "tfall_ps": tfall * 1e12,
+        "td_ps": (trise + tfall) / 2 * 1e12,
+        "t90_ps": t90 * 1e12,
+        "slew_rise_ps": slewr * 1e12,
+        "slew_fall_ps": slewf * 1e12,
+        "receiver_ps": (rcvr + rcvf) / 2 * 1e12,
+        "cin_ff": positive(f"input charge of {cell}", qrise - qfall) / 2 / vdd * 1e15,
+        "energy_pj": positive(f"supply charge of {cell}", -qdd) * vdd * 1e12,
+    }
+
+
+# NAND2 rows from the worse input: figure, flag, and how bad a value is
+NAND2_ROWS = (
+    ("speedup_pct", "speedup_worse_b", lambda value: -value),
+    ("t90_ratio", "t90_worse_b", lambda value: value),
+    ("cin_ratio", "cin_worse_b", lambda value: abs(value - 1)),
+    ("edp_ratio", "edp_worse_b", lambda value: value),
+)
+
+
+def worse(by_input, badness):
+    """The input whose value is worse, and that value. A wins a tie."""
+    pin = max(by_input, key=lambda name: badness(by_input[name]))
+    return pin, by_input[pin]
+
+
 def delay(values, vdd, where="delay"):
     figures = {}
     cells = {}
     for key, cell in CELLS.items():
-        names = [f"{what}_{key}" for what in
-                 ("trise", "tfall", "t90", "slewr", "slewf", "rcvr", "rcvf", "qa_rise", "qa_fall", "qdd")]
-        trise, tfall, t90, slewr, slewf, rcvr, rcvf, qrise, qfall, qdd = need(values, names, where)
-        for name, value in zip(names[:7], (trise, tfall, t90, slewr, slewf, rcvr, rcvf)):
-            positive(name, value)
-        figure = {
-            "trise_ps": trise * 1e12,
-            "tfall_ps": tfall * 1e12,
-            "td_ps": (trise + tfall) / 2 * 1e12,
-            "t90_ps": t90 * 1e12,
-            "slew_rise_ps": slewr * 1e12,
-            "slew_fall_ps": slewf * 1e12,
-            "receiver_ps": (rcvr + rcvf) / 2 * 1e12,
-            "cin_ff": positive(f"input charge of {cell}", qrise - qfall) / 2 / vdd * 1e15,
-            "energy_pj": positive(f"supply charge of {cell}", -qdd) * vdd * 1e12,
-        }
-        cells[key] = figure
-        figures.update({f"{cell}_{name}": value for name, value in figure.items()})
+        cells[key] = switching(values, vdd, key, "qa", cell, where)
+        figures.update({f"{cell}_{name}": value for name, value in cells[key].items()})
 
     inv, cmos, stock = cells["inv"], cells["cmos"], cells["stock"]
     figures["inv_speedup_pct"] = 100 * (cmos["td_ps"] - inv["td_ps"]) / cmos["td_ps"]
@@ -97,6 +119,26 @@ def delay(values, vdd, where="delay"):
 
     figures["inv_long_speedup_pct"] = 100 * (far["cmosl"]["td_ps"] - far["invl"]["td_ps"]) / far["cmosl"]["td_ps"]
     figures["inv_long_t90_ratio"] = far["invl"]["t90_ps"] / far["cmosl"]["t90_ps"]
+
+    # NAND2, each input switching with the other held high
+    gates = {}
+    for key, cell in NAND2.items():
+        for pin in INPUTS:
+            gates[key, pin] = switching(values, vdd, f"{key}_{pin}", f"q{pin}", f"{cell} on {pin.upper()}", where)
+            figures.update({f"{cell}_{pin}_{name}": value for name, value in gates[key, pin].items()})
+
+    for pin in INPUTS:
+        gate, twin = gates["nand", pin], gates["nandcmos", pin]
+        figures[f"nand2_{pin}_speedup_pct"] = 100 * (twin["td_ps"] - gate["td_ps"]) / twin["td_ps"]
+        figures[f"nand2_{pin}_t90_ratio"] = gate["t90_ps"] / twin["t90_ps"]
+        figures[f"nand2_{pin}_cin_ratio"] = gate["cin_ff"] / twin["cin_ff"]
+        figures[f"nand2_{pin}_edp_ratio"] = (gate["energy_pj"] * gate["td_ps"]) / (twin["energy_pj"] * twin["td_ps"])
+
+    # Sign-off reads numbers only, so the worse input is printed as a flag, 1 for B and 0 for A.
+    for name, flag, badness in NAND2_ROWS:
+        pin, value = worse({pin: figures[f"nand2_{pin}_{name}"] for pin in INPUTS}, badness)
+        figures[f"nand2_{name}"] = value
+        figures[f"nand2_{flag}"] = float(pin == "b")
     return figures
 
 
@@ -128,6 +170,15 @@ def levels(values, vdd, where="levels"):
         high, low = need(values, [f"high_{key}", f"low_{key}"], where)
         figures[f"{name}_high_frac"] = high / vdd
         figures[f"{name}_low_frac"] = low / vdd
+
+    # NAND2, the lowest of its three high states
+    for key, name in (("nand", "nand2_4"), ("nandcmos", "nand2_4_cmos")):
+        highs = need(values, [f"high_{key}_{state}" for state in NAND2_HIGH], where)
+        low = need(values, [f"low_{key}_a1b1"], where)[0]
+        for state, level in zip(NAND2_HIGH + ("a1b1",), highs + [low]):
+            figures[f"{name}_{state}_frac"] = level / vdd
+        figures[f"{name}_high_frac"] = min(highs) / vdd
+        figures[f"{name}_low_frac"] = low / vdd
     return figures
 
 
@@ -138,21 +189,27 @@ def worst_state(currents, cell):
     return state, positive(f"worst-state current of {cell}", currents[state])
 
 
+def standby(values, figures, key, cell, states, where):
+    names = [f"idd_{key}_{state}" for state in states]
+    currents = dict(zip(states, need(values, names, where)))
+    for state, current in currents.items():
+        # An off cell draws from its source, so a current that flows back is a broken run.
+        if current < 0:
+            raise FigureError(f"{where}: {cell} in state {state} returns {current:g} A to its source")
+        figures[f"{cell}_{state}_na"] = current * 1e9
+    _, current = worst_state(currents, cell)
+    figures[f"{cell}_worst_na"] = current * 1e9
+    return current
+
+
 def leakage(values, vdd=None, where="leakage"):
     figures = {}
-    worst = {}
-    for key, cell in CELLS.items():
-        names = [f"idd_{key}_{state}" for state in STATES]
-        currents = dict(zip(STATES, need(values, names, where)))
-        for state, current in currents.items():
-            # An off cell draws from its source, so a current that flows back is a broken run.
-            if current < 0:
-                raise FigureError(f"{where}: {cell} with A {state} returns {current:g} A to its source")
-            figures[f"{cell}_{state}_na"] = current * 1e9
-        worst[key] = worst_state(currents, cell)
-        figures[f"{cell}_worst_na"] = worst[key][1] * 1e9
-    figures["inv_4_ratio"] = worst["inv"][1] / worst["cmos"][1]
-    figures["inv_4_stock_ratio"] = worst["inv"][1] / worst["stock"][1]
+    worst = {key: standby(values, figures, key, cell, STATES, where) for key, cell in CELLS.items()}
+    figures["inv_4_ratio"] = worst["inv"] / worst["cmos"]
+    figures["inv_4_stock_ratio"] = worst["inv"] / worst["stock"]
+
+    nand = {key: standby(values, figures, key, cell, NAND2_STATES, where) for key, cell in NAND2.items()}
+    figures["nand2_4_ratio"] = nand["nand"] / nand["nandcmos"]
     return figures
 
 

@@ -11,7 +11,7 @@ SUPPLY_LIMIT = 10.0  # ohm, output device to its band
 LIMITS = {"y": Y_LIMIT, "supply": SUPPLY_LIMIT}
 
 SUPPLIES = ("VDD", "VSS")
-ROLES = ("mpu", "mpp", "mppa", "mpd")
+ROLES = ("mpu", "mpp", "mppa", "mppb", "mpd")
 DEVICE = re.compile(r"^(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$")
 
 
@@ -109,6 +109,35 @@ def output_paths(cells_spice, cell, kind, supply):
 
 # OUTPUT DEVICES
 
+def subcircuit_ports(lines):
+    words = lines[0].split()[2:]
+    for line in lines[1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return {word.upper() for word in words if "=" not in word and not word.endswith(":")}
+
+
+def read_devices(netlist, lines):
+    devices = []
+    for line in lines:
+        line = line.strip()
+        match = DEVICE.match(line)
+        if not match:
+            # A device line that the pattern misses would drop fingers without a word.
+            if line.startswith(("X", "x")) and "sg13_lv_" in line:
+                raise PathError(f"{netlist}: cannot read the device line {line.split()[0]}")
+            continue
+        name, drain, gate, source, bulk, model, _ = match.groups()
+        devices.append({"name": name, "model": model, "drain": drain, "gate": gate,
+                        "source": source, "bulk": bulk})
+    return devices
+
+
+def channel_ends(device):
+    return (device["drain"], device["source"]), (device["source"], device["drain"])
+
+
 def role_names(cell, model, supply, gates):
     if model == "sg13_lv_nmos" and supply == "VSS" and len(gates) == 1:
         return {gates[0]: "mpd"}
@@ -118,47 +147,124 @@ def role_names(cell, model, supply, gates):
         return {gates[0]: "mpp"}
     if model == "sg13_lv_pmos" and supply == "VDD" and sorted(gates) == ["A", "H"]:
         return {"H": "mpp", "A": "mppa"}
+    if model == "sg13_lv_pmos" and supply == "VDD" and sorted(gates) == ["A", "B"]:
+        return {"A": "mppa", "B": "mppb"}
     raise PathError(f"{cell}: cannot tell the role of the {model} on {', '.join(sorted(gates))} "
                     f"between Y and {supply}")
 
 
-def output_devices(netlist, cell):
-    """Terminals of every output device on Y and on its supply, fingers joined, by role."""
-    y_piece = net_piece("Y")
-    supply_pieces = {supply: net_piece(supply) for supply in SUPPLIES}
-    groups = {}
-    for line in subcircuit(netlist, cell):
-        line = line.strip()
-        match = DEVICE.match(line)
-        if not match:
-            # A device line that the pattern misses would drop fingers without a word.
-            if line.startswith(("X", "x")) and "sg13_lv_" in line:
-                raise PathError(f"{netlist}: cannot read the device line {line.split()[0]}")
+def series_stack(cell, lines, devices, net, ports):
+    """Two-high stack from Y through net to its supply, net reached by nothing but the stack."""
+    if net in ports:
+        raise PathError(f"{cell}: a device channel joins Y to the port {net}")
+    for words in map(str.split, lines):
+        if len(words) >= 3 and words[0][0] in "Rr":
+            nets = {base_name(words[1]), base_name(words[2])}
+            if net in nets and len(nets) > 1:
+                raise PathError(f"{cell}: the resistor {words[0]} joins the stack net {net} "
+                                f"to {', '.join(sorted(nets - {net}))}")
+
+    upper, lower = [], []
+    for device in devices:
+        if net in (base_name(device["gate"]), base_name(device["bulk"])):
+            raise PathError(f"{cell}: {net}, below a device on Y, also reaches the gate or bulk of "
+                            f"{device['name']}, so it is no stack net")
+        ends = [(here, there) for here, there in channel_ends(device) if base_name(here) == net]
+        if not ends:
             continue
-        _, drain, gate, source, _, model, _ = match.groups()
-        for y_end, other in ((drain, source), (source, drain)):
-            supply = next((name for name, piece in supply_pieces.items() if piece.match(other)), None)
-            if not supply or not y_piece.match(y_end):
+        if len(ends) == 2:
+            raise PathError(f"{cell}: {device['name']} has both ends of its channel on {net}")
+        far = base_name(ends[0][1])
+        if far == "Y":
+            upper.append((device, ends[0][1]))
+        elif far in SUPPLIES:
+            lower.append((device, ends[0][1]))
+        elif far in ports:
+            raise PathError(f"{cell}: the stack net {net} reaches the port {far} through {device['name']}")
+        else:
+            raise PathError(f"{cell}: {device['name']} carries the stack net {net} on to {far}, "
+                            f"and a stack of more than two devices has no role")
+    if not lower:
+        raise PathError(f"{cell}: the stack from Y through {net} reaches no supply")
+
+    # only an NMOS pull-down
+    models = sorted({device["model"] for device, _ in upper + lower})
+    supplies = sorted({base_name(terminal) for _, terminal in lower})
+    if models != ["sg13_lv_nmos"] or supplies != ["VSS"]:
+        raise PathError(f"{cell}: the {' and '.join(models)} stack from Y through {net} to "
+                        f"{' and '.join(supplies)} has no role, since only an NMOS stack to VSS pulls Y down")
+
+    # one gate on each side
+    upper_gates = sorted({base_name(device["gate"]) for device, _ in upper})
+    lower_gates = sorted({base_name(device["gate"]) for device, _ in lower})
+    if len(upper_gates) != 1 or len(lower_gates) != 1 or upper_gates == lower_gates:
+        raise PathError(f"{cell}: the stack through {net} is on {', '.join(upper_gates)} at Y and on "
+                        f"{', '.join(lower_gates)} at VSS, but each side must be on one gate of its own")
+    return {"model": models[0], "gates": (upper_gates[0], lower_gates[0]), "supply": "VSS",
+            "y_nodes": {terminal for _, terminal in upper},
+            "supply_nodes": {terminal for _, terminal in lower}}
+
+
+def output_devices(netlist, cell):
+    """Terminals of every output device on Y and on its supply, fingers joined, by role.
+
+    A two-high NMOS stack from Y to VSS is one device, its Y terminals on the upper fingers and
+    its VSS terminals on the lower ones. The wiring of the stack net lies between the two devices
+    and is counted in neither path.
+    """
+    lines = subcircuit(netlist, cell)
+    ports = subcircuit_ports(lines)
+    devices = read_devices(netlist, lines)
+
+    # devices from Y straight to a supply
+    groups = {}
+    stack_nets = set()
+    for device in devices:
+        model, gate = device["model"], base_name(device["gate"])
+        for y_end, other in channel_ends(device):
+            if base_name(y_end) != "Y":
                 continue
-            key = (model, base_name(gate))
-            group = groups.setdefault(key, {"model": model, "gate": key[1], "supply": supply,
-                                            "y_nodes": set(), "supply_nodes": set()})
+            supply = base_name(other)
+            if supply == "Y":
+                raise PathError(f"{cell}: {device['name']} has both ends of its channel on Y")
+            if supply not in SUPPLIES:
+                stack_nets.add(supply)
+                continue
+            group = groups.setdefault((model, gate), {"model": model, "gates": (gate,), "supply": supply,
+                                                      "y_nodes": set(), "supply_nodes": set()})
             if group["supply"] != supply:
-                raise PathError(f"{cell}: the {model} on {key[1]} has fingers from Y to both VDD and VSS")
+                raise PathError(f"{cell}: the {model} on {gate} has fingers from Y to both VDD and VSS")
             group["y_nodes"].add(y_end)
             group["supply_nodes"].add(other)
-    if not groups:
+
+    # stacks, split stack nets joined
+    stacks = {}
+    for net in sorted(stack_nets):
+        stack = series_stack(cell, lines, devices, net, ports)
+        group = stacks.setdefault(stack["gates"], stack)
+        if group is not stack:
+            group["y_nodes"] |= stack["y_nodes"]
+            group["supply_nodes"] |= stack["supply_nodes"]
+    if not groups and not stacks:
         raise PathError(f"{cell}: no output device between Y and VDD or VSS in {netlist}")
 
     # roles
     kinds = {}
-    for group in groups.values():
-        kinds.setdefault((group["model"], group["supply"]), []).append(group["gate"])
-    devices = {}
+    for (model, gate), group in groups.items():
+        kinds.setdefault((model, group["supply"]), []).append(gate)
+    found = {}
     for (model, supply), gates in kinds.items():
         for gate, role in role_names(cell, model, supply, gates).items():
-            devices[role] = groups[(model, gate)]
-    return {role: devices[role] for role in ROLES if role in devices}
+            found[role] = groups[(model, gate)]
+    if len(stacks) > 1:
+        orders = " and ".join("/".join(gates) for gates in sorted(stacks))
+        raise PathError(f"{cell}: Y has stacks on {orders}, and the role of a second stack is unclear")
+    for gates, stack in stacks.items():
+        if "mpd" in found:
+            raise PathError(f"{cell}: Y is pulled down by the stack on {'/'.join(gates)} and by the NMOS "
+                            f"on {found['mpd']['gates'][0]} straight to VSS, so the role of either is unclear")
+        found["mpd"] = stack
+    return {role: found[role] for role in ROLES if role in found}
 
 
 def device_paths(netlist, cell):

@@ -39,17 +39,17 @@ def delay_case(tmp_path=None, **change):
 
 def test_delay_figures_of_the_committed_run():
     result = delay_case()
-    assert result["inv_speedup_pct"] == pytest.approx(13.84, abs=0.01)
-    assert result["inv_t90_ratio"] == pytest.approx(1.1873, abs=1e-4)
-    assert result["inv_cin_ratio"] == pytest.approx(1.0200, abs=1e-3)
-    assert result["sf_inv_4_td_ps"] == pytest.approx((494.975 + 676.982) / 2, abs=0.01)
-    assert result["sf_inv_4_cmos_energy_pj"] == pytest.approx(1.21779e-12 * VDD * 1e12, rel=1e-4)
+    assert result["inv_speedup_pct"] == pytest.approx(34.91, abs=0.01)
+    assert result["inv_t90_ratio"] == pytest.approx(0.5375, abs=1e-4)
+    assert result["inv_cin_ratio"] == pytest.approx(0.8813, abs=1e-3)
+    assert result["sf_inv_4_td_ps"] == pytest.approx((379.0738 + 465.7733) / 2, abs=0.01)
+    assert result["sf_inv_4_cmos_energy_pj"] == pytest.approx(1.21798e-12 * VDD * 1e12, rel=1e-4)
 
 
 def test_rise_and_fall_are_not_interchanged():
     result = delay_case()
-    assert result["sf_inv_4_cmos_trise_ps"] == pytest.approx(740.54, abs=0.01)
-    assert result["sf_inv_4_cmos_tfall_ps"] == pytest.approx(619.66, abs=0.01)
+    assert result["sf_inv_4_cmos_trise_ps"] == pytest.approx(747.26, abs=0.01)
+    assert result["sf_inv_4_cmos_tfall_ps"] == pytest.approx(550.65, abs=0.01)
 
 
 def test_slower_ncmos_cell_gives_a_negative_speedup(tmp_path):
@@ -61,7 +61,7 @@ def test_slower_ncmos_cell_gives_a_negative_speedup(tmp_path):
 def test_energy_delay_ratio_follows_energy(tmp_path):
     base = delay_case()
     more = delay_case(tmp_path, replace={"qdd_inv": "-2.4e-12"})
-    assert more["inv_edp_ratio"] == pytest.approx(base["inv_edp_ratio"] * 2.4e-12 / 1.241566e-12, rel=1e-3)
+    assert more["inv_edp_ratio"] == pytest.approx(base["inv_edp_ratio"] * 2.4e-12 / 1.26749e-12, rel=1e-3)
     assert more["inv_edp_ratio"] > 1 > base["inv_edp_ratio"]
 
 
@@ -93,15 +93,114 @@ def test_value_printed_twice_differently_fails(tmp_path):
         figures.read_log(path)
 
 
+# NAND2 DELAY
+
+def test_nand2_figures_of_the_committed_run():
+    result = delay_case()
+    assert result["sf_nand2_4_a_td_ps"] == pytest.approx((400.4132 + 633.7962) / 2, abs=0.01)
+    assert result["sf_nand2_4_cmos_b_tfall_ps"] == pytest.approx(702.7972, abs=0.01)
+    assert result["sf_nand2_4_b_cin_ff"] == pytest.approx((1.72806 + 1.68178) / 2 / VDD * 10, rel=1e-5)
+    assert result["sf_nand2_4_cmos_a_energy_pj"] == pytest.approx(1.22218 * VDD, rel=1e-5)
+    speedup = {pin: 100 * (1 - (rise + fall) / (twin_rise + twin_fall)) for pin, rise, fall, twin_rise, twin_fall in
+               (("a", 400.4132, 633.7962, 964.7251, 694.7737), ("b", 409.2862, 643.7629, 972.0093, 702.7972))}
+    assert result["nand2_a_speedup_pct"] == pytest.approx(speedup["a"], abs=1e-3)
+    assert result["nand2_b_speedup_pct"] == pytest.approx(speedup["b"], abs=1e-3)
+    assert result["nand2_speedup_pct"] == pytest.approx(speedup["b"], abs=1e-3)
+    assert result["nand2_t90_ratio"] == pytest.approx(950.0828 / 2220.676, rel=1e-5)
+    assert result["nand2_cin_ratio"] == pytest.approx((1.72806 + 1.68178) / (1.79960 + 1.76456), rel=1e-5)
+    assert result["nand2_speedup_worse_b"] == result["nand2_t90_worse_b"] == result["nand2_cin_worse_b"] == 1
+
+
+def delays(tmp_path, measures, twin, nand_a, nand_b):
+    words = {("nandcmos", "a"): twin, ("nandcmos", "b"): twin, ("nand", "a"): nand_a, ("nand", "b"): nand_b}
+    return delay_case(tmp_path, replace={f"{measure}_{key}_{pin}": word
+                                         for (key, pin), word in words.items() for measure in measures})
+
+
+@pytest.mark.parametrize("nand_a, nand_b, worse_b", [("8e-10", "6e-10", 0), ("6e-10", "8e-10", 1)])
+def test_nand2_speedup_takes_the_slower_input(tmp_path, nand_a, nand_b, worse_b):
+    result = delays(tmp_path, ("trise", "tfall"), "1e-9", nand_a, nand_b)
+    assert result["nand2_a_speedup_pct"] == pytest.approx(100 - float(nand_a) * 1e11)
+    assert result["nand2_b_speedup_pct"] == pytest.approx(100 - float(nand_b) * 1e11)
+    assert result["nand2_speedup_pct"] == pytest.approx(20.0)
+    assert result["nand2_speedup_worse_b"] == worse_b
+
+
+@pytest.mark.parametrize("nand_a, nand_b, worse_b", [("1.5e-9", "1e-9", 0), ("1e-9", "1.5e-9", 1)])
+def test_nand2_t90_ratio_takes_the_larger_input(tmp_path, nand_a, nand_b, worse_b):
+    result = delays(tmp_path, ("t90",), "2e-9", nand_a, nand_b)
+    assert result["nand2_a_t90_ratio"] == pytest.approx(float(nand_a) / 2e-9)
+    assert result["nand2_b_t90_ratio"] == pytest.approx(float(nand_b) / 2e-9)
+    assert result["nand2_t90_ratio"] == pytest.approx(0.75)
+    assert result["nand2_t90_worse_b"] == worse_b
+
+
+@pytest.mark.parametrize("nand_a, nand_b, worse_b", [("-2.4e-12", "-1.2e-12", 0), ("-1.2e-12", "-2.4e-12", 1)])
+def test_nand2_edp_ratio_takes_the_larger_input(tmp_path, nand_a, nand_b, worse_b):
+    replace = {"trise_nand_a": "1e-9", "tfall_nand_a": "1e-9", "trise_nand_b": "1e-9", "tfall_nand_b": "1e-9",
+               "qdd_nand_a": nand_a, "qdd_nand_b": nand_b}
+    for pin in ("a", "b"):
+        replace |= {f"trise_nandcmos_{pin}": "1e-9", f"tfall_nandcmos_{pin}": "1e-9", f"qdd_nandcmos_{pin}": "-2e-12"}
+    result = delay_case(tmp_path, replace=replace)
+    assert result["nand2_a_edp_ratio"] == pytest.approx(-float(nand_a) / 2e-12)
+    assert result["nand2_b_edp_ratio"] == pytest.approx(-float(nand_b) / 2e-12)
+    assert result["nand2_edp_ratio"] == pytest.approx(1.2)
+    assert result["nand2_edp_worse_b"] == worse_b
+
+
+# The twin takes 1e-14 C on each edge, so the NCMOS charge in units of 1e-14 C is the ratio. The
+# first two cases catch a pick of the larger ratio, the last two a pick of the smaller.
+@pytest.mark.parametrize("ratio_a, ratio_b, worse_b", [
+    (0.90, 1.05, 0),
+    (1.05, 0.90, 1),
+    (0.97, 1.08, 1),
+    (1.08, 0.97, 0),
+])
+def test_nand2_cin_ratio_takes_the_input_further_from_one(tmp_path, ratio_a, ratio_b, worse_b):
+    replace = {}
+    for pin, ratio in (("a", ratio_a), ("b", ratio_b)):
+        replace |= {f"q{pin}_rise_nandcmos_{pin}": "1e-14", f"q{pin}_fall_nandcmos_{pin}": "-1e-14",
+                    f"q{pin}_rise_nand_{pin}": f"{ratio}e-14", f"q{pin}_fall_nand_{pin}": f"-{ratio}e-14"}
+    result = delay_case(tmp_path, replace=replace)
+    assert result["nand2_a_cin_ratio"] == pytest.approx(ratio_a)
+    assert result["nand2_b_cin_ratio"] == pytest.approx(ratio_b)
+    assert result["nand2_cin_ratio"] == pytest.approx(ratio_b if worse_b else ratio_a)
+    assert result["nand2_cin_worse_b"] == worse_b
+
+
+@pytest.mark.parametrize("badness", [lambda value: -value, lambda value: value, lambda value: abs(value - 1)])
+def test_worse_input_pick_keeps_a_on_a_tie(badness):
+    assert figures.worse({"a": 1.02, "b": 1.02}, badness) == ("a", 1.02)
+
+
+@pytest.mark.parametrize("name", ["tfall_nand_a", "trise_nand_b", "t90_nandcmos_b", "rcvf_nandcmos_a",
+                                  "qa_rise_nand_a", "qb_fall_nandcmos_b", "qdd_nand_b", "slewr_nandcmos_b"])
+def test_missing_nand2_measure_of_either_input_fails(tmp_path, name):
+    with pytest.raises(FigureError, match=name):
+        delay_case(tmp_path, drop=name)
+
+
+@pytest.mark.parametrize("word", ["failed", "nan", "inf", "-inf", "-", "4.1e-10s"])
+@pytest.mark.parametrize("name", ["trise_nand_b", "t90_nandcmos_a", "qb_rise_nand_b"])
+def test_garbled_nand2_measure_fails(tmp_path, name, word):
+    with pytest.raises(FigureError, match=name):
+        delay_case(tmp_path, replace={name: word})
+
+
+def test_nand2_input_without_charge_fails(tmp_path):
+    with pytest.raises(FigureError, match="input charge of sf_nand2_4 on B"):
+        delay_case(tmp_path, replace={"qb_rise_nand_b": "-1.68178e-14"})
+
+
 # LONG NET
 
 def test_long_net_figures_of_the_committed_run():
     result = delay_case()
-    assert result["sf_inv_4_long_td_ps"] == pytest.approx((419.8486 + 345.6979) / 2, abs=0.01)
-    assert result["sf_inv_4_cmos_long_td_ps"] == pytest.approx((365.2308 + 320.6250) / 2, abs=0.01)
-    assert result["sf_inv_4_long_t90_ps"] == pytest.approx(1164.957, abs=0.01)
-    assert result["inv_long_speedup_pct"] == pytest.approx(-11.62, abs=0.01)
-    assert result["inv_long_t90_ratio"] == pytest.approx(1164.957 / 874.3985, rel=1e-5)
+    assert result["sf_inv_4_long_td_ps"] == pytest.approx((291.9059 + 280.9178) / 2, abs=0.01)
+    assert result["sf_inv_4_cmos_long_td_ps"] == pytest.approx((366.2400 + 290.0639) / 2, abs=0.01)
+    assert result["sf_inv_4_long_t90_ps"] == pytest.approx(641.6768, abs=0.01)
+    assert result["inv_long_speedup_pct"] == pytest.approx(12.72, abs=0.01)
+    assert result["inv_long_t90_ratio"] == pytest.approx(641.6768 / 871.2546, rel=1e-5)
 
 
 def test_long_net_leaves_the_lumped_figures_alone(tmp_path):
@@ -147,10 +246,12 @@ def test_long_net_delay_that_is_not_positive_fails(tmp_path, word):
 
 # LEAKAGE
 
-def leakage(inv, cmos, stock=(1e-10, 2e-10)):
+def leakage(inv, cmos, stock=(1e-10, 2e-10), nand=(1e-10, 2e-10, 3e-10, 4e-10), nandcmos=(1e-10, 1e-10, 1e-10, 2e-10)):
     values = {}
     for key, pair in (("inv", inv), ("cmos", cmos), ("stock", stock)):
         values[f"idd_{key}_a0"], values[f"idd_{key}_a1"] = pair
+    for key, currents in (("nand", nand), ("nandcmos", nandcmos)):
+        values |= {f"idd_{key}_{state}": current for state, current in zip(figures.NAND2_STATES, currents)}
     return figures.leakage(values)
 
 
@@ -165,8 +266,11 @@ def test_leakage_ratio_takes_each_worst_state(inv, cmos):
 
 def test_leakage_of_the_committed_run():
     result = figures.leakage(figures.read_log(CASES / "leakage_tt.log"))
-    assert result["inv_4_ratio"] == pytest.approx(5.45167 / 1.8011, rel=1e-4)
-    assert result["sf_inv_4_a0_na"] == pytest.approx(0.121597, rel=1e-4)
+    assert result["inv_4_ratio"] == pytest.approx(5.5369 / 1.70816, rel=1e-4)
+    assert result["sf_inv_4_a0_na"] == pytest.approx(0.420887, rel=1e-4)
+    assert result["sf_nand2_4_a0b1_na"] == pytest.approx(0.465055, rel=1e-4)
+    assert result["sf_nand2_4_worst_na"] == pytest.approx(0.583844, rel=1e-4)
+    assert result["nand2_4_ratio"] == pytest.approx(5.83844 / 2.31134, rel=1e-4)
 
 
 def test_current_back_into_the_source_fails():
@@ -179,10 +283,31 @@ def test_twin_without_current_fails():
         leakage((1e-10, 1e-10), (0.0, 0.0))
 
 
-def test_missing_state_fails(tmp_path):
-    path = log_with(tmp_path, "leakage_tt.log", drop="idd_cmos_a1")
-    with pytest.raises(FigureError, match="idd_cmos_a1"):
+@pytest.mark.parametrize("name", ["idd_cmos_a1", "idd_nand_a1b0", "idd_nandcmos_a0b0"])
+def test_missing_state_fails(tmp_path, name):
+    path = log_with(tmp_path, "leakage_tt.log", drop=name)
+    with pytest.raises(FigureError, match=name):
         figures.leakage(figures.read_log(path))
+
+
+@pytest.mark.parametrize("nand, worst", [
+    ((6e-10, 1e-10, 2e-10, 3e-10), 0.6),
+    ((1e-10, 2e-10, 3e-10, 6e-10), 0.6),
+    ((1e-10, 6e-10, 2e-10, 3e-10), 0.6),
+])
+@pytest.mark.parametrize("nandcmos", [(3e-10, 1e-10, 1e-10, 2e-10), (1e-10, 2e-10, 1e-10, 3e-10)])
+def test_nand2_leakage_ratio_takes_each_worst_state(nand, worst, nandcmos):
+    result = leakage((1e-10, 1e-10), (1e-10, 1e-10), nand=nand, nandcmos=nandcmos)
+    assert result["sf_nand2_4_worst_na"] == pytest.approx(worst)
+    assert result["sf_nand2_4_cmos_worst_na"] == pytest.approx(0.3)
+    assert result["nand2_4_ratio"] == pytest.approx(2.0)
+    assert result["sf_nand2_4_a1b0_na"] == pytest.approx(nand[2] * 1e9)
+
+
+@pytest.mark.parametrize("key", ["nand", "nandcmos"])
+def test_nand2_current_back_into_the_source_fails(key):
+    with pytest.raises(FigureError, match="a0b1 returns"):
+        leakage((1e-10, 1e-10), (1e-10, 1e-10), **{key: (1e-10, -1e-12, 1e-10, 1e-10)})
 
 
 # RING AND LEVELS
@@ -206,14 +331,42 @@ def test_ring_that_stopped_fails(tmp_path):
 
 def test_levels_are_fractions_of_the_corner_supply():
     result = figures.levels(figures.read_log(CASES / "levels_tt.log"), VDD)
-    assert result["inv_4_high_frac"] == pytest.approx(1.1927 / VDD, abs=1e-4)
-    assert result["inv_4_low_frac"] == pytest.approx(0.0030673 / VDD, rel=1e-3)
+    assert result["inv_4_high_frac"] == pytest.approx(1.1975 / VDD, abs=1e-4)
+    assert result["inv_4_low_frac"] == pytest.approx(0.0018228 / VDD, rel=1e-3)
     assert figures.levels(figures.read_log(CASES / "levels_tt.log"), 1.08)["inv_4_high_frac"] > 1.1
 
 
-def test_missing_level_fails(tmp_path):
-    path = log_with(tmp_path, "levels_tt.log", drop="low_inv")
-    with pytest.raises(FigureError, match="low_inv"):
+@pytest.mark.parametrize("name", ["low_inv", "high_nand_a0b1", "high_nandcmos_a1b0", "low_nand_a1b1"])
+def test_missing_level_fails(tmp_path, name):
+    path = log_with(tmp_path, "levels_tt.log", drop=name)
+    with pytest.raises(FigureError, match=name):
+        figures.levels(figures.read_log(path), VDD)
+
+
+def test_nand2_levels_of_the_committed_run():
+    result = figures.levels(figures.read_log(CASES / "levels_tt.log"), VDD)
+    assert result["nand2_4_cmos_high_frac"] == pytest.approx(1.19418 / VDD, rel=1e-5)
+    assert result["nand2_4_cmos_a0b0_frac"] == pytest.approx(1.1971 / VDD, rel=1e-5)
+    assert result["nand2_4_low_frac"] == pytest.approx(0.00284221 / VDD, rel=1e-5)
+    assert result["nand2_4_a1b1_frac"] == result["nand2_4_low_frac"]
+
+
+@pytest.mark.parametrize("key, name", [("nand", "nand2_4"), ("nandcmos", "nand2_4_cmos")])
+@pytest.mark.parametrize("levels", [(1.10, 1.15, 1.18), (1.18, 1.10, 1.15), (1.15, 1.18, 1.10)])
+def test_nand2_high_level_is_the_lowest_of_three_states(tmp_path, key, name, levels):
+    states = ("a0b0", "a0b1", "a1b0")
+    path = log_with(tmp_path, "levels_tt.log",
+                    replace={f"high_{key}_{state}": level for state, level in zip(states, levels)})
+    result = figures.levels(figures.read_log(path), VDD)
+    assert result[f"{name}_high_frac"] == pytest.approx(1.10 / VDD)
+    for state, level in zip(states, levels):
+        assert result[f"{name}_{state}_frac"] == pytest.approx(level / VDD)
+
+
+@pytest.mark.parametrize("word", ["failed", "nan", "-"])
+def test_garbled_nand2_level_fails(tmp_path, word):
+    path = log_with(tmp_path, "levels_tt.log", replace={"high_nandcmos_a0b1": word})
+    with pytest.raises(FigureError, match="high_nandcmos_a0b1"):
         figures.levels(figures.read_log(path), VDD)
 
 
@@ -223,8 +376,10 @@ def test_command_prints_the_figures(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert figures.main(["delay", "--log", str(CASES / "delay_tt_1p.log")]) == 0
     out = capsys.readouterr().out
-    assert "inv_speedup_pct = 13.8" in out
+    assert "inv_speedup_pct = 34.9" in out
     assert "inv_edp_ratio = " in out
+    assert "nand2_speedup_pct = 37.12" in out
+    assert "nand2_speedup_worse_b = 1\n" in out
 
 
 @pytest.mark.parametrize("vdd", [None, "", "1.2V", "0"])

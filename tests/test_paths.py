@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -38,9 +39,66 @@ Cw0 Y__n0 VSS 1e-15
 """
 DEFAULTS = {"y_common": 1.0, "y_mpd": 4.0, "y_mpp": 1.0, "y_mpu": 0.5, "vss_mpd": 6.0, "vdd_mpp": 4.0, "vdd_mpu": 2.5}
 
+# NAND2 twin, PMOS on A and on B, and the pull-down stack through YN
+TWIN = """* demo, extracted by Magic
+.subckt demo A B Y VDD VSS
+X0 Y__t0 A__t0 VDD__t0 VDD__b sg13_lv_pmos w=3.44u l=0.13u
+X1 VDD__t1 B__t0 Y__t1 VDD__b sg13_lv_pmos w=3.44u l=0.13u
+X2 Y__t2 A__t0 YN__t0 VSS__b sg13_lv_nmos w=3.92u l=0.13u
+X3 YN__t1 B__t0 VSS__t3 VSS__b sg13_lv_nmos w=3.92u l=0.13u
+Rw0 Y Y__n0 {y_common}
+Rw1 Y__n0 Y__t0 {y_mppa}
+Rw2 Y__n0 Y__t1 {y_mppb}
+Rw3 Y__n0 Y__t2 {y_mpd}
+Rw4 VDD VDD__t0 {vdd_mppa}
+Rw5 VDD VDD__t1 {vdd_mppb}
+Rw6 VSS VSS__t3 {vss_mpd}
+Rw7 A A__t0 3
+Rw8 B B__t0 3
+Rw9 YN__t0 YN__t1 0.4
+Cw0 Y__n0 VSS 1e-15
+Cw1 YN__t0 VSS 1e-16
+.ends demo
+"""
+TWIN_DEFAULTS = {"y_common": 1.0, "y_mppa": 2.0, "y_mppb": 3.0, "y_mpd": 1.5,
+                 "vdd_mppa": 4.0, "vdd_mppb": 5.0, "vss_mpd": 6.0}
 
-def write(tmp_path, replace=(), **values):
-    text = NETLIST.format(**{**DEFAULTS, **values})
+# NAND2 with MPP on H and MPU on G, its pre-driver pulling G down through a stack of its own
+NCMOS = """* demo, extracted by Magic
+.subckt demo A B Y VDD VSS
+X0 Y__t0 h__t0 VDD__t0 VDD__b sg13_lv_pmos w=4u l=0.13u
+X1 VDD__t1 g__t0 Y__t1 VSS__b sg13_lv_nmos w=4u l=0.13u
+X2 Y__t2 A__t0 a_12_34# VSS__b sg13_lv_nmos w=4.4u l=0.13u
+X3 a_12_34# B__t0 VSS__t3 VSS__b sg13_lv_nmos w=4.4u l=0.13u
+X4 g__t1 A__t1 VDD__t4 VDD__b sg13_lv_pmos w=1.4u l=0.13u
+X5 VDD__t4 B__t1 g__t1 VDD__b sg13_lv_pmos w=1.4u l=0.13u
+X6 g__t1 A__t1 a_56_78# VSS__b sg13_lv_nmos w=1u l=0.13u
+X7 a_56_78# B__t1 VSS__t7 VSS__b sg13_lv_nmos w=1u l=0.13u
+X8 h__t1 g__t0 VDD__t8 VDD__b sg13_lv_pmos w=1u l=0.13u
+X9 VSS__t7 g__t0 h__t1 VSS__b sg13_lv_nmos w=1u l=0.13u
+Rw0 Y Y__n0 1.0
+Rw1 Y__n0 Y__t0 1.0
+Rw2 Y__n0 Y__t1 0.5
+Rw3 Y__n0 Y__t2 2.0
+Rw4 VDD VDD__t0 4.0
+Rw5 VDD VDD__t1 2.5
+Rw6 VSS VSS__t3 6.0
+Rw7 VSS VSS__t7 0.2
+Rw8 VDD VDD__t4 7
+Rw9 VDD VDD__t8 7
+Rw10 A A__t0 3
+Rw11 A A__t1 3
+Rw12 B B__t0 3
+Rw13 B B__t1 3
+Rw14 g__t0 g__t1 2
+Rw15 h__t0 h__t1 2
+Cw0 Y__n0 VSS 1e-15
+.ends demo
+"""
+
+
+def write(tmp_path, replace=(), netlist=NETLIST, defaults=DEFAULTS, **values):
+    text = netlist.format(**{**defaults, **values})
     for old, new in replace:
         assert old in text
         text = text.replace(old, new)
@@ -49,8 +107,22 @@ def write(tmp_path, replace=(), **values):
     return path
 
 
-def solved(tmp_path, replace=(), **values):
-    return paths.device_paths(write(tmp_path, replace, **values), "demo")
+def solved(tmp_path, replace=(), netlist=NETLIST, defaults=DEFAULTS, **values):
+    return paths.device_paths(write(tmp_path, replace, netlist, defaults, **values), "demo")
+
+
+def twin(tmp_path, replace=(), **values):
+    return solved(tmp_path, replace, TWIN, TWIN_DEFAULTS, **values)
+
+
+def twin_devices(tmp_path, replace=(), **values):
+    return paths.output_devices(write(tmp_path, replace, TWIN, TWIN_DEFAULTS, **values), "demo")
+
+
+def added(devices, wires):
+    """Replacements that put device lines ahead of the wires and resistors ahead of the capacitors."""
+    return [("Rw0 ", "".join(line + "\n" for line in devices) + "Rw0 "),
+            ("Cw0 ", "".join(line + "\n" for line in wires) + "Cw0 ")]
 
 
 # PATHS
@@ -75,6 +147,75 @@ def test_split_topology_names_both_pmos(tmp_path):
     assert found["mppa"]["supply"] == pytest.approx(9.0)
 
 
+# STACKS
+
+def test_twin_nand_stack_and_both_pmos(tmp_path):
+    found = twin(tmp_path)
+    assert list(found) == ["mppa", "mppb", "mpd"]
+    expected = {"mppa": ("VDD", 3.0, 4.0), "mppb": ("VDD", 4.0, 5.0), "mpd": ("VSS", 2.5, 6.0)}
+    for role, (supply, y, rail) in expected.items():
+        assert found[role]["supply_net"] == supply
+        assert found[role]["y"] == pytest.approx(y)
+        assert found[role]["supply"] == pytest.approx(rail)
+
+    devices = twin_devices(tmp_path)
+    assert devices["mpd"]["gates"] == ("A", "B")
+    assert devices["mpd"]["y_nodes"] == {"Y__t2"} and devices["mpd"]["supply_nodes"] == {"VSS__t3"}
+    assert paths.output_paths(write(tmp_path, (), TWIN, TWIN_DEFAULTS), "demo",
+                              "sg13_lv_nmos", "VSS") == pytest.approx(8.5)
+    assert "demo_mppb_supply_ohm" in paths.figures("demo", found)
+
+
+@pytest.mark.parametrize("upper, lower", [
+    ("YN", "YN"), ("yn__t0", "yn__t1"), ("a_12_34#", "a_12_34#"), ("a_12_34#__t0", "a_12_34#__t1"),
+], ids=["whole", "lower_case_pieces", "anonymous", "anonymous_pieces"])
+def test_stack_net_names(tmp_path, upper, lower):
+    devices = twin_devices(tmp_path, replace=[("YN__t0", upper), ("YN__t1", lower)])
+    assert devices["mpd"]["y_nodes"] == {"Y__t2"} and devices["mpd"]["supply_nodes"] == {"VSS__t3"}
+
+
+def test_ncmos_nand_leaves_the_pre_driver_out(tmp_path):
+    path = write(tmp_path, netlist=NCMOS)
+    devices = paths.output_devices(path, "demo")
+    assert list(devices) == ["mpu", "mpp", "mpd"]
+    assert devices["mpd"]["gates"] == ("A", "B")
+    assert devices["mpd"]["y_nodes"] == {"Y__t2"} and devices["mpd"]["supply_nodes"] == {"VSS__t3"}
+    assert devices["mpu"]["supply_nodes"] == {"VDD__t1"}
+
+    found = paths.device_paths(path, "demo")
+    expected = {"mpu": ("VDD", 1.5, 2.5), "mpp": ("VDD", 2.0, 4.0), "mpd": ("VSS", 3.0, 6.0)}
+    for role, (supply, y, rail) in expected.items():
+        assert found[role]["supply_net"] == supply
+        assert found[role]["y"] == pytest.approx(y)
+        assert found[role]["supply"] == pytest.approx(rail)
+
+
+@pytest.mark.parametrize("upper, lower", [("YN__t2", "YN__t3"), ("a_7_8#", "a_7_8#__t1")],
+                         ids=["one_stack_net", "two_stack_nets"])
+def test_stack_in_fingers(tmp_path, upper, lower):
+    replace = added([f"X4 {upper} A__t0 Y__t4 VSS__b sg13_lv_nmos w=3.92u l=0.13u",
+                     f"X5 VSS__t5 B__t0 {lower} VSS__b sg13_lv_nmos w=3.92u l=0.13u"],
+                    ["Rw10 Y__n0 Y__t4 3.0", "Rw11 VSS VSS__t5 6.0"])
+    devices = twin_devices(tmp_path, replace, y_mpd=3.0)
+    assert devices["mpd"]["y_nodes"] == {"Y__t2", "Y__t4"}
+    assert devices["mpd"]["supply_nodes"] == {"VSS__t3", "VSS__t5"}
+
+    found = twin(tmp_path, replace, y_mpd=3.0)
+    assert list(found) == ["mppa", "mppb", "mpd"]
+    assert found["mpd"]["y"] == pytest.approx(2.5)
+    assert found["mpd"]["supply"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("values, role", [
+    ({"y_mpd": 3.0, "y_mppb": 2.0, "vss_mpd": 8.0, "vdd_mppb": 5.0}, "mpd"),
+    ({"y_mpd": 1.5, "y_mppb": 3.0, "vss_mpd": 6.0, "vdd_mppb": 8.0}, "mppb"),
+], ids=["mpd_worse", "mppb_worse"])
+def test_worst_device_of_the_twin_nand(tmp_path, values, role):
+    worst = paths.worst_paths(twin(tmp_path, **values))
+    assert worst["y"][0] == role and worst["y"][1] == pytest.approx(4.0)
+    assert worst["supply"][0] == role and worst["supply"][1] == pytest.approx(8.0)
+
+
 # LIMITS
 
 @pytest.mark.parametrize("ohms, passes", [(5.01, False), (4.99, True)])
@@ -92,6 +233,30 @@ def test_y_limit(tmp_path, ohms, passes):
 @pytest.mark.parametrize("ohms, passes", [(10.01, False), (9.99, True)])
 def test_supply_limit(tmp_path, ohms, passes):
     found = solved(tmp_path, vss_mpd=2 * ohms)
+    if passes:
+        role, worst = paths.check_paths(found)["supply"]
+        assert role == "mpd" and worst == pytest.approx(ohms)
+    else:
+        with pytest.raises(PathMiss, match="VSS path of mpd"):
+            paths.check_paths(found)
+        paths.check_paths(found, ["y"])
+
+
+@pytest.mark.parametrize("ohms, passes", [(5.01, False), (4.99, True)])
+def test_y_limit_of_a_stack(tmp_path, ohms, passes):
+    found = twin(tmp_path, y_mpd=ohms - 1.0)
+    if passes:
+        role, worst = paths.check_paths(found)["y"]
+        assert role == "mpd" and worst == pytest.approx(ohms)
+    else:
+        with pytest.raises(PathMiss, match="Y path of mpd"):
+            paths.check_paths(found)
+        paths.check_paths(found, ["supply"])
+
+
+@pytest.mark.parametrize("ohms, passes", [(10.01, False), (9.99, True)])
+def test_supply_limit_of_a_stack(tmp_path, ohms, passes):
+    found = twin(tmp_path, vss_mpd=ohms)
     if passes:
         role, worst = paths.check_paths(found)["supply"]
         assert role == "mpd" and worst == pytest.approx(ohms)
@@ -138,6 +303,64 @@ def test_port_reaching_no_terminal_of_a_device_fails(tmp_path, replace, net):
 def test_ambiguous_roles_fail(tmp_path, replace):
     with pytest.raises(PathError, match="role|both"):
         solved(tmp_path, replace)
+
+
+STRAIGHT_WIRES = ["Rw10 Y__n0 Y__t4 2", "Rw11 VSS VSS__t4 2"]
+UNCLEAR = [
+    pytest.param(added(["X4 Y__t4 A__t0 VSS__t4 VSS__b sg13_lv_nmos w=1u l=0.13u"], STRAIGHT_WIRES),
+                 "stack on A/B and by the NMOS on A straight to VSS", id="finger_straight_to_vss"),
+    pytest.param(added(["X4 Y__t4 C__t0 VSS__t4 VSS__b sg13_lv_nmos w=1u l=0.13u"], STRAIGHT_WIRES),
+                 "stack on A/B and by the NMOS on C straight to VSS", id="pull_down_beside_the_stack"),
+    pytest.param(added(["X4 YN__t2 A__t0 VSS__t4 VSS__b sg13_lv_nmos w=1u l=0.13u"], ["Rw10 VSS VSS__t4 2"]),
+                 "on A at Y and on A, B at VSS", id="stack_net_straight_to_vss_on_a"),
+    pytest.param([("X3 YN__t1 B__t0", "X3 YN__t1 A__t0")], "on A at Y and on A at VSS",
+                 id="one_gate_on_both_sides"),
+    pytest.param([("X3 YN__t1 B__t0 VSS__t3", "X3 YN__t1 B__t0 a_9_9#")]
+                 + added(["X4 a_9_9# C__t0 VSS__t3 VSS__b sg13_lv_nmos w=3.92u l=0.13u"], []),
+                 "X3 carries the stack net YN on to A_9_9#, and a stack of more than two devices",
+                 id="third_device"),
+    pytest.param([("X3 YN__t1 B__t0 VSS__t3", "X3 YN__t1 B__t0 VDD__t3"), ("Rw6 VSS VSS__t3", "Rw6 VDD VDD__t3")],
+                 "sg13_lv_nmos stack from Y through YN to VDD has no role", id="stack_to_vdd"),
+    pytest.param([("X0 Y__t0 A__t0 VDD__t0", "X0 Y__t0 A__t0 a_1_1#"),
+                  ("X1 VDD__t1 B__t0 Y__t1", "X1 VDD__t1 B__t0 a_1_1#")],
+                 "sg13_lv_pmos stack from Y through A_1_1# to VDD has no role", id="pmos_stack"),
+    pytest.param([("X3 YN__t1 B__t0 VSS__t3", "X3 YN__t1 B__t0 A__t0")],
+                 "stack net YN reaches the port A through X3", id="stack_net_reaches_a_port"),
+    pytest.param([("YN__t0", "B__t9"), ("YN__t1", "B__t9")], "joins Y to the port B", id="stack_net_is_a_port"),
+    pytest.param(added([], ["Rw10 YN__t1 VSS 0.1"]), "resistor Rw10 joins the stack net YN to VSS",
+                 id="resistor_off_the_stack_net"),
+    pytest.param([("X3 YN__t1 B__t0 VSS__t3 VSS__b sg13_lv_nmos w=3.92u l=0.13u\n", "")],
+                 "through YN reaches no supply", id="no_lower_device"),
+    pytest.param([("X3 YN__t1 B__t0 VSS__t3 VSS__b", "X3 YN__t1 B__t0 VSS__t3 YN__t1")],
+                 "gate or bulk of X3", id="stack_net_on_a_bulk"),
+    pytest.param(added(["X4 Y__t4 B__t0 a_7_8# VSS__b sg13_lv_nmos w=3.92u l=0.13u",
+                        "X5 a_7_8# A__t0 VSS__t5 VSS__b sg13_lv_nmos w=3.92u l=0.13u"],
+                       ["Rw10 Y__n0 Y__t4 3", "Rw11 VSS VSS__t5 6"]),
+                 "stacks on A/B and B/A", id="stacks_in_both_orders"),
+    pytest.param(added(["X4 Y__t0 A__t0 Y__t1 VSS__b sg13_lv_nmos w=1u l=0.13u"], []),
+                 "X4 has both ends of its channel on Y", id="channel_across_y"),
+]
+
+
+@pytest.mark.parametrize("replace, message", UNCLEAR)
+def test_unclear_stacks_fail(tmp_path, replace, message):
+    with pytest.raises(PathError, match=re.escape(message)):
+        twin(tmp_path, replace)
+
+
+def test_stack_net_driving_a_gate_fails(tmp_path):
+    replace = added(["X4 VDD__t4 YN__t0 VSS__t4 VSS__b sg13_lv_nmos w=1u l=0.13u"], ["Rw10 VSS VSS__t4 2"])
+    with pytest.raises(PathError, match="YN, below a device on Y, also reaches the gate or bulk of X4"):
+        twin(tmp_path, replace)
+
+    # the pre-driver's own stack net driving a gate leaves the output devices alone
+    path = write(tmp_path, [("X9 VSS__t7 g__t0 h__t1", "X9 VSS__t7 a_56_78# h__t1")], NCMOS)
+    assert list(paths.output_devices(path, "demo")) == ["mpu", "mpp", "mpd"]
+
+
+def test_unread_stack_device_fails(tmp_path):
+    with pytest.raises(PathError, match="cannot read the device line X3"):
+        twin(tmp_path, replace=[("X3 YN__t1 B__t0 VSS__t3 VSS__b", "X3 YN__t1 B__t0 VSS__t3")])
 
 
 def test_garbled_resistor_fails(tmp_path):

@@ -108,6 +108,30 @@ def test_gain_over_control_is_the_worst_run(slow_where):
     assert where == slow_where and gain < 0
 
 
+@pytest.mark.parametrize("slow", ["a", "b"])
+def test_gain_over_control_takes_the_worse_input_in_either_order(slow):
+    names = ("nand_a_td_ps", "nand_b_td_ps")
+    point, control = figures(), figures()
+    for where in point:
+        if where.startswith("delay/"):
+            point[where].update({"nand_a_td_ps": 90.0, "nand_b_td_ps": 90.0})
+            control[where].update({"nand_a_td_ps": 100.0, "nand_b_td_ps": 100.0})
+    control["delay/ss_cload_1p"][f"nand_{slow}_td_ps"] = 92.0
+    where, gain = picker.gain_over_control(point, control, CORNERS, LOADS, names)
+    assert where == f"delay/ss_cload_1p nand_{slow}_td_ps"
+    assert gain == pytest.approx(100 * 2 / 92)
+
+
+def test_gain_over_control_without_one_input_fails():
+    names = ("nand_a_td_ps", "nand_b_td_ps")
+    point = figures()
+    for where in point:
+        if where.startswith("delay/"):
+            point[where]["nand_a_td_ps"] = 90.0
+    with pytest.raises(picker.PointError, match="nand_b_td_ps"):
+        picker.gain_over_control(point, point, CORNERS, LOADS, names)
+
+
 def test_a_point_no_faster_than_its_control_is_passed_over():
     best = point("best", figures(speedup=20.0))
     next_best = point("next", figures(speedup=15.0))

@@ -44,14 +44,14 @@ module padring (
   sg13g2_IOPadIn pad_n2 (.pad(in_n2), .p2c(a_n2));
 
   sf_inv_4      cell_n1 (.A(a_n1), .Y(y_n1));
-  sf_inv_4_cmos cell_n2 (.A(a_n2), .Y(y_n2));
+  sf_nand2_4    cell_n2 (.A(a_n2), .B(n_rx), .Y(y_n2));
 
   // EAST SIDE: pads and cells rotated
   sg13g2_IOPadIn pad_e1 (.pad(in_e1), .p2c(a_e1));
   sg13g2_IOPadIn pad_e2 (.pad(in_e2), .p2c(a_e2));
 
-  sf_inv_4 cell_e1 (.A(a_e1), .Y(y_e1));
-  sf_inv_4 cell_e2 (.A(a_e2), .Y(y_e2));
+  sf_inv_4        cell_e1 (.A(a_e1), .Y(y_e1));
+  sf_nand2_4_cmos cell_e2 (.A(a_e2), .B(n_rx), .Y(y_e2));
 
   // CORE
   sg13g2_inv_1   core_rx   (.A(a_s0), .Y(n_rx));

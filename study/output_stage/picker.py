@@ -77,23 +77,25 @@ def evaluate(figures, objective_rows, constraint_rows, corners):
     return {"objective": worst, "missed": missed, "worst": worst_of_row}
 
 
-def gain_over_control(point, control, corners, loads):
-    """Average-delay gain of a point over its control without the pull-up, worst over loads and corners."""
+def gain_over_control(point, control, corners, loads, names=("sf_inv_4_td_ps",)):
+    """Average-delay gain of a point over its control without the pull-up, worst over loads, corners
+    and the delay figures named (one for each input of a cell with more than one)."""
     worst = None
     for corner in corners:
         for load in loads:
             where = f"delay/{corner}_{cload_key(load)}"
-            values = []
-            for figures in (point, control):
-                if where not in figures or "sf_inv_4_td_ps" not in figures[where]:
-                    raise PointError(f"no delay of sf_inv_4 in {where}")
-                value = figures[where]["sf_inv_4_td_ps"]
-                if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-                    raise PointError(f"{where}: sf_inv_4_td_ps is {value!r}")
-                values.append(value)
-            gain = 100 * (values[1] - values[0]) / values[1]
-            if worst is None or gain < worst[1]:
-                worst = (where, gain)
+            for name in names:
+                values = []
+                for figures in (point, control):
+                    if where not in figures or name not in figures[where]:
+                        raise PointError(f"no {name} in {where}")
+                    value = figures[where][name]
+                    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                        raise PointError(f"{where}: {name} is {value!r}")
+                    values.append(value)
+                gain = 100 * (values[1] - values[0]) / values[1]
+                if worst is None or gain < worst[1]:
+                    worst = (f"{where} {name}" if len(names) > 1 else where, gain)
     if worst is None:
         raise PointError("no load or corner to compare with the control")
     return worst

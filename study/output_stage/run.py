@@ -115,29 +115,43 @@ def without_pull_up(schematic):
 
 # POINT FOLDERS
 
+# every cell that the benches instance, with its ports; a point replaces some of them
+LOGIC_CELLS = {"sf_inv_4": "A Y VDD VSS", "sf_inv_4_cmos": "A Y VDD VSS",
+               "sf_nand2_4": "A B Y VDD VSS", "sf_nand2_4_cmos": "A B Y VDD VSS"}
+
+
 def point_toml(benches):
     lines = [
         'include = "signoff/sfcells.limits.toml"',
         'name = "point"',
         "",
         "[library]",
-        'cells = ["sf_inv_4", "sf_inv_4_cmos"]',
+        f"cells = {json.dumps(list(LOGIC_CELLS))}",
         'layout = "build/gds/{cell}.gds"',
         'schematic = "cells/{cell}/{cell}.spice"',
         "row = false",
     ]
-    for cell in ("sf_inv_4", "sf_inv_4_cmos"):
-        lines += ["", "[[cell]]", f'name = "{cell}"', 'ports = "A Y VDD VSS"', 'parasitics = "rc"']
+    for cell, ports in LOGIC_CELLS.items():
+        lines += ["", "[[cell]]", f'name = "{cell}"', f'ports = "{ports}"', 'parasitics = "rc"']
     for bench in benches:
         lines += ["", "[[bench]]", f'name = "{bench}"', f'deck = "benches/{bench}.sp"',
                   f'post = "python3 benches/figures.py {bench}"']
     return "\n".join(lines) + "\n"
 
 
+def cells_of(point):
+    """Schematic of every logic cell: the point's own, and the committed one for the rest."""
+    cells = {cell: (ROOT / "cells" / cell / f"{cell}.spice").read_text() for cell in LOGIC_CELLS}
+    cells.update(point["cells"])
+    return cells
+
+
 def inputs_of(point):
     digest = hashlib.sha256()
-    for text in (point["ncmos"], point["twin"], " ".join(point["benches"])):
+    for cell, text in sorted(cells_of(point).items()):
+        digest.update(cell.encode())
         digest.update(text.encode())
+    digest.update(" ".join(point["benches"]).encode())
     for name in COPIED:
         digest.update((ROOT / name).read_bytes())
     digest.update(LIMITS.read_bytes())
@@ -191,16 +205,17 @@ def simulate(point, corners, loads):
     for name in COPIED:
         shutil.copy(ROOT / name, folder / name)
     shutil.copy(LIMITS, folder / "signoff" / LIMITS.name)
-    for cell, text in (("sf_inv_4", point["ncmos"]), ("sf_inv_4_cmos", point["twin"])):
+    cells = cells_of(point)
+    for cell, text in cells.items():
         (folder / "cells" / cell).mkdir(parents=True)
         (folder / "cells" / cell / f"{cell}.spice").write_text(text)
     (folder / "point.toml").write_text(point_toml(point["benches"]))
 
     record = {"label": point["label"], "inputs": point["inputs"], "status": "ok", "figures": {}}
     try:
-        run_step([str(SFCELLS), "draw", "--root", ".", "--out", "build", "sf_inv_4", "sf_inv_4_cmos"], folder, "draw.log")
-        run_step(["signoff", "extract", "point.toml", "sf_inv_4", "sf_inv_4_cmos"], folder, "extract.log")
-        for cell in ("sf_inv_4", "sf_inv_4_cmos"):
+        run_step([str(SFCELLS), "draw", "--root", ".", "--out", "build", *cells], folder, "draw.log")
+        run_step(["signoff", "extract", "point.toml", *cells], folder, "extract.log")
+        for cell in cells:
             netlist = folder / "build" / "extracted" / f"{cell}.spice"
             if not netlist.exists() or netlist.stat().st_size == 0:
                 raise picker.PointError(f"signoff extract wrote no {netlist.name}")
@@ -235,9 +250,9 @@ def label_of(topology, sizes):
     return topology + "_" + "_".join(f"{key}{value:g}" for key, value in sorted(sizes.items()))
 
 
-def make_point(label, topology, ncmos_text, twin_text, benches, sizes=None):
+def make_point(label, topology, ncmos_text, twin_text, benches, sizes=None, cells=("sf_inv_4", "sf_inv_4_cmos")):
     point = {"label": label, "topology": topology, "ncmos": ncmos_text, "twin": twin_text,
-             "benches": benches, "sizes": sizes or {}}
+             "cells": dict(zip(cells, (ncmos_text, twin_text))), "benches": benches, "sizes": sizes or {}}
     point["inputs"] = inputs_of(point)
     return point
 

@@ -259,9 +259,9 @@ def check_edp(ratios, corners=tuple(CORNERS)):
     return corner, worst
 
 
-def edp_ratios(load):
+def edp_ratios(load, figure="inv_edp_ratio"):
     ratios = {}
     for corner in CORNERS:
         figures, _ = printed(run_folder("delay", f"{corner}_cload_{LOADS[load]}"))
-        ratios[corner] = value(figures, "inv_edp_ratio")
+        ratios[corner] = value(figures, figure)
     return ratios

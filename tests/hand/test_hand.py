@@ -53,6 +53,26 @@ def test_speedup_and_t90_ratio_from_printed_delays(delay):
     assert value(figures, "inv_t90_ratio") == pytest.approx(ratio, rel=1e-4)
 
 
+def test_nand2_speedup_and_t90_ratio_from_printed_delays(delay):
+    _, figures, raw = delay
+    speedup, ratio = {}, {}
+    for pin in ("a", "b"):
+        average = {key: (value(raw, f"trise_{key}_{pin}") + value(raw, f"tfall_{key}_{pin}")) / 2
+                   for key in ("nand", "nandcmos")}
+        speedup[pin] = 100 * (average["nandcmos"] - average["nand"]) / average["nandcmos"]
+        ratio[pin] = value(raw, f"t90_nand_{pin}") / value(raw, f"t90_nandcmos_{pin}")
+        assert value(figures, f"nand2_{pin}_speedup_pct") == pytest.approx(speedup[pin], abs=0.01)
+        assert value(figures, f"nand2_{pin}_t90_ratio") == pytest.approx(ratio[pin], rel=1e-4)
+
+    # worse input
+    slower = min(speedup, key=speedup.get)
+    later = max(ratio, key=ratio.get)
+    assert value(figures, "nand2_speedup_pct") == pytest.approx(speedup[slower], abs=0.01)
+    assert value(figures, "nand2_t90_ratio") == pytest.approx(ratio[later], rel=1e-4)
+    assert value(figures, "nand2_speedup_worse_b") == (slower == "b")
+    assert value(figures, "nand2_t90_worse_b") == (later == "b")
+
+
 def test_twin_edges_against_device_currents(delay, twin_devices):
     folder, figures, _ = delay
     load = CLOAD + hand.net_capacitance(folder / "cells.spice", "sf_inv_4_cmos", "Y")

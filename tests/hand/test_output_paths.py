@@ -3,8 +3,20 @@ import pytest
 import drawn_path
 import hand
 
-CELLS = ("sf_inv_4", "sf_inv_4_cmos")
+CELLS = ("sf_inv_4", "sf_inv_4_cmos", "sf_nand2_4", "sf_nand2_4_cmos")
 KINDS = ("y", "supply")
+ROLES = {
+    "sf_inv_4": ["mpu", "mpp", "mpd"],
+    "sf_inv_4_cmos": ["mpp", "mpd"],
+    "sf_nand2_4": ["mpu", "mpp", "mpd"],
+    "sf_nand2_4_cmos": ["mppa", "mppb", "mpd"],
+}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_output_devices_of_every_cell(cell):
+    found = hand.device_paths(hand.extracted_netlist(cell), cell)
+    assert list(found) == ROLES[cell]
 
 
 @pytest.mark.parametrize("cell, kind", [pytest.param(cell, kind, id=f"{cell}_{kind}_path")

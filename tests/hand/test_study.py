@@ -5,18 +5,19 @@ import pytest
 import hand
 
 RESULTS = hand.ROOT / "study/output_stage/results.csv"
+NAND2_RESULTS = hand.ROOT / "study/output_stage/nand2_results.csv"
 LOADS = ["0.3p", "0.5p", "1p"]
 TOLERANCE = 0.02
 
 
-def chosen_row():
+def chosen_row(results=RESULTS):
     try:
-        with open(RESULTS, newline="") as handle:
+        with open(results, newline="") as handle:
             rows = [row for row in csv.DictReader(handle) if "chosen" in row["chosen"].split()]
     except OSError as error:
-        raise hand.HandError(f"cannot read {RESULTS}: {error}") from error
+        raise hand.HandError(f"cannot read {results}: {error}") from error
     if len(rows) != 1:
-        raise hand.HandError(f"{RESULTS} marks {len(rows)} points as chosen, not one")
+        raise hand.HandError(f"{results} marks {len(rows)} points as chosen, not one")
     return rows[0]
 
 
@@ -24,14 +25,15 @@ def study_value(row, name):
     try:
         return float(row[name])
     except (KeyError, ValueError) as error:
-        raise hand.HandError(f"{RESULTS}: {name} of the chosen point is {row.get(name)!r}") from error
+        raise hand.HandError(f"study results: {name} of the chosen point is {row.get(name)!r}") from error
 
+
+# The study simulated its own extraction of the chosen schematics. Sign-off's delay bench on the
+# committed cells is the second simulation of the same point.
 
 @pytest.mark.parametrize("corner", sorted(hand.CORNERS))
 @pytest.mark.parametrize("load", LOADS)
 def test_study_delays_agree_with_sign_off(corner, load):
-    # The study simulated its own extraction of the chosen schematics. Sign-off's delay bench on
-    # the committed cells is the second simulation of the same point.
     row = chosen_row()
     post, _ = hand.printed(hand.run_folder("delay", f"{corner}_cload_{load}"))
     tag = f"{corner}_{load}"
@@ -40,3 +42,18 @@ def test_study_delays_agree_with_sign_off(corner, load):
                     f"{bench_name} at {tag}, study against sign-off")
     speedup = study_value(row, f"speedup_{tag}")
     assert abs(speedup - hand.value(post, "inv_speedup_pct")) <= 2.0, f"speed-up at {tag}"
+
+
+@pytest.mark.parametrize("corner", sorted(hand.CORNERS))
+@pytest.mark.parametrize("load", LOADS)
+def test_nand2_study_delays_agree_with_sign_off(corner, load):
+    row = chosen_row(NAND2_RESULTS)
+    post, _ = hand.printed(hand.run_folder("delay", f"{corner}_cload_{load}"))
+    tag = f"{corner}_{load}"
+    for pin in ("a", "b"):
+        for study_name, bench_name in ((f"td_{pin}_ps_{tag}", f"sf_nand2_4_{pin}_td_ps"),
+                                       (f"twin_td_{pin}_ps_{tag}", f"sf_nand2_4_cmos_{pin}_td_ps")):
+            hand.within(study_value(row, study_name), hand.value(post, bench_name), TOLERANCE,
+                        f"{bench_name} at {tag}, study against sign-off")
+    speedup = study_value(row, f"speedup_{tag}")
+    assert abs(speedup - hand.value(post, "nand2_speedup_pct")) <= 2.0, f"NAND2 speed-up at {tag}"

@@ -170,24 +170,33 @@ pub fn strips_to_track(cell: &mut Cell, tech: &Tech, mos: &Mos, columns: &[usize
 
 /// A poly bar with contacts and Metal1 at bar_y, joining the gate fingers of every MOS given.
 pub fn gate_bar(cell: &mut Cell, tech: &Tech, transistors: &[&Mos], bar_y: i64) -> Result<Rect> {
+    let every: Vec<(&Mos, Vec<usize>)> = transistors.iter().map(|mos| (*mos, (0..mos.gates.len()).collect())).collect();
+    finger_bar(cell, tech, &every, bar_y)
+}
+
+/// A poly bar with contacts and Metal1 at bar_y, joining the chosen fingers of each MOS.
+pub fn finger_bar(cell: &mut Cell, tech: &Tech, fingers: &[(&Mos, Vec<usize>)], bar_y: i64) -> Result<Rect> {
     let height = tech.cont + 2 * tech.cont_in_poly;
     let mut xs: Vec<i64> = Vec::new();
-    for mos in transistors {
+    for (mos, chosen) in fingers {
         let edge = mos.gate_edge();
         let clearance = (bar_y - edge).abs() - tech.cont / 2;
         ensure!(
             clearance >= tech.poly_cont_to_active && (bar_y - edge).abs() - height / 2 >= tech.gate_endcap,
             "gate bar at y = {bar_y} nm is too close to an active"
         );
-        for x in &mos.gates {
+        for index in chosen {
+            let x = mos.gates[*index];
             cell.draw(
                 Layer::GatPoly,
                 Rect::new(x - mos.length / 2, edge.min(bar_y), x + mos.length / 2, edge.max(bar_y)),
             );
-            xs.push(*x);
+            xs.push(x);
         }
     }
+    ensure!(!xs.is_empty(), "gate bar at y = {bar_y} nm joins no finger");
     xs.sort();
+    xs.dedup();
     let half = tech.cont / 2 + tech.cont_in_poly;
     let bar = Rect::new(xs[0] - half, bar_y - height / 2, xs[xs.len() - 1] + half, bar_y + height / 2);
     cell.draw(Layer::GatPoly, bar);

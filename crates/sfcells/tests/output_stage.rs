@@ -1,4 +1,4 @@
-use sfcells::cells::inverter;
+use sfcells::cells::logic;
 use sfcells::cells::output_stage::{OutputStage, Topology};
 use sfcells::frame::{self, Frame};
 use sfcells::schematic::Schematic;
@@ -11,8 +11,25 @@ const PULL_UP: &str = "XMPU VDD G Y VSS sg13_lv_nmos w=8.00u l=0.13u ng=2\n";
 const MPD: &str = "XMPD Y A VSS VSS sg13_lv_nmos w=3.60u l=0.13u ng=1\n";
 const MPP_H: &str = "XMPP Y H VDD VDD sg13_lv_pmos w=10.00u l=0.13u ng=2\n";
 
+const NAND2_PRE: &str = "XMPREA G A VDD VDD sg13_lv_pmos w=1.40u l=0.13u ng=1\nXMPREB G B VDD VDD sg13_lv_pmos w=1.40u l=0.13u ng=1\n\
+                         XNPREA G A GN VSS sg13_lv_nmos w=1.00u l=0.13u ng=1\nXNPREB GN B VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1\n";
+const STACK: &str = "XMPDA Y A YN VSS sg13_lv_nmos w=4.00u l=0.13u ng=1\nXMPDB YN B VSS VSS sg13_lv_nmos w=4.00u l=0.13u ng=1\n";
+const TWIN_PAIR: &str = "XMPPA Y A VDD VDD sg13_lv_pmos w=3.40u l=0.13u ng=1\nXMPPB Y B VDD VDD sg13_lv_pmos w=3.40u l=0.13u ng=1\n";
+
 fn schematic(body: &str) -> Schematic {
     Schematic::parse(&format!(".subckt sf_inv_4 A Y VDD VSS\n{body}.ends\n"), "test").unwrap()
+}
+
+fn nand2(body: &str) -> Schematic {
+    Schematic::parse(&format!(".subckt sf_nand2_4 A B Y VDD VSS\n{body}.ends\n"), "test").unwrap()
+}
+
+fn nand2_cases() -> Vec<(Topology, String)> {
+    vec![
+        (Topology::Cmos, format!("{STACK}{TWIN_PAIR}")),
+        (Topology::Tail, format!("{NAND2_PRE}{H}{PULL_UP}{STACK}{MPP_H}")),
+        (Topology::Control, format!("{NAND2_PRE}{H}{STACK}{MPP_H}")),
+    ]
 }
 
 fn cases() -> Vec<(Topology, String)> {
@@ -63,7 +80,7 @@ fn every_topology_draws_within_the_abutment_rule() {
     for (topology, body) in cases() {
         let schematic = schematic(&body);
         assert_eq!(OutputStage::from_schematic(&schematic).unwrap().topology, topology);
-        let cell = inverter::inverter(&frame, &schematic).unwrap_or_else(|error| panic!("{topology:?}: {error:#}"));
+        let cell = logic::logic(&frame, &schematic).unwrap_or_else(|error| panic!("{topology:?}: {error:#}"));
         rule.check(&cell.name, cell.width, &cell.shapes).unwrap();
         assert_eq!(device_actives(&cell).len(), schematic.devices.len(), "{topology:?}: one active per device");
         assert!(cell.pin("A").is_some() && cell.pin("Y").is_some());
@@ -79,7 +96,7 @@ fn pull_up_gate_touches_no_other_device() {
         if schematic.device("XMPU").is_err() {
             continue;
         }
-        let cell = inverter::inverter(&frame, &schematic).unwrap();
+        let cell = logic::logic(&frame, &schematic).unwrap();
 
         // the pull-up is the rightmost device of the NMOS row
         let actives = device_actives(&cell);
@@ -114,10 +131,10 @@ fn output_devices_take_the_fewest_fingers_with_two_contacts() {
         format!("{PRE}{H}{PULL_UP}{MPD}{MPP_H}XMPPA Y A VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1\n"),
     ];
     for body in refused {
-        assert!(inverter::inverter(&frame, &schematic(&body)).is_err(), "{body}");
+        assert!(logic::logic(&frame, &schematic(&body)).is_err(), "{body}");
     }
     let fits = format!("{PRE}{H}{PULL_UP}{MPD}{MPP_H}XMPPA Y A VDD VDD sg13_lv_pmos w=0.66u l=0.13u ng=1\n");
-    inverter::inverter(&frame, &schematic(&fits)).unwrap();
+    logic::logic(&frame, &schematic(&fits)).unwrap();
 }
 
 #[test]
@@ -125,7 +142,7 @@ fn y_column_holds_the_pin_row_and_crosses_the_band_on_metal1() {
     let kit = Kit::from_env("ihp-sg13g2").expect("PDK_ROOT must point at the kit");
     let frame = Frame::new(&kit).unwrap();
     for (topology, body) in cases() {
-        let cell = inverter::inverter(&frame, &schematic(&body)).unwrap();
+        let cell = logic::logic(&frame, &schematic(&body)).unwrap();
         let pin = cell.pin("Y").unwrap().rects[0];
         let cuts = cell.shapes_on(Layer::Via1).filter(|cut| pin.contains(cut)).count();
         assert!(cuts >= 4, "{topology:?}: {cuts} Via1 cuts under the Y pin");
@@ -136,4 +153,99 @@ fn y_column_holds_the_pin_row_and_crosses_the_band_on_metal1() {
             .unwrap_or_else(|| panic!("{topology:?}: no Metal1 column under the Y pin"));
         assert!(crossing.width() >= 1000);
     }
+}
+
+// NAND2
+
+#[test]
+fn nand2_draws_within_the_abutment_rule_with_b_on_the_core_side() {
+    let kit = Kit::from_env("ihp-sg13g2").expect("PDK_ROOT must point at the kit");
+    let frame = Frame::new(&kit).unwrap();
+    let rule = frame.abutment_rule(&kit).unwrap();
+    let mut b_slots = Vec::new();
+    for (topology, body) in nand2_cases() {
+        let schematic = nand2(&body);
+        assert_eq!(OutputStage::from_schematic(&schematic).unwrap().topology, topology);
+        let cell = logic::logic(&frame, &schematic).unwrap_or_else(|error| panic!("{topology:?}: {error:#}"));
+        rule.check(&cell.name, cell.width, &cell.shapes).unwrap();
+
+        // one active per row of devices: the stacks and the pre-driver pair share theirs
+        let rows = if topology == Topology::Cmos { 2 } else { schematic.devices.len() - 3 };
+        assert_eq!(device_actives(&cell).len(), rows, "{topology:?}");
+
+        let b = cell.pin("B").unwrap_or_else(|| panic!("{topology:?}: no B pin"));
+        assert_eq!(b.rects.len(), 1, "{topology:?}: B is on the core side only");
+        let pin = b.rects[0];
+        assert!(pin.y1 == frame::HEIGHT && pin.width() >= frame::PIN_WIDTH);
+        assert_eq!(((pin.x0 + pin.x1) / 2) % frame::SLOT_PITCH, 0, "{topology:?}: B is off its slot");
+        let riser = cell
+            .shapes_on(Layer::Metal1)
+            .find(|rect| rect.x0 > pin.x0 && rect.x1 < pin.x1 && rect.y1 >= pin.y0 && rect.y0 < frame::VDD_BAND.0)
+            .unwrap_or_else(|| panic!("{topology:?}: B does not cross the VDD band on Metal1"));
+        assert!(riser.y0 < frame::PMOS_GATE_EDGE);
+        b_slots.push(pin.x0);
+    }
+    assert!(b_slots.iter().all(|x| *x == b_slots[0]), "B moves between the NAND2 and its twin: {b_slots:?}");
+}
+
+#[test]
+fn nand2_pull_up_gate_touches_no_other_device() {
+    let kit = Kit::from_env("ihp-sg13g2").expect("PDK_ROOT must point at the kit");
+    let frame = Frame::new(&kit).unwrap();
+    let cell = logic::logic(&frame, &nand2(&format!("{NAND2_PRE}{H}{PULL_UP}{STACK}{MPP_H}"))).unwrap();
+    let actives = device_actives(&cell);
+    let pull_up = *actives
+        .iter()
+        .filter(|rect| rect.y1 <= frame::NMOS_GATE_EDGE)
+        .max_by_key(|rect| rect.x1)
+        .unwrap();
+    let finger = cell.shapes_on(Layer::GatPoly).find(|rect| rect.overlaps(&pull_up)).copied().unwrap();
+    let cluster = poly_cluster(&cell, &finger);
+    for active in actives.iter().filter(|active| **active != pull_up) {
+        assert!(!cluster.iter().any(|rect| rect.overlaps(active)), "the pull-up's gate poly reaches {active:?}");
+    }
+}
+
+#[test]
+fn nand2_a_and_b_gates_are_apart() {
+    let kit = Kit::from_env("ihp-sg13g2").expect("PDK_ROOT must point at the kit");
+    let frame = Frame::new(&kit).unwrap();
+    for (topology, body) in nand2_cases() {
+        let cell = logic::logic(&frame, &nand2(&body)).unwrap();
+
+        // the first finger of the stack is on A, the second on B
+        let stack = *device_actives(&cell)
+            .iter()
+            .filter(|rect| rect.y1 <= frame::NMOS_GATE_EDGE && rect.x0 > frame.axis())
+            .min_by_key(|rect| rect.x0)
+            .unwrap();
+        let mut fingers: Vec<Rect> = cell.shapes_on(Layer::GatPoly).filter(|rect| rect.overlaps(&stack)).copied().collect();
+        fingers.sort_by_key(|rect| rect.x0);
+        assert_eq!(fingers.len(), 2, "{topology:?}");
+        let on_a = poly_cluster(&cell, &fingers[0]);
+        assert!(!on_a.contains(&fingers[1]), "{topology:?}: A and B share poly");
+    }
+}
+
+#[test]
+fn nand2_stacks_are_refused_when_they_cannot_be_drawn() {
+    let kit = Kit::from_env("ihp-sg13g2").expect("PDK_ROOT must point at the kit");
+    let frame = Frame::new(&kit).unwrap();
+    let refused = [
+        // a series device in two fingers
+        format!("{TWIN_PAIR}XMPDA Y A YN VSS sg13_lv_nmos w=4.00u l=0.13u ng=2\nXMPDB YN B VSS VSS sg13_lv_nmos w=4.00u l=0.13u ng=2\n"),
+        // unequal fingers in one stack
+        format!("{TWIN_PAIR}XMPDA Y A YN VSS sg13_lv_nmos w=4.00u l=0.13u ng=1\nXMPDB YN B VSS VSS sg13_lv_nmos w=3.00u l=0.13u ng=1\n"),
+        // B at the output and A at VSS
+        format!("{TWIN_PAIR}XMPDA Y B YN VSS sg13_lv_nmos w=4.00u l=0.13u ng=1\nXMPDB YN A VSS VSS sg13_lv_nmos w=4.00u l=0.13u ng=1\n"),
+        // the twin's pair beside an MPP on H
+        format!("{NAND2_PRE}{H}{PULL_UP}{STACK}{MPP_H}{TWIN_PAIR}"),
+        // half a pre-driver
+        format!("{H}{PULL_UP}{STACK}{MPP_H}XMPREA G A VDD VDD sg13_lv_pmos w=1.40u l=0.13u ng=1\n"),
+    ];
+    for body in refused {
+        assert!(logic::logic(&frame, &nand2(&body)).is_err(), "{body}");
+    }
+    let three = Schematic::parse(&format!(".subckt sf_nand3 A B C Y VDD VSS\n{STACK}{TWIN_PAIR}.ends\n"), "test").unwrap();
+    assert!(OutputStage::from_schematic(&three).is_err());
 }

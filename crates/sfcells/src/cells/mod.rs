@@ -1,3 +1,3 @@
 pub mod frame_cells;
-pub mod inverter;
+pub mod logic;
 pub mod output_stage;

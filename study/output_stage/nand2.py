@@ -1,0 +1,283 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import math
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import picker  # noqa: E402
+import run  # noqa: E402
+from run import NMOS, PMOS, ROOT  # noqa: E402
+
+NCMOS, TWIN = "sf_nand2_4", "sf_nand2_4_cmos"
+INPUTS = ("a", "b")
+CELLS = (NCMOS, TWIN)
+
+
+# SCHEMATICS
+
+def subckt(name, lines):
+    return "\n".join([f".subckt {name} A B Y VDD VSS", *lines, ".ends"]) + "\n"
+
+
+def twin(pmos, nmos, limits):
+    output = limits["output"]
+    return subckt(TWIN, [
+        run.device("XMPPA", "Y", "A", "VDD", "VDD", PMOS, pmos, limits, output),
+        run.device("XMPPB", "Y", "B", "VDD", "VDD", PMOS, pmos, limits, output),
+        run.device("XMPDA", "Y", "A", "YN", "VSS", NMOS, nmos, limits, output),
+        run.device("XMPDB", "YN", "B", "VSS", "VSS", NMOS, nmos, limits, output),
+    ])
+
+
+def ncmos(sizes, model, goal, extra, limits):
+    """Tail-stage NAND2 whose widths on each input are solved for the input charge goal."""
+    output = limits["output"]
+    gate_charge = goal - model["c0"] - extra
+    mpd = sizes["mpd_share"] * gate_charge / model["cn"]
+    if mpd > limits["nmos_max"]:
+        raise picker.PointError(f"the series MPD gets {mpd:.2f} um, over one finger of the NMOS row")
+
+    # the pre-driver NAND2 takes the rest of each input's charge
+    ratio = sizes["pre_n_to_p"]
+    left = gate_charge - model["cn"] * mpd
+    pre_p = left / (model["cn"] * ratio + model["cp"])
+    pre_n = ratio * pre_p
+    if pre_n < limits["min"] or pre_p < limits["min"]:
+        raise picker.PointError(f"the pre-driver gets {pre_p:.2f} / {pre_n:.2f} um, under the least width")
+    if pre_n > limits["nmos_max"]:
+        raise picker.PointError(f"the pre-driver's series NMOS gets {pre_n:.2f} um, over one finger")
+    mpp = sizes["mpp"]
+    h_p = mpp * sizes["h_scale"]
+    lines = [
+        run.device("XMPP", "Y", "H", "VDD", "VDD", PMOS, mpp, limits, output),
+        run.device("XMPDA", "Y", "A", "YN", "VSS", NMOS, mpd, limits, output),
+        run.device("XMPDB", "YN", "B", "VSS", "VSS", NMOS, mpd, limits, output),
+        run.device("XMPREA", "G", "A", "VDD", "VDD", PMOS, pre_p, limits),
+        run.device("XMPREB", "G", "B", "VDD", "VDD", PMOS, pre_p, limits),
+        run.device("XNPREA", "G", "A", "GN", "VSS", NMOS, pre_n, limits, output),
+        run.device("XNPREB", "GN", "B", "VSS", "VSS", NMOS, pre_n, limits, output),
+        run.device("XMPH", "H", "G", "VDD", "VDD", PMOS, h_p, limits),
+        run.device("XNH", "H", "G", "VSS", "VSS", NMOS, h_p / 2, limits),
+    ]
+    if "mpu" in sizes:
+        lines.append(run.device("XMPU", "VDD", "G", "Y", "VSS", NMOS, sizes["mpu"], limits, output))
+    return subckt(NCMOS, lines)
+
+
+def widths(text, names):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in names:
+            found[words[0]] = float(words[6][2:-1])
+    return found
+
+
+# FIGURES
+
+def average_td(figures, cell):
+    return sum(figures[f"{cell}_{pin}_td_ps"] for pin in INPUTS) / len(INPUTS)
+
+
+def twin_cin(figures):
+    return figures[f"{TWIN}_a_cin_ff"]
+
+
+def point_of(label, topology, ncmos_text, twin_text, benches, sizes):
+    return run.make_point(label, topology, ncmos_text, twin_text, benches, sizes, cells=CELLS)
+
+
+# STUDY
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--grid", default=str(HERE / "nand2.toml"))
+    parser.add_argument("--out", default=str(HERE / "nand2_results.csv"))
+    args = parser.parse_args()
+
+    grid = tomllib.loads(Path(args.grid).read_text())
+    limits = grid["finger"]
+    loads = grid["bench"]["loads"]
+    benches = grid["bench"]["benches"]
+    corners = run.corners_of()
+    if not run.SFCELLS.exists():
+        sys.exit(f"{run.SFCELLS} is missing: run cargo build --release")
+    rows = run.spec_rows()
+    objective_rows = picker.rows_by_name(rows, grid["objective"]["rows"])
+    constraint_rows = picker.rows_by_name(rows, grid["objective"]["constraints"])
+    committed = (ROOT / "cells" / NCMOS / f"{NCMOS}.spice").read_text()
+    key = f"delay/tt_{picker.cload_key(grid['bench']['twin_load'])}"
+
+    # TWIN SWEEP
+    print("twin splits", flush=True)
+    twins = []
+    total = grid["twin"]["total"]
+    for pmos in grid["twin"]["pmos"]:
+        twins.append(point_of(f"twin_p{pmos:g}", "cmos", committed, twin(pmos, total - pmos, limits), ["delay"],
+                              {"pmos": pmos, "nmos": round(total - pmos, 2)}))
+    for pmos, nmos in grid["twin"]["calibration"]:
+        point = point_of(f"calibration_p{pmos:g}_n{nmos:g}", "cmos", committed, twin(pmos, nmos, limits), ["delay"],
+                         {"pmos": pmos, "nmos": nmos})
+        point["calibration"] = True
+        twins.append(point)
+    run.simulate_all(twins, corners, loads, args.jobs)
+    ran = [point for point in twins if point["status"] == "ok" and not point.get("calibration")]
+    if not ran:
+        sys.exit("no twin split ran")
+    best_twin = min(ran, key=lambda point: average_td(point["figures"][key], TWIN))
+    samples = []
+    for point in twins:
+        if point["status"] != "ok":
+            continue
+        drawn = widths(point["twin"], ("XMPPA", "XMPDA"))
+        samples.append((drawn["XMPDA"], drawn["XMPPA"], twin_cin(point["figures"][key])))
+    model = run.fit_charge(samples)
+    goal = twin_cin(best_twin["figures"][key])
+    print(f"twin {best_twin['label']}, Cin {goal:.2f} fF on A; c0 {model['c0']:.2f} fF, cn {model['cn']:.3f}, "
+          f"cp {model['cp']:.3f} fF/um", flush=True)
+
+    # PROBE
+    print("probe", flush=True)
+    probe = point_of("probe_tail", "tail", ncmos(grid["probe"]["tail"], model, goal, 0.0, limits), best_twin["twin"],
+                     ["delay"], grid["probe"]["tail"])
+    run.simulate_all([probe], corners, loads, args.jobs)
+    if probe["status"] != "ok":
+        sys.exit(f"probe {probe['status']}")
+    extra = probe["figures"][key][f"{NCMOS}_a_cin_ff"] - goal
+    print(f"  tail: {extra:+.2f} fF over the fitted charge", flush=True)
+
+    # GRID
+    print("grid", flush=True)
+    points = []
+    refused = []
+    for block, axes in grid["topology"].items():
+        for sizes in run.combinations(axes):
+            label = run.label_of(block, sizes)
+            try:
+                text = ncmos(sizes, model, goal, extra, limits)
+            except picker.PointError as error:
+                refused.append((label, str(error)))
+                continue
+            point = point_of(label, axes.get("kind", block), text, best_twin["twin"], benches, sizes)
+            point["candidate"] = axes.get("candidate", False)
+            points.append(point)
+    run.simulate_all(points, corners, loads, args.jobs)
+    for point in points:
+        if point["status"] != "ok":
+            continue
+        try:
+            point.update(picker.evaluate(point["figures"], objective_rows, constraint_rows, corners))
+        except picker.PointError as error:
+            point["status"] = f"failed: {error}"
+
+    # CONTROLS OF THE BEST CANDIDATES
+    candidates = [point for point in picker.rank(points) if point["candidate"]][:grid["objective"].get("controls", 6)]
+    controls = {}
+    for point in candidates:
+        text = run.without_pull_up(point["ncmos"])
+        controls[point["label"]] = point_of("control_of_" + point["label"], "control", text, best_twin["twin"],
+                                            ["delay"], point["sizes"])
+    print("controls", flush=True)
+    run.simulate_all(list(controls.values()), corners, loads, args.jobs)
+    names = tuple(f"{NCMOS}_{pin}_td_ps" for pin in INPUTS)
+
+    def control_gain(point):
+        control = controls.get(point["label"])
+        if control is None:
+            raise picker.PointError("its control was not run")
+        if control["status"] != "ok":
+            raise picker.PointError(f"its control {control['status']}")
+        return picker.gain_over_control(point["figures"], control["figures"], corners, loads, names)
+
+    for point in candidates:
+        try:
+            point["control_gain"] = control_gain(point)
+        except picker.PointError as error:
+            point["control_gain"] = (str(error), math.nan)
+    chosen, passed_over = picker.pick([point for point in points if point["candidate"]], control_gain)
+    print(f"chosen {chosen['label']}: worst speed-up {chosen['objective'][1]:.2f} % at {chosen['objective'][0]}, "
+          f"misses {len(chosen['missed'])}", flush=True)
+    for label, why in passed_over:
+        print(f"  passed over {label}: {why}")
+
+    write_results(Path(args.out), twins, [probe], points, list(controls.values()), chosen, best_twin, corners, loads,
+                  refused)
+    out_dir = Path(args.out).parent
+    (out_dir / f"chosen_{NCMOS}.spice").write_text(chosen["ncmos"])
+    (out_dir / f"chosen_{TWIN}.spice").write_text(best_twin["twin"])
+    (out_dir / "chosen_nand2_control.spice").write_text(controls[chosen["label"]]["ncmos"])
+    for cell, text in ((NCMOS, chosen["ncmos"]), (TWIN, best_twin["twin"])):
+        if (ROOT / "cells" / cell / f"{cell}.spice").read_text() != text:
+            print(f"warning: cells/{cell}/{cell}.spice differs from the chosen point")
+
+
+# TABLE
+
+def write_results(path, twins, probes, points, controls, chosen, best_twin, corners, loads, refused):
+    columns = ["label", "kind", "topology", "sizes", "status", "chosen", "objective_pct", "objective_at", "misses",
+               "control_gain_pct"]
+    figures = []
+    for corner in corners:
+        for load in loads:
+            tag = f"{corner}_{load}"
+            figures += [f"speedup_{tag}", f"t90_ratio_{tag}", f"edp_{tag}", f"td_a_ps_{tag}", f"td_b_ps_{tag}",
+                        f"twin_td_a_ps_{tag}", f"twin_td_b_ps_{tag}"]
+        figures += [f"cin_ratio_{corner}", f"cin_a_ff_{corner}", f"cin_b_ff_{corner}", f"leak_ratio_{corner}",
+                    f"high_{corner}"]
+    columns += figures + ["missed"]
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        for kind, group in (("twin", twins), ("probe", probes), ("grid", points), ("control", controls)):
+            for point in group:
+                kind_here = "calibration" if point.get("calibration") else kind
+                writer.writerow(result_row(kind_here, point, chosen, best_twin, corners, loads, figures))
+        for label, why in refused:
+            writer.writerow([label, "grid", "tail", "", f"not drawn: {why}"] + [""] * (len(columns) - 5))
+
+
+def result_row(kind, point, chosen, best_twin, corners, loads, figures):
+    values = {}
+    found = point.get("figures", {})
+    ncmos_cell = NCMOS if kind != "twin" and kind != "calibration" else TWIN
+
+    def get(where, name):
+        value = found.get(where, {}).get(name)
+        return "" if value is None else f"{value:.4g}"
+
+    for corner in corners:
+        for load in loads:
+            where = f"delay/{corner}_{picker.cload_key(load)}"
+            tag = f"{corner}_{load}"
+            values[f"speedup_{tag}"] = get(where, "nand2_speedup_pct")
+            values[f"t90_ratio_{tag}"] = get(where, "nand2_t90_ratio")
+            values[f"edp_{tag}"] = get(where, "nand2_edp_ratio")
+            for pin in INPUTS:
+                values[f"td_{pin}_ps_{tag}"] = get(where, f"{NCMOS}_{pin}_td_ps")
+                values[f"twin_td_{pin}_ps_{tag}"] = get(where, f"{TWIN}_{pin}_td_ps")
+        one = f"delay/{corner}_cload_1p"
+        values[f"cin_ratio_{corner}"] = get(one, "nand2_cin_ratio")
+        values[f"cin_a_ff_{corner}"] = get(one, f"{ncmos_cell}_a_cin_ff")
+        values[f"cin_b_ff_{corner}"] = get(one, f"{ncmos_cell}_b_cin_ff")
+        values[f"leak_ratio_{corner}"] = get(f"leakage/{corner}", "nand2_4_ratio")
+        values[f"high_{corner}"] = get(f"levels/{corner}", "nand2_4_high_frac")
+    objective = point.get("objective")
+    gain = point.get("control_gain")
+    marks = [mark for mark, same in (("chosen", point is chosen), ("twin", point is best_twin)) if same]
+    sizes = " ".join(f"{name}={value:g}" for name, value in sorted(point.get("sizes", {}).items()))
+    return [point["label"], kind, point.get("topology", ""), sizes, point.get("status", ""), " ".join(marks),
+            f"{objective[1]:.3f}" if objective else "", objective[0] if objective else "",
+            len(point["missed"]) if "missed" in point else "",
+            f"{gain[1]:.3f}" if gain and isinstance(gain[1], float) else ""] + \
+        [values[name] for name in figures] + \
+        ["; ".join(f"{name} {where} {value:.4g}" for name, where, value in point.get("missed", []))]
+
+
+if __name__ == "__main__":
+    main()

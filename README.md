@@ -2,7 +2,7 @@
 
 sfcells is a library of I/O-side cells for IHP SG13G2. The cells are placed in a row along the core side of the sg13g2_io pad ring, one per pad pitch, and drive long nets of 0.3 to 1.0 pF. Each logic cell has an NCMOS output: a CMOS pre-driver drives the gate of an sg13_lv_nmos pull-up (a source follower), and an sg13_lv_pmos in parallel takes the output the rest of the way to VDD. Every NCMOS cell has a CMOS twin of equal input capacitance, drawn and extracted the same way, and both are compared with the kit's sg13g2_inv_4 or sg13g2_dfrbp_1.
 
-Every cell is an 80 um by 22.68 um block with supply bands on Metal2 and Metal3 along both long sides, so that cells join their bands by abutment. The frame, the legal orientations on each side of the die and the way a block feeds the bands are described in [doc/frame.md](doc/frame.md), the output-stage study that sized sf_inv_4 in [doc/sizing.md](doc/sizing.md) and the review findings in [doc/design_review.rst](doc/design_review.rst).
+Every cell is an 80 um by 22.68 um block with supply bands on Metal2 and Metal3 along both long sides, so that cells join their bands by abutment. The frame, the legal orientations on each side of the die and the way a block feeds the bands are described in [doc/frame.md](doc/frame.md), the output-stage study that sized sf_inv_4 and sf_nand2_4 in [doc/sizing.md](doc/sizing.md) and the review findings in [doc/design_review.rst](doc/design_review.rst).
 
 ## Cells
 
@@ -10,6 +10,8 @@ Every cell is an 80 um by 22.68 um block with supply bands on Metal2 and Metal3 
 |---|---|---|---|
 | sf_inv_4 | Y = !A | NCMOS | drawn, DRC and LVS clean |
 | sf_inv_4_cmos | Y = !A | CMOS twin | drawn, DRC and LVS clean |
+| sf_nand2_4 | Y = !(A & B) | NCMOS | drawn, DRC and LVS clean |
+| sf_nand2_4_cmos | Y = !(A & B) | CMOS twin | drawn, DRC and LVS clean |
 | sf_tap | well and substrate ties | none | drawn, DRC and LVS clean |
 | sf_fill | frame only | none | drawn, DRC and LVS clean |
 
@@ -18,7 +20,8 @@ Every other cell of the specification, with every unmet figure, is listed in `si
 | pin | side | layer | place |
 |---|---|---|---|
 | A | pad side | Metal2 | x = 39.66 to 40.34, covers the p2c pin of sg13g2_IOPadIn in N and FN |
-| A, Y | core side | Metal2 | slots every 4.00 um (A at 40.00, 0.68 um wide; Y 3.16 um wide over eight Via1 cuts, centred on its slot) |
+| A, Y | core side | Metal2 | slots every 4.00 um (A at 40.00, 0.68 um wide; Y at 48.00, 3.16 um wide over eight Via1 cuts) |
+| B | core side | Metal2 | at 56.00, 0.68 um wide, in sf_nand2_4 and its twin |
 | VDD, VSS | both long sides | Metal3 | the bands, x = 0 to 80 |
 
 ## Benches
@@ -27,12 +30,12 @@ Sign-off runs every bench at tt (1.20 V, 25 C) and ss (1.08 V, 125 C) on the net
 
 | bench | deck | cells | figures |
 |---|---|---|---|
-| delay | benches/delay.sp, at 0.3, 0.5 and 1.0 pF | sf_inv_4, sf_inv_4_cmos, sg13g2_inv_4, each driven through two sg13g2_inv_1 and loaded by an sg13g2_inv_1 receiver; sf_inv_4 and sf_inv_4_cmos again on a 2.0 mm by 0.5 um Metal4 line (20 pi segments from the kit's tech LEF) with 0.2 pF and an sg13g2_inv_1 at the far end, whatever the load | inv_speedup_pct, inv_t90_ratio, inv_cin_ratio, inv_stock_speedup_pct, inv_edp_ratio, inv_long_speedup_pct, inv_long_t90_ratio; per cell the rise, fall and average delay, t90, slews, receiver delay, input capacitance and energy per cycle, and the far-end average delay and t90 on the line |
+| delay | benches/delay.sp, at 0.3, 0.5 and 1.0 pF | sf_inv_4, sf_inv_4_cmos, sg13g2_inv_4, each driven through two sg13g2_inv_1 and loaded by an sg13g2_inv_1 receiver; sf_inv_4 and sf_inv_4_cmos again on a 2.0 mm by 0.5 um Metal4 line (20 pi segments from the kit's tech LEF) with 0.2 pF and an sg13g2_inv_1 at the far end, whatever the load; sf_nand2_4 and sf_nand2_4_cmos twice each, driven and loaded as the inverters, once with A switching and B held high and once with B switching and A held high | inv_speedup_pct, inv_t90_ratio, inv_cin_ratio, inv_stock_speedup_pct, inv_edp_ratio, inv_long_speedup_pct, inv_long_t90_ratio; nand2_speedup_pct, nand2_t90_ratio, nand2_cin_ratio and nand2_edp_ratio, each the worse of the two inputs, with the per-input values and a flag naming the worse input; per cell (and input) the rise, fall and average delay, t90, slews, receiver delay, input capacitance and energy per cycle, and the far-end average delay and t90 on the line |
 | ring | benches/ring.sp | three sf_inv_4 and three sf_inv_4_cmos, 0.3 pF a stage, both started with stage 1 held at 0 V for the operating point | speedup_pct, both periods and both swings |
-| levels | benches/levels.sp | the three inverters with 10 uA drawn from Y high and pushed into Y low | inv_4_high_frac, inv_4_low_frac and the same for the twin and sg13g2_inv_4 |
-| leakage | benches/leakage.sp | the three inverters with A held low and high, each on its own source | inv_4_ratio and every state's current |
+| levels | benches/levels.sp | the three inverters with 10 uA drawn from Y high and pushed into Y low; both NAND2 cells in the three input states that give Y high and in A = B = 1 | inv_4_high_frac, inv_4_low_frac, the same for the twin and sg13g2_inv_4, nand2_4_high_frac (the lowest of the three high states), nand2_4_low_frac, the twin's, and each state's level |
+| leakage | benches/leakage.sp | the three inverters with A held low and high, both NAND2 cells in all four input states, each on its own source | inv_4_ratio, nand2_4_ratio (worst state over the twin's worst state) and every state's current |
 | frame | benches/frame.sp with benches/frame.py | sf_tap, sf_fill | band resistance from the drawn GDS |
-| rows | benches/rows.sp | the four abutment rows | standby current with held inputs |
+| rows | benches/rows.sp | the six abutment rows | standby current with held inputs |
 
 `make check` runs tests/hand after sign-off. These tests check each bench at one point against a hand calculation or a second simulation, and bind our own energy-delay rows and output-path rows. The output-path rows hold the series resistance from the Y pin to every output device at 5 ohm or less and from every output device to its supply port at 10 ohm or less, solved by `benches/paths.py` from the netlists that sign-off extracts. doc/sizing.md lists the figures and the hand values.
 
@@ -61,9 +64,9 @@ make check    # runs the unit tests, sign-off and the hand checks of the benches
 
 The layout comes from our own code. Rule values are read from the kit's `sg13g2_tech_default.json` by their names (Mn_b, Cnt_a, pSD_b and so on) and layer numbers from the kit's `sg13g2.lyp`. The cell width and the pad-side pin span are read from the kit's sg13g2_io LEF. Device sizes are read from the hand-written schematics in `cells/NAME/NAME.spice`. No kit cell or PCell is used in a library cell.
 
-`signoff/cells.toml` is the one list of library cells and abutment rows. `sfcells build`, the Makefile, the pad-ring example and sign-off all read it, so a new cell is added there once. The NCMOS output stage is one module, `crates/sfcells/src/cells/output_stage.rs`, which draws the pre-driver, the H inverter, the pull-up, MPP and MPD of every topology of the study and reads which topology a cell has from its schematic. The twin is the same module with MPP and MPD alone. Every output device has the fewest fingers that its row allows, and the module refuses a schematic that asks for more, or for a finger too narrow for two contacts.
+`signoff/cells.toml` is the one list of library cells and abutment rows. `sfcells build`, the Makefile, the pad-ring example and sign-off all read it, so a new cell is added there once. The NCMOS output stage is one module, `crates/sfcells/src/cells/output_stage.rs`, which draws the pre-driver, the H inverter, the pull-up, MPP and MPD of every topology of the study and reads which topology a cell has from its schematic. The twin is the same module with MPP and MPD alone. For the NAND2 the same module draws the series pull-down (A at Y, B at VSS) and the pre-driver's series NMOS on one active each, one finger a device, and the twin's two PMOS side by side, and takes B from its core-side pin to both B fingers on Metal3. Every output device has the fewest fingers that its row allows, and the module refuses a schematic that asks for more, or for a finger too narrow for two contacts.
 
-The output-stage study (`python3 study/output_stage/run.py`, about 40 minutes with seven workers) draws every point with `sfcells draw`, extracts it with `signoff extract` and runs the committed benches on it with `signoff sim`, one folder a point under `build/study/output_stage/points`. It writes `study/output_stage/results.csv`, and `python3 study/output_stage/plot.py` draws `frontier.svg` from it.
+The output-stage study (`python3 study/output_stage/run.py`, about 40 minutes with seven workers) draws every point with `sfcells draw`, extracts it with `signoff extract` and runs the committed benches on it with `signoff sim`, one folder a point under `build/study/output_stage/points`. It writes `study/output_stage/results.csv`, and `python3 study/output_stage/plot.py` draws `frontier.svg` from it. `python3 study/output_stage/nand2.py` runs the same method on the NAND2 from `study/output_stage/nand2.toml` and writes `study/output_stage/nand2_results.csv`.
 
 The geometry core refuses a cell that breaks the abutment rule of `doc/frame.md`. Each cell is also proven in an abutment row (sf_fill N, X N, X N, X FN, X N, sf_fill FN), which sign-off treats as a cell of its own. The row netlists in `cells/sf_row_*` are written by `sfcells build`.
 

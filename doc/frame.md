@@ -31,6 +31,17 @@ Every sfcells cell is a block of one pad pitch by six core rows. The cells are p
 
 The tap strips are not drawn across the sides. A strip that reaches a side leaves a lone cell, or the end of a row, with no NWell enclosure of the ntap (NW.e) and no pSD enclosure of the ptap (pSD.c1). Each strip therefore stops 0.24 short of both sides, and two neighbours leave 0.48 of field between their strips, above Act_b.
 
+## Pins of each cell
+
+Pins sit on the same slots in an NCMOS cell and its twin, so that one can replace the other without a change to the routing. The pad-side A covers p2c as in the table above. The rows below give the centre of each core-side pin (x, in micrometres), measured in N.
+
+| cell | A | Y | B |
+|---|---|---|---|
+| sf_inv_4, sf_inv_4_cmos | 40.000, and the pad side | 48.000, 3.160 wide | |
+| sf_nand2_4, sf_nand2_4_cmos | 40.000, and the pad side | 48.000, 3.160 wide | 56.000 |
+
+B is taken two slots right of the Y column. It runs down on Metal1 across the VDD band to a Metal3 wire under the A trunk, which drops to the B finger of the pull-down stack and of the pre-driver. A slot further right is taken only when the pull-up would leave no room there, and the generator refuses a B riser that reaches the cell's side.
+
 ## Abutment rule
 
 The geometry core refuses a cell that breaks this rule, before any GDS is written.
@@ -64,7 +75,7 @@ Every orientation is legal on one side, so the LEF declares `SYMMETRY X Y R90`, 
 
 ## Routing in a block
 
-`examples/padring` is an OpenROAD script in the style of the ORFS scripts. It reads the kit's technology, stdcell and io LEFs and our abstracts, places sg13g2_IOPadIn pads with sf_inv_4 and sf_inv_4_cmos on their core side on all four sides of the die, in all eight orientations of the table above, joins the bands to a core grid, places seven kit cells that drive and receive the core-side pins, and routes with the global and detailed routers. `make example` runs it, and `make test` runs it too. It fails on an error, a routing violation, a DRT-6000 warning, a PDN warning, a via that pdngen could not place, a cell band without a via from its supply, a pin without access, a pad-side A that does not meet its pad's p2c, or a missing `openroad`.
+`examples/padring` is an OpenROAD script in the style of the ORFS scripts. It reads the kit's technology, stdcell and io LEFs and our abstracts, places sg13g2_IOPadIn pads with sf_inv_4, sf_inv_4_cmos, sf_nand2_4 and sf_nand2_4_cmos on their core side on all four sides of the die, in all eight orientations of the table above, joins the bands to a core grid, places seven kit cells that drive and receive the core-side pins (B of both NAND2 cells among them), and routes with the global and detailed routers. `make example` runs it, and `make test` runs it too. It fails on an error, a routing violation, a DRT-6000 warning, a PDN warning, a via that pdngen could not place, a cell band without a via from its supply, a pin without access, a pad-side A that does not meet its pad's p2c, or a missing `openroad`.
 
 Each separate piece of a pin is a PORT of its own. A pin whose pieces shared one PORT gave TritonRoute's DRT-6000 warning again and again (404 times in the example with the abstracts of 90e68f4).
 
@@ -76,7 +87,7 @@ The bands are joined to the core grid by the straps that cross them. A south or 
 add_pdn_stripe -grid core -layer TopMetal1 -width 2.2 -pitch $pad_pitch -offset 18.9
 add_pdn_stripe -grid core -layer TopMetal2 -width 2.2 -pitch $pad_pitch -offset 18.9
 
-set sfcells {sf_inv_4 sf_inv_4_cmos sf_tap sf_fill}
+set sfcells $::env(SFCELLS_CELLS)   ;# every library cell of signoff/cells.toml
 define_pdn_grid -name bands_ns -macro -cells $sfcells -orient {R0 MY R180 MX}
 add_pdn_connect -grid bands_ns -layers {Metal3 TopMetal1}
 define_pdn_grid -name bands_ew -macro -cells $sfcells -orient {R90 R270 MXR90 MYR90}
