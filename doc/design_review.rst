@@ -71,7 +71,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - The twin's PMOS/NMOS split was left open, so a badly split twin inflates the speed-up and eases the time-to-90-percent limit.
      - high
      - Every twin is the split with the least average delay, chosen by a listed sweep of splits and finger rules that is committed with the study. The NCMOS cell is then solved to the twin's input capacitance.
-     - ``study/output_stage/run.py`` on extracted layouts: twelve splits of 7.36 um in two finger rules on the first drawing, and six splits with the fewest fingers on the redrawn stage. The twin is XMPP 4.48 um and XMPD 2.88 um, each in one finger, the fastest split at both corners (14.97 fF at tt). It is 5.5 ps slower than sg13g2_inv_4 at 1.0 pF and tt, where the first drawing's twin, with XMPP in two fingers, was 0.2 ps faster. The kit's model gives one 4.48 um PMOS 1.4 percent less current than two of 2.24 um (``doc/sizing.md``).
+     - ``study/output_stage/run.py`` on extracted layouts: twelve splits of 7.36 um in two finger rules on the first drawing, and six splits with the fewest fingers on the redrawn stage. The twin is XMPP 4.48 um and XMPD 2.88 um, each in one finger, the fastest split at both corners (14.97 fF at tt). It is 5.5 ps slower than sg13g2_inv_4 at 1.0 pF and tt, where the first drawing's twin, with XMPP in two fingers, was 0.2 ps faster. The kit's model gives one 4.48 um PMOS 1.4 percent less current than two of 2.24 um (``doc/sizing.md``). ``study/output_stage/nand2.py``: five splits of 7.36 um on each input for the NAND2 twin, fastest at XMPPA and XMPPB 3.76 um over XMPDA and XMPDB 3.60 um (839.7 and 845.1 ps on A and B at 1.0 pF and tt), with slower splits on both sides (``doc/sizing.md``).
    * - S2
      - Wide metal beside a neighbour's narrow metal can break the wide-metal spacing in a pair that no row tests.
      - medium
@@ -96,7 +96,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - With MPP behind H, a cell without the pull-up still gains, so no figure showed what the NMOS pull-up adds.
      - high
      - The twin of every topology is the one-stage CMOS inverter on A at equal input capacitance. The study builds the candidate without XMPU (its control) on extracted layout, and the chosen point must be faster than its control at every load and corner.
-     - ``study/output_stage/run.py``: the controls of the six best candidates. On the first drawing five were slower than their controls at 0.3 pF and ss and were passed over, and the Cin-matched control topology was faster still at 0.3 pF. On the redrawn stage the chosen point gains 5.3 to 10.8 percent over its own control and is faster than the best control point of the grid at every load and corner (``doc/sizing.md``).
+     - ``study/output_stage/run.py``: the controls of the six best candidates. On the first drawing five were slower than their controls at 0.3 pF and ss and were passed over, and the Cin-matched control topology was faster still at 0.3 pF. On the redrawn stage the chosen point gains 5.3 to 10.8 percent over its own control and is faster than the best control point of the grid at every load and corner (``doc/sizing.md``). The NAND2 study applies the same rule on both inputs. Its chosen point gains 2.4 to 12.2 percent over its own control, and four of its six candidates with controls were passed over (row P7).
    * - T2
      - A register twin sized to the NCMOS stage's input capacitance shrinks when MPP leaves that input, so the register ratios pass by accounting.
      - medium
@@ -106,17 +106,17 @@ This table carries the findings of the design review of the architecture (rows 1
      - The energy-delay rule had no figure and no limit, and its margin at 0.3 pF is small.
      - medium
      - The delay bench prints ``inv_edp_ratio`` (energy per cycle times average delay over the twin's) at every load and corner. Rows inv_edp_0p3, inv_edp_0p5 and inv_edp_1p0 hold it to at most 1.0. The 0.5 and 1.0 pF rows bind in ``signoff/sfcells.toml``. The locked pending list takes no new spec rows, so the 0.3 pF row, which the chosen point misses, is a printed row there, and ``tests/hand/test_edp.py`` binds all three on the sign-off runs in ``make check``.
-     - ``signoff run`` and ``tests/hand/test_edp.py`` on f2e23db: 0.989, 0.816 and 0.693 at tt, 0.995, 0.821 and 0.697 at ss at 0.3, 0.5 and 1.0 pF, so all three rows bind in ``signoff/sfcells.toml`` and ``miss:inv_edp_0p3`` was removed. The first study's pick missed the 0.3 pF row (1.113 at tt, 1.124 at ss). The study held all three rows as constraints, and three points of the redrawn grid meet them (``doc/sizing.md``).
+     - ``signoff run`` and ``tests/hand/test_edp.py`` on f2e23db: 0.989, 0.816 and 0.693 at tt, 0.995, 0.821 and 0.697 at ss at 0.3, 0.5 and 1.0 pF, so all three rows bind in ``signoff/sfcells.toml`` and ``miss:inv_edp_0p3`` was removed. The first study's pick missed the 0.3 pF row (1.113 at tt, 1.124 at ss). The study held all three rows as constraints, and three points of the redrawn grid meet them (``doc/sizing.md``). The delay bench prints ``nand2_edp_ratio``, the worse of the two inputs, and nand2_edp_0p5 and nand2_edp_1p0 bind in ``signoff/sfcells.toml`` (0.857 and 0.715 at tt, 0.868 and 0.721 at ss on fb85f12). No point of the NAND2 study meets the 0.3 pF row (1.035 at best), so nand2_edp_0p3 is printed there and bound by ``tests/hand/test_edp.py``, listed as ``miss:nand2_edp_0p3`` (1.066 at tt and 1.085 at ss).
    * - T4
      - G also drives the H inverter, so a gate-contact fault could leave XMPU's gate on G through poly run on to another device and pass LVS.
      - medium
      - XMPU has a gate bar of its own that touches no other device and joins G only through its contacts. The fault patch removes every contact on that bar.
-     - Fault ``pullup_gate_contact_cut`` on the redrawn sf_inv_4, caught by lvs in ``signoff run``; ``pull_up_gate_touches_no_other_device`` in ``crates/sfcells/tests/output_stage.rs`` checks every topology with a pull-up.
+     - Fault ``pullup_gate_contact_cut`` on the redrawn sf_inv_4, caught by lvs in ``signoff run``; ``pull_up_gate_touches_no_other_device`` in ``crates/sfcells/tests/output_stage.rs`` checks every topology with a pull-up. The same patch is planted as ``nand2_pullup_gate_contact_cut`` and caught by lvs of sf_nand2_4, and ``nand2_pull_up_gate_touches_no_other_device`` checks the NAND2.
    * - T5
      - With Y low, XMPU, XMPP, the H inverter and the pre-driver leak together, and at ss the leakage row fails once MPP is large.
      - low
      - Leakage at both corners and the energy-delay rows are constraints of the study.
-     - ``study/output_stage/results.csv`` (``leak_ratio_*``): on the first drawing 34 grid points (25 tail, 4 split, 1 control and 4 chain) exceeded 5 at tt or ss, and on the redrawn stage, whose grid ends at XMPP 10 um, none does. ``inv_4_leak`` in ``signoff run`` on f2e23db: 3.41 (tt) and 3.03 (ss).
+     - ``study/output_stage/results.csv`` (``leak_ratio_*``): on the first drawing 34 grid points (25 tail, 4 split, 1 control and 4 chain) exceeded 5 at tt or ss, and on the redrawn stage, whose grid ends at XMPP 10 um, none does. ``inv_4_leak`` in ``signoff run`` on f2e23db: 3.41 (tt) and 3.03 (ss). The NAND2 study holds nand2_4_leak as a constraint (``study/output_stage/nand2_results.csv``, no point over 3), and ``signoff run`` on fb85f12 reads 1.95 (tt) and 1.59 (ss).
    * - P1
      - The Metal1 under the Via1 of each core-side pin reached y = 22.345 um, 0.115 um from the VDD rail of a mirrored core row, whose 0.44 um rail reaches 0.22 um across our core edge (M1.b, 0.18 um). Found by the kit DRC of the core-edge assembly.
      - medium
@@ -146,4 +146,14 @@ This table carries the findings of the design review of the architecture (rows 1
      - The output stage was drawn as a core-row cell, with 1 um fingers in the middle of the row, one cut at each layer change and 0.29 um Metal1 straps to the bands. Solved from sign-off's RC netlists on 507ef22, 28 to 35 ohm lay between the Y pin and the output devices of both inverters, and 14 ohm between XMPU and the VDD port. Found in the RC netlist of the first layout, with the wiring solve that the level hand checks use.
      - medium
      - The output devices take the fewest fingers that the row allows, with their rails on Metal1 straight to the tap strips and XMPU beside XMPD on the same Metal2 strap. Each end column of Y holds two contact columns and two Via1 columns, a wide Y column carries Y across the VDD band on Metal1, and a row of eight Via1 cuts joins it to a 3.16 um pin. ``benches/paths.py`` solves every path from the RC netlist.
-     - ``tests/hand/test_output_paths.py`` after ``signoff run`` in ``make check``: every Y path at most 5 ohm and every supply path at most 10 ohm, for sf_inv_4 and its twin (worst 3.42 and 4.27 ohm on f2e23db, values in ``doc/sizing.md``), and the twin's XMPD Y path against a hand calculation from the drawn cuts and the kit's sheet and cut resistances. ``tests/test_paths.py`` for the solve and the limits. ``output_devices_take_the_fewest_fingers_with_two_contacts`` and ``y_column_holds_the_pin_row_and_crosses_the_band_on_metal1`` in ``crates/sfcells/tests/output_stage.rs``.
+     - ``tests/hand/test_output_paths.py`` after ``signoff run`` in ``make check``: every Y path at most 5 ohm and every supply path at most 10 ohm, for sf_inv_4 and its twin (worst 3.42 and 4.27 ohm on f2e23db, values in ``doc/sizing.md``) and for sf_nand2_4 and its twin (worst 3.13 and 4.53 ohm on fb85f12, the series pull-down taken as one device), and the twin's XMPD Y path against a hand calculation from the drawn cuts and the kit's sheet and cut resistances. ``tests/test_paths.py`` for the solve and the limits. ``output_devices_take_the_fewest_fingers_with_two_contacts`` and ``y_column_holds_the_pin_row_and_crosses_the_band_on_metal1`` in ``crates/sfcells/tests/output_stage.rs``.
+   * - P7
+     - In the NAND2 the pull-up earns little. The chosen sf_nand2_4 beats its own control without XMPU by only 2.4 percent on B at 0.3 pF and ss, four of the six NAND2 candidates whose controls ran were slower than them there, and the control of the XMPP 10 um point (no XMPU) gains 16.2, 26.3 and 34.4 percent over the twin at tt, more than the chosen point at every load and more than every point with XMPU at 0.3 and 0.5 pF. Found by the controls of the NAND2 study.
+     - medium
+     - None in this issue. The architecture asks for an NMOS pull-up in every NCMOS cell, and the chosen point meets the rule that it beat its own control at every load and corner. The causes we take (XMPU's gate load on G, and XMPU fighting the series pull-down until G falls) are reasoned, not simulated apart. Dropping XMPU from the NAND2, or giving it a topology of its own, is a change to the architecture and needs its review first.
+     - ``study/output_stage/nand2_results.csv`` (control rows and ``control_gain_pct``); ``doc/sizing.md``, The NAND2.
+   * - P8
+     - The Metal1 under the Via1 of each B drop of the first NAND2 drawing held 0.088 square micrometres with the B gate bar, under M1.d (0.09). Found by the kit DRC in ``signoff run``.
+     - low
+     - The drop's Metal1 is grown upwards to the least area that M1.d allows, computed from the kit's rule.
+     - drc of sf_nand2_4, sf_nand2_4_cmos and their rows in ``signoff run`` on fb85f12.

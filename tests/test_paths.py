@@ -218,52 +218,31 @@ def test_worst_device_of_the_twin_nand(tmp_path, values, role):
 
 # LIMITS
 
-@pytest.mark.parametrize("ohms, passes", [(5.01, False), (4.99, True)])
-def test_y_limit(tmp_path, ohms, passes):
-    found = solved(tmp_path, y_mpd=2 * (ohms - 1.0))
-    if passes:
-        role, worst = paths.check_paths(found)["y"]
-        assert role == "mpd" and worst == pytest.approx(ohms)
-    else:
-        with pytest.raises(PathMiss, match="Y path of mpd"):
+# Each netlist puts the given ohms on the pull-down's Y or VSS path: the inverter through two
+# fingers in parallel after 1 ohm of common Y wire, the twin NAND2 through its stack.
+LIMIT_CASES = {
+    "y": lambda tmp_path, ohms: solved(tmp_path, y_mpd=2 * (ohms - 1.0)),
+    "supply": lambda tmp_path, ohms: solved(tmp_path, vss_mpd=2 * ohms),
+    "stack_y": lambda tmp_path, ohms: twin(tmp_path, y_mpd=ohms - 1.0),
+    "stack_supply": lambda tmp_path, ohms: twin(tmp_path, vss_mpd=ohms),
+}
+
+
+@pytest.mark.parametrize("case", sorted(LIMIT_CASES))
+@pytest.mark.parametrize("over", [True, False], ids=["just_over", "just_under"])
+def test_path_limits(tmp_path, case, over):
+    kind = "supply" if case.endswith("supply") else "y"
+    limit = {"y": 5.0, "supply": 10.0}[kind]  # the architecture's limits, written out
+    ohms = limit + 0.01 if over else limit - 0.01
+    found = LIMIT_CASES[case](tmp_path, ohms)
+    other = "y" if kind == "supply" else "supply"
+    if over:
+        with pytest.raises(PathMiss, match=f"{'VSS' if kind == 'supply' else 'Y'} path of mpd"):
             paths.check_paths(found)
-        paths.check_paths(found, ["supply"])
-
-
-@pytest.mark.parametrize("ohms, passes", [(10.01, False), (9.99, True)])
-def test_supply_limit(tmp_path, ohms, passes):
-    found = solved(tmp_path, vss_mpd=2 * ohms)
-    if passes:
-        role, worst = paths.check_paths(found)["supply"]
-        assert role == "mpd" and worst == pytest.approx(ohms)
+        paths.check_paths(found, [other])
     else:
-        with pytest.raises(PathMiss, match="VSS path of mpd"):
-            paths.check_paths(found)
-        paths.check_paths(found, ["y"])
-
-
-@pytest.mark.parametrize("ohms, passes", [(5.01, False), (4.99, True)])
-def test_y_limit_of_a_stack(tmp_path, ohms, passes):
-    found = twin(tmp_path, y_mpd=ohms - 1.0)
-    if passes:
-        role, worst = paths.check_paths(found)["y"]
+        role, worst = paths.check_paths(found)[kind]
         assert role == "mpd" and worst == pytest.approx(ohms)
-    else:
-        with pytest.raises(PathMiss, match="Y path of mpd"):
-            paths.check_paths(found)
-        paths.check_paths(found, ["supply"])
-
-
-@pytest.mark.parametrize("ohms, passes", [(10.01, False), (9.99, True)])
-def test_supply_limit_of_a_stack(tmp_path, ohms, passes):
-    found = twin(tmp_path, vss_mpd=ohms)
-    if passes:
-        role, worst = paths.check_paths(found)["supply"]
-        assert role == "mpd" and worst == pytest.approx(ohms)
-    else:
-        with pytest.raises(PathMiss, match="VSS path of mpd"):
-            paths.check_paths(found)
-        paths.check_paths(found, ["y"])
 
 
 @pytest.mark.parametrize("values, role", [

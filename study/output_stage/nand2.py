@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import csv
-import math
 import os
 import sys
 import tomllib
@@ -176,35 +174,9 @@ def main():
         except picker.PointError as error:
             point["status"] = f"failed: {error}"
 
-    # CONTROLS OF THE BEST CANDIDATES
-    candidates = [point for point in picker.rank(points) if point["candidate"]][:grid["objective"].get("controls", 6)]
-    controls = {}
-    for point in candidates:
-        text = run.without_pull_up(point["ncmos"])
-        controls[point["label"]] = point_of("control_of_" + point["label"], "control", text, best_twin["twin"],
-                                            ["delay"], point["sizes"])
-    print("controls", flush=True)
-    run.simulate_all(list(controls.values()), corners, loads, args.jobs)
     names = tuple(f"{NCMOS}_{pin}_td_ps" for pin in INPUTS)
-
-    def control_gain(point):
-        control = controls.get(point["label"])
-        if control is None:
-            raise picker.PointError("its control was not run")
-        if control["status"] != "ok":
-            raise picker.PointError(f"its control {control['status']}")
-        return picker.gain_over_control(point["figures"], control["figures"], corners, loads, names)
-
-    for point in candidates:
-        try:
-            point["control_gain"] = control_gain(point)
-        except picker.PointError as error:
-            point["control_gain"] = (str(error), math.nan)
-    chosen, passed_over = picker.pick([point for point in points if point["candidate"]], control_gain)
-    print(f"chosen {chosen['label']}: worst speed-up {chosen['objective'][1]:.2f} % at {chosen['objective'][0]}, "
-          f"misses {len(chosen['missed'])}", flush=True)
-    for label, why in passed_over:
-        print(f"  passed over {label}: {why}")
+    chosen, controls = run.controls_and_pick(points, best_twin["twin"], corners, loads, args.jobs,
+                                             grid["objective"].get("controls", 6), point_of, names)
 
     write_results(Path(args.out), twins, [probe], points, list(controls.values()), chosen, best_twin, corners, loads,
                   refused)
@@ -231,15 +203,9 @@ def write_results(path, twins, probes, points, controls, chosen, best_twin, corn
         figures += [f"cin_ratio_{corner}", f"cin_a_ff_{corner}", f"cin_b_ff_{corner}", f"leak_ratio_{corner}",
                     f"high_{corner}"]
     columns += figures + ["missed"]
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(columns)
-        for kind, group in (("twin", twins), ("probe", probes), ("grid", points), ("control", controls)):
-            for point in group:
-                kind_here = "calibration" if point.get("calibration") else kind
-                writer.writerow(result_row(kind_here, point, chosen, best_twin, corners, loads, figures))
-        for label, why in refused:
-            writer.writerow([label, "grid", "tail", "", f"not drawn: {why}"] + [""] * (len(columns) - 5))
+    groups = [("twin", twins), ("probe", probes), ("grid", points), ("control", controls)]
+    run.write_table(path, columns, groups, refused, lambda label: "tail",
+                    lambda kind, point: result_row(kind, point, chosen, best_twin, corners, loads, figures))
 
 
 def result_row(kind, point, chosen, best_twin, corners, loads, figures):
@@ -267,16 +233,8 @@ def result_row(kind, point, chosen, best_twin, corners, loads, figures):
         values[f"cin_b_ff_{corner}"] = get(one, f"{ncmos_cell}_b_cin_ff")
         values[f"leak_ratio_{corner}"] = get(f"leakage/{corner}", "nand2_4_ratio")
         values[f"high_{corner}"] = get(f"levels/{corner}", "nand2_4_high_frac")
-    objective = point.get("objective")
-    gain = point.get("control_gain")
     marks = [mark for mark, same in (("chosen", point is chosen), ("twin", point is best_twin)) if same]
-    sizes = " ".join(f"{name}={value:g}" for name, value in sorted(point.get("sizes", {}).items()))
-    return [point["label"], kind, point.get("topology", ""), sizes, point.get("status", ""), " ".join(marks),
-            f"{objective[1]:.3f}" if objective else "", objective[0] if objective else "",
-            len(point["missed"]) if "missed" in point else "",
-            f"{gain[1]:.3f}" if gain and isinstance(gain[1], float) else ""] + \
-        [values[name] for name in figures] + \
-        ["; ".join(f"{name} {where} {value:.4g}" for name, where, value in point.get("missed", []))]
+    return run.row_head(kind, point, marks) + [values[name] for name in figures] + [run.missed_text(point)]
 
 
 if __name__ == "__main__":

@@ -360,17 +360,34 @@ def main():
         except picker.PointError as error:
             point["status"] = f"failed: {error}"
 
-    # CONTROLS OF THE BEST CANDIDATES
-    candidates = [point for point in picker.rank(points) if point["candidate"]][:grid["objective"].get("controls", 6)]
+    chosen, controls = controls_and_pick(points, best_twin["twin"], corners, loads, args.jobs,
+                                         grid["objective"].get("controls", 6), make_point)
+    control_points = list(controls.values())
+
+    write_results(Path(args.out), twins, probes, points, control_points, chosen, best_twin, balanced, corners, loads,
+                  constraint_rows, refused)
+    out_dir = Path(args.out).parent
+    (out_dir / "chosen_sf_inv_4.spice").write_text(chosen["ncmos"])
+    (out_dir / "chosen_sf_inv_4_cmos.spice").write_text(best_twin["twin"])
+    (out_dir / "chosen_control.spice").write_text(controls[chosen["label"]]["ncmos"])
+    for cell, text in (("sf_inv_4", chosen["ncmos"]), ("sf_inv_4_cmos", best_twin["twin"])):
+        if (ROOT / "cells" / cell / f"{cell}.spice").read_text() != text:
+            print(f"warning: cells/{cell}/{cell}.spice differs from the chosen point")
+
+
+# CONTROLS AND CHOICE
+
+def controls_and_pick(points, twin_text, corners, loads, jobs, count, make, names=("sf_inv_4_td_ps",)):
+    """Runs the control without XMPU of the best candidates and picks the point, which must beat
+    its own control on every delay figure named. Returns the chosen point and the controls by label."""
+    candidates = [point for point in picker.rank(points) if point["candidate"]][:count]
     controls = {}
-    control_points = []
     for point in candidates:
         text = without_pull_up(point["ncmos"])
-        control = make_point("control_of_" + point["label"], "control", text, best_twin["twin"], ["delay"], point["sizes"])
-        controls[point["label"]] = control
-        control_points.append(control)
+        controls[point["label"]] = make("control_of_" + point["label"], "control", text, twin_text, ["delay"],
+                                        point["sizes"])
     print("controls", flush=True)
-    simulate_all(control_points, corners, loads, args.jobs)
+    simulate_all(list(controls.values()), corners, loads, jobs)
 
     def control_gain(point):
         control = controls.get(point["label"])
@@ -378,7 +395,7 @@ def main():
             raise picker.PointError("its control was not run")
         if control["status"] != "ok":
             raise picker.PointError(f"its control {control['status']}")
-        return picker.gain_over_control(point["figures"], control["figures"], corners, loads)
+        return picker.gain_over_control(point["figures"], control["figures"], corners, loads, names)
 
     for point in candidates:
         try:
@@ -390,16 +407,7 @@ def main():
           f"misses {len(chosen['missed'])}", flush=True)
     for label, why in passed_over:
         print(f"  passed over {label}: {why}")
-
-    write_results(Path(args.out), twins, probes, points, control_points, chosen, best_twin, balanced, corners, loads,
-                  constraint_rows, refused)
-    out_dir = Path(args.out).parent
-    (out_dir / "chosen_sf_inv_4.spice").write_text(chosen["ncmos"])
-    (out_dir / "chosen_sf_inv_4_cmos.spice").write_text(best_twin["twin"])
-    (out_dir / "chosen_control.spice").write_text(controls[chosen["label"]]["ncmos"])
-    for cell, text in (("sf_inv_4", chosen["ncmos"]), ("sf_inv_4_cmos", best_twin["twin"])):
-        if (ROOT / "cells" / cell / f"{cell}.spice").read_text() != text:
-            print(f"warning: cells/{cell}/{cell}.spice differs from the chosen point")
+    return chosen, controls
 
 
 # TABLES
@@ -416,15 +424,36 @@ def write_results(path, twins, probes, points, controls, chosen, best_twin, bala
         figures += [f"cin_ratio_{corner}", f"ring_{corner}", f"long_net_{corner}", f"leak_ratio_{corner}",
                     f"high_{corner}"]
     columns += figures + ["missed"]
+    groups = [("twin", twins), ("probe", probes), ("grid", points), ("control", controls)]
+    write_table(path, columns, groups, refused, lambda label: label.split("_")[0],
+                lambda kind, point: result_row(kind, point, chosen, best_twin, balanced, corners, loads, figures))
+
+
+def write_table(path, columns, groups, refused, topology_of, row_of):
+    """One row a point of each (kind, points) group, then the points that were not drawn."""
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(columns)
-        groups = [("twin", twins), ("probe", probes), ("grid", points), ("control", controls)]
         for kind, group in groups:
             for point in group:
-                writer.writerow(result_row("calibration" if point.get("calibration") else kind, point, chosen, best_twin, balanced, corners, loads, figures))
+                writer.writerow(row_of("calibration" if point.get("calibration") else kind, point))
         for label, why in refused:
-            writer.writerow([label, "grid", label.split("_")[0], "", f"not drawn: {why}"] + [""] * (len(columns) - 5))
+            writer.writerow([label, "grid", topology_of(label), "", f"not drawn: {why}"] + [""] * (len(columns) - 5))
+
+
+def row_head(kind, point, marks):
+    """The columns before the figures: label, kind, topology, sizes, status, marks, objective, misses, gain."""
+    objective = point.get("objective")
+    gain = point.get("control_gain")
+    sizes = " ".join(f"{key}={value:g}" for key, value in sorted(point.get("sizes", {}).items()))
+    return [point["label"], kind, point.get("topology", ""), sizes, point.get("status", ""), " ".join(marks),
+            f"{objective[1]:.3f}" if objective else "", objective[0] if objective else "",
+            len(point["missed"]) if "missed" in point else "",
+            f"{gain[1]:.3f}" if gain and isinstance(gain[1], float) else ""]
+
+
+def missed_text(point):
+    return "; ".join(f"{name} {where} {value:.4g}" for name, where, value in point.get("missed", []))
 
 
 def result_row(kind, point, chosen, best_twin, balanced, corners, loads, figures):
@@ -449,22 +478,9 @@ def result_row(kind, point, chosen, best_twin, balanced, corners, loads, figures
         values[f"long_net_{corner}"] = get(f"delay/{corner}_cload_1p", "inv_long_speedup_pct")
         values[f"leak_ratio_{corner}"] = get(f"leakage/{corner}", "inv_4_ratio")
         values[f"high_{corner}"] = get(f"levels/{corner}", "inv_4_high_frac")
-    objective = point.get("objective")
-    gain = point.get("control_gain")
-    marks = []
-    if point is chosen:
-        marks.append("chosen")
-    if point is best_twin:
-        marks.append("twin")
-    if point is balanced:
-        marks.append("balanced")
-    sizes = " ".join(f"{key}={value:g}" for key, value in sorted(point.get("sizes", {}).items()))
-    return [point["label"], kind, point.get("topology", ""), sizes, point.get("status", ""), " ".join(marks),
-            f"{objective[1]:.3f}" if objective else "", objective[0] if objective else "",
-            len(point["missed"]) if "missed" in point else "",
-            f"{gain[1]:.3f}" if gain and isinstance(gain[1], float) else ""] + \
-        [values[name] for name in figures] + \
-        ["; ".join(f"{name} {where} {value:.4g}" for name, where, value in point.get("missed", []))]
+    marks = [mark for mark, same in (("chosen", point is chosen), ("twin", point is best_twin),
+                                      ("balanced", point is balanced)) if same]
+    return row_head(kind, point, marks) + [values[name] for name in figures] + [missed_text(point)]
 
 
 if __name__ == "__main__":

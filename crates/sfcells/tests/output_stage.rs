@@ -87,6 +87,27 @@ fn every_topology_draws_within_the_abutment_rule() {
     }
 }
 
+/// The pull-up is the rightmost device of the NMOS row. Its gate poly must reach no other
+/// device, and must hold a contact.
+fn assert_pull_up_gate_alone(cell: &Cell, what: &str) {
+    let actives = device_actives(cell);
+    let pull_up = *actives
+        .iter()
+        .filter(|rect| rect.y1 <= frame::NMOS_GATE_EDGE)
+        .max_by_key(|rect| rect.x1)
+        .unwrap();
+    let finger = cell.shapes_on(Layer::GatPoly).find(|rect| rect.overlaps(&pull_up)).copied().unwrap();
+    let cluster = poly_cluster(cell, &finger);
+    for active in actives.iter().filter(|active| **active != pull_up) {
+        assert!(
+            !cluster.iter().any(|rect| rect.overlaps(active)),
+            "{what}: the pull-up's gate poly reaches the device at {active:?}"
+        );
+    }
+    let contacts = cell.shapes_on(Layer::Cont).filter(|cut| cluster.iter().any(|rect| rect.contains(cut))).count();
+    assert!(contacts > 0, "{what}: the pull-up's gate has no contact");
+}
+
 #[test]
 fn pull_up_gate_touches_no_other_device() {
     let kit = Kit::from_env("ihp-sg13g2").expect("PDK_ROOT must point at the kit");
@@ -97,24 +118,7 @@ fn pull_up_gate_touches_no_other_device() {
             continue;
         }
         let cell = logic::logic(&frame, &schematic).unwrap();
-
-        // the pull-up is the rightmost device of the NMOS row
-        let actives = device_actives(&cell);
-        let pull_up = *actives
-            .iter()
-            .filter(|rect| rect.y1 <= frame::NMOS_GATE_EDGE)
-            .max_by_key(|rect| rect.x1)
-            .unwrap();
-        let finger = cell.shapes_on(Layer::GatPoly).find(|rect| rect.overlaps(&pull_up)).copied().unwrap();
-        let cluster = poly_cluster(&cell, &finger);
-        for active in actives.iter().filter(|active| **active != pull_up) {
-            assert!(
-                !cluster.iter().any(|rect| rect.overlaps(active)),
-                "{topology:?}: the pull-up's gate poly reaches the device at {active:?}"
-            );
-        }
-        let contacts = cell.shapes_on(Layer::Cont).filter(|cut| cluster.iter().any(|rect| rect.contains(cut))).count();
-        assert!(contacts > 0, "{topology:?}: the pull-up's gate has no contact");
+        assert_pull_up_gate_alone(&cell, &format!("{topology:?}"));
     }
 }
 
@@ -193,17 +197,7 @@ fn nand2_pull_up_gate_touches_no_other_device() {
     let kit = Kit::from_env("ihp-sg13g2").expect("PDK_ROOT must point at the kit");
     let frame = Frame::new(&kit).unwrap();
     let cell = logic::logic(&frame, &nand2(&format!("{NAND2_PRE}{H}{PULL_UP}{STACK}{MPP_H}"))).unwrap();
-    let actives = device_actives(&cell);
-    let pull_up = *actives
-        .iter()
-        .filter(|rect| rect.y1 <= frame::NMOS_GATE_EDGE)
-        .max_by_key(|rect| rect.x1)
-        .unwrap();
-    let finger = cell.shapes_on(Layer::GatPoly).find(|rect| rect.overlaps(&pull_up)).copied().unwrap();
-    let cluster = poly_cluster(&cell, &finger);
-    for active in actives.iter().filter(|active| **active != pull_up) {
-        assert!(!cluster.iter().any(|rect| rect.overlaps(active)), "the pull-up's gate poly reaches {active:?}");
-    }
+    assert_pull_up_gate_alone(&cell, "NAND2");
 }
 
 #[test]

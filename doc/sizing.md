@@ -1,8 +1,8 @@
-# Output-stage study of sf_inv_4
+# Output-stage studies of sf_inv_4 and sf_nand2_4
 
 sf_inv_4 drives Y through an NCMOS stage in which MPP is driven from inside the cell. A pre-driver (XMPRE, XNPRE) turns A into G. G drives the gate of the NMOS pull-up XMPU and an inverter (XMPH, XNH) that makes H, and H drives the PMOS XMPP that finishes the rising edge. The pull-down XMPD stays on A. A therefore sees only XMPD and the pre-driver, and XMPP can be as large as the tail of the edge needs. Its twin sf_inv_4_cmos is a plain inverter of XMPP and XMPD on A, with the split of least average delay at the same input capacitance.
 
-This note records how the stage was drawn and chosen. Every figure comes from layouts drawn by our generator and extracted with wire resistance by `signoff extract`, unless it says otherwise.
+This note records how the stage was drawn and chosen, first for the inverter and then for the NAND2 (see The NAND2). Every figure comes from layouts drawn by our generator and extracted with wire resistance by `signoff extract`, unless it says otherwise.
 
 ## Chosen sizes
 
@@ -160,6 +160,97 @@ Each bench is checked at 1.0 pF (0.3 pF for the ring) and tt against a hand calc
 
 The ring misses its hand check of six stage delays of the delay bench, by a factor of 1.36 (sf_inv_4) and 1.57 (twin), because each ring stage is driven by the slow edge of the stage before it while the delay bench drives the cell from an sg13g2_inv_1. It stays listed as miss:ring_period_hand. An open chain of the same stages agrees within 10 percent.
 
+## The NAND2
+
+sf_nand2_4 takes the tail topology that the inverter's study chose. A pre-driver NAND2 turns A and B into G, with XMPREA and XMPREB in parallel and XNPREA (A, at G) over XNPREB (B, at VSS) in series. G drives XMPU and the H inverter, and H drives XMPP. The pull-down is XMPDA (A, at Y) over XMPDB (B, at VSS), as in the kit's sg13g2_nand2_1. The twin sf_nand2_4_cmos is a plain NAND2 of XMPPA and XMPPB in parallel over the same kind of series pull-down, with the split of least delay at the input capacitance of the inverter's twin on each input.
+
+### Chosen sizes
+
+| cell | device | model | gate | W (um) | ng |
+|---|---|---|---|---|---|
+| sf_nand2_4 | XMPREA, XMPREB | sg13_lv_pmos | A, B | 1.19 each | 1 |
+| sf_nand2_4 | XNPREA, XNPREB (series) | sg13_lv_nmos | A, B | 0.59 each | 1 |
+| sf_nand2_4 | XMPH | sg13_lv_pmos | G | 1.50 | 2 |
+| sf_nand2_4 | XNH | sg13_lv_nmos | G | 0.75 | 1 |
+| sf_nand2_4 | XMPU | sg13_lv_nmos | G | 4.00 | 1 |
+| sf_nand2_4 | XMPP | sg13_lv_pmos | H | 6.00 | 2 |
+| sf_nand2_4 | XMPDA, XMPDB (series) | sg13_lv_nmos | A, B | 4.39 each | 1 |
+| sf_nand2_4_cmos | XMPPA, XMPPB | sg13_lv_pmos | A, B | 3.76 each | 1 |
+| sf_nand2_4_cmos | XMPDA, XMPDB (series) | sg13_lv_nmos | A, B | 3.60 each | 1 |
+
+### Drawing
+
+The NAND2 is drawn by the same output-stage module and rules as the inverter.
+
+- The two devices of a series stack share one active, the A finger left of the B finger, with one finger a device. A series device is therefore at most 4.40 um wide, and the generator refuses one drawn in two fingers. The parallel PMOS of the twin and of the pre-driver share one active in the same order.
+- A's fingers join on the A bar between the rows, as in the inverter. B's fingers join on a second bar just above the NMOS row, so that the two gate nets never share poly.
+- B has one pin, on the core side at x = 56.000 in both cells (doc/frame.md). It runs down on Metal1 across the VDD band and on Metal3 under the A trunk, and drops to the B finger of the pull-down and of the pre-driver.
+- Solved from the RC netlists of `signoff run` on fb85f12, the worst Y path is 2.90 ohm (sf_nand2_4, XMPU) and 3.13 ohm (twin, the pull-down stack), and the worst supply path 4.53 and 3.80 ohm. `benches/paths.py` takes the series stack as one pull-down, from the Y terminals of XMPDA to the VSS terminals of XMPDB, so the wiring of YN between them is in neither path.
+
+### How the NAND2 study runs
+
+`python3 study/output_stage/nand2.py` runs the inverter's method on the NAND2 from `study/output_stage/nand2.toml`, with the delay, levels and leakage benches (the ring bench holds inverters only). Every point draws and extracts all four logic cells, because the benches instance them all, and takes the committed schematics for the cells it does not study. The objective is the worst NAND2 speed-up row over the loads and corners, each row already the worse of the two inputs. The constraints are the NAND2 rows of t90 ratio, input capacitance, levels and leakage, and our own energy-delay rows nand2_edp_0p3, nand2_edp_0p5 and nand2_edp_1p0. They were fixed in the grid file before the grid ran. The chosen point must be faster than its own control without XMPU on both inputs at every load and corner.
+
+Fewer axes than the inverter's were run, where the inverter's results bound them. XMPU stays at 4 um (the inverter's best of 2.5, 4 and 6 um in the first block), the H inverter at a quarter of XMPP, and the series MPD stays at one finger.
+
+The twin splits keep 7.36 um on each input, the inverter twin's total, so that the NAND2 loads its driver as sf_inv_4 does. The twin is the split with the least delay at 1.0 pF and tt averaged over both inputs.
+
+| XMPPA, XMPPB (um) | XMPDA, XMPDB (um) | td A / B at 1.0 pF tt (ps) | at ss (ps) | Cin A / B (fF) |
+|---|---|---|---|---|
+| 2.96 | 4.40 | 882.8 / 890.0 | 1408 / 1420 | 15.70 / 15.40 |
+| 3.36 | 4.00 | 850.6 / 856.9 | 1359 / 1370 | 15.51 / 15.23 |
+| 3.76 (twin) | 3.60 | 839.7 / 845.1 | 1345 / 1354 | 15.31 / 15.06 |
+| 4.16 | 3.20 | 849.2 / 854.3 | 1363 / 1372 | 15.12 / 15.10 |
+| 4.56 | 2.80 | 881.3 / 885.7 | 1417 / 1425 | 14.93 / 14.92 |
+
+The fit of Cin on A over these and two calibration splits gives 3.81 fF of wiring, 1.810 fF/um of NMOS and 1.326 fF/um of PMOS gate, and the probe put the NCMOS cell 0.90 fF over the fit. The grid solves every point for the twin's Cin on A.
+
+### NAND2 results
+
+study/output_stage/nand2_results.csv has one row for every point, written by `python3 study/output_stage/nand2.py` on the tree of fb85f12 in two calls. The first ran the tail block (18 points). The second added the tail_np block (16 points), for the reason written in the grid file, with the objective unchanged. All 34 points ran.
+
+Every point misses the energy-delay row at 0.3 pF at both corners. The only other row missed is the input capacitance, at MPD share 0.55 and at share 0.65 with n/p 0.50. The picker therefore chose the best objective among the points with two misses that beat their control.
+
+| sizes | speed-up tt (%) | speed-up ss (%) | t90 ratio | Cin ratio | EDP at 0.3 pF tt / ss | gain over control (%) |
+|---|---|---|---|---|---|---|
+| XMPU 4, XMPP 6, share 0.75, n/p 0.50 (chosen) | 11.6, 22.8, 31.6 | 10.8, 22.2, 31.2 | 0.70 | 1.028 | 1.066 / 1.085 | 2.4 |
+| XMPU 4, XMPP 8, share 0.75, n/p 0.50 | 11.9, 24.7, 34.8 | 11.1, 24.1, 34.4 | 0.60 | 1.028 | 1.111 / 1.131 | -3.1 |
+| XMPU 4, XMPP 6, share 0.65, n/p 1.0 (least EDP) | 8.8, 18.3, 26.0 | 8.4, 17.9, 25.5 | 0.71 | 1.033 | 1.035 / 1.042 | not run |
+| control of XMPP 10, share 0.75, n/p 0.50 (no XMPU) | 16.2, 26.3, 34.4 | 15.8, 26.1, 34.3 | 0.54 | 0.971 | 1.014 / 1.023 | |
+
+- B is the worse input of every row figure at every load and corner of the chosen point, by 1.8 points of speed-up at 0.3 pF and 0.7 at 1.0 pF. B sits at VSS in the stack, and its wire to the pre-driver is longer than A's.
+- The solve matches A. B of the NCMOS cell carries 0.3 to 1.1 fF more than A at tt (15.48 against 15.08 fF at the chosen point), while the twin's B carries 0.25 fF less, so the Cin row is set by B. At n/p 0.50 and MPD share 0.55 or 0.65 this put the ratio at 1.07 to 1.09, over its limit. The chosen point reads 1.028.
+- The energy-delay product at 0.3 pF is 1.035 at best. At 0.3 pF and tt the NCMOS cell takes 11 to 31 percent more energy a cycle than the twin, against a speed-up of 1 to 12 percent. A stronger pre-driver NMOS helped up to n/p 1.0 (17 of 18 comparisons) and hurt beyond it (n/p 1.5 against 1.0 in all 8 comparisons), and XMPU 2.5 um moved the product by 0.022 or less either way against 4 um. The row stays listed as miss:nand2_edp_0p3.
+- The pull-up earns little in the NAND2. The chosen point is faster than its own control at every load and corner, by 2.4 percent at least (B, 0.3 pF, ss) and 12.2 percent at most (A, 1.0 pF, tt). But four of the six candidates whose controls ran were slower than their controls on B at 0.3 pF and ss, and the control of the XMPP 10 um point, which has no XMPU at all, is faster than every point with XMPU at 0.3 and 0.5 pF at both corners, and faster than the chosen point at every load. Only at 1.0 pF do points with XMPU pass it (36.7 against 34.4 percent at tt). We take the cause to be the load that XMPU's gate adds to G, which delays H and so the large MPP, and XMPU fighting the weaker series pull-down until G falls through the pre-driver's series NMOS, but neither was simulated on its own. Because the architecture asks for an NMOS pull-up in every NCMOS cell, the chosen point keeps it, and this finding is design review row P7.
+
+### NAND2 in sign-off
+
+sf_nand2_4 and sf_nand2_4_cmos pass DRC, LVS, extraction, LEF, original and logic in `signoff run signoff/sfcells.toml` on fb85f12, and so do their rows. The pull-up fault is caught by lvs of sf_nand2_4 as well. Every figure below is sign-off's own, from the worse input (B at every point).
+
+| load (pF) | corner | td_avg sf_nand2_4 / twin (ps) | speed-up (%) | t90 ratio | EDP ratio | receiver delay sf_nand2_4 / twin (ps) |
+|---|---|---|---|---|---|---|
+| 0.3 | tt | 262.4 / 296.9 | 11.6 | 0.699 | 1.066 | 334 / 380 |
+| 0.5 | tt | 350.0 / 453.6 | 22.8 | 0.639 | 0.857 | 437 / 554 |
+| 1.0 | tt | 577.8 / 845.1 | 31.6 | 0.591 | 0.715 | 690 / 975 |
+| 0.3 | ss | 424.5 / 475.7 | 10.8 | 0.702 | 1.085 | 547 / 618 |
+| 0.5 | ss | 565.2 / 726.7 | 22.2 | 0.641 | 0.868 | 715 / 900 |
+| 1.0 | ss | 931.6 / 1354.0 | 31.2 | 0.591 | 0.721 | 1127 / 1580 |
+
+| figure | tt | ss | limit |
+|---|---|---|---|
+| Cin A, sf_nand2_4 / twin (fF) | 15.08 / 15.31 | 14.61 / 14.80 | |
+| Cin B, sf_nand2_4 / twin (fF) | 15.48 / 15.06 | 15.00 / 14.56 | |
+| Cin ratio, the input further from 1 | 1.028 | 1.031 | 0.95 to 1.05 |
+| high level with 10 uA drawn, lowest of three states (VDD) | 0.9972 | 0.9955 | at least 0.95 |
+| low level with 10 uA pushed in (VDD) | 0.0024 | 0.0040 | at most 0.05 |
+| standby current, worst state A = B = 1, sf_nand2_4 / twin (nA) | 0.49 / 0.25 | 4.46 / 2.81 | |
+| worst-state current over the twin's | 1.95 | 1.59 | at most 5 |
+| energy per cycle at 1.0 pF, B switching, sf_nand2_4 / twin (pJ) | 1.558 / 1.489 | 1.265 / 1.207 | |
+
+Every NAND2 row of the specification is met at both corners, and the 0.6 um paper's NAND2 figures (11.1, 19.3 and 31.1 percent, stretch rows) are reached at tt and at 0.5 and 1.0 pF at ss, but not at 0.3 pF and ss (10.8). The energy-delay rows hold at 0.5 and 1.0 pF and miss at 0.3 pF. The rows bench reads 1.45 nA for the sf_nand2_4 row and 0.74 nA for its twin's at tt, with the four input states held in turn.
+
+The study and sign-off agree. tests/hand/test_study.py compares the chosen point's delays on both inputs with sign-off's delay bench, within 2 percent, and tests/hand/test_hand.py recomputes the NAND2 speed-up and t90 ratio at 1.0 pF and tt from the printed delays of the worse input.
+
 ## History
 
 The first sizing point (XMPP on A, XMPU 16 um, XMPP 2.76 um, XMPD 2.64 um) was chosen by a schematic grid in study/first_point, whose note is in the history of this file. Extracted with wire resistance, it gained -0.2, 7.5 and 13.8 percent over the old twin at 0.3, 0.5 and 1.0 pF and tt, its t90 ratio at 0.3 pF was 1.31 and its ring was 12 percent slower than the twin's.
@@ -168,4 +259,4 @@ The first study of this note (commit 5433e29) ran 134 grid points on the first d
 
 ## Not covered here
 
-Only the tt and ss corners were simulated. The re-pick ran the tail, split and control topologies only, and ran the controls for the six best candidates only. The first and chain topologies were not run again on the redrawn stage. The NAND2 and the registers will call the same output-stage module, but their sizes are not studied yet.
+Only the tt and ss corners were simulated. The re-pick ran the tail, split and control topologies only, and ran the controls for the six best candidates only. The first and chain topologies were not run again on the redrawn stage. The NAND2 study ran the tail topology only, with XMPU at 4 um in all but eight points, and no series device in more than one finger. The registers will call the same output-stage module, but their sizes are not studied yet.
