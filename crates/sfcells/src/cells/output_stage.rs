@@ -1,4 +1,4 @@
-use anyhow::{bail, ensure, Result};
+use anyhow::{anyhow, bail, ensure, Result};
 use sfgeom::geom::{Cell, Layer, Rect};
 
 use crate::devices::{contact, cut_positions, finger_bar, gate_bar, mos, strips_to_rail, strips_to_track, via1, via2, Kind, Mos};
@@ -618,6 +618,13 @@ fn on_net<'a>(rows: &[&'a Row], net: &str) -> Vec<(&'a Mos, Vec<usize>)> {
         .collect()
 }
 
+/// x of the first finger of a row on net.
+fn first_finger_on(cell: &Cell, row: &Row, net: &str) -> Result<i64> {
+    let fingers = row.fingers_on(net);
+    let first = fingers.first().ok_or_else(|| anyhow!("{}: no finger of the row at x = {} nm sits on {net}", cell.name, row.mos.active.x0))?;
+    Ok(row.mos.gates[*first])
+}
+
 fn bar_on(cell: &mut Cell, tech: &Tech, rows: &[&Row], net: &str, y: i64) -> Result<Option<Rect>> {
     let fingers = on_net(rows, net);
     if fingers.is_empty() {
@@ -673,11 +680,12 @@ fn gates(cell: &mut Cell, frame: &Frame, stage: &OutputStage, placed: &Placed) -
         in_row(cell, &pre_n.mos)?;
         in_row(cell, &pre_p.mos)?;
         let link = x - LINK_CLEARANCE - half;
-        let bar = bar_on(cell, tech, &[&pre_n, &pre_p], "A", bar_y)?.expect("the pre-driver sits on A");
+        let bar = bar_on(cell, tech, &[&pre_n, &pre_p], "A", bar_y)?
+            .ok_or_else(|| anyhow!("{}: no pre-driver finger sits on A", cell.name))?;
         trunk = (trunk.0.min(bar.x0), trunk.1.max(bar.x1));
         if two_inputs {
             bar_on(cell, tech, &[&pre_n, &pre_p], "B", low_bar_y)?;
-            pre_b = Some(pre_n.mos.gates[pre_n.fingers_on("B")[0]]);
+            pre_b = Some(first_finger_on(cell, &pre_n, "B")?);
         }
         strips_to_rail(cell, tech, &pre_n.mos, &pre_n.rail, ptap_rail);
         strips_to_rail(cell, tech, &pre_p.mos, &pre_p.rail, ntap_rail);
@@ -765,7 +773,7 @@ fn b_wire(cell: &mut Cell, frame: &Frame, placed: &Placed, pre_b: Option<i64>, l
     let y = b_track_y(frame);
     let half = tech.track / 2;
     let pull_down = &placed.pull_down;
-    let out_b = pull_down.mos.gates[pull_down.fingers_on("B")[0]];
+    let out_b = first_finger_on(cell, pull_down, "B")?;
     let drops: Vec<i64> = [pre_b, Some(out_b)].into_iter().flatten().collect();
     for x in &drops {
         let bottom = low_bar_y - tech.cont / 2 - tech.m1_end;

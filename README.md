@@ -72,22 +72,22 @@ The geometry core refuses a cell that breaks the abutment rule of `doc/frame.md`
 
 ## Step times
 
-The times below come from `.ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, on commit a3a4461. Sign-off runs its checks in parallel, so its per-check times overlap and add up to more than its total.
+The times below come from `.ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, on commit fb85f12, while other jobs used the remaining six cores of the machine. Sign-off runs its checks in parallel, so its per-check times overlap and add up to more than its total.
 
 | step | time |
 |---|---|
 | tool and package check | 3 s |
-| `make`: `cargo build --release` from scratch with crates fetched, then `sfcells build` | 39 s |
-| unit tests: cargo, with its test build | 7 s |
-| unit tests: pytest | 12 s |
+| `make`: `cargo build --release` from scratch with crates fetched, then `sfcells build` | 57 s |
+| unit tests: cargo, with its test build | 10 s |
+| unit tests: pytest | 13 s |
 | pad-ring example (`make example`) | 7 s |
-| core-edge assemblies: three kit DRC runs side by side (`tests/edge/core_edge.py`) | 222 s |
-| `signoff run`, kit DRC of 8 cells | 30 s |
-| `signoff run`, LVS and extraction, RC for the inverters and their rows | 21 s |
-| `signoff run`, benches: delay (3 loads, with the long net), ring, levels, leakage, frame and rows at tt and ss, 16 ngspice runs | 58 s |
-| `signoff run`, planted faults (2) | 28 s |
-| `signoff run` in all | 88 s |
-| hand checks of the benches, the output-path rows and the study's second simulation (`tests/hand`) | 6 s |
-| `.ci/run` in all | 384 s |
+| core-edge assemblies: three kit DRC runs side by side (`tests/edge/core_edge.py`) | 286 s |
+| `signoff run`, kit DRC of 12 cells | 23 s |
+| `signoff run`, LVS and extraction, RC for the logic cells and their rows | 104 s |
+| `signoff run`, benches: delay (3 loads, with the long net and both NAND2 inputs), ring, levels, leakage, frame and rows at tt and ss, 16 ngspice runs | 144 s |
+| `signoff run`, planted faults (3) | 48 s |
+| `signoff run` in all | 194 s |
+| hand checks of the benches, the output-path rows and the studies' second simulation (`tests/hand`) | 7 s |
+| `.ci/run` in all | 578 s |
 
-`sfcells build` alone (0.05 s) and `signoff extract` (4 s for the 8 cells) were timed on eight cores at 8688bec. On eight cores, one delay run takes about 10 s and one ring run about 15 s. The output-stage study is not part of `.ci/run`; its picker and plot have unit tests there, and its chosen point is compared with sign-off by `tests/hand/test_study.py`. Its re-pick on the redrawn output stage ran 110 points with the twin splits, probes and controls, in two calls of 18 minutes (seven workers) and 7 minutes (eight workers) on eight cores.
+`sfcells build` alone (0.05 s) and `signoff extract` (4 s for the 8 cells) were timed on eight cores at 8688bec. On eight cores, one delay run takes about 10 s and one ring run about 15 s. The output-stage study is not part of `.ci/run`; its picker and plot have unit tests there, and its chosen point is compared with sign-off by `tests/hand/test_study.py`. Its re-pick on the redrawn output stage ran 110 points with the twin splits, probes and controls, in two calls of 18 minutes (seven workers) and 7 minutes (eight workers) on eight cores. The NAND2 study (`study/output_stage/nand2.py`) ran 34 grid points with 7 twin splits, a probe and 6 controls in two calls of about 24 minutes (seven workers, beside other jobs) and 9 minutes (eight workers).
