@@ -210,12 +210,8 @@ def write_results(path, twins, probes, points, controls, chosen, best_twin, corn
 
 def result_row(kind, point, chosen, best_twin, corners, loads, figures):
     values = {}
-    found = point.get("figures", {})
+    get = run.printed_value(point)
     ncmos_cell = NCMOS if kind != "twin" and kind != "calibration" else TWIN
-
-    def get(where, name):
-        value = found.get(where, {}).get(name)
-        return "" if value is None else f"{value:.4g}"
 
     for corner in corners:
         for load in loads:

@@ -452,17 +452,23 @@ def row_head(kind, point, marks):
             f"{gain[1]:.3f}" if gain and isinstance(gain[1], float) else ""]
 
 
+def printed_value(point):
+    """Reads a figure of the point by run and name, as the table prints it, blank where it is missing."""
+    found = point.get("figures", {})
+
+    def get(where, name):
+        value = found.get(where, {}).get(name)
+        return "" if value is None else f"{value:.4g}"
+    return get
+
+
 def missed_text(point):
     return "; ".join(f"{name} {where} {value:.4g}" for name, where, value in point.get("missed", []))
 
 
 def result_row(kind, point, chosen, best_twin, balanced, corners, loads, figures):
     values = {}
-    found = point.get("figures", {})
-
-    def get(where, name):
-        value = found.get(where, {}).get(name)
-        return "" if value is None else f"{value:.4g}"
+    get = printed_value(point)
 
     for corner in corners:
         for load in loads:

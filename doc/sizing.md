@@ -207,7 +207,7 @@ The fit of Cin on A over these and two calibration splits gives 3.81 fF of wirin
 
 ### NAND2 results
 
-study/output_stage/nand2_results.csv has one row for every point, written by `python3 study/output_stage/nand2.py` on the tree of fb85f12 in two calls. The first ran the tail block (18 points). The second added the tail_np block (16 points), for the reason written in the grid file, with the objective unchanged. All 34 points ran.
+study/output_stage/nand2_results.csv has one row for every point, written by `python3 study/output_stage/nand2.py` in two calls, on a copy of the working tree whose generator, benches, limits and study files are those that fb85f12 committed. The first ran the tail block (18 points). The second added the tail_np block (16 points), for the reason written in the grid file, with the objective unchanged. All 34 points ran.
 
 Every point misses the energy-delay row at 0.3 pF at both corners. The only other row missed is the input capacitance, at MPD share 0.55 and at share 0.65 with n/p 0.50. The picker therefore chose the best objective among the points with two misses that beat their control.
 
