@@ -12,6 +12,7 @@ MACRO sf_nand2_4_cmos
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 8.2844 LAYER Metal1 ;
     PORT
       LAYER Metal2 ;
         RECT 46.420 21.720 49.580 22.680 ;
@@ -20,6 +21,8 @@ MACRO sf_nand2_4_cmos
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.9568 LAYER Metal1 ;
     PORT
       LAYER Metal2 ;
         RECT 39.660 0.000 40.340 0.900 ;
@@ -32,6 +35,8 @@ MACRO sf_nand2_4_cmos
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.9568 LAYER Metal1 ;
     PORT
       LAYER Metal2 ;
         RECT 55.660 21.720 56.340 22.680 ;

@@ -3,6 +3,7 @@ from .kit import (
     copy_spiceinit,
     layer,
     layers,
+    lef_antennas,
     lef_sizes,
     lef_tokens,
     ngspice_env,

@@ -184,7 +184,45 @@ def lef_sizes(path, names):
                 sizes[macro] = (float(following[0]), float(following[2]))
             except ValueError as error:
                 raise KitError(f"{path}: MACRO {macro} has a garbled SIZE") from error
+
+    missing = sorted(wanted.difference(sizes))
+    if missing:
+        raise KitError(f"{path}: no MACRO with a SIZE for {', '.join(missing)}")
     return sizes
+
+
+def lef_antennas(path, name):
+    """Antenna areas of each pin of one macro, in um2: {pin: {"gate": area or None, "diff": ...}}."""
+    tokens = lef_tokens(read_text(path, "LEF"))
+    pins = {}
+    found = False
+    macro = pin = None
+    for index, token in enumerate(tokens):
+        following = tokens[index + 1:index + 5]
+        if token == "MACRO" and following:
+            macro = following[0]
+            found = found or macro == name
+        elif macro != name:
+            continue
+        elif token == "PIN" and following:
+            pin = following[0]
+            pins[pin] = {"gate": None, "diff": None}
+        elif token == "END" and following[:1] == [pin]:
+            pin = None
+        elif token == "END" and following[:1] == [macro]:
+            macro = None
+        elif token in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") and pin:
+            try:
+                value = float(following[0])
+            except (IndexError, ValueError):
+                value = math.nan
+            ended = following[1:2] == [";"] or (following[1:2] == ["LAYER"] and following[3:4] == [";"])
+            if not ended or not math.isfinite(value) or value <= 0:
+                raise KitError(f"{path}: {name} pin {pin} has a garbled {token}")
+            pins[pin]["gate" if token == "ANTENNAGATEAREA" else "diff"] = value
+    if not found:
+        raise KitError(f"{path}: no MACRO {name}")
+    return pins
 
 
 # NGSPICE

@@ -55,6 +55,11 @@ def test_kit_cell_sizes():
     assert sizes == {"sg13g2_inv_1": (1.44, 3.78), "sg13g2_fill_2": (0.96, 3.78)}
 
 
+def test_absent_macro_is_named():
+    with pytest.raises(sfkit.KitError, match="sg13g2_nocell_9"):
+        sfkit.lef_sizes(sfkit.path("stdcell_lef"), ["sg13g2_inv_1", "sg13g2_nocell_9"])
+
+
 def test_ngspice_environment(tmp_path):
     environment = sfkit.ngspice_env({"PATH": "/usr/bin"})
     assert environment["PDK"] == "ihp-sg13g2"

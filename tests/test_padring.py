@@ -38,11 +38,11 @@ def test_one_violation_left_fails():
 
 def test_the_last_violation_count_decides():
     counts = [line for line in CLEAN.splitlines() if line.startswith("[INFO DRT-0199]")]
-    assert counts[0] == "[INFO DRT-0199]   Number of violations = 18."
+    assert counts[0] == "[INFO DRT-0199]   Number of violations = 15."
     assert counts[-1] == "[INFO DRT-0199]   Number of violations = 0."
     assert problems() == []
     swapped = CLEAN.replace(counts[0], "@").replace(counts[-1], counts[0]).replace("@", counts[-1])
-    assert problems(swapped) == ["detailed routing ended with 18 violations"]
+    assert problems(swapped) == ["detailed routing ended with 15 violations"]
 
 
 def test_garbled_or_missing_violation_count_fails():
@@ -106,6 +106,94 @@ def test_stopped_or_empty_run_fails():
 def test_errors_fail():
     log = CLEAN.replace(padring.DONE, "[ERROR DPL-0033] detailed placement checks failed.\n" + padring.DONE)
     assert problems(log) == ["[ERROR DPL-0033] detailed placement checks failed."]
+
+
+# ANTENNAS
+
+ONE_VIOLATION = (ROOT / "tests" / "cases" / "antenna_one_violation.rpt").read_text()
+CLEAN_REPORTS = {name: "" for name in padring.ANTENNA_CHECKS.values()}
+
+
+def antenna(log=CLEAN, **reports):
+    return padring.antenna_problems(log, dict(CLEAN_REPORTS, **reports))
+
+
+def test_clean_antenna_checks_pass():
+    assert antenna() == []
+
+
+def test_a_report_with_one_violation_fails():
+    assert antenna(**{"antenna.rpt": ONE_VIOLATION}) == ["antenna.rpt: antenna violation on net y_w1"]
+    assert antenna(**{"antenna_y_w1.rpt": ONE_VIOLATION}) == ["antenna_y_w1.rpt: antenna violation on net y_w1"]
+
+
+def test_a_garbled_report_fails():
+    garbled = ONE_VIOLATION.replace("      Partial area ratio:    7.28", "      Partial area ratio:    n/a", 1)
+    garbled = garbled.replace("Net: y_w1\n", "")
+    assert antenna(**{"antenna.rpt": garbled}) == ["antenna.rpt line 9 is unreadable: '      Partial area ratio:    n/a'"]
+
+
+def test_a_missing_report_fails():
+    assert antenna(**{"antenna.rpt": None}) == ["check_antennas wrote no antenna.rpt"]
+    assert antenna(**{"antenna_y_w1.rpt": None}) == ["check_antennas wrote no antenna_y_w1.rpt"]
+
+
+def test_violation_counts_in_the_log_decide_each_check():
+    routed = "sfcells: antenna check of the routed block\n[INFO ANT-0002] Found 0 net violations."
+    assert antenna(replace_once(CLEAN, routed, routed.replace("Found 0", "Found 1"))) == [
+        "antenna.rpt: check_antennas found 1 net violations"]
+    assert antenna(replace_once(CLEAN, routed, routed.replace("Found 0", "Found some"))) == [
+        "antenna.rpt: unreadable net violation count 'some'"]
+    first = "sfcells: antenna check of y_w1 on its global route\n[INFO ANT-0002] Found 0 net violations."
+    assert antenna(replace_once(CLEAN, first, first.replace("Found 0", "Found 2"))) == [
+        "antenna_y_w1.rpt: check_antennas found 2 net violations"]
+
+
+def test_a_check_that_did_not_run_fails():
+    cut = CLEAN[: CLEAN.index("sfcells: antenna check of the routed block")]
+    assert antenna(cut) == ["the run did not reach 'sfcells: antenna check of the routed block'"]
+    counts = "\n".join(line for line in CLEAN.splitlines() if "ANT-0002" not in line)
+    assert antenna(counts) == ["antenna_y_w1.rpt: check_antennas printed no net violation count",
+                               "antenna.rpt: check_antennas printed no net violation count"]
+
+
+def long_def(metal3_um, metal4_um=0.0, ends="( core_nor B ) ( core_far A ) ( cell_w1 Y )"):
+    metal3, metal4 = round(metal3_um * 1000), round(metal4_um * 1000)
+    return f"""VERSION 5.8 ;
+UNITS DISTANCE MICRONS 1000 ;
+NETS 2 ;
+    - y_s0 ( core_nand A ) ( cell_s0 Y ) + USE SIGNAL
+      + ROUTED Metal3 ( 0 0 ) ( 5000000 * ) ;
+    - y_w1 {ends} + USE SIGNAL
+      + ROUTED Metal2 ( 204120 294720 0 ) ( * 295680 )
+      NEW Metal3 ( 204120 295680 ) ( {204120 + metal3 // 2} * )
+      NEW Metal4 ( {204120 + metal3 // 2} 295680 ) ( * {295680 + metal4} 0 )
+      NEW Metal3 ( {204120 + metal3 // 2} {295680 + metal4} ) ( {204120 + metal3 // 2 + metal3 - metal3 // 2} * )
+      NEW Metal2 ( 204120 295680 ) Via2_YX
+      NEW Metal3 ( 231420 292800 ) RECT ( -575 -100 0 100 )  ;
+END NETS
+"""
+
+
+def test_route_lengths_add_up_a_layer():
+    lengths = padring.route_lengths(long_def(800.0, 300.0), "y_w1")
+    assert lengths == {"Metal2": pytest.approx(0.96), "Metal3": pytest.approx(800.0), "Metal4": pytest.approx(300.0)}
+
+
+def test_the_long_route_must_reach_a_millimetre_on_upper_metal():
+    assert padring.long_route_problems(long_def(1000.0)) == []
+    assert padring.long_route_problems(long_def(700.0, 300.0)) == []
+    assert padring.long_route_problems(long_def(999.0)) == ["y_w1 runs 999.0 um on Metal3 and above, not 1000"]
+
+
+def test_a_long_route_to_the_wrong_cell_or_missing_fails():
+    assert padring.long_route_problems(long_def(1200.0, ends="( core_nor B ) ( cell_w1 Y )")) == [
+        "y_w1 does not join ( cell_w1 Y ) and ( core_far A )"]
+    assert padring.long_route_problems(None) == ["the run wrote no DEF"]
+    with pytest.raises(padring.ExampleError, match="UNITS"):
+        padring.route_lengths(long_def(1200.0).replace("UNITS DISTANCE MICRONS 1000 ;\n", ""), "y_w1")
+    with pytest.raises(padring.ExampleError, match="no net y_w2"):
+        padring.route_lengths(long_def(1200.0), "y_w2")
 
 
 # TRACKS

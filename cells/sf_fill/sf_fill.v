@@ -1,3 +1,6 @@
 // Frame filler, no logic.
+`timescale 1ns/10ps
+`celldefine
 module sf_fill ();
 endmodule
+`endcelldefine

@@ -12,8 +12,9 @@ set pad_pitch 80.0
 set ring 1.44
 set inner [expr {$ring + $pad_length}]
 set cell_height 22.68
-# the core spans whole sites and rows, so the north and east rows line up like the south and west ones
-set die_width [expr {2 * $inner + 1167 * 0.48}]
+# the core spans whole sites and rows, so the north and east rows line up like the south and west ones;
+# it is 1.2 mm wide, so the Y route from cell_w1 across to core_far runs more than 1 mm along the rows
+set die_width [expr {2 * $inner + 2500 * 0.48}]
 set die_height [expr {2 * $inner + 148 * 3.78}]
 
 # LIBRARIES
@@ -195,6 +196,7 @@ foreach {inst x y} {
   core_and  440 206
   core_four 600 600
   core_out  560 186
+  core_far  1300 300
 } {
   place_inst -name $inst -location [list $x $y] -status PLACED
 }
@@ -204,7 +206,18 @@ check_placement -verbose
 # ROUTING
 set_routing_layers -signal Metal2-Metal5
 global_route -verbose
+
+# ANTENNAS
+# y_w1 runs more than 1 mm on Metal3 from cell_w1 to core_far, and only the drain area in our
+# abstract keeps it within the ratio. It is checked before the repair, which would otherwise
+# hide a missing area behind a jumper.
+puts "sfcells: antenna check of y_w1 on its global route"
+check_antennas -net y_w1 -report_file $results/antenna_y_w1.rpt
+repair_antennas -jumper_only
+
 detailed_route -output_drc $results/route_drc.rpt -or_seed 1 -verbose 1
+puts "sfcells: antenna check of the routed block"
+check_antennas -report_file $results/antenna.rpt
 
 write_def $results/padring.def
 puts "sfcells example: done"

@@ -14,7 +14,7 @@ module padring (
 
   wire a_s0, a_s1, a_s2, a_s3, a_w1, a_w2, a_n1, a_n2, a_e1, a_e2;
   wire y_s0, y_s1, y_s2, y_s3, y_w1, y_w2, y_n1, y_n2, y_e1, y_e2;
-  wire n_rx, n_or, n_xor, n_and, n_four, n_out;
+  wire n_rx, n_or, n_xor, n_and, n_four, n_out, n_far;
 
   // SOUTH SIDE: pads upright, cells N and FN
   sg13g2_IOPadIn pad_s0 (.pad(in_s0), .p2c(a_s0));
@@ -61,5 +61,6 @@ module padring (
   sg13g2_and2_1  core_and  (.A(n_xor), .B(y_s3), .X(n_and));
   sg13g2_nand4_1 core_four (.A(y_n1), .B(y_n2), .C(y_e1), .D(y_e2), .Y(n_four));
   sg13g2_or3_1   core_out  (.A(n_and), .B(n_rx), .C(n_four), .X(n_out));
+  sg13g2_inv_1   core_far  (.A(y_w1), .Y(n_far));  // across the core, for the antenna check
 
 endmodule

@@ -22,6 +22,24 @@ NO_ACCESS = re.compile(r"^#(macroNoAp|stdCellPinNoAp)\s*=\s*(.*)$")
 MEETS = re.compile(r"^sfcells: A of \S+ meets p2c of \S+$")
 FED = re.compile(r"^sfcells: \S+ takes [1-9]\d* (VDD|VSS) vias on its band$")
 
+LONG_NET = "y_w1"  # cell_w1 Y to core_far A, across the core
+LONG_ENDS = ("( cell_w1 Y )", "( core_far A )")
+LONG_LAYERS = ("Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+LONG_UM = 1000.0
+ANTENNA_CHECKS = {  # the log's line before each check, and the report it writes
+    f"sfcells: antenna check of {LONG_NET} on its global route": f"antenna_{LONG_NET}.rpt",
+    "sfcells: antenna check of the routed block": "antenna.rpt",
+}
+NET_VIOLATIONS = re.compile(r"^\[INFO ANT-0002\] Found (.*) net violations\.$")
+REPORT_LINES = [re.compile(pattern) for pattern in (
+    r"^$",
+    r"^Net: \S+$",
+    r"^  Pin:\s+\S+ \(\S+\)$",
+    r"^    Layer: \S+$",
+    r"^      (Partial|Cumulative) area ratio:\s+[\d.]+$",
+    r"^      Required ratio:\s+[\d.]+ \([A-Za-z ]+\)\s*(\(VIOLATED\))?\s*$",
+)]
+
 
 class ExampleError(Exception):
     pass
@@ -75,6 +93,75 @@ def log_problems(log, drc_report, failed_vias):
     if failed_vias is not None and failed_vias.strip():
         problems.append("pdngen reported vias it could not place")
     return problems
+
+
+# ANTENNAS
+
+def antenna_report_problems(name, text):
+    """A report lists only violating nets, so a clean check writes an empty file."""
+    if text is None:
+        return [f"check_antennas wrote no {name}"]
+    problems = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not any(pattern.match(line) for pattern in REPORT_LINES):
+            problems.append(f"{name} line {number} is unreadable: '{line}'")
+        elif line.startswith("Net: "):
+            problems.append(f"{name}: antenna violation on net {line[5:]}")
+    return problems
+
+
+def antenna_problems(log, reports):
+    """reports maps each report's name to its text, or to None when it is missing."""
+    problems = []
+    lines = log.splitlines()
+    for marker, name in ANTENNA_CHECKS.items():
+        if marker not in lines:
+            problems.append(f"the run did not reach '{marker}'")
+            continue
+        counts = [NET_VIOLATIONS.match(line) for line in lines[lines.index(marker) + 1:]]
+        counts = [found.group(1) for found in counts if found]
+        if not counts:
+            problems.append(f"{name}: check_antennas printed no net violation count")
+        elif not counts[0].isdigit():
+            problems.append(f"{name}: unreadable net violation count '{counts[0]}'")
+        elif int(counts[0]) != 0:
+            problems.append(f"{name}: check_antennas found {counts[0]} net violations")
+        problems += antenna_report_problems(name, reports.get(name))
+    return problems
+
+
+def route_lengths(def_text, net):
+    """Routed wire of one net in a DEF, in micrometres a layer."""
+    units = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", def_text, re.M)
+    if not units:
+        raise ExampleError("the DEF has no UNITS DISTANCE MICRONS")
+    found = re.search(rf"^\s*- {re.escape(net)} (.*?);\s*$", def_text, re.M | re.S)
+    if not found:
+        raise ExampleError(f"the DEF has no net {net}")
+    lengths = {}
+    for layer, points in re.findall(r"(?:ROUTED|NEW) (\S+)((?: \( [-\d*]+ [-\d*]+(?: -?\d+)? \))+)", found.group(1)):
+        corners = re.findall(r"\( ([-\d*]+) ([-\d*]+)", points)
+        x, y = corners[0]
+        for next_x, next_y in corners[1:]:
+            next_x, next_y = (x if next_x == "*" else next_x), (y if next_y == "*" else next_y)
+            length = abs(int(next_x) - int(x)) + abs(int(next_y) - int(y))
+            lengths[layer] = lengths.get(layer, 0.0) + length / int(units.group(1))
+            x, y = next_x, next_y
+    return lengths
+
+
+def long_route_problems(def_text):
+    if def_text is None:
+        return ["the run wrote no DEF"]
+    found = re.search(rf"^\s*- {re.escape(LONG_NET)} (.*?)\+", def_text, re.M)
+    if not found or not all(end in found.group(1) for end in LONG_ENDS):
+        return [f"{LONG_NET} does not join {' and '.join(LONG_ENDS)}"]
+    lengths = route_lengths(def_text, LONG_NET)
+    upper = sum(lengths.get(layer, 0.0) for layer in LONG_LAYERS)
+    print(f"padring: {LONG_NET} runs {upper:.1f} um on Metal3 and above")
+    if upper < LONG_UM:
+        return [f"{LONG_NET} runs {upper:.1f} um on Metal3 and above, not {LONG_UM:.0f}"]
+    return []
 
 
 # TRACKS
@@ -180,6 +267,8 @@ def main():
             return path.read_text() if path.exists() else None
 
         problems += log_problems(log, read("route_drc.rpt"), read("pdn_failed_vias.rpt"))
+        problems += antenna_problems(log, {name: read(name) for name in ANTENNA_CHECKS.values()})
+        problems += long_route_problems(read("padring.def"))
     except (ExampleError, sfkit.KitError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         problems = [str(error)]
 

@@ -72,9 +72,9 @@ def boundaries(layout, paths, names):
         if box.empty() or box.left != 0 or box.bottom != 0:
             raise EdgeError(f"{name}: no prBoundary with its corner on the origin")
         size = (box.width(), box.height())
-        expected = tuple(round(value / layout.dbu) for value in lef.get(name, (0, 0)))
+        expected = tuple(round(value / layout.dbu) for value in lef[name])
         if size != expected:
-            raise EdgeError(f"{name}: prBoundary {box} disagrees with LEF SIZE {lef.get(name)}")
+            raise EdgeError(f"{name}: prBoundary {box} disagrees with LEF SIZE {lef[name]}")
         sizes[name] = size
     heights = {size[1] for size in sizes.values()}
     if len(heights) != 1:

@@ -90,7 +90,7 @@ pub fn build(kit: &Kit, root: &Path, out: &Path) -> Result<Library> {
     }
     for name in &cells {
         let cell = library.get(name).expect("built above");
-        write(&out.join("lef").join(format!("{name}.lef")), &lefout::abstract_of(cell))?;
+        write(&out.join("lef").join(format!("{name}.lef")), &lefout::abstract_of(cell)?)?;
     }
     Ok(library)
 }

@@ -1,5 +1,8 @@
 use std::fmt::Write;
 
+use anyhow::{bail, Result};
+
+use crate::antenna::net_areas;
 use crate::geom::{Cell, Direction, Layer, PinUse, Purpose, Rect};
 
 fn um(value: i64) -> String {
@@ -48,8 +51,13 @@ fn pieces(rects: &[Rect]) -> Vec<Vec<&Rect>> {
         .collect()
 }
 
-/// LEF abstract of a block: size, pins on their metal, and every other metal shape as an obstruction.
-pub fn abstract_of(cell: &Cell) -> String {
+fn square_um(value: i64) -> String {
+    format!("{:.4}", value as f64 * 1e-6)
+}
+
+/// LEF abstract of a block: size, pins on their metal with their antenna areas, and every other
+/// metal shape as an obstruction.
+pub fn abstract_of(cell: &Cell) -> Result<String> {
     let mut out = String::new();
     let _ = writeln!(out, "# {}: written by `sfcells build` (crates/sfgeom/src/lefout.rs)", cell.name);
     out.push_str("VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n");
@@ -78,6 +86,23 @@ pub fn abstract_of(cell: &Cell) -> String {
         let _ = writeln!(out, "    USE {usage} ;");
         if pin.usage != PinUse::Signal {
             out.push_str("    SHAPE ABUTMENT ;\n");
+        } else {
+            let areas = net_areas(cell, &pin.name)?;
+            if pin.direction == Direction::Input && areas.gate == 0 {
+                bail!("{}: input {} reaches no gate", cell.name, pin.name);
+            }
+            if pin.direction == Direction::Output && areas.diffusion == 0 {
+                bail!("{}: output {} reaches no diffusion", cell.name, pin.name);
+            }
+            // every gate and diffusion is reached through Metal1, as in the kit's LEF
+            let layer = Layer::Metal1.kit_name();
+            if areas.gate > 0 {
+                out.push_str("    ANTENNAMODEL OXIDE1 ;\n");
+                let _ = writeln!(out, "    ANTENNAGATEAREA {} LAYER {layer} ;", square_um(areas.gate));
+            }
+            if areas.diffusion > 0 {
+                let _ = writeln!(out, "    ANTENNADIFFAREA {} LAYER {layer} ;", square_um(areas.diffusion));
+            }
         }
         for piece in pieces(&pin.rects) {
             out.push_str("    PORT\n");
@@ -120,19 +145,20 @@ pub fn abstract_of(cell: &Cell) -> String {
         out.push_str("  END\n");
     }
     let _ = writeln!(out, "END {}\n\nEND LIBRARY", cell.name);
-    out
+    Ok(out)
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::antenna::fixture::{device, drain_pin, gate_pin};
 
     #[test]
     fn pins_and_obstructions_are_written() {
         let mut cell = Cell::new("demo", 80000, 22680);
-        cell.add_pin("A", Direction::Input, PinUse::Signal, Layer::Metal2, Rect::new(39660, 0, 40340, 900));
+        cell.add_pin("A", Direction::Inout, PinUse::Signal, Layer::Metal2, Rect::new(39660, 0, 40340, 900));
         cell.draw(Layer::Metal1, Rect::new(1000, 1000, 2000, 2000));
-        let text = abstract_of(&cell);
+        let text = abstract_of(&cell).unwrap();
         assert!(text.contains("SIZE 80.000 BY 22.680 ;"));
         assert!(text.contains("RECT 39.660 0.000 40.340 0.900 ;"));
         assert!(text.contains("OBS\n    LAYER Metal1 ;\n      RECT 1.000 1.000 2.000 2.000 ;"));
@@ -145,12 +171,48 @@ mod tests {
         body.split("    PORT\n").skip(1).map(|port| port.split("    END\n").next().unwrap().to_string()).collect()
     }
 
+    /// Ports are split the same way on every pin, so a supply pin, which is not traced, stands in.
     fn demo_with_pin(rects: &[Rect]) -> String {
         let mut cell = Cell::new("demo", 80000, 22680);
         for rect in rects {
-            cell.add_pin("A", Direction::Input, PinUse::Signal, Layer::Metal2, *rect);
+            cell.add_pin("A", Direction::Inout, PinUse::Power, Layer::Metal2, *rect);
         }
-        abstract_of(&cell)
+        abstract_of(&cell).unwrap()
+    }
+
+    fn antenna_lines(text: &str, pin: &str) -> Vec<String> {
+        let body = text.split(&format!("  PIN {pin}\n")).nth(1).unwrap();
+        let body = body.split("    PORT\n").next().unwrap();
+        body.lines().filter(|line| line.contains("ANTENNA")).map(str::to_string).collect()
+    }
+
+    #[test]
+    fn antenna_areas_follow_the_kit_form() {
+        let mut cell = Cell::new("demo", 10000, 10000);
+        let (gate, drain) = device(&mut cell, 1000, 2000);
+        gate_pin(&mut cell, &gate, "A");
+        drain_pin(&mut cell, &drain, "Y");
+        cell.add_pin("VDD", Direction::Inout, PinUse::Power, Layer::Metal3, Rect::new(0, 9000, 10000, 10000));
+        let text = abstract_of(&cell).unwrap();
+        assert_eq!(
+            antenna_lines(&text, "A"),
+            ["    ANTENNAMODEL OXIDE1 ;", "    ANTENNAGATEAREA 0.2600 LAYER Metal1 ;"]
+        );
+        assert_eq!(antenna_lines(&text, "Y"), ["    ANTENNADIFFAREA 0.8700 LAYER Metal1 ;"]);
+        assert!(antenna_lines(&text, "VDD").is_empty());
+    }
+
+    #[test]
+    fn pins_that_reach_no_device_are_refused() {
+        let mut input = Cell::new("demo", 10000, 10000);
+        input.add_pin("A", Direction::Input, PinUse::Signal, Layer::Metal2, Rect::new(0, 0, 500, 500));
+        assert!(abstract_of(&input).unwrap_err().to_string().contains("input A reaches no gate"));
+
+        let mut output = Cell::new("demo", 10000, 10000);
+        let (gate, _) = device(&mut output, 1000, 1000);
+        gate_pin(&mut output, &gate, "A");
+        output.add_pin("Y", Direction::Output, PinUse::Signal, Layer::Metal2, Rect::new(5000, 0, 5500, 500));
+        assert!(abstract_of(&output).unwrap_err().to_string().contains("output Y reaches no diffusion"));
     }
 
     #[test]

@@ -1,4 +1,5 @@
 pub mod abut;
+pub mod antenna;
 pub mod gds;
 pub mod geom;
 pub mod kit;

@@ -1,0 +1,3 @@
+// Frame cell without a timescale.
+module sf_blank ();
+endmodule

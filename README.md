@@ -48,7 +48,7 @@ make          # builds the library: GDS, LEF and the abutment rows under build/
 make check    # runs the unit tests, sign-off and the hand checks of the benches
 ```
 
-`make example` places and routes the committed LEF abstracts beside sg13g2_IOPadIn pads in OpenROAD (`examples/padring`), with a power grid joined to the bands, and fails on any routing violation, DRT-6000 or PDN warning. `make test` runs it too.
+`make example` places and routes the committed LEF abstracts beside sg13g2_IOPadIn pads in OpenROAD (`examples/padring`), with a power grid joined to the bands and a Y route of more than 1 mm on Metal3 from sf_inv_4 to an sg13g2_inv_1, and fails on any routing violation, DRT-6000 or PDN warning, or antenna violation. `make test` runs it too.
 
 `.ci/run` installs what the tests need and runs `make` and `make check`. After a change to a generator or a schematic, `make views` copies the rebuilt LEF and row netlists to `lef/` and `cells/`, where sign-off compares them with every fresh build.
 
@@ -56,7 +56,7 @@ make check    # runs the unit tests, sign-off and the hand checks of the benches
 
 - Rust (cargo) for the geometry core in `crates/sfgeom` and the cell generators in `crates/sfcells`. GDS is written through the gds21 crate.
 - Python 3 with the klayout module, NumPy and pytest, for the post scripts of the benches, the kit reader `sfkit` that every Python file uses, and the tests.
-- ngspice, Magic, netgen and KLayout, as installed on the machine.
+- ngspice, Magic, netgen, KLayout, Icarus Verilog and Verilator, as installed on the machine. `tests/test_models.py` compiles the cell models with iverilog and lints them with `verilator --lint-only`, with the frame cells read first.
 - OpenROAD and the ihp-sg13g2 platform of OpenROAD-flow-scripts (`$FLOW_HOME`, default /opt/orfs/flow), for the placement example.
 - `signoff`, the project's sign-off command. It runs the kit's DRC and LVS, extraction, the benches and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
@@ -67,6 +67,8 @@ The layout comes from our own code. Rule values are read from the kit's `sg13g2_
 `signoff/cells.toml` is the one list of library cells and abutment rows. `sfcells build`, the Makefile, the pad-ring example and sign-off all read it, so a new cell is added there once. The NCMOS output stage is one module, `crates/sfcells/src/cells/output_stage.rs`, which draws the pre-driver, the H inverter, the pull-up, MPP and MPD of every topology of the study and reads which topology a cell has from its schematic. The twin is the same module with MPP and MPD alone. For the NAND2 the same module draws the series pull-down (A at Y, B at VSS) and the pre-driver's series NMOS on one active each, one finger a device, and the twin's two PMOS side by side, and takes B from its core-side pin to both B fingers on Metal3. Every output device has the fewest fingers that its row allows, and the module refuses a schematic that asks for more, or for a finger too narrow for two contacts.
 
 The output-stage study (`python3 study/output_stage/run.py`, about 40 minutes with seven workers) draws every point with `sfcells draw`, extracts it with `signoff extract` and runs the committed benches on it with `signoff sim`, one folder a point under `build/study/output_stage/points`. It writes `study/output_stage/results.csv`, and `python3 study/output_stage/plot.py` draws `frontier.svg` from it. `python3 study/output_stage/nand2.py` runs the same method on the NAND2 from `study/output_stage/nand2.toml` and writes `study/output_stage/nand2_results.csv`.
+
+The LEF abstracts give every input pin the gate area on its net (ANTENNAGATEAREA) and every output pin the drain diffusion on its net (ANTENNADIFFAREA), in the form of the kit's stdcell LEF. The geometry core traces each pin's net through the shapes it drew (`crates/sfgeom/src/antenna.rs`), and the build stops on an input that reaches no gate or an output that reaches no diffusion. `tests/test_lef_antennas.py` compares each gate area with W x L from the schematic and `tests/hand/test_antenna.py` each drain area with the areas that Magic extracts.
 
 The geometry core refuses a cell that breaks the abutment rule of `doc/frame.md`. Each cell is also proven in an abutment row (sf_fill N, X N, X N, X FN, X N, sf_fill FN), which sign-off treats as a cell of its own. The row netlists in `cells/sf_row_*` are written by `sfcells build`.
 

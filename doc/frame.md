@@ -75,7 +75,14 @@ Every orientation is legal on one side, so the LEF declares `SYMMETRY X Y R90`, 
 
 ## Routing in a block
 
-`examples/padring` is an OpenROAD script in the style of the ORFS scripts. It reads the kit's technology, stdcell and io LEFs and our abstracts, places sg13g2_IOPadIn pads with sf_inv_4, sf_inv_4_cmos, sf_nand2_4 and sf_nand2_4_cmos on their core side on all four sides of the die, in all eight orientations of the table above, joins the bands to a core grid, places seven kit cells that drive and receive the core-side pins (B of both NAND2 cells among them), and routes with the global and detailed routers. `make example` runs it, and `make test` runs it too. It fails on an error, a routing violation, a DRT-6000 warning, a PDN warning, a via that pdngen could not place, a cell band without a via from its supply, a pin without access, a pad-side A that does not meet its pad's p2c, or a missing `openroad`.
+`examples/padring` is an OpenROAD script in the style of the ORFS scripts. It reads the kit's technology, stdcell and io LEFs and our abstracts, places sg13g2_IOPadIn pads with sf_inv_4, sf_inv_4_cmos, sf_nand2_4 and sf_nand2_4_cmos on their core side on all four sides of the die, in all eight orientations of the table above, joins the bands to a core grid, places seven kit cells that drive and receive the core-side pins (B of both NAND2 cells among them), and routes with the global and detailed routers. `make example` runs it, and `make test` runs it too. It fails on an error, a routing violation, a DRT-6000 warning, a PDN warning, a via that pdngen could not place, a cell band without a via from its supply, a pin without access, a pad-side A that does not meet its pad's p2c, an antenna violation, an antenna report it cannot read, or a missing `openroad`.
+
+The core is 1.2 mm wide so that one Y route is long enough to test the antenna areas of our abstracts. Y of cell_w1 (sf_inv_4 on the west side) also drives core_far, an sg13g2_inv_1 placed 1.1 mm away near the east side, and the runner fails unless the routed net has at least 1 mm on Metal3 and above. `check_antennas` runs twice:
+
+- on the global route of that net alone, before any repair, so that no jumper can hide a missing area;
+- on the whole routed block, after `repair_antennas -jumper_only` and detailed routing.
+
+Each input pin carries the gate area on its net (ANTENNAGATEAREA) and each output pin the drain diffusion on its net (ANTENNADIFFAREA), both traced by the geometry core through the shapes it drew. They are written on Metal1, as in the kit's stdcell LEF, because every gate and diffusion is reached through Metal1. With the abstracts of 50ab6c1, which have no areas, the long net failed the first check with a cumulative ratio of 461 on Metal3 against 200. With the areas, sf_inv_4's Y has 11.53 um2 of drain, which raises the allowed cumulative ratio above 200000, and both checks are clean. The jumpers are needed for the kit's own gates: the east cells' nets reach the nand4 in the middle of the core over Metal3, and the router ends them with a long Metal2 run that is joined to the gate alone until Metal3 is made.
 
 Each separate piece of a pin is a PORT of its own. A pin whose pieces shared one PORT gave TritonRoute's DRT-6000 warning again and again (404 times in the example with the abstracts of 90e68f4).
 

@@ -253,7 +253,7 @@ The study and sign-off agree. tests/hand/test_study.py compares the chosen point
 
 ## History
 
-The first sizing point (XMPP on A, XMPU 16 um, XMPP 2.76 um, XMPD 2.64 um) was chosen by a schematic grid in study/first_point, whose note is in the history of this file. Extracted with wire resistance, it gained -0.2, 7.5 and 13.8 percent over the old twin at 0.3, 0.5 and 1.0 pF and tt, its t90 ratio at 0.3 pF was 1.31 and its ring was 12 percent slower than the twin's.
+The first sizing point (XMPP on A, XMPU 16 um, XMPP 2.76 um, XMPD 2.64 um) was chosen by a schematic grid whose script, grid and note are in the history of the repository (study/first_point, removed after 50ab6c1). Extracted with wire resistance, it gained -0.2, 7.5 and 13.8 percent over the old twin at 0.3, 0.5 and 1.0 pF and tt, its t90 ratio at 0.3 pF was 1.31 and its ring was 12 percent slower than the twin's.
 
 The first study of this note (commit 5433e29) ran 134 grid points on the first drawing of the output stage, with fingers near 1 or 2 um, over the first, tail, split, control and chain topologies. Its grid, its results and its table of the best point of each topology are in the history of this file and of study/output_stage. It found that the first topology loses against the twin at every load (-15 to -23 percent), and that the three-stage chain is the fastest (23 to 54 percent over the twin) but leaks 7.9 times the twin's current, over the limit of 5. It chose the tail point XMPU 4, XMPP 6, share 0.70, n/p 0.35, which gained 6.8, 17.7 and 26.3 percent at tt and missed the energy-delay row at 0.3 pF (1.113 at tt, 1.124 at ss). Those are the "before" figures above.
 
