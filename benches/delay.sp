@@ -228,8 +228,9 @@ xr_cmosl r_cmosl far_cmosl vdd 0 sg13g2_inv_1
 .meas tran tfall_cmosl trig v(a_cmosl) val='0.5*vdd' rise=1 targ v(far_cmosl) val='0.5*vdd' fall=1
 .meas tran trise_cmosl trig v(a_cmosl) val='0.5*vdd' fall=1 targ v(far_cmosl) val='0.5*vdd' rise=1
 .meas tran t90_cmosl trig v(a_cmosl) val='0.5*vdd' fall=1 targ v(far_cmosl) val='0.9*vdd' rise=1
+
+* ngspice -b runs the .tran itself once this block is done, so a run here would simulate twice.
 .control
 set num_threads=1
-run
 .endc
 .end

@@ -119,11 +119,10 @@ def read_layout(path, cell):
 
     tops = layout.top_cells()
     named = [top for top in tops if top.name == cell]
-    if named:
-        return layout, named[0]
-    if len(tops) == 1:
-        return layout, tops[0]
-    raise BenchError(f"{path}: cannot pick the top cell among {len(tops)}")
+    if not named:
+        found = ", ".join(sorted(top.name for top in tops)) or "none"
+        raise BenchError(f"{path}: no top cell {cell} (top cells: {found})")
+    return layout, named[0]
 
 
 def layer_region(layout, top, layer_name):

@@ -8,6 +8,7 @@ xtap vdd_tap 0 sf_tap
 xfill vdd_fill 0 sf_fill
 
 .control
+set num_threads=1
 op
 .endc
 .end

@@ -36,8 +36,8 @@ c3_cmos n3_cmos 0 0.3p
 .meas tran high_cmos max v(n1_cmos) from=20n to=40n
 .meas tran low_cmos min v(n1_cmos) from=20n to=40n
 
+* ngspice -b runs the .tran itself once this block is done, so a run here would simulate twice.
 .control
 set num_threads=1
-run
 .endc
 .end

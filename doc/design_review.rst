@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries the findings of the design review of the architecture (rows 1 to 11), the cases of the second review of the plan (rows S1 to S5), the review of the second output-stage topology (rows T1 to T5, added as their parts are built) and faults found by our own probes (rows P1 and up). Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the release step that will cover it, and its open item stands in ``signoff/pending``.
+This table carries the findings of the design review of the architecture (rows 1 to 11), the cases of the second review of the plan (rows S1 to S5), the review of the second output-stage topology (rows T1 to T5, added as their parts are built) faults found by our own probes (rows P1 and up) and the review of the views as a chip team adopting the library would use them (rows V1 and up). Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the release step that will cover it, and its open item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,28 @@ This table carries the findings of the design review of the architecture (rows 1
      - low
      - The drop's Metal1 is grown upwards to the least area that M1.d allows, computed from the kit's rule.
      - drc of sf_nand2_4, sf_nand2_4_cmos and their rows in ``signoff run`` on fb85f12.
+   * - V1
+     - The LEF abstracts carried no antenna areas. sf_inv_4's Y, routed 1.1 mm on Metal3 to an sg13g2_inv_1 in the pad-ring example, failed ``check_antennas`` on its global route with a cumulative ratio of 461 on Metal3 against 200 at core_far's A, with the abstracts of 50ab6c1.
+     - high
+     - The geometry core traces each signal pin's net through the drawn shapes and the LEF writer gives inputs ANTENNAGATEAREA (GatPoly over Activ) and outputs ANTENNADIFFAREA (source and drain diffusion), on Metal1 as in the kit's LEF. The build stops on an input that reaches no gate or an output that reaches no diffusion.
+     - Unit tests in ``crates/sfgeom/src/antenna.rs`` and ``lefout.rs`` (one gate, two gates, a drain, a supply pin, a pin that reaches nothing); ``tests/test_lef_antennas.py`` (every input against W x L of its schematic devices within 1 percent); ``tests/hand/test_antenna.py`` (every output against Magic's extracted ad and as, which agree to the fourth decimal on 49d1fe8); ``check_antennas`` in ``make example``, with ``tests/test_padring.py`` on a report with one violation, a garbled report and a missing one.
+   * - V2
+     - sf_tap.v and sf_fill.v had no timescale and the inverters had 1ns/1ps, so Verilator stopped with TIMESCALEMOD when a frame cell was read before a model with a timescale.
+     - medium
+     - Every model has ``timescale 1ns/10ps`` and ``celldefine``, as the kit's models do.
+     - ``tests/test_models.py``: iverilog and ``verilator --lint-only`` on every model with the frame cells first, and ``tests/cases/model_no_timescale.v`` read first, which both tools must refuse.
+   * - V3
+     - ``sfkit.lef_sizes`` left out a macro it could not find, so a caller that asked for a missing cell compared its boundary with a size of zero.
+     - low
+     - ``lef_sizes`` refuses a missing macro with its name, and the core-edge assemblies no longer supply a default.
+     - ``test_absent_macro_is_named`` in ``tests/test_kit.py``.
+   * - V4
+     - Every delay and ring run simulated twice, because the decks called ``run`` in their ``.control`` block and ``ngspice -b`` then carried out the netlist's ``.tran`` again. Each measure was printed twice and half of the bench time was spent for nothing.
+     - medium
+     - The delay and ring decks keep only ``set num_threads=1`` in their ``.control`` block, and the frame deck gains it. Every figure of ``report.json`` was identical before and after the change, over two runs of each.
+     - ``tests/test_decks.py`` (the number of analyses that ``ngspice -b`` makes of every bench deck, with ``tests/cases/deck_runs_twice.sp`` and a missing deck, which must fail, and the rule itself against real ngspice runs); ``test_every_bench_run_simulates_once`` in ``tests/hand/test_hand.py`` on the logs of ``signoff run``.
+   * - V5
+     - The frame bench took the one top cell of a GDS whatever its name, so a GDS of another cell at the expected path was measured. Found by a seeded draw of 80 mutants, which also left alive a slew scaled by 2, the ring's high level taken as a product with VDD, and the picker's gain over its control scaled by 2.
+     - medium
+     - The frame bench refuses a GDS without a top cell of the requested name. The slews and the ring levels are measured again from the waveform of a second simulation, and the gain over the control is worked out again from the study's tables. Four of five mutated bounds of the LEF reader in ``benches/frame.py`` are equivalent, because they differ only when the pair of tokens is the last of the file, where the original sets a value that is never read.
+     - ``test_gds_of_another_cell_fails`` in ``tests/test_frame_bench.py``; ``test_slews_against_the_waveform`` and ``test_ring_swing_against_the_waveform`` in ``tests/hand/test_hand.py``; ``test_gain_over_control_of_the_chosen_point`` in ``tests/hand/test_study.py``; ``test_lef_cut_after_the_macro_name`` for the fifth bound.

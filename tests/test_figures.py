@@ -52,6 +52,22 @@ def test_rise_and_fall_are_not_interchanged():
     assert result["sf_inv_4_cmos_tfall_ps"] == pytest.approx(550.65, abs=0.01)
 
 
+def test_slews_of_the_committed_run():
+    result = delay_case()
+    assert result["sf_inv_4_cmos_slew_rise_ps"] == pytest.approx(1545.650, abs=0.01)
+    assert result["sf_inv_4_cmos_slew_fall_ps"] == pytest.approx(985.0803, abs=0.01)
+    assert result["sf_inv_4_slew_rise_ps"] == pytest.approx(792.8436, abs=0.01)
+
+
+# made-up slews, unequal on the two edges
+@pytest.mark.parametrize("key, cell", [("inv", "sf_inv_4"), ("cmos", "sf_inv_4_cmos"), ("stock", "sg13g2_inv_4"),
+                                       ("nand_b", "sf_nand2_4_b"), ("nandcmos_a", "sf_nand2_4_cmos_a")])
+def test_slews_keep_their_edge_and_scale(tmp_path, key, cell):
+    result = delay_case(tmp_path, replace={f"slewr_{key}": "1.25e-09", f"slewf_{key}": "4e-10"})
+    assert result[f"{cell}_slew_rise_ps"] == pytest.approx(1250.0)
+    assert result[f"{cell}_slew_fall_ps"] == pytest.approx(400.0)
+
+
 def test_slower_ncmos_cell_gives_a_negative_speedup(tmp_path):
     result = delay_case(tmp_path, replace={"trise_inv": "9e-10", "tfall_inv": "9e-10"})
     assert result["inv_speedup_pct"] < 0
@@ -316,6 +332,26 @@ def test_ring_of_the_committed_run():
     result = figures.ring(figures.read_log(CASES / "ring_tt.log"), VDD)
     assert result["sf_inv_4_period_ps"] == pytest.approx(2557.36, abs=0.01)
     assert result["speedup_pct"] == pytest.approx(100 * (9.107366 - 10.22944) / 9.107366, abs=1e-3)
+
+
+# 1.08 V is 0.9 of the supply at tt and all of it at ss
+@pytest.mark.parametrize("vdd, high", [(1.2, 0.9), (1.08, 1.0)])
+def test_ring_swing_is_a_fraction_of_the_corner_supply(tmp_path, vdd, high):
+    path = log_with(tmp_path, "ring_tt.log", replace={"high_inv": "1.08", "low_inv": "0.06",
+                                                       "high_cmos": "1.08", "low_cmos": "-0.012"})
+    result = figures.ring(figures.read_log(path), vdd)
+    assert result["sf_inv_4_high_frac"] == pytest.approx(high)
+    assert result["sf_inv_4_cmos_high_frac"] == pytest.approx(high)
+    assert result["sf_inv_4_low_frac"] == pytest.approx(0.06 / vdd)
+    assert result["sf_inv_4_cmos_low_frac"] == pytest.approx(-0.012 / vdd)
+
+
+def test_ring_swing_of_the_committed_run():
+    result = figures.ring(figures.read_log(CASES / "ring_tt.log"), VDD)
+    assert result["sf_inv_4_high_frac"] == pytest.approx(1.150378 / VDD, rel=1e-6)
+    assert result["sf_inv_4_low_frac"] == pytest.approx(3.337937e-3 / VDD, rel=1e-6)
+    assert result["sf_inv_4_cmos_high_frac"] == pytest.approx(1.185679 / VDD, rel=1e-6)
+    assert result["sf_inv_4_cmos_low_frac"] == pytest.approx(1.534235e-3 / VDD, rel=1e-6)
 
 
 def test_faster_ncmos_ring_gives_a_positive_speedup(tmp_path):

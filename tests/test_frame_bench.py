@@ -323,6 +323,15 @@ def test_lef_without_vdd_pin(work):
     assert "tap_vss_band_ohm" in figures
 
 
+def test_lef_cut_after_the_macro_name(work):
+    write_lef(work / "lef" / "sf_tap.lef", "sf_tap")
+    path = work / "lef" / "sf_tap.lef"
+    text = path.read_text()
+    path.write_text(text[:text.index("MACRO sf_tap") + len("MACRO sf_tap")] + "\n")
+    with pytest.raises(frame.BenchError, match="MACRO sf_tap has no SIZE"):
+        frame.read_cell_lef(str(path), "sf_tap")
+
+
 def test_lef_without_size(work):
     make_cell(work, "sf_tap", plain_bands(), size=False)
     result, figures = run_bench(work)
@@ -337,6 +346,33 @@ def test_pdk_root_unset(work):
 
     assert_failed(result, figures, ["tap_vdd_band_ohm", "tap_vss_band_ohm"])
     assert "frame: PDK_ROOT is not set" in result.stderr
+
+
+# TOP CELL
+
+def test_gds_of_another_cell_fails(work):
+    write_gds(work / "gds" / "sf_tap.gds", "sf_fill", plain_bands())
+    write_lef(work / "lef" / "sf_tap.lef", "sf_tap")
+    result, figures = run_bench(work)
+
+    assert_failed(result, figures, ["tap_vdd_band_ohm", "tap_vss_band_ohm"])
+    assert "no top cell sf_tap (top cells: sf_fill)" in result.stderr
+
+
+def test_named_top_cell_is_taken_beside_another(work):
+    # The other top cell has bands of half the height, which would read twice the resistance.
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for name, height in (("sf_tap_old", 1.5), ("sf_tap", 3.0)):
+        cell = layout.create_cell(name)
+        for layer, (x1, y1, x2, _) in band(VDD) + band(VSS):
+            cell.shapes(layout.layer(*sfkit.layer(layer))).insert(db.DBox(x1, y1, x2, y1 + height))
+    layout.write(str(work / "gds" / "sf_tap.gds"))
+    write_lef(work / "lef" / "sf_tap.lef", "sf_tap")
+    result, figures = run_bench(work)
+
+    assert result.returncode == 0, result.stderr
+    assert figures["tap_vdd_band_ohm"] == pytest.approx(HAND_RPERSQ * WIDTH / 6.0, rel=1e-3)
 
 
 # METAL OUTSIDE THE BAND

@@ -110,6 +110,7 @@ def test_errors_fail():
 
 # ANTENNAS
 
+# the check of y_w1 on its global route with the abstracts of 50ab6c1, which carry no antenna areas
 ONE_VIOLATION = (ROOT / "tests" / "cases" / "antenna_one_violation.rpt").read_text()
 CLEAN_REPORTS = {name: "" for name in padring.ANTENNA_CHECKS.values()}
 

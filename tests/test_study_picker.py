@@ -108,6 +108,31 @@ def test_gain_over_control_is_the_worst_run(slow_where):
     assert where == slow_where and gain < 0
 
 
+# Average delays in ps, with the gains worked by hand: 10, 25, 5.263 and 18.18 percent.
+GAIN_TABLE = {
+    "delay/tt_cload_0.3p": (90.0, 100.0),
+    "delay/tt_cload_1p": (90.0, 120.0),
+    "delay/ss_cload_0.3p": (90.0, 95.0),
+    "delay/ss_cload_1p": (90.0, 110.0),
+}
+
+
+def test_gain_over_control_from_a_table():
+    point = figures(td={where: pair[0] for where, pair in GAIN_TABLE.items()})
+    control = figures(td={where: pair[1] for where, pair in GAIN_TABLE.items()})
+    where, gain = picker.gain_over_control(point, control, CORNERS, LOADS)
+    assert where == "delay/ss_cload_0.3p"
+    assert gain == pytest.approx(100 * 5 / 95)
+
+
+def test_gain_over_control_is_measured_against_the_control():
+    # 90 ps against 100 ps is 10 percent of the control's delay, not 11.1 of the point's.
+    _, gain = picker.gain_over_control(figures(td=90.0), figures(td=100.0), CORNERS, LOADS)
+    assert gain == pytest.approx(10.0)
+    _, loss = picker.gain_over_control(figures(td=100.0), figures(td=90.0), CORNERS, LOADS)
+    assert loss == pytest.approx(-100 * 10 / 90)
+
+
 @pytest.mark.parametrize("slow", ["a", "b"])
 def test_gain_over_control_takes_the_worse_input_in_either_order(slow):
     names = ("nand_a_td_ps", "nand_b_td_ps")

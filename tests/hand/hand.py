@@ -203,6 +203,48 @@ def ngspice_deck(folder, title, lines):
         raise HandError(str(error)) from error
 
 
+def bench_header(folder):
+    """The lines of a sign-off deck that load the models and set the corner."""
+    return [line for line in (folder / "run.sp").read_text().splitlines()
+            if re.match(r"^\.(lib|include|temp|param vdd|option)", line) and "cells.spice" not in line]
+
+
+# WAVEFORMS
+
+def waveform(path):
+    """The columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise HandError(f"cannot read {path}: {error}") from error
+    if len(lines) < 2 or any(len(line) != len(lines[0]) for line in lines):
+        raise HandError(f"{path} holds no table")
+    try:
+        rows = [[float(word) for word in line] for line in lines[1:]]
+    except ValueError as error:
+        raise HandError(f"{path}: {error}") from error
+    return {name: [row[index] for row in rows] for index, name in enumerate(lines[0])}
+
+
+def crossing(times, values, level, rising, start=0.0):
+    """The first time after start at which the values pass level in the direction given."""
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if times[index] > start and ((before < level <= after) if rising else (before > level >= after)):
+            return times[index - 1] + (level - before) * (times[index] - times[index - 1]) / (after - before)
+    raise HandError(f"no {'rising' if rising else 'falling'} crossing of {level:g} V after {start:g} s")
+
+
+def slews(times, values, vdd):
+    """10 to 90 percent rise and 90 to 10 percent fall of the first edge of each kind, in s."""
+    low, high = 0.1 * vdd, 0.9 * vdd
+    start = crossing(times, values, low, True)
+    rise = crossing(times, values, high, True, start) - start
+    start = crossing(times, values, high, False)
+    fall = crossing(times, values, low, False, start) - start
+    return rise, fall
+
+
 def instance(name, device, d, g, s, b):
     return f"{name} {d} {g} {s} {b} {device['model']} w={device['w']}u l={device['l']}u ng={device['ng']}"
 

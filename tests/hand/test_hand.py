@@ -1,4 +1,3 @@
-import re
 import subprocess
 
 import pytest
@@ -9,6 +8,7 @@ from hand import HandError, value, within
 CORNER = "tt"
 VDD = hand.CORNERS[CORNER]["vdd"]
 CLOAD = 1e-12
+CELLS = (("inv", "sf_inv_4"), ("cmos", "sf_inv_4_cmos"))
 
 
 @pytest.fixture(scope="module")
@@ -96,6 +96,28 @@ def test_input_capacitance_against_gate_area(delay, cell):
     within(value(figures, f"{cell}_cin_ff"), gate * 1e15, 0.25, f"input capacitance of {cell}")
 
 
+# The delay bench's inverters again, with Y written out, so that the slews are measured from the
+# samples rather than by ngspice's measures.
+def test_slews_against_the_waveform(delay, work):
+    folder, figures, _ = delay
+    lines = hand.bench_header(folder) + [f".include {folder / 'cells.spice'}", "vdd vdd 0 {vdd}",
+                                         "vin in 0 pulse(0 {vdd} 1n 30p 30p 9.97n 20n)"]
+    for key, cell in CELLS:
+        lines += [f"vdd_{key} vdd_{key} 0 {{vdd}}", f"xd1_{key} d1_{key} in vdd 0 sg13g2_inv_1",
+                  f"xd2_{key} a_{key} d1_{key} vdd 0 sg13g2_inv_1", f"x{key} a_{key} y_{key} vdd_{key} 0 {cell}",
+                  f"cl_{key} y_{key} 0 {CLOAD}", f"xr_{key} r_{key} y_{key} vdd 0 sg13g2_inv_1",
+                  f"xrl_{key} rl_{key} r_{key} vdd 0 sg13g2_inv_1"]
+    lines += [".control", "set num_threads=1", "tran 5p 21n", "set wr_singlescale", "set wr_vecnames",
+              "wrdata edges.txt " + " ".join(f"v(y_{key})" for key, _ in CELLS), ".endc"]
+    hand.ngspice_deck(work / "slews", "delay bench inverters at 1 pF", lines)
+    wave = hand.waveform(work / "slews" / "edges.txt")
+
+    for key, cell in CELLS:
+        rise, fall = hand.slews(wave["time"], wave[f"v(y_{key})"], VDD)
+        within(value(figures, f"{cell}_slew_rise_ps"), rise * 1e12, 0.01, f"rising slew of {cell}")
+        within(value(figures, f"{cell}_slew_fall_ps"), fall * 1e12, 0.01, f"falling slew of {cell}")
+
+
 # RING
 
 @pytest.fixture(scope="module")
@@ -122,19 +144,41 @@ def test_ring_period_against_an_open_chain(ring, work, cell):
     # The ring's stages see the slow edge of the stage before them, which the delay bench's
     # driver does not give. A chain of the same stages with the same loads does.
     folder, figures = ring
-    header = [line for line in (folder / "run.sp").read_text().splitlines()
-              if re.match(r"^\.(lib|include|temp|param vdd|option)", line) and "cells.spice" not in line]
-    lines = header + [f".include {folder / 'cells.spice'}", "vdd vdd 0 {vdd}",
-                          "vin n0 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)"]
+    lines = hand.bench_header(folder) + [f".include {folder / 'cells.spice'}", "vdd vdd 0 {vdd}",
+                                         "vin n0 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)"]
     for stage in range(1, 5):
         lines += [f"x{stage} n{stage - 1} n{stage} vdd 0 {cell}", f"c{stage} n{stage} 0 0.3p"]
     lines += [".tran 10p 21n",
               ".meas tran fall3 trig v(n2) val='0.5*vdd' rise=1 targ v(n3) val='0.5*vdd' fall=1",
               ".meas tran rise3 trig v(n2) val='0.5*vdd' fall=1 targ v(n3) val='0.5*vdd' rise=1",
-              ".control", "set num_threads=1", "run", ".endc"]
+              ".control", "set num_threads=1", ".endc"]
     values = hand.ngspice_deck(work / f"chain_{cell}", f"open chain of {cell}", lines)
     stage = (value(values, "fall3") + value(values, "rise3")) / 2 * 1e12
     within(value(figures, f"{cell}_period_ps"), 6 * stage, 0.10, f"ring period of {cell}")
+
+
+# The ring deck of sign-off again, with its first stage written out in place of the measures.
+def test_ring_swing_against_the_waveform(ring, work):
+    folder, figures = ring
+    lines, control = [], False
+    for line in (folder / "run.sp").read_text().splitlines()[1:]:
+        word = line.split()[0].lower() if line.strip() else ""
+        control = word == ".control" or control and word != ".endc"
+        if word == ".include" and "cells.spice" in line:
+            line = f".include {folder / 'cells.spice'}"
+        if not control and word not in (".tran", ".meas", ".endc", ".end"):
+            lines.append(line)
+    lines += [".control", "set num_threads=1", "tran 10p 40n", "set wr_singlescale", "set wr_vecnames",
+              "wrdata swing.txt v(n1_inv) v(n1_cmos)", ".endc"]
+    hand.ngspice_deck(work / "swing", "ring bench with its waveform", lines)
+    wave = hand.waveform(work / "swing" / "swing.txt")
+
+    # the window of the measures, 20 to 40 ns
+    for key, cell in CELLS:
+        levels = [level for time, level in zip(wave["time"], wave[f"v(n1_{key})"]) if 20e-9 <= time <= 40e-9]
+        within(value(figures, f"{cell}_high_frac") * VDD, max(levels), 0.01, f"high level of the ring of {cell}")
+        low, lowest = value(figures, f"{cell}_low_frac") * VDD, min(levels)
+        assert abs(low - lowest) <= 1e-3, f"low level of the ring of {cell}: {low:.4g} V against {lowest:.4g} V"
 
 
 # LEVELS
@@ -172,6 +216,18 @@ def test_twin_leakage_against_devices(leakage, twin_devices):
     high = twin_devices["XMPP"]["ioff"]
     within(value(leakage, "sf_inv_4_cmos_a0_na"), low * 1e9, 0.20, "sf_inv_4_cmos with A low")
     within(value(leakage, "sf_inv_4_cmos_a1_na"), high * 1e9, 0.20, "sf_inv_4_cmos with A high")
+
+
+# SIGN-OFF RUNS
+
+# ngspice prints the number of data rows once at the end of every analysis.
+def test_every_bench_run_simulates_once():
+    logs = sorted(hand.RUNS.glob("*/*/run.log"))
+    if not logs:
+        raise HandError(f"no run.log under {hand.RUNS}; run `signoff run signoff/sfcells.toml` first")
+    counts = {str(log.parent.relative_to(hand.RUNS)): log.read_text(errors="replace").count("No. of Data Rows")
+              for log in logs}
+    assert {run: count for run, count in counts.items() if count != 1} == {}
 
 
 def test_ngspice_is_present():

@@ -1,8 +1,12 @@
 import csv
+import sys
 
 import pytest
 
 import hand
+
+sys.path.insert(0, str(hand.ROOT / "study" / "output_stage"))
+import picker  # noqa: E402
 
 RESULTS = hand.ROOT / "study/output_stage/results.csv"
 NAND2_RESULTS = hand.ROOT / "study/output_stage/nand2_results.csv"
@@ -57,3 +61,32 @@ def test_nand2_study_delays_agree_with_sign_off(corner, load):
                         f"{bench_name} at {tag}, study against sign-off")
     speedup = study_value(row, f"speedup_{tag}")
     assert abs(speedup - hand.value(post, "nand2_speedup_pct")) <= 2.0, f"NAND2 speed-up at {tag}"
+
+
+# The chosen point's gain over its control, worked out again from the delays of both rows. The
+# table prints delays to four digits, so the gain that the study recorded agrees to about 0.01.
+
+@pytest.mark.parametrize("results, columns, names", [
+    (RESULTS, ("td_ps",), ("sf_inv_4_td_ps",)),
+    (NAND2_RESULTS, ("td_a_ps", "td_b_ps"), ("sf_nand2_4_a_td_ps", "sf_nand2_4_b_td_ps")),
+], ids=["sf_inv_4", "sf_nand2_4"])
+def test_gain_over_control_of_the_chosen_point(results, columns, names):
+    row = chosen_row(results)
+    with open(results, newline="") as handle:
+        controls = [other for other in csv.DictReader(handle) if other["label"] == f"control_of_{row['label']}"]
+    if len(controls) != 1:
+        raise hand.HandError(f"{results} has {len(controls)} control rows for {row['label']}")
+
+    point_figures, control_figures, gains = {}, {}, []
+    for corner in sorted(hand.CORNERS):
+        for load in LOADS:
+            where = f"delay/{corner}_cload_{load}"
+            for column, name in zip(columns, names):
+                point, control = (study_value(one, f"{column}_{corner}_{load}") for one in (row, controls[0]))
+                point_figures.setdefault(where, {})[name] = point
+                control_figures.setdefault(where, {})[name] = control
+                gains.append(100 * (control - point) / control)
+
+    _, gain = picker.gain_over_control(point_figures, control_figures, sorted(hand.CORNERS), LOADS, names)
+    assert gain == pytest.approx(min(gains), rel=1e-9)
+    assert abs(gain - study_value(row, "control_gain_pct")) <= 0.02, f"recorded gain of {row['label']}"

@@ -28,6 +28,8 @@ Every other cell of the specification, with every unmet figure, is listed in `si
 
 Sign-off runs every bench at tt (1.20 V, 25 C) and ss (1.08 V, 125 C) on the netlists that `signoff extract` writes. Our cells with transistors are extracted with wire resistance (`parasitics = "rc"`), and sf_tap, sf_fill and their rows, which hold no MOS, with capacitance only. The kit cells in a deck (sg13g2_inv_1 and sg13g2_inv_4) are extracted by sign-off from the kit's own layouts with wiring capacitance and no wire resistance, so the comparison with sg13g2_inv_4 has wiring on both sides but resistance on ours only. `benches/figures.py` is the post script that turns each run's measures into figures.
 
+Every deck simulates once. `ngspice -b` carries out the `.control` block and then the netlist's analyses, so a deck with a `.tran` line keeps only `set num_threads=1` in its block. `tests/test_decks.py` counts the analyses of every bench deck.
+
 | bench | deck | cells | figures |
 |---|---|---|---|
 | delay | benches/delay.sp, at 0.3, 0.5 and 1.0 pF | sf_inv_4, sf_inv_4_cmos, sg13g2_inv_4, each driven through two sg13g2_inv_1 and loaded by an sg13g2_inv_1 receiver; sf_inv_4 and sf_inv_4_cmos again on a 2.0 mm by 0.5 um Metal4 line (20 pi segments from the kit's tech LEF) with 0.2 pF and an sg13g2_inv_1 at the far end, whatever the load; sf_nand2_4 and sf_nand2_4_cmos twice each, driven and loaded as the inverters, once with A switching and B held high and once with B switching and A held high | inv_speedup_pct, inv_t90_ratio, inv_cin_ratio, inv_stock_speedup_pct, inv_edp_ratio, inv_long_speedup_pct, inv_long_t90_ratio; nand2_speedup_pct, nand2_t90_ratio, nand2_cin_ratio and nand2_edp_ratio, each the worse of the two inputs, with the per-input values and a flag naming the worse input; per cell (and input) the rise, fall and average delay, t90, slews, receiver delay, input capacitance and energy per cycle, and the far-end average delay and t90 on the line |
