@@ -108,7 +108,7 @@ def test_gain_over_control_is_the_worst_run(slow_where):
     assert where == slow_where and gain < 0
 
 
-# Average delays in ps, with the gains worked by hand: 10, 25, 5.263 and 18.18 percent.
+# Average delays in ps of the point and its control, whose gains are 10, 25, 5.263 and 18.18 percent.
 GAIN_TABLE = {
     "delay/tt_cload_0.3p": (90.0, 100.0),
     "delay/tt_cload_1p": (90.0, 120.0),

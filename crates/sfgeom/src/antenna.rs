@@ -34,13 +34,6 @@ impl Sets {
     }
 }
 
-/// One piece of drawn metal or poly: the rectangles overlap or share an edge of some length.
-fn touching(a: &Rect, b: &Rect) -> bool {
-    let dx = a.x1.min(b.x1) - a.x0.max(b.x0);
-    let dy = a.y1.min(b.y1) - a.y0.max(b.y0);
-    dx >= 0 && dy >= 0 && (dx > 0 || dy > 0)
-}
-
 /// Activ and GatPoly cut on the grid of their edges. Each tile lies wholly inside or outside
 /// every rectangle, so a gate tile is GatPoly over Activ and a diffusion tile is Activ alone.
 struct Tiles {
@@ -163,7 +156,7 @@ pub fn net_areas(cell: &Cell, pin_name: &str) -> Result<NetAreas> {
     let mut sets = Sets::new(pieces_from + tiles.piece_area.len());
     for i in 0..pieces_from {
         for j in 0..i {
-            if nodes[i].0 == nodes[j].0 && touching(&nodes[i].1, &nodes[j].1) {
+            if nodes[i].0 == nodes[j].0 && nodes[i].1.touches(&nodes[j].1) {
                 sets.join(i, j);
             }
         }

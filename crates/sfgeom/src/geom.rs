@@ -128,6 +128,13 @@ impl Rect {
         self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
     }
 
+    /// One piece of metal with other: the rectangles overlap or share an edge of some length.
+    pub fn touches(&self, other: &Rect) -> bool {
+        let dx = self.x1.min(other.x1) - self.x0.max(other.x0);
+        let dy = self.y1.min(other.y1) - self.y0.max(other.y0);
+        dx >= 0 && dy >= 0 && (dx > 0 || dy > 0)
+    }
+
     pub fn contains(&self, other: &Rect) -> bool {
         self.x0 <= other.x0 && self.y0 <= other.y0 && self.x1 >= other.x1 && self.y1 >= other.y1
     }

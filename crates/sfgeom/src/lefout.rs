@@ -22,19 +22,12 @@ fn rect_line(out: &mut String, indent: &str, rect: &Rect) {
     );
 }
 
-/// Two rectangles are one piece of metal when they overlap or share an edge of some length.
-fn touching(a: &Rect, b: &Rect) -> bool {
-    let dx = a.x1.min(b.x1) - a.x0.max(b.x0);
-    let dy = a.y1.min(b.y1) - a.y0.max(b.y0);
-    dx >= 0 && dy >= 0 && (dx > 0 || dy > 0)
-}
-
 /// The separate pieces of a pin, each in the order its rectangles were drawn.
 fn pieces(rects: &[Rect]) -> Vec<Vec<&Rect>> {
     let mut piece_of: Vec<usize> = (0..rects.len()).collect();
     for i in 0..rects.len() {
         for j in 0..i {
-            if touching(&rects[i], &rects[j]) && piece_of[i] != piece_of[j] {
+            if rects[i].touches(&rects[j]) && piece_of[i] != piece_of[j] {
                 let (from, to) = (piece_of[i].max(piece_of[j]), piece_of[i].min(piece_of[j]));
                 for piece in piece_of.iter_mut().filter(|piece| **piece == from) {
                     *piece = to;

@@ -76,22 +76,24 @@ The geometry core refuses a cell that breaks the abutment rule of `doc/frame.md`
 
 ## Step times
 
-The times below come from `.ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, on commit fb85f12, while other jobs used the remaining six cores of the machine. Sign-off runs its checks in parallel, so its per-check times overlap and add up to more than its total.
+The times below come from `.ci/run` on a clean clone of fda90f6 with an empty HOME, pinned to two cores with `taskset -c 0,1`, while the other six cores of the machine were idle. The column for fb85f12 is the same kind of run before the bench decks were made to simulate once, taken while other jobs used the remaining six cores. Sign-off runs its checks in parallel, so its per-check times overlap and add up to more than its total.
 
-| step | time |
-|---|---|
-| tool and package check | 3 s |
-| `make`: `cargo build --release` from scratch with crates fetched, then `sfcells build` | 57 s |
-| unit tests: cargo, with its test build | 10 s |
-| unit tests: pytest | 13 s |
-| pad-ring example (`make example`) | 7 s |
-| core-edge assemblies: three kit DRC runs side by side (`tests/edge/core_edge.py`) | 286 s |
-| `signoff run`, kit DRC of 12 cells | 23 s |
-| `signoff run`, LVS and extraction, RC for the logic cells and their rows | 104 s |
-| `signoff run`, benches: delay (3 loads, with the long net and both NAND2 inputs), ring, levels, leakage, frame and rows at tt and ss, 16 ngspice runs | 144 s |
-| `signoff run`, planted faults (3) | 48 s |
-| `signoff run` in all | 194 s |
-| hand checks of the benches, the output-path rows and the studies' second simulation (`tests/hand`) | 7 s |
-| `.ci/run` in all | 578 s |
+| step | fda90f6 | fb85f12 |
+|---|---|---|
+| tool and package check | 4 s | 3 s |
+| `make`: `cargo build --release` from scratch with crates fetched, then `sfcells build` | 69 s | 57 s |
+| unit tests: cargo, with its test build | 16 s | 10 s |
+| unit tests: pytest | 26 s | 13 s |
+| pad-ring example (`make example`) | 19 s | 7 s |
+| core-edge assemblies: three kit DRC runs side by side (`tests/edge/core_edge.py`) | 349 s | 286 s |
+| `signoff run`, kit DRC of 12 cells | 30 s | 23 s |
+| `signoff run`, LVS and extraction, RC for the logic cells and their rows | 80 s | 104 s |
+| `signoff run`, benches: delay (3 loads, with the long net and both NAND2 inputs), ring, levels, leakage, frame and rows at tt and ss, 16 ngspice runs | 103 s | 144 s |
+| `signoff run`, planted faults (3) | 52 s | 48 s |
+| `signoff run` in all | 156 s | 194 s |
+| hand checks of the benches, the output-path rows, the antenna areas and the studies' second simulation (`tests/hand`) | 14 s | 7 s |
+| `.ci/run` in all | 654 s | 578 s |
+
+The 16 ngspice runs of the benches made 24 analyses at fb85f12, because each of the eight delay and ring runs simulated its transient twice, and make 16 now. The load on the other cores differed between the two CI runs, so the saving is better read from two pairs of `signoff run` on eight cores, before and after the change on the same tree: the benches took 37.8 and 44.6 s before and 26.5 and 28.3 s after, and the ngspice time summed over the 16 runs fell from 240 and 260 s to 169 and 186 s. Every figure of `report.json` was the same in all four runs. Since fb85f12 the pad-ring example routes a core 1.2 mm wide and checks antennas, and pytest also compiles and lints the models and runs the deck variants in ngspice. The step times were not broken down further.
 
 `sfcells build` alone (0.05 s) and `signoff extract` (4 s for the 8 cells) were timed on eight cores at 8688bec. On eight cores, one delay run takes about 10 s and one ring run about 15 s. The output-stage study is not part of `.ci/run`; its picker and plot have unit tests there, and its chosen point is compared with sign-off by `tests/hand/test_study.py`. Its re-pick on the redrawn output stage ran 110 points with the twin splits, probes and controls, in two calls of 18 minutes (seven workers) and 7 minutes (eight workers) on eight cores. The NAND2 study (`study/output_stage/nand2.py`) ran 34 grid points with 7 twin splits, a probe and 6 controls in two calls of about 24 minutes (seven workers, beside other jobs) and 9 minutes (eight workers).
