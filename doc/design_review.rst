@@ -175,7 +175,7 @@ This table carries the findings of the design review of the architecture (rows 1
    * - V4
      - Every delay and ring run simulated twice, because the decks called ``run`` in their ``.control`` block and ``ngspice -b`` then carried out the netlist's ``.tran`` again. Each measure was printed twice and half of the bench time was spent for nothing.
      - medium
-     - The delay and ring decks keep only ``set num_threads=1`` in their ``.control`` block, and the frame deck gains it. Every figure of ``report.json`` was identical before and after the change, over two runs of each.
+     - The delay and ring decks keep only ``set num_threads=1`` in their ``.control`` block, and the frame deck gains it. Every figure of ``report.json`` was identical in two runs of ``signoff run`` on the tree of 50ab6c1 and two on the same tree with the new decks (eight cores).
      - ``tests/test_decks.py`` (the number of analyses that ``ngspice -b`` makes of every bench deck, with ``tests/cases/deck_runs_twice.sp`` and a missing deck, which must fail, and the rule itself against real ngspice runs); ``test_every_bench_run_simulates_once`` in ``tests/hand/test_hand.py`` on the logs of ``signoff run``.
    * - V5
      - The frame bench took the one top cell of a GDS whatever its name, so a GDS of another cell at the expected path was measured. Found by a seeded draw of 80 mutants, which also left alive a slew scaled by 2, the ring's high level taken as a product with VDD, and the picker's gain over its control scaled by 2.

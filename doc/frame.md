@@ -82,7 +82,7 @@ The core is 1.2 mm wide so that one Y route is long enough to test the antenna a
 - on the global route of that net alone, before any repair, so that no jumper can hide a missing area;
 - on the whole routed block, after `repair_antennas -jumper_only` and detailed routing.
 
-Each input pin carries the gate area on its net (ANTENNAGATEAREA) and each output pin the drain diffusion on its net (ANTENNADIFFAREA), both traced by the geometry core through the shapes it drew. They are written on Metal1, as in the kit's stdcell LEF, because every gate and diffusion is reached through Metal1. With the abstracts of 50ab6c1, which have no areas, the long net failed the first check with a cumulative ratio of 461 on Metal3 against 200. With the areas, sf_inv_4's Y has 11.53 um2 of drain, which raises the allowed cumulative ratio above 200000, and both checks are clean. The jumpers are needed for the kit's own gates: the east cells' nets reach the nand4 in the middle of the core over Metal3, and the router ends them with a long Metal2 run that is joined to the gate alone until Metal3 is made.
+Each input pin carries the gate area on its net (ANTENNAGATEAREA) and each output pin the drain diffusion on its net (ANTENNADIFFAREA), both traced by the geometry core through the shapes it drew. They are written on Metal1, as in the kit's stdcell LEF, because every gate and diffusion is reached through Metal1. The script of 49d1fe8, run with `--lef` pointing at the abstracts of 50ab6c1, which have no areas, failed the first check on the long net with a cumulative ratio of 461 on Metal3 against 200. With the areas, sf_inv_4's Y has 11.53 um2 of drain, for which the technology LEF's table allows a cumulative ratio of about 230000, and in the CI run of a4d61c7 both checks are clean with the net routed 1096.2 um on Metal3 and above. The jumpers are needed for the kit's own gates. A run of the same script without `repair_antennas`, made while it was written, ended with one violation, on y_e1: the net reaches the nand4 at (600, 600) over Metal3, and the router ended it with a long Metal2 run that is joined to the gate alone until Metal3 is made (a partial ratio of 244 on Metal2 against 200).
 
 Each separate piece of a pin is a PORT of its own. A pin whose pieces shared one PORT gave TritonRoute's DRT-6000 warning again and again (404 times in the example with the abstracts of 90e68f4).
 
