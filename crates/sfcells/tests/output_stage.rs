@@ -24,9 +24,12 @@ fn nand2(body: &str) -> Schematic {
     Schematic::parse(&format!(".subckt sf_nand2_4 A B Y VDD VSS\n{body}.ends\n"), "test").unwrap()
 }
 
+const TWIN_PAIR_TWO: &str = "XMPPA Y A VDD VDD sg13_lv_pmos w=3.76u l=0.13u ng=2\nXMPPB Y B VDD VDD sg13_lv_pmos w=3.76u l=0.13u ng=2\n";
+
 fn nand2_cases() -> Vec<(Topology, String)> {
     vec![
         (Topology::Cmos, format!("{STACK}{TWIN_PAIR}")),
+        (Topology::Cmos, format!("{STACK}{TWIN_PAIR_TWO}")),
         (Topology::Tail, format!("{NAND2_PRE}{H}{PULL_UP}{STACK}{MPP_H}")),
         (Topology::Control, format!("{NAND2_PRE}{H}{STACK}{MPP_H}")),
     ]
@@ -123,12 +126,14 @@ fn pull_up_gate_touches_no_other_device() {
 }
 
 #[test]
-fn output_devices_take_the_fewest_fingers_with_two_contacts() {
+fn output_devices_take_one_or_two_fingers_with_two_contacts() {
     let kit = Kit::from_env("ihp-sg13g2").expect("PDK_ROOT must point at the kit");
     let frame = Frame::new(&kit).unwrap();
     let refused = [
-        // one finger more than the 4.4 um row needs
-        format!("{PRE}{H}{PULL_UP}{MPP_H}XMPD Y A VSS VSS sg13_lv_nmos w=3.60u l=0.13u ng=2\n"),
+        // three fingers where one fits the 4.4 um row
+        format!("{PRE}{H}{PULL_UP}{MPP_H}XMPD Y A VSS VSS sg13_lv_nmos w=3.60u l=0.13u ng=3\n"),
+        // three fingers where two fit the 5.0 um row
+        format!("{PRE}{H}{PULL_UP}{MPD}XMPP Y H VDD VDD sg13_lv_pmos w=9.00u l=0.13u ng=3\n"),
         // 4.6 um in one finger does not fit the row
         format!("{PRE}{H}{PULL_UP}{MPP_H}XMPD Y A VSS VSS sg13_lv_nmos w=4.60u l=0.13u ng=1\n"),
         // a 0.60 um finger holds one contact
@@ -137,8 +142,17 @@ fn output_devices_take_the_fewest_fingers_with_two_contacts() {
     for body in refused {
         assert!(logic::logic(&frame, &schematic(&body)).is_err(), "{body}");
     }
-    let fits = format!("{PRE}{H}{PULL_UP}{MPD}{MPP_H}XMPPA Y A VDD VDD sg13_lv_pmos w=0.66u l=0.13u ng=1\n");
-    logic::logic(&frame, &schematic(&fits)).unwrap();
+    let rule = frame.abutment_rule(&kit).unwrap();
+    let fits = [
+        format!("{PRE}{H}{PULL_UP}{MPD}{MPP_H}XMPPA Y A VDD VDD sg13_lv_pmos w=0.66u l=0.13u ng=1\n"),
+        format!("{PRE}{H}{MPP_H}XMPU VDD G Y VSS sg13_lv_nmos w=4.00u l=0.13u ng=2\nXMPD Y A VSS VSS sg13_lv_nmos w=3.60u l=0.13u ng=2\n"),
+        "XMPP Y A VDD VDD sg13_lv_pmos w=4.48u l=0.13u ng=2\nXMPD Y A VSS VSS sg13_lv_nmos w=2.88u l=0.13u ng=2\n".to_string(),
+        "XMPP Y A VDD VDD sg13_lv_pmos w=4.48u l=0.13u ng=1\nXMPD Y A VSS VSS sg13_lv_nmos w=1.32u l=0.13u ng=2\n".to_string(),
+    ];
+    for body in fits {
+        let cell = logic::logic(&frame, &schematic(&body)).unwrap_or_else(|error| panic!("{body}: {error:#}"));
+        rule.check(&cell.name, cell.width, &cell.shapes).unwrap();
+    }
 }
 
 #[test]

@@ -356,8 +356,8 @@ fn row(cell: &mut Cell, tech: &Tech, devices: &[Device], join: Join, kind: Kind,
     Ok(Row { mos, out, rail, nets })
 }
 
-/// Output devices drawn with the fewest fingers that their row allows, each column holding at
-/// least two contacts, and each end column on Y widened.
+/// Output devices drawn in one or two fingers, or in the fewest that their row allows where that
+/// is more, each column holding at least two contacts, and each end column on Y widened.
 fn output_row(cell: &mut Cell, frame: &Frame, devices: &[Device], join: Join, kind: Kind, x0: i64) -> Result<Row> {
     let tech = &frame.tech;
     let (edge, height) = match kind {
@@ -367,12 +367,14 @@ fn output_row(cell: &mut Cell, frame: &Frame, devices: &[Device], join: Join, ki
     let least = 2 * tech.cont + tech.cont_space + 2 * tech.cont_in_active;
     for device in devices {
         let fewest = ((device.width + height - 1) / height).max(1);
+        let most = fewest.max(2);
         ensure!(
-            device.fingers as i64 == fewest,
-            "{}: {} must have {} finger(s), the fewest that a {} nm row allows, not {}",
+            (fewest..=most).contains(&(device.fingers as i64)),
+            "{}: {} must have {} to {} fingers in a {} nm row, not {}",
             cell.name,
             device.name,
             fewest,
+            most,
             height,
             device.fingers
         );
