@@ -1,0 +1,214 @@
+use anyhow::{anyhow, bail, ensure, Result};
+use sfgeom::geom::{Cell, Layer, Rect};
+
+use super::{finger_count, in_row, row, Join, OutputStage, Placed, Row, LANDING, LINK_CLEARANCE, RISER_CLEARANCE};
+use crate::devices::{contact, finger_bar, gate_bar, mos, strips_to_rail, strips_to_track, via1, via2, Kind, Mos};
+use crate::frame::{self, Frame};
+use crate::tech::Tech;
+
+pub(super) fn draw(cell: &mut Cell, frame: &Frame, stage: &OutputStage, placed: &Placed) -> Result<Option<i64>> {
+    let tech = &frame.tech;
+    let half = tech.track / 2;
+    let axis = frame.axis();
+    let bar_height = tech.cont + 2 * tech.cont_in_poly;
+    let bar_y = (frame::NMOS_GATE_EDGE + frame::PMOS_GATE_EDGE) / 2;
+    let low_bar_y = tech.snap(frame::NMOS_GATE_EDGE + tech.gate_endcap + bar_height / 2 + tech.grid);
+    let high_bar_y = tech.snap(frame::PMOS_GATE_EDGE - tech.gate_endcap - bar_height / 2 - tech.grid);
+    let ptap_rail = frame::PTAP_METAL.1 - 100;
+    let ntap_rail = frame::NTAP_METAL.0 + 100;
+    let topology = stage.topology;
+    let two_inputs = stage.inputs.len() == 2;
+
+    // GATE BARS OF THE OUTPUT DEVICES
+    let outputs: Vec<&Row> = [Some(&placed.pull_down), Some(&placed.parallel), placed.parallel_on_a.as_ref()]
+        .into_iter()
+        .flatten()
+        .collect();
+    let a_bar = bar_on(cell, tech, &outputs, "A", bar_y)?;
+    let h_bar = bar_on(cell, tech, &outputs, "H", high_bar_y)?;
+    let b_bar = if two_inputs { bar_on(cell, tech, &outputs, "B", low_bar_y)? } else { None };
+
+    // PRE-DRIVER LEFT OF THE AXIS, G ON A METAL2 LINK
+    let mut next_right = axis - RISER_CLEARANCE;
+    let mut trunk = (axis, axis);
+    if let Some(bar) = a_bar {
+        trunk = (trunk.0.min(bar.x0), trunk.1.max(bar.x1));
+    }
+    let mut g_link = None;
+    let mut pre_b = None;
+    if !stage.pre_n.is_empty() && !stage.pre_p.is_empty() {
+        let fingers = finger_count(&stage.pre_n).max(finger_count(&stage.pre_p));
+        let x = tech.snap(next_right - width_of(frame, fingers));
+        let n_join = if stage.pre_n.len() > 1 { Join::Series } else { Join::Parallel { out_even: false } };
+        let pre_n = row(cell, tech, &stage.pre_n, n_join, Kind::N, x, frame::NMOS_GATE_EDGE)?;
+        let pre_p = row(cell, tech, &stage.pre_p, Join::Parallel { out_even: false }, Kind::P, x, frame::PMOS_GATE_EDGE)?;
+        in_row(cell, &pre_n.mos)?;
+        in_row(cell, &pre_p.mos)?;
+        let link = x - LINK_CLEARANCE - half;
+        let bar = bar_on(cell, tech, &[&pre_n, &pre_p], "A", bar_y)?
+            .ok_or_else(|| anyhow!("{}: no pre-driver finger sits on A", cell.name))?;
+        trunk = (trunk.0.min(bar.x0), trunk.1.max(bar.x1));
+        if two_inputs {
+            bar_on(cell, tech, &[&pre_n, &pre_p], "B", low_bar_y)?;
+            pre_b = Some(first_finger_on(cell, &pre_n, "B")?);
+        }
+        strips_to_rail(cell, tech, &pre_n.mos, &pre_n.rail, ptap_rail);
+        strips_to_rail(cell, tech, &pre_p.mos, &pre_p.rail, ntap_rail);
+        let g_low = strips_to_track(cell, tech, &pre_n.mos, &pre_n.out, middle(&pre_n.mos), &[link])?;
+        let g_high = strips_to_track(cell, tech, &pre_p.mos, &pre_p.out, middle(&pre_p.mos), &[link])?;
+        cell.draw(Layer::Metal2, Rect::new(link - half, g_low.y0, link + half, g_high.y1));
+        g_link = Some(link);
+        next_right = link - half - 2 * LINK_CLEARANCE;
+    } else if topology.has_pre_driver() {
+        bail!("{}: the pre-driver is not drawn", cell.name);
+    }
+    let trunk_half = tech.cont / 2 + tech.m1_end;
+    cell.draw(Layer::Metal1, Rect::new(trunk.0, bar_y - trunk_half, trunk.1, bar_y + trunk_half));
+
+    // H INVERTER FROM G, H OVER METAL3 TO A LANDING LEFT OF THE PMOS STRAP
+    if let (Some(n), Some(p), Some(g_link), Some(h_bar)) = (&stage.h_n, &stage.h_p, g_link, h_bar) {
+        let link = next_right + LINK_CLEARANCE - half;
+        let x = tech.snap(link - half - LINK_CLEARANCE - width_of(frame, n.fingers.max(p.fingers)));
+        let h_n = mos(cell, tech, n, Kind::N, x, frame::NMOS_GATE_EDGE)?;
+        let h_p = mos(cell, tech, p, Kind::P, x, frame::PMOS_GATE_EDGE)?;
+        in_row(cell, &h_n)?;
+        in_row(cell, &h_p)?;
+        let bar = gate_bar(cell, tech, &[&h_n, &h_p], bar_y)?;
+        ensure!(bar.x1 < trunk.0 - tech.m1_space, "H inverter gate runs into the A trunk");
+        cell.draw(Layer::Metal1, Rect::new(bar.x1 - tech.cont, bar.y0, g_link + tech.via1, bar.y1));
+        via1(cell, tech, g_link, bar_y);
+        let sources: Vec<usize> = h_n.sources().map(|(index, _)| index).collect();
+        let drains: Vec<usize> = h_n.drains().map(|(index, _)| index).collect();
+        strips_to_rail(cell, tech, &h_n, &sources, ptap_rail);
+        strips_to_rail(cell, tech, &h_p, &h_p.sources().map(|(index, _)| index).collect::<Vec<_>>(), ntap_rail);
+        strips_to_track(cell, tech, &h_n, &drains, middle(&h_n), &[link])?;
+        strips_to_track(cell, tech, &h_p, &h_p.drains().map(|(index, _)| index).collect::<Vec<_>>(), middle(&h_p), &[link])?;
+        via2(cell, tech, link, middle(&h_n));
+        via2(cell, tech, link, middle(&h_p));
+        cell.draw(Layer::Metal3, Rect::new(link - half, middle(&h_n) - half, link + half, middle(&h_p) + half));
+
+        // the landing keeps a wide Metal2 space to the PMOS strap
+        let strap = placed.parallel.mos.strips[0].x0;
+        let landing = tech.snap((h_bar.x0 - LANDING / 2 - tech.mn_space).min(strap - tech.mn_wide_space - LANDING / 2));
+        ensure!(
+            landing - tech.via1 - tech.m1_space >= axis + tech.strip / 2,
+            "{}: no room for the H landing beside the A riser",
+            cell.name
+        );
+        cell.draw(Layer::Metal1, Rect::new(landing - tech.via1, h_bar.y0, h_bar.x0 + tech.cont, h_bar.y1));
+        via_stack(cell, frame, landing, high_bar_y);
+        cell.draw(Layer::Metal3, Rect::new(link - half, high_bar_y - half, landing + half, high_bar_y + half));
+    } else if topology.has_h() {
+        bail!("{}: the H inverter is not drawn", cell.name);
+    }
+
+    // PULL-UP GATE ON ITS OWN BAR, JOINED TO G OVER METAL3
+    if let (Some(pull_up), Some(g_link)) = (&placed.pull_up, g_link) {
+        let pull_up = &pull_up.mos;
+        let x = placed.g_landing;
+        let pad = tech.cont / 2 + tech.cont_in_poly;
+        for gate in &pull_up.gates {
+            cell.draw(
+                Layer::GatPoly,
+                Rect::new(gate - pull_up.length / 2, pull_up.gate_edge(), gate + pull_up.length / 2, low_bar_y),
+            );
+        }
+        let last = pull_up.gates[pull_up.gates.len() - 1];
+        cell.draw(Layer::GatPoly, Rect::new(x - pad, low_bar_y - pad, last + pull_up.length / 2, low_bar_y + pad));
+        contact(cell, tech, x, low_bar_y);
+        cell.draw(Layer::Metal1, Rect::new(x - half, low_bar_y - tech.cont / 2 - tech.m1_end, x + half, bar_y + half));
+        via_stack(cell, frame, x, bar_y);
+        via2(cell, tech, g_link, bar_y);
+        cell.draw(Layer::Metal3, Rect::new(g_link - half, bar_y - half, x + LANDING / 2, bar_y + half));
+    }
+
+    // B FROM A RISER RIGHT OF THE STAGE, OVER METAL3 TO BOTH B BARS
+    match b_bar {
+        Some(_) => Ok(Some(b_wire(cell, frame, placed, pre_b, low_bar_y)?)),
+        None if two_inputs => bail!("{}: no output device sits on B", cell.name),
+        None => Ok(None),
+    }
+}
+
+/// Drops B from its Metal3 wire to the first B finger of the pull-down and of the pre-driver,
+/// and raises it to the core side on a Metal1 riser two slots right of the Y column, so that
+/// the NAND2 and its twin put B at the same place.
+fn b_wire(cell: &mut Cell, frame: &Frame, placed: &Placed, pre_b: Option<i64>, low_bar_y: i64) -> Result<i64> {
+    let tech = &frame.tech;
+    let y = b_track_y(frame);
+    let half = tech.track / 2;
+    let pull_down = &placed.pull_down;
+    let out_b = first_finger_on(cell, pull_down, "B")?;
+    let drops: Vec<i64> = [pre_b, Some(out_b)].into_iter().flatten().collect();
+    for x in &drops {
+        let bottom = low_bar_y - tech.cont / 2 - tech.m1_end;
+        let top = (y + half).max(bottom + tech.ceil((tech.m1_area + tech.strip - 1) / tech.strip));
+        cell.draw(Layer::Metal1, Rect::new(x - tech.strip / 2, bottom, x + tech.strip / 2, top));
+        via_stack(cell, frame, *x, y);
+    }
+
+    let centre = (placed.column.0 + placed.column.1) / 2;
+    let mut clear = placed.column.1 + tech.mn_wide_space + LANDING;
+    if let Some(pull_up) = &placed.pull_up {
+        clear = clear.max(pull_up.mos.right() + LINK_CLEARANCE + LANDING / 2);
+    }
+    let riser = frame.slot_at_or_right_of(clear.max(centre + 2 * frame::SLOT_PITCH));
+    ensure!(
+        riser + LANDING / 2 + frame.metal_keep_out <= frame.width,
+        "{}: no room for the B riser right of the stage",
+        cell.name
+    );
+    frame.riser(cell, riser, frame::core_pin_y(), y);
+    via_stack(cell, frame, riser, y);
+    cell.draw(Layer::Metal3, Rect::new(drops[0] - half, y - half, riser + half, y + half));
+    Ok(riser)
+}
+
+/// The chosen fingers of each row that sit on net.
+fn on_net<'a>(rows: &[&'a Row], net: &str) -> Vec<(&'a Mos, Vec<usize>)> {
+    rows.iter()
+        .map(|row| (&row.mos, row.fingers_on(net)))
+        .filter(|(_, fingers)| !fingers.is_empty())
+        .collect()
+}
+
+/// x of the first finger of a row on net.
+fn first_finger_on(cell: &Cell, row: &Row, net: &str) -> Result<i64> {
+    let fingers = row.fingers_on(net);
+    let first = fingers.first().ok_or_else(|| anyhow!("{}: no finger of the row at x = {} nm sits on {net}", cell.name, row.mos.active.x0))?;
+    Ok(row.mos.gates[*first])
+}
+
+fn bar_on(cell: &mut Cell, tech: &Tech, rows: &[&Row], net: &str, y: i64) -> Result<Option<Rect>> {
+    let fingers = on_net(rows, net);
+    if fingers.is_empty() {
+        return Ok(None);
+    }
+    Ok(Some(finger_bar(cell, tech, &fingers, y)?))
+}
+
+/// Height of the B wire on Metal3, and of the Metal2 landings that drop it to the gates. The
+/// landings keep the wide-metal space to the NMOS Y strap below them.
+fn b_track_y(frame: &Frame) -> i64 {
+    let tech = &frame.tech;
+    let strap_top = frame::NMOS_GATE_EDGE - tech.cont_in_active + tech.m1_end;
+    tech.ceil(strap_top + tech.mn_wide_space + tech.track / 2)
+}
+
+fn middle(mos: &Mos) -> i64 {
+    (mos.active.y0 + mos.active.y1) / 2
+}
+
+fn width_of(frame: &Frame, fingers: usize) -> i64 {
+    let tech = &frame.tech;
+    fingers as i64 * tech.finger_pitch + 2 * (tech.cont_in_active + tech.cont / 2)
+}
+
+/// Via1, a Metal2 landing and Via2, stacked at (x, y).
+fn via_stack(cell: &mut Cell, frame: &Frame, x: i64, y: i64) {
+    let tech = &frame.tech;
+    let half = tech.track / 2;
+    via1(cell, tech, x, y);
+    cell.draw(Layer::Metal2, Rect::new(x - LANDING / 2, y - half, x + LANDING / 2, y + half));
+    via2(cell, tech, x, y);
+}
