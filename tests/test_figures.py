@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -453,14 +454,56 @@ def test_tolerance_refuses_what_it_cannot_compare(measured, reference):
     assert not isinstance(caught.value, hand.HandMiss)
 
 
+# The twin's edges at 1.0 pF and tt as tests/hand/test_hand.py estimates them from its devices alone,
+# taken at TWIN_COMMIT: 1 pF plus the 9.92 fF of the extracted Y, charged over half the supply by the
+# average current of XMPP (0.849972 mA) or XMPD (1.19943 mA). A log of another commit is refused,
+# because these figures must then be taken again.
+TWIN_LOG = CASES / "delay_tt_1p_extracted.log"
+TWIN_COMMIT = "be44334"
+TWIN_LOAD = 1e-12 + 9.921312e-15  # F
+TWIN_HAND_RISE_PS = TWIN_LOAD * VDD / 2 / 0.849972e-3 * 1e12
+TWIN_HAND_FALL_PS = TWIN_LOAD * VDD / 2 / 1.19943e-3 * 1e12
+
+
+def twin_edges(path=TWIN_LOG):
+    values = figures.read_log(path)
+    first = Path(path).read_text(errors="replace").splitlines()[:1]
+    if not first or not re.search(rf"\b{TWIN_COMMIT}\b", first[0]):
+        raise FigureError(f"{path} does not say that {TWIN_COMMIT} made it, the commit of the hand figures")
+    result = figures.delay(values, VDD)
+    return result["sf_inv_4_cmos_trise_ps"], result["sf_inv_4_cmos_tfall_ps"]
+
+
 def test_edge_check_passes_the_committed_twin():
-    # Hand values of the twin at 1.0 pF and tt, from its devices alone (tests/hand)
-    hand.check_edges(740.54, 619.66, 688.4, 551.5)
+    hand.check_edges(*twin_edges(), TWIN_HAND_RISE_PS, TWIN_HAND_FALL_PS)
 
 
 def test_edge_check_catches_swapped_rise_and_fall():
+    trise, tfall = twin_edges()
     with pytest.raises(hand.HandError):
-        hand.check_edges(619.66, 740.54, 688.4, 551.5)
+        hand.check_edges(tfall, trise, TWIN_HAND_RISE_PS, TWIN_HAND_FALL_PS)
+
+
+def test_missing_twin_log_fails(tmp_path):
+    with pytest.raises(FigureError, match="cannot read"):
+        twin_edges(tmp_path / "delay_tt_1p_extracted.log")
+
+
+@pytest.mark.parametrize("change, name", [({"replace": {"trise_cmos": "failed"}}, "trise_cmos"),
+                                          ({"drop": "tfall_cmos"}, "tfall_cmos"),
+                                          ({"replace": {"qdd_cmos": "-"}}, "qdd_cmos")])
+def test_garbled_twin_log_fails(tmp_path, change, name):
+    with pytest.raises(FigureError, match=name):
+        twin_edges(log_with(tmp_path, "delay_tt_1p_extracted.log", **change))
+
+
+@pytest.mark.parametrize("first", ["", "* extracted run of benches/delay.sp at tt, 1 pF, at be44335"])
+def test_twin_log_of_another_commit_fails(tmp_path, first):
+    lines = TWIN_LOG.read_text().splitlines()
+    path = tmp_path / "delay_tt_1p_extracted.log"
+    path.write_text("\n".join([first] + lines[1:]) + "\n")
+    with pytest.raises(FigureError, match=TWIN_COMMIT):
+        twin_edges(path)
 
 
 def test_edge_ratio_catches_a_swap_that_each_edge_allows():
