@@ -22,11 +22,12 @@ def subckt(name, lines):
     return "\n".join([f".subckt {name} A B Y VDD VSS", *lines, ".ends"]) + "\n"
 
 
-def twin(pmos, nmos, limits):
+def twin(pmos, nmos, limits, pair=None):
+    """The twin NAND2, its PMOS pair in `pair` fingers each (the fewest when None)."""
     output = limits["output"]
     return subckt(TWIN, [
-        run.device("XMPPA", "Y", "A", "VDD", "VDD", PMOS, pmos, limits, output),
-        run.device("XMPPB", "Y", "B", "VDD", "VDD", PMOS, pmos, limits, output),
+        run.device("XMPPA", "Y", "A", "VDD", "VDD", PMOS, pmos, limits, output, pair),
+        run.device("XMPPB", "Y", "B", "VDD", "VDD", PMOS, pmos, limits, output, pair),
         run.device("XMPDA", "Y", "A", "YN", "VSS", NMOS, nmos, limits, output),
         run.device("XMPDB", "YN", "B", "VSS", "VSS", NMOS, nmos, limits, output),
     ])
@@ -52,7 +53,7 @@ def ncmos(sizes, model, goal, extra, limits):
     mpp = sizes["mpp"]
     h_p = mpp * sizes["h_scale"]
     lines = [
-        run.device("XMPP", "Y", "H", "VDD", "VDD", PMOS, mpp, limits, output),
+        run.device("XMPP", "Y", "H", "VDD", "VDD", PMOS, mpp, limits, output, sizes.get("mpp_ng")),
         run.device("XMPDA", "Y", "A", "YN", "VSS", NMOS, mpd, limits, output),
         run.device("XMPDB", "YN", "B", "VSS", "VSS", NMOS, mpd, limits, output),
         run.device("XMPREA", "G", "A", "VDD", "VDD", PMOS, pre_p, limits),
@@ -63,7 +64,7 @@ def ncmos(sizes, model, goal, extra, limits):
         run.device("XNH", "H", "G", "VSS", "VSS", NMOS, h_p / 2, limits),
     ]
     if "mpu" in sizes:
-        lines.append(run.device("XMPU", "VDD", "G", "Y", "VSS", NMOS, sizes["mpu"], limits, output))
+        lines.append(run.device("XMPU", "VDD", "G", "Y", "VSS", NMOS, sizes["mpu"], limits, output, sizes.get("mpu_ng")))
     return subckt(NCMOS, lines)
 
 
@@ -115,15 +116,21 @@ def main():
     # TWIN SWEEP
     print("twin splits", flush=True)
     twins = []
+    refused = []
     total = grid["twin"]["total"]
-    for pmos in grid["twin"]["pmos"]:
-        twins.append(point_of(f"twin_p{pmos:g}", "cmos", committed, twin(pmos, total - pmos, limits), ["delay"],
-                              {"pmos": pmos, "nmos": round(total - pmos, 2)}))
-    for pmos, nmos in grid["twin"]["calibration"]:
-        point = point_of(f"calibration_p{pmos:g}_n{nmos:g}", "cmos", committed, twin(pmos, nmos, limits), ["delay"],
-                         {"pmos": pmos, "nmos": nmos})
-        point["calibration"] = True
-        twins.append(point)
+    for pair in grid["twin"]["fingers"]:
+        splits = [(pmos, round(total - pmos, 2), False) for pmos in grid["twin"]["pmos"]]
+        splits += [(pmos, nmos, True) for pmos, nmos in grid["twin"]["calibration"]]
+        for pmos, nmos, calibration in splits:
+            label = (f"calibration_p{pmos:g}_n{nmos:g}" if calibration else f"twin_p{pmos:g}") + f"_f{pair}"
+            try:
+                text = twin(pmos, nmos, limits, pair)
+            except picker.PointError as error:
+                refused.append((label, str(error)))
+                continue
+            point = point_of(label, "cmos", committed, text, ["delay"], {"pmos": pmos, "nmos": nmos, "pair_ng": pair})
+            point["calibration"] = calibration
+            twins.append(point)
     run.simulate_all(twins, corners, loads, args.jobs)
     ran = [point for point in twins if point["status"] == "ok" and not point.get("calibration")]
     if not ran:
@@ -131,7 +138,7 @@ def main():
     best_twin = min(ran, key=lambda point: average_td(point["figures"][key], TWIN))
     samples = []
     for point in twins:
-        if point["status"] != "ok":
+        if point["status"] != "ok" or point["sizes"]["pair_ng"] != best_twin["sizes"]["pair_ng"]:
             continue
         drawn = widths(point["twin"], ("XMPPA", "XMPDA"))
         samples.append((drawn["XMPDA"], drawn["XMPPA"], twin_cin(point["figures"][key])))
@@ -153,7 +160,6 @@ def main():
     # GRID
     print("grid", flush=True)
     points = []
-    refused = []
     for block, axes in grid["topology"].items():
         for sizes in run.combinations(axes):
             label = run.label_of(block, sizes)
@@ -164,6 +170,7 @@ def main():
                 continue
             point = point_of(label, axes.get("kind", block), text, best_twin["twin"], benches, sizes)
             point["candidate"] = axes.get("candidate", False)
+            point["control"] = axes.get("control", False)
             points.append(point)
     run.simulate_all(points, corners, loads, args.jobs)
     for point in points:
@@ -204,7 +211,8 @@ def write_results(path, twins, probes, points, controls, chosen, best_twin, corn
                     f"high_{corner}"]
     columns += figures + ["missed"]
     groups = [("twin", twins), ("probe", probes), ("grid", points), ("control", controls)]
-    run.write_table(path, columns, groups, refused, lambda label: "tail",
+    run.write_table(path, columns, groups, refused,
+                    lambda label: "cmos" if label.startswith(("twin_", "calibration_")) else "tail",
                     lambda kind, point: result_row(kind, point, chosen, best_twin, corners, loads, figures))
 
 

@@ -34,9 +34,15 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
 # DEVICES
 
-def device(name, drain, gate, source, body, model, width, limits, target=None):
+def device(name, drain, gate, source, body, model, width, limits, target=None, count=None):
+    """One device line. An output device may name its finger count, each finger holding two contacts."""
     max_finger = limits["nmos_max"] if model == NMOS else limits["pmos_max"]
-    total, count = fingers(width, max_finger, limits["min"], limits["target"] if target is None else target)
+    least = limits["two_contacts"] if count is not None else 0.0
+    try:
+        total, count = fingers(width, max_finger, limits["min"], limits["target"] if target is None else target,
+                               count, least)
+    except ValueError as error:
+        raise picker.PointError(f"{name}: {error}") from error
     return f"{name} {drain} {gate} {source} {body} {model} w={total:.2f}u l=0.13u ng={count}"
 
 
@@ -44,10 +50,10 @@ def subckt(name, lines):
     return "\n".join([f".subckt {name} A Y VDD VSS", *lines, ".ends"]) + "\n"
 
 
-def twin(pmos, nmos, limits, target):
+def twin(pmos, nmos, limits, counts=(None, None)):
     return subckt("sf_inv_4_cmos", [
-        device("XMPP", "Y", "A", "VDD", "VDD", PMOS, pmos, limits, target),
-        device("XMPD", "Y", "A", "VSS", "VSS", NMOS, nmos, limits, target),
+        device("XMPP", "Y", "A", "VDD", "VDD", PMOS, pmos, limits, limits["output"], counts[0]),
+        device("XMPD", "Y", "A", "VSS", "VSS", NMOS, nmos, limits, limits["output"], counts[1]),
     ])
 
 
@@ -74,14 +80,14 @@ def ncmos(topology, sizes, model, goal, extra, limits):
     mpp = sizes["mpp"]
     if topology == "chain":
         mpd = mpp * sizes["mpd_to_mpp"]
-        lines.append(device("XMPP", "Y", "H", "VDD", "VDD", PMOS, mpp, limits, limits["output"]))
-        lines.append(device("XMPD", "Y", "H", "VSS", "VSS", NMOS, mpd, limits, limits["output"]))
+        lines.append(device("XMPP", "Y", "H", "VDD", "VDD", PMOS, mpp, limits, limits["output"], sizes.get("mpp_ng")))
+        lines.append(device("XMPD", "Y", "H", "VSS", "VSS", NMOS, mpd, limits, limits["output"], sizes.get("mpd_ng")))
     else:
         mpd = sizes["mpd_share"] * gate_charge / model["cn"]
         nmos_on_a += mpd
         gate = "A" if topology in ("first", "first_control") else "H"
-        lines.append(device("XMPP", "Y", gate, "VDD", "VDD", PMOS, mpp, limits, limits["output"]))
-        lines.append(device("XMPD", "Y", "A", "VSS", "VSS", NMOS, mpd, limits, limits["output"]))
+        lines.append(device("XMPP", "Y", gate, "VDD", "VDD", PMOS, mpp, limits, limits["output"], sizes.get("mpp_ng")))
+        lines.append(device("XMPD", "Y", "A", "VSS", "VSS", NMOS, mpd, limits, limits["output"], sizes.get("mpd_ng")))
         if gate == "A":
             pmos_on_a += mpp
     if "mpp_a" in sizes:
@@ -102,7 +108,8 @@ def ncmos(topology, sizes, model, goal, extra, limits):
         lines.append(device("XMPH", "H", "G", "VDD", "VDD", PMOS, h_p, limits))
         lines.append(device("XNH", "H", "G", "VSS", "VSS", NMOS, h_p / 2, limits))
     if "mpu" in sizes:
-        lines.append(device("XMPU", "VDD", "G", "Y", "VSS", NMOS, sizes["mpu"], limits, limits["output"]))
+        lines.append(device("XMPU", "VDD", "G", "Y", "VSS", NMOS, sizes["mpu"], limits, limits["output"],
+                            sizes.get("mpu_ng")))
     return subckt("sf_inv_4", lines)
 
 
@@ -229,8 +236,13 @@ def simulate(point, corners, loads):
 
 
 def simulate_all(points, corners, loads, jobs):
+    """Runs each distinct set of inputs once, so that two points with the same schematics never share a
+    folder at the same time (the controls of two finger options of XMPU are one schematic)."""
+    unique = list({point["inputs"]: point for point in points}.values())
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        records = list(pool.map(lambda point: simulate(point, corners, loads), points))
+        done = dict(zip((point["inputs"] for point in unique),
+                        pool.map(lambda point: simulate(point, corners, loads), unique)))
+    records = [done[point["inputs"]] for point in points]
     for point, record in zip(points, records):
         point["status"] = record["status"]
         point["figures"] = record["figures"]
@@ -288,16 +300,21 @@ def main():
     # TWIN SWEEP
     print("twin splits", flush=True)
     twins = []
-    for target in grid["twin"]["targets"]:
-        for pmos in grid["twin"]["pmos"]:
-            text = twin(pmos, grid["twin"]["total"] - pmos, limits, target)
-            twins.append(make_point(f"twin_p{pmos:g}_f{target:g}", "cmos", committed_ncmos, text, ["delay"],
-                                    {"pmos": pmos, "finger": target}))
-        for pmos, nmos in grid["twin"]["calibration"]:
-            text = twin(pmos, nmos, limits, target)
-            point = make_point(f"calibration_p{pmos:g}_n{nmos:g}_f{target:g}", "cmos", committed_ncmos, text, ["delay"],
-                               {"pmos": pmos, "nmos": nmos, "finger": target})
-            point["calibration"] = True
+    refused = []
+    for counts in grid["twin"]["fingers"]:
+        tag = "".join(str(count) for count in counts)
+        splits = [(pmos, round(grid["twin"]["total"] - pmos, 2), False) for pmos in grid["twin"]["pmos"]]
+        splits += [(pmos, nmos, True) for pmos, nmos in grid["twin"]["calibration"]]
+        for pmos, nmos, calibration in splits:
+            label = (f"calibration_p{pmos:g}_n{nmos:g}" if calibration else f"twin_p{pmos:g}") + f"_f{tag}"
+            try:
+                text = twin(pmos, nmos, limits, counts)
+            except picker.PointError as error:
+                refused.append((label, str(error)))
+                continue
+            point = make_point(label, "cmos", committed_ncmos, text, ["delay"],
+                               {"pmos": pmos, "nmos": nmos, "pmos_ng": counts[0], "nmos_ng": counts[1]})
+            point["calibration"] = calibration
             twins.append(point)
     simulate_all(twins, corners, loads, args.jobs)
     key = f"delay/tt_{picker.cload_key(grid['bench']['twin_load'])}"
@@ -307,8 +324,8 @@ def main():
     best_twin = min(ran, key=lambda point: point["figures"][key]["sf_inv_4_cmos_td_ps"])
     balanced = min(ran, key=lambda point: abs(point["figures"][key]["sf_inv_4_cmos_trise_ps"]
                                               - point["figures"][key]["sf_inv_4_cmos_tfall_ps"]))
-    same_rule = [point for point in twins
-                 if point["status"] == "ok" and point["sizes"]["finger"] == best_twin["sizes"]["finger"]]
+    same_rule = [point for point in twins if point["status"] == "ok"
+                 and all(point["sizes"][name] == best_twin["sizes"][name] for name in ("pmos_ng", "nmos_ng"))]
     samples = []
     for point in same_rule:
         widths = {}
@@ -338,7 +355,6 @@ def main():
     # GRID
     print("grid", flush=True)
     points = []
-    refused = []
     for block, axes in grid["topology"].items():
         topology = axes.get("kind", block)
         for sizes in combinations(axes):
@@ -350,6 +366,7 @@ def main():
                 continue
             point = make_point(label, topology, text, best_twin["twin"], BENCHES, sizes)
             point["candidate"] = axes.get("candidate", False)
+            point["control"] = axes.get("control", False)
             points.append(point)
     simulate_all(points, corners, loads, args.jobs)
     for point in points:
@@ -378,9 +395,11 @@ def main():
 # CONTROLS AND CHOICE
 
 def controls_and_pick(points, twin_text, corners, loads, jobs, count, make, names=("sf_inv_4_td_ps",)):
-    """Runs the control without XMPU of the best candidates and picks the point, which must beat
-    its own control on every delay figure named. Returns the chosen point and the controls by label."""
-    candidates = [point for point in picker.rank(points) if point["candidate"]][:count]
+    """Runs the control without XMPU of the best candidates, and of every point whose block asks for
+    controls, and picks the point, which must beat its own control on every delay figure named.
+    Returns the chosen point and the controls by label."""
+    ranked = [point for point in picker.rank(points) if point["candidate"]]
+    candidates = ranked[:count] + [point for point in ranked[count:] if point.get("control")]
     controls = {}
     for point in candidates:
         text = without_pull_up(point["ncmos"])
@@ -438,7 +457,8 @@ def write_table(path, columns, groups, refused, topology_of, row_of):
             for point in group:
                 writer.writerow(row_of("calibration" if point.get("calibration") else kind, point))
         for label, why in refused:
-            writer.writerow([label, "grid", topology_of(label), "", f"not drawn: {why}"] + [""] * (len(columns) - 5))
+            kind = label.split("_")[0] if label.startswith(("twin_", "calibration_")) else "grid"
+            writer.writerow([label, kind, topology_of(label), "", f"not drawn: {why}"] + [""] * (len(columns) - 5))
 
 
 def row_head(kind, point, marks):
