@@ -22,14 +22,15 @@ def subckt(name, lines):
     return "\n".join([f".subckt {name} A B Y VDD VSS", *lines, ".ends"]) + "\n"
 
 
-def twin(pmos, nmos, limits, pair=None):
-    """The twin NAND2, its PMOS pair in `pair` fingers each (the fewest when None)."""
+def twin(pmos, nmos, limits, pair=None, stack=None):
+    """The twin NAND2, its PMOS pair in `pair` fingers each and its series pull-down in `stack`
+    fingers each (the fewest when None)."""
     output = limits["output"]
     return subckt(TWIN, [
         run.device("XMPPA", "Y", "A", "VDD", "VDD", PMOS, pmos, limits, output, pair),
         run.device("XMPPB", "Y", "B", "VDD", "VDD", PMOS, pmos, limits, output, pair),
-        run.device("XMPDA", "Y", "A", "YN", "VSS", NMOS, nmos, limits, output),
-        run.device("XMPDB", "YN", "B", "VSS", "VSS", NMOS, nmos, limits, output),
+        run.device("XMPDA", "Y", "A", "YN", "VSS", NMOS, nmos, limits, output, stack),
+        run.device("XMPDB", "YN", "B", "VSS", "VSS", NMOS, nmos, limits, output, stack),
     ])
 
 
@@ -38,8 +39,9 @@ def ncmos(sizes, model, goal, extra, limits):
     output = limits["output"]
     gate_charge = goal - model["c0"] - extra
     mpd = sizes["mpd_share"] * gate_charge / model["cn"]
-    if mpd > limits["nmos_max"]:
-        raise picker.PointError(f"the series MPD gets {mpd:.2f} um, over one finger of the NMOS row")
+    stack = sizes.get("mpd_ng")
+    if mpd > limits["nmos_max"] * (stack or 1):
+        raise picker.PointError(f"the series MPD gets {mpd:.2f} um, over {stack or 1} finger(s) of the NMOS row")
 
     # the pre-driver NAND2 takes the rest of each input's charge
     ratio = sizes["pre_n_to_p"]
@@ -54,8 +56,8 @@ def ncmos(sizes, model, goal, extra, limits):
     h_p = mpp * sizes["h_scale"]
     lines = [
         run.device("XMPP", "Y", "H", "VDD", "VDD", PMOS, mpp, limits, output, sizes.get("mpp_ng")),
-        run.device("XMPDA", "Y", "A", "YN", "VSS", NMOS, mpd, limits, output),
-        run.device("XMPDB", "YN", "B", "VSS", "VSS", NMOS, mpd, limits, output),
+        run.device("XMPDA", "Y", "A", "YN", "VSS", NMOS, mpd, limits, output, stack),
+        run.device("XMPDB", "YN", "B", "VSS", "VSS", NMOS, mpd, limits, output, stack),
         run.device("XMPREA", "G", "A", "VDD", "VDD", PMOS, pre_p, limits),
         run.device("XMPREB", "G", "B", "VDD", "VDD", PMOS, pre_p, limits),
         run.device("XNPREA", "G", "A", "GN", "VSS", NMOS, pre_n, limits, output),
@@ -118,17 +120,18 @@ def main():
     twins = []
     refused = []
     total = grid["twin"]["total"]
-    for pair in grid["twin"]["fingers"]:
+    for pair, stack in grid["twin"]["fingers"]:
         splits = [(pmos, round(total - pmos, 2), False) for pmos in grid["twin"]["pmos"]]
         splits += [(pmos, nmos, True) for pmos, nmos in grid["twin"]["calibration"]]
         for pmos, nmos, calibration in splits:
-            label = (f"calibration_p{pmos:g}_n{nmos:g}" if calibration else f"twin_p{pmos:g}") + f"_f{pair}"
+            label = (f"calibration_p{pmos:g}_n{nmos:g}" if calibration else f"twin_p{pmos:g}") + f"_f{pair}{stack}"
             try:
-                text = twin(pmos, nmos, limits, pair)
+                text = twin(pmos, nmos, limits, pair, stack)
             except picker.PointError as error:
                 refused.append((label, str(error)))
                 continue
-            point = point_of(label, "cmos", committed, text, ["delay"], {"pmos": pmos, "nmos": nmos, "pair_ng": pair})
+            point = point_of(label, "cmos", committed, text, ["delay"],
+                             {"pmos": pmos, "nmos": nmos, "pair_ng": pair, "stack_ng": stack})
             point["calibration"] = calibration
             twins.append(point)
     run.simulate_all(twins, corners, loads, args.jobs)
@@ -138,7 +141,8 @@ def main():
     best_twin = min(ran, key=lambda point: average_td(point["figures"][key], TWIN))
     samples = []
     for point in twins:
-        if point["status"] != "ok" or point["sizes"]["pair_ng"] != best_twin["sizes"]["pair_ng"]:
+        if point["status"] != "ok" or any(point["sizes"][name] != best_twin["sizes"][name]
+                                          for name in ("pair_ng", "stack_ng")):
             continue
         drawn = widths(point["twin"], ("XMPPA", "XMPDA"))
         samples.append((drawn["XMPDA"], drawn["XMPPA"], twin_cin(point["figures"][key])))

@@ -176,6 +176,16 @@ pub fn gate_bar(cell: &mut Cell, tech: &Tech, transistors: &[&Mos], bar_y: i64) 
 
 /// A poly bar with contacts and Metal1 at bar_y, joining the chosen fingers of each MOS.
 pub fn finger_bar(cell: &mut Cell, tech: &Tech, fingers: &[(&Mos, Vec<usize>)], bar_y: i64) -> Result<Rect> {
+    join_fingers(cell, tech, fingers, bar_y, true)
+}
+
+/// A contacted poly pad on each chosen finger at bar_y, the pads joined on Metal1 alone, for
+/// fingers with fingers of another net between them.
+pub fn finger_pads(cell: &mut Cell, tech: &Tech, fingers: &[(&Mos, Vec<usize>)], bar_y: i64) -> Result<Rect> {
+    join_fingers(cell, tech, fingers, bar_y, false)
+}
+
+fn join_fingers(cell: &mut Cell, tech: &Tech, fingers: &[(&Mos, Vec<usize>)], bar_y: i64, bar: bool) -> Result<Rect> {
     let height = tech.cont + 2 * tech.cont_in_poly;
     let mut xs: Vec<i64> = Vec::new();
     for (mos, chosen) in fingers {
@@ -198,9 +208,13 @@ pub fn finger_bar(cell: &mut Cell, tech: &Tech, fingers: &[(&Mos, Vec<usize>)], 
     xs.sort();
     xs.dedup();
     let half = tech.cont / 2 + tech.cont_in_poly;
-    let bar = Rect::new(xs[0] - half, bar_y - height / 2, xs[xs.len() - 1] + half, bar_y + height / 2);
-    cell.draw(Layer::GatPoly, bar);
+    if bar {
+        cell.draw(Layer::GatPoly, Rect::new(xs[0] - half, bar_y - height / 2, xs[xs.len() - 1] + half, bar_y + height / 2));
+    }
     for x in &xs {
+        if !bar {
+            cell.draw(Layer::GatPoly, Rect::new(x - half, bar_y - height / 2, x + half, bar_y + height / 2));
+        }
         contact(cell, tech, *x, bar_y);
     }
     let metal = Rect::new(

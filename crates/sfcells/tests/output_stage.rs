@@ -240,8 +240,10 @@ fn nand2_stacks_are_refused_when_they_cannot_be_drawn() {
     let kit = Kit::from_env("ihp-sg13g2").expect("PDK_ROOT must point at the kit");
     let frame = Frame::new(&kit).unwrap();
     let refused = [
-        // a series device in two fingers
-        format!("{TWIN_PAIR}XMPDA Y A YN VSS sg13_lv_nmos w=4.00u l=0.13u ng=2\nXMPDB YN B VSS VSS sg13_lv_nmos w=4.00u l=0.13u ng=2\n"),
+        // a series stack with two fingers on one device and one on the other
+        format!("{TWIN_PAIR}XMPDA Y A YN VSS sg13_lv_nmos w=4.00u l=0.13u ng=2\nXMPDB YN B VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=1\n"),
+        // two fingers of 4.4 um leave no room under the stack for the link of its middle columns
+        format!("{TWIN_PAIR}XMPDA Y A YN VSS sg13_lv_nmos w=8.80u l=0.13u ng=2\nXMPDB YN B VSS VSS sg13_lv_nmos w=8.80u l=0.13u ng=2\n"),
         // unequal fingers in one stack
         format!("{TWIN_PAIR}XMPDA Y A YN VSS sg13_lv_nmos w=4.00u l=0.13u ng=1\nXMPDB YN B VSS VSS sg13_lv_nmos w=3.00u l=0.13u ng=1\n"),
         // B at the output and A at VSS
@@ -256,4 +258,51 @@ fn nand2_stacks_are_refused_when_they_cannot_be_drawn() {
     }
     let three = Schematic::parse(&format!(".subckt sf_nand3 A B C Y VDD VSS\n{STACK}{TWIN_PAIR}.ends\n"), "test").unwrap();
     assert!(OutputStage::from_schematic(&three).is_err());
+}
+
+const STACK_TWO: &str = "XMPDA Y A YN VSS sg13_lv_nmos w=4.40u l=0.13u ng=2\nXMPDB YN B VSS VSS sg13_lv_nmos w=4.40u l=0.13u ng=2\n";
+const NAND2_PRE_TWO: &str = "XMPREA G A VDD VDD sg13_lv_pmos w=1.60u l=0.13u ng=2\nXMPREB G B VDD VDD sg13_lv_pmos w=1.60u l=0.13u ng=2\n\
+                             XNPREA G A GN VSS sg13_lv_nmos w=0.80u l=0.13u ng=1\nXNPREB GN B VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1\n";
+
+#[test]
+fn nand2_rows_in_two_fingers_are_mirrored_and_keep_a_and_b_apart() {
+    let kit = Kit::from_env("ihp-sg13g2").expect("PDK_ROOT must point at the kit");
+    let frame = Frame::new(&kit).unwrap();
+    let rule = frame.abutment_rule(&kit).unwrap();
+    let cases = [
+        format!("{STACK_TWO}{TWIN_PAIR}"),
+        format!("{STACK_TWO}{TWIN_PAIR_TWO}"),
+        format!("{STACK}{TWIN_PAIR_TWO}"),
+        format!("{NAND2_PRE_TWO}{H}{PULL_UP}{STACK_TWO}{MPP_H}"),
+    ];
+    for body in cases {
+        let cell = logic::logic(&frame, &nand2(&body)).unwrap_or_else(|error| panic!("{body}: {error:#}"));
+        rule.check(&cell.name, cell.width, &cell.shapes).unwrap();
+
+        // every output active: the fingers on A and those on B never share poly
+        for active in device_actives(&cell).iter().filter(|rect| rect.x0 > frame.axis()) {
+            let mut fingers: Vec<Rect> = cell.shapes_on(Layer::GatPoly).filter(|rect| rect.overlaps(active)).copied().collect();
+            fingers.sort_by_key(|rect| rect.x0);
+            if fingers.len() != 4 {
+                continue;
+            }
+            let on_a = poly_cluster(&cell, &fingers[0]);
+            assert!(!on_a.contains(&fingers[1]) && !on_a.contains(&fingers[2]), "{body}: A and B share poly");
+        }
+
+        // a stack in two fingers has a Metal2 link under its active
+        if body.contains(STACK_TWO) {
+            let stack = *device_actives(&cell)
+                .iter()
+                .filter(|rect| rect.y1 <= frame::NMOS_GATE_EDGE && rect.x0 > frame.axis())
+                .min_by_key(|rect| rect.x0)
+                .unwrap();
+            let link = cell
+                .shapes_on(Layer::Metal2)
+                .find(|rect| rect.y1 < stack.y0 && rect.x0 > stack.x0 && rect.x1 < stack.x1)
+                .unwrap_or_else(|| panic!("{body}: no link under the stack"));
+            let cuts = cell.shapes_on(Layer::Via1).filter(|cut| link.contains(cut)).count();
+            assert!(cuts >= 4, "{body}: {cuts} Via1 cuts on the stack link");
+        }
+    }
 }

@@ -2,7 +2,7 @@ use anyhow::{anyhow, bail, ensure, Result};
 use sfgeom::geom::{Cell, Layer, Rect};
 
 use super::{finger_count, in_row, row, Join, OutputStage, Placed, Row, LANDING, LINK_CLEARANCE, RISER_CLEARANCE};
-use crate::devices::{contact, finger_bar, gate_bar, mos, strips_to_rail, strips_to_track, via1, via2, Kind, Mos};
+use crate::devices::{contact, finger_bar, finger_pads, gate_bar, mos, strips_to_rail, strips_to_track, via1, via2, Kind, Mos};
 use crate::frame::{self, Frame};
 use crate::tech::Tech;
 
@@ -24,9 +24,14 @@ pub(super) fn draw(cell: &mut Cell, frame: &Frame, stage: &OutputStage, placed: 
         .into_iter()
         .flatten()
         .collect();
-    let a_bar = bar_on(cell, tech, &outputs, "A", bar_y)?;
-    let h_bar = bar_on(cell, tech, &outputs, "H", high_bar_y)?;
-    let b_bar = if two_inputs { bar_on(cell, tech, &outputs, "B", low_bar_y)? } else { None };
+    let height_of = |net: &str| match net.to_ascii_uppercase().as_str() {
+        "H" => high_bar_y,
+        "B" => low_bar_y,
+        _ => bar_y,
+    };
+    let a_bar = bar_on(cell, tech, &outputs, "A", &height_of)?;
+    let h_bar = bar_on(cell, tech, &outputs, "H", &height_of)?;
+    let b_bar = if two_inputs { bar_on(cell, tech, &outputs, "B", &height_of)? } else { None };
 
     // PRE-DRIVER LEFT OF THE AXIS, G ON A METAL2 LINK
     let mut next_right = axis - RISER_CLEARANCE;
@@ -41,15 +46,16 @@ pub(super) fn draw(cell: &mut Cell, frame: &Frame, stage: &OutputStage, placed: 
         let x = tech.snap(next_right - width_of(frame, fingers));
         let n_join = if stage.pre_n.len() > 1 { Join::Series } else { Join::Parallel { out_even: false } };
         let pre_n = row(cell, tech, &stage.pre_n, n_join, Kind::N, x, frame::NMOS_GATE_EDGE)?;
+        ensure!(pre_n.stack.is_empty(), "{}: the pre-driver's series NMOS is drawn in one finger a device", cell.name);
         let pre_p = row(cell, tech, &stage.pre_p, Join::Parallel { out_even: false }, Kind::P, x, frame::PMOS_GATE_EDGE)?;
         in_row(cell, &pre_n.mos)?;
         in_row(cell, &pre_p.mos)?;
         let link = x - LINK_CLEARANCE - half;
-        let bar = bar_on(cell, tech, &[&pre_n, &pre_p], "A", bar_y)?
+        let bar = bar_on(cell, tech, &[&pre_n, &pre_p], "A", &height_of)?
             .ok_or_else(|| anyhow!("{}: no pre-driver finger sits on A", cell.name))?;
         trunk = (trunk.0.min(bar.x0), trunk.1.max(bar.x1));
         if two_inputs {
-            bar_on(cell, tech, &[&pre_n, &pre_p], "B", low_bar_y)?;
+            bar_on(cell, tech, &[&pre_n, &pre_p], "B", &height_of)?;
             pre_b = Some(first_finger_on(cell, &pre_n, "B")?);
         }
         strips_to_rail(cell, tech, &pre_n.mos, &pre_n.rail, ptap_rail);
@@ -179,12 +185,28 @@ fn first_finger_on(cell: &Cell, row: &Row, net: &str) -> Result<i64> {
     Ok(row.mos.gates[*first])
 }
 
-fn bar_on(cell: &mut Cell, tech: &Tech, rows: &[&Row], net: &str, y: i64) -> Result<Option<Rect>> {
+/// Joins the fingers of the rows on net at the height that bar_y gives it, on a poly bar where no
+/// finger of another net runs through that height between them, and on contacted pads joined in
+/// Metal1 where one does (a PMOS finger on B passes the A bar on its way down).
+fn bar_on(cell: &mut Cell, tech: &Tech, rows: &[&Row], net: &str, bar_y: &dyn Fn(&str) -> i64) -> Result<Option<Rect>> {
     let fingers = on_net(rows, net);
     if fingers.is_empty() {
         return Ok(None);
     }
-    Ok(Some(finger_bar(cell, tech, &fingers, y)?))
+    let y = bar_y(net);
+    let chosen: Vec<i64> = fingers.iter().flat_map(|(mos, indices)| indices.iter().map(|index| mos.gates[*index])).collect();
+    let (low, high) = (chosen.iter().min().copied().unwrap_or(0), chosen.iter().max().copied().unwrap_or(0));
+    let crossed = rows.iter().any(|row| {
+        (0..row.nets.len()).any(|index| {
+            let other = &row.nets[index];
+            let passes = match row.mos.kind {
+                Kind::N => bar_y(other) >= y,
+                Kind::P => bar_y(other) <= y,
+            };
+            !other.eq_ignore_ascii_case(net) && passes && (low..=high).contains(&row.mos.gates[index])
+        })
+    });
+    Ok(Some(if crossed { finger_pads(cell, tech, &fingers, y)? } else { finger_bar(cell, tech, &fingers, y)? }))
 }
 
 /// Height of the B wire on Metal3, and of the Metal2 landings that drop it to the gates. The

@@ -282,7 +282,7 @@ struct Placed {
 pub fn draw(cell: &mut Cell, frame: &Frame, stage: &OutputStage) -> Result<Drawn> {
     let placed = placement::place(cell, frame, stage)?;
     y_path::draw(cell, frame, &placed);
-    supplies::draw(cell, frame, &placed);
+    supplies::draw(cell, frame, &placed)?;
     let b_riser = gates::draw(cell, frame, stage, &placed)?;
     Ok(Drawn { y_column: placed.column, b_riser })
 }
@@ -294,16 +294,18 @@ pub fn draw(cell: &mut Cell, frame: &Frame, stage: &OutputStage) -> Result<Drawn
 enum Join {
     /// side by side, the output (Y or G) on the even columns when out_even, else on the odd ones
     Parallel { out_even: bool },
-    /// one finger each, the first device at the output on the first column, the last at the rail
+    /// one finger each, the first device at the output on the first column, the last at the rail;
+    /// two devices of two fingers each mirrored, the output at both ends and the rail between
     Series,
 }
 
-/// Devices drawn on one active, with the columns on the output and on the rail and the gate
-/// net of each finger.
+/// Devices drawn on one active, with the columns on the output, on the rail and between the
+/// devices of a series stack in two fingers, and the gate net of each finger.
 struct Row {
     mos: Mos,
     out: Vec<usize>,
     rail: Vec<usize>,
+    stack: Vec<usize>,
     nets: Vec<String>,
 }
 
@@ -329,9 +331,12 @@ fn in_row(cell: &Cell, mos: &Mos) -> Result<()> {
 }
 
 /// Draws the devices on one active, fingers in the order given, so that the gates of the
-/// first device come first from the left.
+/// first device come first from the left. Two devices of two fingers each are mirrored
+/// (A B B A), so that a series stack has its output at both ends and the rail in the middle, and
+/// the fingers of each net line up between the NMOS and the PMOS row.
 fn row(cell: &mut Cell, tech: &Tech, devices: &[Device], join: Join, kind: Kind, x0: i64, edge: i64) -> Result<Row> {
     let first = &devices[0];
+    let mirrored = devices.len() == 2 && devices.iter().all(|device| device.fingers == 2);
     for device in devices {
         ensure!(
             device.finger_width() == first.finger_width(),
@@ -341,8 +346,8 @@ fn row(cell: &mut Cell, tech: &Tech, devices: &[Device], join: Join, kind: Kind,
             device.name
         );
         ensure!(
-            join != Join::Series || device.fingers == 1,
-            "{}: {} sits in a series stack, which is drawn with one finger a device",
+            join != Join::Series || device.fingers == 1 || mirrored,
+            "{}: {} sits in a series stack, which is drawn with one finger a device or two devices of two",
             cell.name,
             device.name
         );
@@ -355,13 +360,21 @@ fn row(cell: &mut Cell, tech: &Tech, devices: &[Device], join: Join, kind: Kind,
         ..first.clone()
     };
     let mos = mos(cell, tech, &merged, kind, x0, edge)?;
-    let nets = devices.iter().flat_map(|device| std::iter::repeat(device.gate.clone()).take(device.fingers)).collect();
-    let columns = 0..=fingers;
-    let (out, rail) = match join {
-        Join::Parallel { out_even } => columns.partition(|index| (index % 2 == 0) == out_even),
-        Join::Series => (vec![0], vec![fingers]),
+    let nets = if mirrored {
+        [0, 1, 1, 0].iter().map(|index: &usize| devices[*index].gate.clone()).collect()
+    } else {
+        devices.iter().flat_map(|device| std::iter::repeat_n(device.gate.clone(), device.fingers)).collect()
     };
-    Ok(Row { mos, out, rail, nets })
+    let columns = 0..=fingers;
+    let (out, rail, stack) = match join {
+        Join::Parallel { out_even } => {
+            let (out, rail) = columns.partition(|index| (index % 2 == 0) == out_even);
+            (out, rail, Vec::new())
+        }
+        Join::Series if mirrored => (vec![0, fingers], vec![fingers / 2], vec![1, fingers - 1]),
+        Join::Series => (vec![0], vec![fingers], Vec::new()),
+    };
+    Ok(Row { mos, out, rail, stack, nets })
 }
 
 #[cfg(test)]

@@ -5,18 +5,24 @@ use crate::devices::{cut_positions, via1, Kind};
 use crate::frame::{self, Frame};
 use crate::tech::Tech;
 
-/// Y strips of each row join a Metal2 strap over the row, both straps join the Metal2 of the Y
-/// column, and the column's Metal1 takes Y across the VDD band to the pin.
+/// Y strips of each row join a Metal2 strap over the row, the straps join the Metal2 of the Y
+/// column, and the column's Metal1 takes Y across the VDD band to the pin. A series stack in two
+/// fingers keeps a strap of its own, so that the link of its middle columns can pass under it.
 pub(super) fn draw(cell: &mut Cell, frame: &Frame, placed: &Placed) {
     let tech = &frame.tech;
     let (left, right) = placed.column;
 
-    let mut nmos: Vec<&Row> = vec![&placed.pull_down];
-    nmos.extend(placed.pull_up.as_ref());
+    let mut groups: Vec<Vec<&Row>> = vec![vec![&placed.pull_down]];
+    if placed.pull_down.stack.is_empty() {
+        groups[0].extend(placed.pull_up.as_ref());
+    } else if let Some(pull_up) = &placed.pull_up {
+        groups.push(vec![pull_up]);
+    }
     let mut pmos: Vec<&Row> = vec![&placed.parallel];
     pmos.extend(placed.parallel_on_a.as_ref());
+    groups.push(pmos);
     let mut bottom = i64::MAX;
-    for devices in [nmos, pmos] {
+    for devices in groups {
         let (mut low, mut high) = (i64::MAX, i64::MIN);
         let mut start = left;
         let mut end = right;
