@@ -66,7 +66,7 @@ make check    # runs the unit tests, sign-off and the hand checks of the benches
 
 The layout comes from our own code. Rule values are read from the kit's `sg13g2_tech_default.json` by their names (Mn_b, Cnt_a, pSD_b and so on) and layer numbers from the kit's `sg13g2.lyp`. The cell width and the pad-side pin span are read from the kit's sg13g2_io LEF. Device sizes are read from the hand-written schematics in `cells/NAME/NAME.spice`. No kit cell or PCell is used in a library cell.
 
-`signoff/cells.toml` is the one list of library cells and abutment rows. `sfcells build`, the Makefile, the pad-ring example and sign-off all read it, so a new cell is added there once. The NCMOS output stage is one module, `crates/sfcells/src/cells/output_stage/`, which draws the pre-driver, the H inverter, the pull-up, MPP and MPD of every topology of the study and reads which topology a cell has from its schematic. The twin is the same module with MPP and MPD alone. For the NAND2 the same module draws the series pull-down (A at Y, B at VSS) and the pre-driver's series NMOS on one active each, one finger a device, and the twin's two PMOS side by side, and takes B from its core-side pin to both B fingers on Metal3. Every output device has the fewest fingers that its row allows, and the module refuses a schematic that asks for more, or for a finger too narrow for two contacts.
+`signoff/cells.toml` is the one list of library cells and abutment rows. `sfcells build`, the Makefile, the pad-ring example and sign-off all read it, so a new cell is added there once. The NCMOS output stage is one module, `crates/sfcells/src/cells/output_stage/`, which draws the pre-driver, the H inverter, the pull-up, MPP and MPD of every topology of the study and reads which topology a cell has from its schematic. The twin is the same module with MPP and MPD alone. For the NAND2 the same module draws the series pull-down (A at Y, B at VSS) and the pre-driver's series NMOS on one active each, and the twin's two PMOS side by side, and takes B from its core-side pin to both B fingers on Metal3. Every output device is drawn in one or two fingers, as its schematic asks, or in the fewest that its row allows where that is more, and the module refuses any other count and a finger too narrow for two contacts. Two output devices of two fingers on one active are mirrored (A B B A): a series pull-down in two fingers has Y at both ends and VSS in the middle, and its two middle columns are joined on Metal2 under the row. The pre-driver's series NMOS keeps one finger a device.
 
 The output-stage study (`python3 study/output_stage/run.py`, about 40 minutes with seven workers) draws every point with `sfcells draw`, extracts it with `signoff extract` and runs the committed benches on it with `signoff sim`, one folder a point under `build/study/output_stage/points`. It writes `study/output_stage/results.csv`, and `python3 study/output_stage/plot.py` draws `frontier.svg` from it. `python3 study/output_stage/nand2.py` runs the same method on the NAND2 from `study/output_stage/nand2.toml` and writes `study/output_stage/nand2_results.csv`.
 
