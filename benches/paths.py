@@ -1,6 +1,7 @@
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy
@@ -10,6 +11,8 @@ Y_LIMIT = 5.0  # ohm, Y port to the output device
 SUPPLY_LIMIT = 10.0  # ohm, output device to its band
 LIMITS = {"y": Y_LIMIT, "supply": SUPPLY_LIMIT}
 
+ROOT = Path(__file__).resolve().parents[1]
+LIBRARY = ROOT / "signoff" / "cells.toml"
 SUPPLIES = ("VDD", "VSS")
 ROLES = ("mpu", "mpp", "mppa", "mppb", "mpd")
 DEVICE = re.compile(r"^(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$")
@@ -46,25 +49,23 @@ def base_name(net):
 
 # WIRING SOLVE
 
-def wire_resistance(cells_spice, cell, net, terminals):
-    """Resistance of the extracted wiring of net from its port to the given device terminals, all joined."""
-    piece = net_piece(net)
-    edges = []
+def wires(cells_spice, cell, nets):
+    """Resistors of the extracted wiring whose both ends lie on one of nets."""
+    pieces = [net_piece(net) for net in nets]
+    found = []
     for line in subcircuit(cells_spice, cell):
         words = line.split()
-        if len(words) >= 4 and words[0][0] in "Rr" and piece.match(words[1]) and piece.match(words[2]):
+        if len(words) >= 4 and words[0][0] in "Rr" and any(piece.match(words[1]) and piece.match(words[2])
+                                                            for piece in pieces):
             try:
-                edges.append((words[1], words[2], float(words[3])))
+                found.append((words[1], words[2], float(words[3])))
             except ValueError as error:
                 raise PathError(f"{cells_spice}: cannot read the resistor {words[0]}") from error
-    ground = set(terminals)
-    if not ground:
-        raise PathError(f"{cell}: no device terminal given on {net}")
-    if net in ground:
-        return 0.0
+    return found
 
-    # keep the nodes that the port reaches
-    reached = {net}
+
+def reach(edges, start):
+    reached = set(start)
     grown = True
     while grown:
         grown = False
@@ -72,39 +73,81 @@ def wire_resistance(cells_spice, cell, net, terminals):
             if (a in reached) != (b in reached):
                 reached |= {a, b}
                 grown = True
-    if not reached & ground:
-        raise PathError(f"{cell}: no wire of {net} reaches {', '.join(sorted(ground))}")
+    return reached
 
-    unknown = sorted(reached - ground)
-    index = {node: position for position, node in enumerate(unknown)}
-    conductance = numpy.zeros((len(unknown), len(unknown)))
+
+def solve(edges, sources, ground, what):
+    """Resistance from the sources, all joined, to the ground nodes, all joined."""
+    if sources & ground:
+        return 0.0
+    reached = reach(edges, sources)
+    unknown = sorted(reached - ground - sources)
+    index = {node: position + 1 for position, node in enumerate(unknown)}
+    index.update({node: 0 for node in sources})
+    conductance = numpy.zeros((len(unknown) + 1, len(unknown) + 1))
     for a, b, ohms in edges:
         if a not in reached or b not in reached or ohms <= 0:
             continue
         for here, there in ((a, b), (b, a)):
-            if here in index:
+            if here in index and index.get(there) != index[here]:
                 conductance[index[here], index[here]] += 1.0 / ohms
                 if there in index:
                     conductance[index[here], index[there]] -= 1.0 / ohms
-    current = numpy.zeros(len(unknown))
-    current[index[net]] = 1.0
+    current = numpy.zeros(len(unknown) + 1)
+    current[0] = 1.0
     try:
         voltage = numpy.linalg.solve(conductance, current)
     except numpy.linalg.LinAlgError as error:
-        raise PathError(f"{cell}: the wiring of {net} leaves a node without a path to the devices") from error
-    return float(voltage[index[net]])
+        raise PathError(f"{what} leaves a node without a path to the devices") from error
+    return float(voltage[0])
 
 
-def output_paths(cells_spice, cell, kind, supply):
+def wire_resistance(cells_spice, cell, net, terminals):
+    """Resistance of the extracted wiring of net from its port to the given device terminals, all joined."""
+    edges = wires(cells_spice, cell, [net])
+    ground = set(terminals)
+    if not ground:
+        raise PathError(f"{cell}: no device terminal given on {net}")
+    if net in ground:
+        return 0.0
+    if not reach(edges, {net}) & ground:
+        raise PathError(f"{cell}: no wire of {net} reaches {', '.join(sorted(ground))}")
+    return solve(edges, {net}, ground, f"{cell}: the wiring of {net}")
+
+
+def stack_resistance(cells_spice, cell, stack):
+    """Resistance of the stack net from the upper devices' terminals to the lower devices', each side joined.
+
+    Two devices drawn on one active share their diffusion, so the stack net is a single node with
+    no wire and 0 ohm.
+    """
+    nets = sorted(stack["stack_nets"])
+    upper, lower = set(stack["upper_nodes"]), set(stack["lower_nodes"])
+    if not upper or not lower:
+        raise PathError(f"{cell}: no device terminal given on the stack net {' and '.join(nets)}")
+    edges = wires(cells_spice, cell, nets)
+
+    # Every terminal must meet the other side on wire, because a finger whose stack node is
+    # left open would otherwise pass as joined.
+    for side, other in ((upper, lower), (lower, upper)):
+        for node in sorted(side):
+            if not reach(edges, {node}) & other:
+                raise PathError(f"{cell}: no wire of the stack net {' and '.join(nets)} joins {node} "
+                                f"to {', '.join(sorted(other))}")
+    return solve(edges, upper, lower, f"{cell}: the wiring of the stack net {' and '.join(nets)}")
+
+
+def output_paths(cells_spice, cell, kind, supply, schematic=None):
     """Resistance of Y and of the supply between the ports and the output devices of one type."""
-    devices = [device for device in output_devices(cells_spice, cell).values()
+    devices = [device for device in output_devices(cells_spice, cell, schematic).values()
                if device["model"] == kind and device["supply"] == supply]
     if not devices:
         raise PathError(f"{cell}: no {kind} between Y and {supply} in {cells_spice}")
     y_nodes = set().union(*(device["y_nodes"] for device in devices))
     supply_nodes = set().union(*(device["supply_nodes"] for device in devices))
+    stacks = sum(stack_resistance(cells_spice, cell, device) for device in devices if "stack_nets" in device)
     return (wire_resistance(cells_spice, cell, "Y", y_nodes)
-            + wire_resistance(cells_spice, cell, supply, supply_nodes))
+            + wire_resistance(cells_spice, cell, supply, supply_nodes) + stacks)
 
 
 # OUTPUT DEVICES
@@ -174,11 +217,12 @@ def series_stack(cell, lines, devices, net, ports):
             continue
         if len(ends) == 2:
             raise PathError(f"{cell}: {device['name']} has both ends of its channel on {net}")
-        far = base_name(ends[0][1])
+        here, there = ends[0]
+        far = base_name(there)
         if far == "Y":
-            upper.append((device, ends[0][1]))
+            upper.append((device, there, here))
         elif far in SUPPLIES:
-            lower.append((device, ends[0][1]))
+            lower.append((device, there, here))
         elif far in ports:
             raise PathError(f"{cell}: the stack net {net} reaches the port {far} through {device['name']}")
         else:
@@ -188,29 +232,32 @@ def series_stack(cell, lines, devices, net, ports):
         raise PathError(f"{cell}: the stack from Y through {net} reaches no supply")
 
     # only an NMOS pull-down
-    models = sorted({device["model"] for device, _ in upper + lower})
-    supplies = sorted({base_name(terminal) for _, terminal in lower})
+    models = sorted({device["model"] for device, _, _ in upper + lower})
+    supplies = sorted({base_name(terminal) for _, terminal, _ in lower})
     if models != ["sg13_lv_nmos"] or supplies != ["VSS"]:
         raise PathError(f"{cell}: the {' and '.join(models)} stack from Y through {net} to "
                         f"{' and '.join(supplies)} has no role, since only an NMOS stack to VSS pulls Y down")
 
     # one gate on each side
-    upper_gates = sorted({base_name(device["gate"]) for device, _ in upper})
-    lower_gates = sorted({base_name(device["gate"]) for device, _ in lower})
+    upper_gates = sorted({base_name(device["gate"]) for device, _, _ in upper})
+    lower_gates = sorted({base_name(device["gate"]) for device, _, _ in lower})
     if len(upper_gates) != 1 or len(lower_gates) != 1 or upper_gates == lower_gates:
         raise PathError(f"{cell}: the stack through {net} is on {', '.join(upper_gates)} at Y and on "
                         f"{', '.join(lower_gates)} at VSS, but each side must be on one gate of its own")
     return {"model": models[0], "gates": (upper_gates[0], lower_gates[0]), "supply": "VSS",
-            "y_nodes": {terminal for _, terminal in upper},
-            "supply_nodes": {terminal for _, terminal in lower}}
+            "y_nodes": {terminal for _, terminal, _ in upper},
+            "supply_nodes": {terminal for _, terminal, _ in lower},
+            "stack_nets": {net},
+            "upper_nodes": {node for _, _, node in upper},
+            "lower_nodes": {node for _, _, node in lower}}
 
 
-def output_devices(netlist, cell):
+def read_output_devices(netlist, cell):
     """Terminals of every output device on Y and on its supply, fingers joined, by role.
 
     A two-high NMOS stack from Y to VSS is one device, its Y terminals on the upper fingers and
-    its VSS terminals on the lower ones. The wiring of the stack net lies between the two devices
-    and is counted in neither path.
+    its VSS terminals on the lower ones. Its stack net's terminals are kept apart by side, upper
+    and lower, so that the stack's own wiring can be solved between them.
     """
     lines = subcircuit(netlist, cell)
     ports = subcircuit_ports(lines)
@@ -243,8 +290,8 @@ def output_devices(netlist, cell):
         stack = series_stack(cell, lines, devices, net, ports)
         group = stacks.setdefault(stack["gates"], stack)
         if group is not stack:
-            group["y_nodes"] |= stack["y_nodes"]
-            group["supply_nodes"] |= stack["supply_nodes"]
+            for key in ("y_nodes", "supply_nodes", "stack_nets", "upper_nodes", "lower_nodes"):
+                group[key] |= stack[key]
     if not groups and not stacks:
         raise PathError(f"{cell}: no output device between Y and VDD or VSS in {netlist}")
 
@@ -267,9 +314,67 @@ def output_devices(netlist, cell):
     return {role: found[role] for role in ROLES if role in found}
 
 
-def device_paths(netlist, cell):
-    """Y path and supply path of every output device, in ohm."""
-    devices = output_devices(netlist, cell)
+# SCHEMATIC
+
+def library_schematic(cell):
+    """The schematic of a library cell, or None for a cell that the library does not list."""
+    try:
+        library = tomllib.loads(LIBRARY.read_text())["library"]
+        listed, template = library["cells"], library["schematic"]
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise PathError(f"cannot read the cell list {LIBRARY}: {error}") from error
+    if cell not in listed:
+        return None
+    return ROOT / template.format(cell=cell)
+
+
+def shape(devices):
+    return {role: (device["model"], device["gates"], device["supply"], sorted(device.get("stack_nets", ())))
+            for role, device in devices.items()}
+
+
+def describe(role, model, gates, supply, stack_nets):
+    through = f" through {' and '.join(stack_nets)}" if stack_nets else ""
+    return f"{role} ({model} on {'/'.join(gates)}{through} to {supply})"
+
+
+def compare(found, expected, cell, schematic):
+    """Refuse extracted output devices that differ from the schematic's in role, gate, supply or stack net."""
+    found, expected = shape(found), shape(expected)
+    if found == expected:
+        return
+    missing = [describe(role, *expected[role]) for role in expected if found.get(role) != expected[role]]
+    extra = [describe(role, *found[role]) for role in found if expected.get(role) != found[role]]
+    raise PathError(f"{cell}: the extracted output devices differ from {schematic}, which has "
+                    f"{', '.join(missing) or 'nothing more'} where the extraction has "
+                    f"{', '.join(extra) or 'nothing'}")
+
+
+def output_devices(netlist, cell, schematic=None):
+    """Output devices of the extracted cell, checked against its schematic.
+
+    Without a schematic given, a cell of the library is checked against its own, so that a NAND2
+    whose stack net went missing in the layout cannot pass as an inverter. Other cells go unchecked.
+    """
+    found = read_output_devices(netlist, cell)
+    if schematic is None:
+        schematic = library_schematic(cell)
+    if schematic is not None:
+        if not Path(schematic).is_file():
+            raise PathError(f"{schematic} is missing, so the output devices of {cell} cannot be checked")
+        compare(found, read_output_devices(schematic, cell), cell, schematic)
+    return found
+
+
+# PATHS
+
+def device_paths(netlist, cell, schematic=None):
+    """Y path and supply path of every output device, in ohm.
+
+    The supply path of a stack runs from the upper devices through the stack net's wiring and the
+    lower devices' supply wiring, and that stack wiring is also given alone.
+    """
+    devices = output_devices(netlist, cell, schematic)
 
     # A netlist with capacitance only has its terminals on the ports and would give 0 ohm.
     resistors = [words for words in map(str.split, subcircuit(netlist, cell))
@@ -281,11 +386,16 @@ def device_paths(netlist, cell):
 
     paths = {}
     for role, device in devices.items():
-        paths[role] = {
+        path = {
             "supply_net": device["supply"],
             "y": wire_resistance(netlist, cell, "Y", device["y_nodes"]),
             "supply": wire_resistance(netlist, cell, device["supply"], device["supply_nodes"]),
         }
+        if "stack_nets" in device:
+            path["stack_net"] = " and ".join(sorted(device["stack_nets"]))
+            path["stack"] = stack_resistance(netlist, cell, device)
+            path["supply"] += path["stack"]
+        paths[role] = path
     return paths
 
 
@@ -301,10 +411,17 @@ def worst_paths(paths, kinds=tuple(LIMITS)):
     return worst
 
 
+def miss(role, path, kind):
+    net = "Y" if kind == "y" else path["supply_net"]
+    text = f"{net} path of {role} is {path[kind]:.3g} ohm, over {LIMITS[kind]:g}"
+    if kind == "supply" and "stack" in path:
+        text += f" ({path['stack']:.3g} ohm of it on the stack net {path['stack_net']})"
+    return text
+
+
 def check_paths(paths, kinds=tuple(LIMITS)):
     worst = worst_paths(paths, kinds)
-    misses = [f"{'Y' if kind == 'y' else path['supply_net']} path of {role} is {path[kind]:.3g} ohm, "
-              f"over {LIMITS[kind]:g}"
+    misses = [miss(role, path, kind)
               for kind in kinds for role, path in paths.items() if not path[kind] <= LIMITS[kind]]
     if misses:
         raise PathMiss("; ".join(misses))
@@ -316,6 +433,8 @@ def figures(cell, paths):
     for role, path in paths.items():
         values[f"{cell}_{role}_y_ohm"] = path["y"]
         values[f"{cell}_{role}_supply_ohm"] = path["supply"]
+        if "stack" in path:
+            values[f"{cell}_{role}_stack_ohm"] = path["stack"]
     for kind, (_, ohms) in worst_paths(paths).items():
         values[f"{cell}_{kind}_worst_ohm"] = ohms
     return values
@@ -327,10 +446,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("netlist", help="extracted netlist, as written by signoff extract")
     parser.add_argument("cell")
+    parser.add_argument("--schematic", help="schematic to check the output devices against, "
+                                            "by default the library's own for a library cell")
     args = parser.parse_args(argv)
 
     try:
-        paths = device_paths(args.netlist, args.cell)
+        paths = device_paths(args.netlist, args.cell, args.schematic)
     except PathError as error:
         print(f"paths: {error}", file=sys.stderr)
         return 1

@@ -55,13 +55,13 @@ Rw5 VDD VDD__t1 {vdd_mppb}
 Rw6 VSS VSS__t3 {vss_mpd}
 Rw7 A A__t0 3
 Rw8 B B__t0 3
-Rw9 YN__t0 YN__t1 0.4
+Rw9 YN__t0 YN__t1 {yn}
 Cw0 Y__n0 VSS 1e-15
 Cw1 YN__t0 VSS 1e-16
 .ends demo
 """
 TWIN_DEFAULTS = {"y_common": 1.0, "y_mppa": 2.0, "y_mppb": 3.0, "y_mpd": 1.5,
-                 "vdd_mppa": 4.0, "vdd_mppb": 5.0, "vss_mpd": 6.0}
+                 "vdd_mppa": 4.0, "vdd_mppb": 5.0, "vss_mpd": 6.0, "yn": 0.4}
 
 # NAND2 with MPP on H and MPU on G, its pre-driver pulling G down through a stack of its own
 NCMOS = """* demo, extracted by Magic
@@ -152,18 +152,23 @@ def test_split_topology_names_both_pmos(tmp_path):
 def test_twin_nand_stack_and_both_pmos(tmp_path):
     found = twin(tmp_path)
     assert list(found) == ["mppa", "mppb", "mpd"]
-    expected = {"mppa": ("VDD", 3.0, 4.0), "mppb": ("VDD", 4.0, 5.0), "mpd": ("VSS", 2.5, 6.0)}
+    expected = {"mppa": ("VDD", 3.0, 4.0), "mppb": ("VDD", 4.0, 5.0), "mpd": ("VSS", 2.5, 6.4)}
     for role, (supply, y, rail) in expected.items():
         assert found[role]["supply_net"] == supply
         assert found[role]["y"] == pytest.approx(y)
         assert found[role]["supply"] == pytest.approx(rail)
+    assert found["mpd"]["stack_net"] == "YN" and found["mpd"]["stack"] == pytest.approx(0.4)
+    assert "stack" not in found["mppa"] and "stack" not in found["mppb"]
 
     devices = twin_devices(tmp_path)
     assert devices["mpd"]["gates"] == ("A", "B")
     assert devices["mpd"]["y_nodes"] == {"Y__t2"} and devices["mpd"]["supply_nodes"] == {"VSS__t3"}
+    assert devices["mpd"]["upper_nodes"] == {"YN__t0"} and devices["mpd"]["lower_nodes"] == {"YN__t1"}
     assert paths.output_paths(write(tmp_path, (), TWIN, TWIN_DEFAULTS), "demo",
-                              "sg13_lv_nmos", "VSS") == pytest.approx(8.5)
-    assert "demo_mppb_supply_ohm" in paths.figures("demo", found)
+                              "sg13_lv_nmos", "VSS") == pytest.approx(8.9)
+    values = paths.figures("demo", found)
+    assert "demo_mppb_supply_ohm" in values and values["demo_mpd_stack_ohm"] == pytest.approx(0.4)
+    assert "demo_mppa_stack_ohm" not in values
 
 
 @pytest.mark.parametrize("upper, lower", [
@@ -172,6 +177,9 @@ def test_twin_nand_stack_and_both_pmos(tmp_path):
 def test_stack_net_names(tmp_path, upper, lower):
     devices = twin_devices(tmp_path, replace=[("YN__t0", upper), ("YN__t1", lower)])
     assert devices["mpd"]["y_nodes"] == {"Y__t2"} and devices["mpd"]["supply_nodes"] == {"VSS__t3"}
+    assert devices["mpd"]["upper_nodes"] == {upper} and devices["mpd"]["lower_nodes"] == {lower}
+    assert twin(tmp_path, replace=[("YN__t0", upper), ("YN__t1", lower)])["mpd"]["stack"] == pytest.approx(
+        0.0 if upper == lower else 0.4)
 
 
 def test_ncmos_nand_leaves_the_pre_driver_out(tmp_path):
@@ -189,42 +197,60 @@ def test_ncmos_nand_leaves_the_pre_driver_out(tmp_path):
         assert found[role]["y"] == pytest.approx(y)
         assert found[role]["supply"] == pytest.approx(rail)
 
+    # one active for both devices, so one node and no wire
+    assert found["mpd"]["stack_net"] == "A_12_34#" and found["mpd"]["stack"] == 0.0
 
-@pytest.mark.parametrize("upper, lower", [("YN__t2", "YN__t3"), ("a_7_8#", "a_7_8#__t1")],
-                         ids=["one_stack_net", "two_stack_nets"])
-def test_stack_in_fingers(tmp_path, upper, lower):
+
+# The second pair of fingers has a stack node of its own, wired with 0.6 ohm in parallel with
+# the first pair's 0.4 ohm, or wired to the first pair's lower node.
+@pytest.mark.parametrize("upper, lower, wire, stack", [
+    ("YN__t2", "YN__t3", "Rw12 YN__t2 YN__t3 0.6", 0.24),
+    ("a_7_8#", "a_7_8#__t1", "Rw12 a_7_8# a_7_8#__t1 0.6", 0.24),
+    ("YN__t2", "YN__t1", "Rw12 YN__t2 YN__t1 0.6", 0.24),
+    ("YN__t2", "YN__t1", "Rw12 YN__t0 YN__t2 0.6", 0.4),
+], ids=["one_stack_net", "two_stack_nets", "upper_fingers_on_one_lower_node", "upper_fingers_joined"])
+def test_stack_in_fingers(tmp_path, upper, lower, wire, stack):
     replace = added([f"X4 {upper} A__t0 Y__t4 VSS__b sg13_lv_nmos w=3.92u l=0.13u",
                      f"X5 VSS__t5 B__t0 {lower} VSS__b sg13_lv_nmos w=3.92u l=0.13u"],
-                    ["Rw10 Y__n0 Y__t4 3.0", "Rw11 VSS VSS__t5 6.0"])
+                    ["Rw10 Y__n0 Y__t4 3.0", "Rw11 VSS VSS__t5 6.0", wire])
     devices = twin_devices(tmp_path, replace, y_mpd=3.0)
     assert devices["mpd"]["y_nodes"] == {"Y__t2", "Y__t4"}
     assert devices["mpd"]["supply_nodes"] == {"VSS__t3", "VSS__t5"}
+    assert devices["mpd"]["upper_nodes"] == {"YN__t0", upper}
+    assert devices["mpd"]["lower_nodes"] == {"YN__t1", lower}
 
     found = twin(tmp_path, replace, y_mpd=3.0)
     assert list(found) == ["mppa", "mppb", "mpd"]
     assert found["mpd"]["y"] == pytest.approx(2.5)
-    assert found["mpd"]["supply"] == pytest.approx(3.0)
+    assert found["mpd"]["stack"] == pytest.approx(stack)
+    assert found["mpd"]["supply"] == pytest.approx(3.0 + stack)
 
 
-@pytest.mark.parametrize("values, role", [
-    ({"y_mpd": 3.0, "y_mppb": 2.0, "vss_mpd": 8.0, "vdd_mppb": 5.0}, "mpd"),
-    ({"y_mpd": 1.5, "y_mppb": 3.0, "vss_mpd": 6.0, "vdd_mppb": 8.0}, "mppb"),
-], ids=["mpd_worse", "mppb_worse"])
-def test_worst_device_of_the_twin_nand(tmp_path, values, role):
+# The stack's own wire decides the supply order in the last two cases, where the pull-down's VSS
+# wire alone is less than mppb's VDD wire.
+@pytest.mark.parametrize("values, y_role, supply_role", [
+    ({"y_mpd": 3.0, "y_mppb": 2.0, "vss_mpd": 7.6, "vdd_mppb": 5.0}, "mpd", "mpd"),
+    ({"y_mpd": 1.5, "y_mppb": 3.0, "vss_mpd": 6.0, "vdd_mppb": 8.0}, "mppb", "mppb"),
+    ({"y_mpd": 1.5, "y_mppb": 3.0, "vss_mpd": 5.0, "yn": 3.0, "vdd_mppb": 7.0}, "mppb", "mpd"),
+    ({"y_mpd": 1.5, "y_mppb": 3.0, "vss_mpd": 5.0, "yn": 2.0, "vdd_mppb": 8.0}, "mppb", "mppb"),
+], ids=["mpd_worse", "mppb_worse", "stack_makes_mpd_worse", "stack_leaves_mppb_worse"])
+def test_worst_device_of_the_twin_nand(tmp_path, values, y_role, supply_role):
     worst = paths.worst_paths(twin(tmp_path, **values))
-    assert worst["y"][0] == role and worst["y"][1] == pytest.approx(4.0)
-    assert worst["supply"][0] == role and worst["supply"][1] == pytest.approx(8.0)
+    assert worst["y"][0] == y_role and worst["y"][1] == pytest.approx(4.0)
+    assert worst["supply"][0] == supply_role and worst["supply"][1] == pytest.approx(8.0)
 
 
 # LIMITS
 
 # Each netlist puts the given ohms on the pull-down's Y or VSS path: the inverter through two
-# fingers in parallel after 1 ohm of common Y wire, the twin NAND2 through its stack.
+# fingers in parallel after 1 ohm of common Y wire, the twin NAND2 through its stack, with most
+# of the supply path on VSS or on the stack net.
 LIMIT_CASES = {
     "y": lambda tmp_path, ohms: solved(tmp_path, y_mpd=2 * (ohms - 1.0)),
     "supply": lambda tmp_path, ohms: solved(tmp_path, vss_mpd=2 * ohms),
     "stack_y": lambda tmp_path, ohms: twin(tmp_path, y_mpd=ohms - 1.0),
-    "stack_supply": lambda tmp_path, ohms: twin(tmp_path, vss_mpd=ohms),
+    "stack_supply": lambda tmp_path, ohms: twin(tmp_path, vss_mpd=ohms - 0.4),
+    "stack_net_supply": lambda tmp_path, ohms: twin(tmp_path, vss_mpd=1.0, yn=ohms - 1.0),
 }
 
 
@@ -237,8 +263,10 @@ def test_path_limits(tmp_path, case, over):
     found = LIMIT_CASES[case](tmp_path, ohms)
     other = "y" if kind == "supply" else "supply"
     if over:
-        with pytest.raises(PathMiss, match=f"{'VSS' if kind == 'supply' else 'Y'} path of mpd"):
+        with pytest.raises(PathMiss, match=f"{'VSS' if kind == 'supply' else 'Y'} path of mpd") as error:
             paths.check_paths(found)
+        if case == "stack_net_supply":
+            assert f"({ohms - 1.0:.3g} ohm of it on the stack net YN)" in str(error.value)
         paths.check_paths(found, [other])
     else:
         role, worst = paths.check_paths(found)[kind]
@@ -253,6 +281,82 @@ def test_worst_device(tmp_path, values, role):
     worst = paths.worst_paths(solved(tmp_path, **values))
     assert worst["y"][0] == role and worst["y"][1] == pytest.approx(4.0)
     assert worst["supply"][0] == role and worst["supply"][1] == pytest.approx(8.0)
+
+
+# SCHEMATIC
+
+TWIN_SCHEMATIC = """.subckt demo A B Y VDD VSS
+XMPPA Y A VDD VDD sg13_lv_pmos w=3.76u l=0.13u ng=1
+XMPPB Y B VDD VDD sg13_lv_pmos w=3.76u l=0.13u ng=1
+XMPDA Y A YN VSS sg13_lv_nmos w=3.60u l=0.13u ng=1
+XMPDB YN B VSS VSS sg13_lv_nmos w=3.60u l=0.13u ng=1
+.ends
+"""
+
+# XMPDA straight to VSS and XMPDB gone, which reads as an inverter's pull-down on A
+NO_STACK = [("X2 Y__t2 A__t0 YN__t0", "X2 Y__t2 A__t0 VSS__t2"),
+            ("X3 YN__t1 B__t0 VSS__t3 VSS__b sg13_lv_nmos w=3.92u l=0.13u\n", ""),
+            ("Rw6 VSS VSS__t3", "Rw6 VSS VSS__t2")]
+
+
+def schematic(tmp_path, text=TWIN_SCHEMATIC):
+    path = tmp_path / "demo_schematic.spice"
+    path.write_text(text)
+    return path
+
+
+def test_twin_against_its_schematic(tmp_path):
+    found = paths.device_paths(write(tmp_path, (), TWIN, TWIN_DEFAULTS), "demo", schematic(tmp_path))
+    assert list(found) == ["mppa", "mppb", "mpd"]
+    assert found["mpd"]["supply"] == pytest.approx(6.4)
+
+
+@pytest.mark.parametrize("replace, message", [
+    (NO_STACK, "mpd (sg13_lv_nmos on A/B through YN to VSS) where the extraction has mpd (sg13_lv_nmos on A to VSS)"),
+    ([("X2 Y__t2 A__t0 YN__t0", "X2 Y__t2 A__t0 VSS__t2"), ("X3 YN__t1", "X3 VSS__t1")],
+     "where the extraction has mpd (sg13_lv_nmos on A to VSS)"),
+    ([("YN__t0", "a_1_2#"), ("YN__t1", "a_1_2#")],
+     "where the extraction has mpd (sg13_lv_nmos on A/B through A_1_2# to VSS)"),
+    ([("X1 VDD__t1 B__t0", "X1 VDD__t1 A__t0")], "which has mppa (sg13_lv_pmos on A to VDD), mppb"),
+], ids=["no_stack_net", "stack_net_on_vss", "stack_net_of_another_name", "no_pmos_on_b"])
+def test_nand2_that_differs_from_its_schematic_fails(tmp_path, replace, message):
+    netlist = write(tmp_path, replace, TWIN, TWIN_DEFAULTS)
+    with pytest.raises(PathError, match=re.escape(message)):
+        paths.device_paths(netlist, "demo", schematic(tmp_path))
+
+
+def test_nand2_without_its_stack_net_passes_only_unchecked(tmp_path):
+    found = paths.output_devices(write(tmp_path, NO_STACK, TWIN, TWIN_DEFAULTS), "demo")
+    assert found["mpd"]["gates"] == ("A",) and "stack_nets" not in found["mpd"]
+
+
+def library_nand2(tmp_path, stack_net):
+    text = NCMOS.replace("demo", "sf_nand2_4").replace("a_12_34#", stack_net)
+    path = tmp_path / "sf_nand2_4.spice"
+    path.write_text(text)
+    return path
+
+
+def test_library_cell_checked_against_its_own_schematic(tmp_path):
+    found = paths.device_paths(library_nand2(tmp_path, "yn"), "sf_nand2_4")
+    assert found["mpd"]["stack_net"] == "YN"
+
+    for stack_net in ("a_12_34#", "VSS"):
+        with pytest.raises(PathError, match=re.escape("cells/sf_nand2_4/sf_nand2_4.spice, which has mpd "
+                                                      "(sg13_lv_nmos on A/B through YN to VSS)")):
+            paths.device_paths(library_nand2(tmp_path, stack_net), "sf_nand2_4")
+
+
+def test_missing_schematic_or_cell_list_fails(tmp_path, monkeypatch):
+    netlist = write(tmp_path, (), TWIN, TWIN_DEFAULTS)
+    with pytest.raises(PathError, match="absent.spice is missing"):
+        paths.device_paths(netlist, "demo", tmp_path / "absent.spice")
+    with pytest.raises(PathError, match="no subcircuit demo"):
+        paths.device_paths(netlist, "demo", schematic(tmp_path, TWIN_SCHEMATIC.replace("demo", "other")))
+
+    monkeypatch.setattr(paths, "LIBRARY", tmp_path / "absent.toml")
+    with pytest.raises(PathError, match="cannot read the cell list"):
+        paths.device_paths(netlist, "demo")
 
 
 # FAILURES
@@ -327,6 +431,33 @@ def test_unclear_stacks_fail(tmp_path, replace, message):
         twin(tmp_path, replace)
 
 
+# The stack's two devices must meet on the stack net's own wire. A join through the channel of a
+# third device, or no join at all, is refused.
+UNJOINED = [
+    pytest.param([("Rw9 YN__t0 YN__t1 0.4\n", "")]
+                 + added(["X4 YN__t0 C__t0 YN__t1 VSS__b sg13_lv_nmos w=1u l=0.13u"], []),
+                 "X4 has both ends of its channel on YN", id="device_across_the_stack_net"),
+    pytest.param([("Rw9 YN__t0 YN__t1 0.4\n", ""), ("X3 YN__t1 B__t0", "X3 a_5_5# B__t0")]
+                 + added(["X4 YN__t0 C__t0 a_5_5# VSS__b sg13_lv_nmos w=1u l=0.13u"], []),
+                 "X4 carries the stack net YN on to A_5_5#", id="device_to_the_lower_device"),
+    pytest.param(added(["X4 Y__t4 A__t0 YN__t2 VSS__b sg13_lv_nmos w=3.92u l=0.13u",
+                        "X5 YN__t2 C__t0 YN__t1 VSS__b sg13_lv_nmos w=1u l=0.13u"], ["Rw10 Y__n0 Y__t4 3"]),
+                 "X5 has both ends of its channel on YN", id="upper_finger_through_a_device"),
+    pytest.param([("Rw9 YN__t0 YN__t1 0.4\n", "")], "no wire of the stack net YN joins YN__t0 to YN__t1",
+                 id="no_wire"),
+    pytest.param(added(["X4 Y__t4 A__t0 YN__t2 VSS__b sg13_lv_nmos w=3.92u l=0.13u"], ["Rw10 Y__n0 Y__t4 3"]),
+                 "no wire of the stack net YN joins YN__t2 to YN__t1", id="upper_finger_left_open"),
+    pytest.param(added(["X4 VSS__t4 B__t0 YN__t2 VSS__b sg13_lv_nmos w=3.92u l=0.13u"], ["Rw10 VSS VSS__t4 3"]),
+                 "no wire of the stack net YN joins YN__t2 to YN__t0", id="lower_finger_left_open"),
+]
+
+
+@pytest.mark.parametrize("replace, message", UNJOINED)
+def test_stack_joined_only_by_its_own_wire(tmp_path, replace, message):
+    with pytest.raises(PathError, match=re.escape(message)):
+        twin(tmp_path, replace)
+
+
 def test_stack_net_driving_a_gate_fails(tmp_path):
     replace = added(["X4 VDD__t4 YN__t0 VSS__t4 VSS__b sg13_lv_nmos w=1u l=0.13u"], ["Rw10 VSS VSS__t4 2"])
     with pytest.raises(PathError, match="YN, below a device on Y, also reaches the gate or bulk of X4"):
@@ -388,6 +519,18 @@ def test_command_prints_every_figure(tmp_path):
         "demo_y_worst_ohm = 3", "demo_supply_worst_ohm = 4",
     ]
     assert result.stderr == ""
+
+
+def test_command_prints_the_stack_on_its_own_line(tmp_path):
+    result = run(write(tmp_path, (), TWIN, TWIN_DEFAULTS), "demo", "--schematic", schematic(tmp_path), cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[4:7] == [
+        "demo_mpd_y_ohm = 2.5", "demo_mpd_supply_ohm = 6.4", "demo_mpd_stack_ohm = 0.4"]
+
+    result = run(write(tmp_path, NO_STACK, TWIN, TWIN_DEFAULTS), "demo", "--schematic", schematic(tmp_path),
+                 cwd=tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "through YN to VSS" in result.stderr
 
 
 def test_command_fails_on_a_miss_and_on_a_read_error(tmp_path):

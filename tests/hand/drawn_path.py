@@ -82,8 +82,10 @@ def read_layers(path, cell):
 
     regions = {name: db.Region(shapes(name)) for name in LAYERS}
     regions["NWell"] = db.Region(shapes("NWell", required=False))
-    labels = [(item.shape().text.string, item.trans() * item.shape().text.position())
-              for item in shapes("Metal2", "text").each() if item.shape().is_text()]
+    regions["Metal3"] = db.Region(shapes("Metal3", required=False))
+    labels = {name: [(item.shape().text.string, item.trans() * item.shape().text.position())
+                     for item in shapes(name, "text", required=name == "Metal2").each() if item.shape().is_text()]
+              for name in ("Metal2", "Metal3")}
     return layout, regions, labels
 
 
@@ -104,16 +106,9 @@ def count_inside(cuts, *areas):
     return inside.count()
 
 
-def pull_down_geometry(path, cell):
-    """Cut counts and lengths in um along the Y path of the pull-down, read from the GDS."""
-    # Keep the layout while its regions are in use, because they read its shapes lazily.
-    layout, regions, labels = read_layers(path, cell)
-    dbu = layout.dbu
-    if not dbu > 0:
-        raise HandError(f"{path}: database unit {dbu}")
-
-    # pin and column
-    point = only([position for text, position in labels if text == "Y"], "Y label on Metal2", path)
+def y_column(regions, labels, path):
+    """The Y pin, its Metal1 and Metal2 column and the row of Via1 cuts under the pin."""
+    point = only([position for text, position in labels["Metal2"] if text == "Y"], "Y label on Metal2", path)
     pin = only([polygon.bbox() for polygon in regions["Metal2"].merged().each()
                 if polygon.is_box() and polygon.bbox().contains(point)], "Metal2 pin rectangle under Y", path)
     metal1 = only([box for box in boxes(regions["Metal1"]) if (box.left, box.right) == (pin.left, pin.right)
@@ -124,41 +119,188 @@ def pull_down_geometry(path, cell):
     if pin_row.is_empty():
         raise HandError(f"{path}: no Via1 joins the Y column to its pin")
     pin_y = sum(cut.bbox().center().y for cut in pin_row.each()) / pin_row.count()
+    return {"pin": pin, "metal1": metal1, "metal2": metal2, "pin_cuts": pin_row.count(), "pin_y": pin_y}
 
-    # pull-down channel, the one outside the n-well
-    channels = (regions["Activ"] & regions["GatPoly"]) - regions["NWell"]
-    channel = only(boxes(channels.merged()), "NMOS channel", path)
-    active = only([box for box in boxes(regions["Activ"].merged()) if box.overlaps(channel)], "NMOS active", path)
-    strap = only([box for box in boxes(regions["Metal2"]) if box != metal2 and box.overlaps(metal2)
-                  and box.bottom < channel.top and box.top > channel.bottom], "Metal2 strap over the NMOS", path)
 
-    # The Y side is the one whose Metal1 strip carries Via1 cuts onto the strap.
+def vss_band(regions, labels, path):
+    point = only([position for text, position in labels["Metal3"] if text == "VSS"], "VSS label on Metal3", path)
+    return only([polygon.bbox() for polygon in regions["Metal3"].merged().each() if polygon.bbox().contains(point)],
+                "Metal3 band under VSS", path)
+
+
+# OUTPUT NMOS
+
+def nmos_devices(regions):
+    """Every NMOS active with its channels from left to right, one channel a finger."""
+    channels = boxes(((regions["Activ"] & regions["GatPoly"]) - regions["NWell"]).merged())
+    found = []
+    for active in boxes(regions["Activ"].merged()):
+        inside = sorted((channel for channel in channels if channel.inside(active)), key=lambda box: box.left)
+        if inside:
+            found.append((active, inside))
+    return found
+
+
+def diffusions(active, channels):
+    """The source and drain areas of an active, left to right, between its channels."""
+    edges = [active.left] + [edge for channel in channels for edge in (channel.left, channel.right)] + [active.right]
+    return [db.Box(edges[index], active.bottom, edges[index + 1], active.top) for index in range(0, len(edges), 2)]
+
+
+def diffusion_sides(regions, active, channels, strap, band):
+    """Contacts and Metal1 of each source and drain area, named y (cuts onto the strap), vss or inner."""
     sides = []
-    for side in (db.Box(active.left, active.bottom, channel.left, active.top),
-                 db.Box(channel.right, active.bottom, active.right, active.top)):
-        contacts = regions["Cont"].merged().inside(db.Region(side))
-        strip = regions["Metal1"].merged().interacting(contacts)
-        cuts = count_inside(regions["Via1"], strip, db.Region(strap))
+    for area in diffusions(active, channels):
+        contacts = regions["Cont"].merged().inside(db.Region(area))
+        metal1 = regions["Metal1"].merged().interacting(contacts)
+        cuts = count_inside(regions["Via1"], metal1, db.Region(strap)) if strap is not None else 0
         if cuts:
-            sides.append((contacts.count(), strip.bbox(), cuts))
-    contacts, strip, strip_cuts = only(sides, "NMOS side with Via1 cuts onto the strap", path)
+            kind = "y"
+        elif band is not None and metal1.overlapping(db.Region(band)).count():
+            kind = "vss"
+        else:
+            kind = "inner"
+        sides.append({"kind": kind, "contacts": contacts, "metal1": metal1, "cuts": cuts})
+    return sides
 
-    strap_middle = strap.center().y
+
+def strap_of(regions, column, active, path):
+    """The Metal2 strap from the Y column over the active, or None for an active that it does not reach."""
+    straps = [box for box in boxes(regions["Metal2"]) if box != column["metal2"] and box.overlaps(column["metal2"])
+              and box.bottom < active.top and box.top > active.bottom
+              and box.left < active.right and box.right > active.left]
+    if len(straps) > 1:
+        raise HandError(f"{path}: {len(straps)} Metal2 straps of the Y column reach over the active at {active}")
+    return straps[0] if straps else None
+
+
+def pull_down(regions, labels, column, path):
+    """Active, channels, strap and sides of the NMOS between the Y strap and VSS, in any number of fingers.
+
+    XMPU, the other NMOS on the strap, is told apart by its drain rising to the VDD band, so the
+    VSS band is read only where both are drawn.
+    """
+    found = []
+    for active, channels in nmos_devices(regions):
+        strap = strap_of(regions, column, active, path)
+        if strap is None:
+            continue
+        if any(side["kind"] == "y" for side in diffusion_sides(regions, active, channels, strap, None)):
+            found.append((active, channels, strap))
+    if not found:
+        raise HandError(f"{path}: no NMOS has Via1 cuts onto a Metal2 strap of the Y column")
+
+    band = vss_band(regions, labels, path) if len(found) > 1 else None
+    devices = []
+    for active, channels, strap in found:
+        sides = diffusion_sides(regions, active, channels, strap, band)
+        if band is None or any(side["kind"] == "vss" for side in sides):
+            devices.append({"active": active, "channels": channels, "strap": strap, "sides": sides})
+    return only(devices, "NMOS pull-down between the Y strap and VSS", path)
+
+
+def database_unit(layout, path):
+    if not layout.dbu > 0:
+        raise HandError(f"{path}: database unit {layout.dbu}")
+    return layout.dbu
+
+
+def no_zeros(geometry, what, path):
+    numbers = {name: number for name, number in geometry.items() if not isinstance(number, list)}
+    for name in ("strips", "rails", "others"):
+        for index, item in enumerate(geometry.get(name, [])):
+            numbers.update({f"{name}[{index}].{key}": number for key, number in item.items()})
+    bad = [name for name, number in numbers.items() if not number > 0]
+    if bad:
+        raise HandError(f"{path}: the {what} of the pull-down has no {', '.join(bad)}")
+
+
+def pull_down_geometry(path, cell):
+    """Cut counts and lengths in um along the Y path of the pull-down, read from the GDS."""
+    # Keep the layout while its regions are in use, because they read its shapes lazily.
+    layout, regions, labels = read_layers(path, cell)
+    dbu = database_unit(layout, path)
+    column = y_column(regions, labels, path)
+    device = pull_down(regions, labels, column, path)
+    metal1, metal2, strap = column["metal1"], column["metal2"], device["strap"]
+
+    # Y strips, farthest from the column first
+    strips = []
+    for side in device["sides"]:
+        if side["kind"] == "y":
+            centre = side["metal1"].bbox().center().x
+            strips.append({"contacts": side["contacts"].count(), "cuts": side["cuts"],
+                           "strap_length": max(metal1.left - centre, centre - metal1.right) * dbu})
+    strips.sort(key=lambda strip: -strip["strap_length"])
+
     geometry = {
-        "contacts": contacts,
-        "strip_cuts": strip_cuts,
+        "channels": len(device["channels"]),
+        "strips": strips,
         "column_cuts": count_inside(regions["Via1"], db.Region(metal2)),
-        "pin_cuts": pin_row.count(),
-        "strap_length": (metal1.left - strip.center().x) * dbu,
+        "pin_cuts": column["pin_cuts"],
         "strap_height": strap.height() * dbu,
-        "both_length": (metal2.top - strap_middle) * dbu,
-        "metal1_length": (pin_y - metal2.top) * dbu,
+        "both_length": (metal2.top - strap.center().y) * dbu,
+        "metal1_length": (column["pin_y"] - metal2.top) * dbu,
         "metal1_width": metal1.width() * dbu,
         "metal2_width": metal2.width() * dbu,
     }
-    bad = [name for name, number in geometry.items() if not number > 0]
-    if bad:
-        raise HandError(f"{path}: the Y path of the pull-down has no {', '.join(bad)}")
+    if len(strips) == 1:
+        geometry.update(contacts=strips[0]["contacts"], strip_cuts=strips[0]["cuts"],
+                        strap_length=strips[0]["strap_length"])
+    no_zeros(geometry, "Y path", path)
+    return geometry
+
+
+def pull_down_supply_geometry(path, cell):
+    """Contact and cut counts and lengths in um along the VSS path of the pull-down, read from the GDS."""
+    layout, regions, labels = read_layers(path, cell)
+    dbu = database_unit(layout, path)
+    column = y_column(regions, labels, path)
+    device = pull_down(regions, labels, column, path)
+    band = db.Region(vss_band(regions, labels, path))
+    sides = diffusion_sides(regions, device["active"], device["channels"], device["strap"], band.bbox())
+    rails = [side for side in sides if side["kind"] == "vss"]
+    if not rails:
+        raise HandError(f"{path}: no source of the pull-down reaches the VSS band on Metal1")
+
+    # Metal1 over the tap strip under the rails
+    metal1 = regions["Metal1"].merged()
+    pieces = (metal1 & band).merged()
+    own = pieces.interacting(rails[0]["metal1"])
+    if own.count() != 1 or any(not pieces.interacting(rail["metal1"]).interacting(own).count() for rail in rails):
+        raise HandError(f"{path}: the sources of the pull-down do not meet on one Metal1 piece over the VSS band")
+    contacts = regions["Cont"].merged()
+    tap = only([box for box in boxes(regions["Activ"].merged() & band) if own.interacting(
+        contacts.inside(db.Region(box))).count()], "tap strip under the pull-down's Metal1", path)
+
+    # rail strips, as wide as their Metal1 beside the contacts
+    strips = []
+    for rail in rails:
+        cuts = rail["contacts"].bbox()
+        slab = db.Box(device["active"].left, cuts.bottom, device["active"].right, cuts.top)
+        strips.append((rail, (rail["metal1"] & db.Region(slab)).interacting(rail["contacts"]).bbox()))
+
+    # The opening drops the strips from the piece, so that the top is the piece's own.
+    width = max(strip.width() for _, strip in strips)
+    top = own.sized(-width).sized(width).bbox().top
+
+    geometry = {"rails": [], "tap_contacts": count_inside(contacts, own, db.Region(tap)),
+                "tap_cuts": count_inside(regions["Via1"], own), "others": []}
+    for rail, strip in strips:
+        middle = rail["contacts"].bbox().center().y
+        geometry["rails"].append({"contacts": rail["contacts"].count(), "length": (middle - top) * dbu,
+                                  "width": strip.width() * dbu})
+    for piece in pieces.each():
+        piece = db.Region(piece)
+        if piece.interacting(own).count():
+            continue
+        joined = count_inside(contacts, piece, db.Region(tap))
+        cuts = count_inside(regions["Via1"], piece)
+        if joined and cuts:
+            geometry["others"].append({"contacts": joined, "cuts": cuts})
+    if not geometry["others"]:
+        raise HandError(f"{path}: no other Metal1 piece joins the tap strip to the band")
+    no_zeros(geometry, "VSS path", path)
     return geometry
 
 
@@ -168,6 +310,19 @@ def parallel(first, second):
     return first * second / (first + second)
 
 
+def strip_ladder(strips, rules, height):
+    """Y strips on the strap, farthest first, each its contacts and Via1 cuts, joined along the strap."""
+    total, reached = None, None
+    for strip in strips:
+        own = rules["cont"] / strip["contacts"] + rules["via1"] / strip["cuts"]
+        if total is None:
+            total = own
+        else:
+            total = parallel(total + rules["metal2"] * (reached - strip["strap_length"]) / height, own)
+        reached = strip["strap_length"]
+    return total + rules["metal2"] * reached / height
+
+
 def pull_down_y_path(geometry, rules):
     """Series parts of the Y path of the pull-down, in ohm.
 
@@ -175,15 +330,44 @@ def pull_down_y_path(geometry, rules):
     from the strip's centre to the column's edge. The column runs from the strap's middle to the pin
     row, Metal1 and Metal2 in parallel up to the Metal2 top and Metal1 alone above. All of the current
     enters the column on Metal2 and leaves it on Metal1, so the column's Via1 array is in series.
+    Several Y strips (fingers) make one ladder part, "strips", in place of the first three.
     """
     both = geometry["both_length"]
+    if len(geometry.get("strips", [])) > 1:
+        strips = {"strips": strip_ladder(geometry["strips"], rules, geometry["strap_height"])}
+    else:
+        strips = {
+            "contacts": rules["cont"] / geometry["contacts"],
+            "strip_cuts": rules["via1"] / geometry["strip_cuts"],
+            "strap": rules["metal2"] * geometry["strap_length"] / geometry["strap_height"],
+        }
     return {
-        "contacts": rules["cont"] / geometry["contacts"],
-        "strip_cuts": rules["via1"] / geometry["strip_cuts"],
-        "strap": rules["metal2"] * geometry["strap_length"] / geometry["strap_height"],
+        **strips,
         "column": (parallel(rules["metal1"] * both / geometry["metal1_width"],
                             rules["metal2"] * both / geometry["metal2_width"])
                    + rules["metal1"] * geometry["metal1_length"] / geometry["metal1_width"]),
         "column_cuts": rules["via1"] / geometry["column_cuts"],
         "pin_cuts": rules["via1"] / geometry["pin_cuts"],
     }
+
+
+def pull_down_supply_path(geometry, rules):
+    """Series parts of the VSS path of the pull-down, in ohm.
+
+    Each rail runs on Metal1 from the middle of its contact column down to the Metal1 piece over the
+    tap strip, and rails of several fingers are in parallel. The kit's Magic rules give the tap
+    diffusion no sheet resistance, so the current leaves the piece through its own Via1 cuts and,
+    in parallel, through its contacts, the tap strip and the contacts and Via1 cuts of every other
+    piece on the band. The Metal2 and Metal3 bands, joined by Via2 along the whole row, count as
+    one node. A stack's inner node is one shared diffusion, which adds nothing for the same reason.
+    """
+    rails = [(rules["cont"] / rail["contacts"], rules["metal1"] * rail["length"] / rail["width"])
+             for rail in geometry["rails"]]
+    if len(rails) == 1:
+        parts = {"contacts": rails[0][0], "rail": rails[0][1]}
+    else:
+        parts = {"rails": 1 / sum(1 / (contacts + strip) for contacts, strip in rails)}
+    others = 1 / sum(1 / (rules["cont"] / other["contacts"] + rules["via1"] / other["cuts"])
+                     for other in geometry["others"])
+    parts["tap"] = parallel(rules["via1"] / geometry["tap_cuts"], rules["cont"] / geometry["tap_contacts"] + others)
+    return parts
