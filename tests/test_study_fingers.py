@@ -107,3 +107,14 @@ def test_a_block_that_asks_for_controls_runs_them_past_the_best_candidates(monke
     chosen, controls = run.controls_and_pick([other, best], "twin", ["tt"], ["1p"], 1, 1, make)
     assert chosen is best
     assert sorted(controls) == (["best", "other"] if flagged else ["best"])
+
+
+# RESULT TABLE
+
+@pytest.mark.parametrize("kind, cin", [("twin", "14.9"), ("calibration", "14.9"), ("grid", "15.1")])
+def test_each_row_prints_the_input_capacitance_of_its_own_cell(kind, cin):
+    figures = {"delay/tt_cload_1p": {"sf_inv_4_cin_ff": 15.1, "sf_inv_4_cmos_cin_ff": 14.9}}
+    point = {"label": "p", "status": "ok", "sizes": {}, "figures": figures}
+    columns = ["cin_ff_tt"]
+    row = run.result_row(kind, point, None, None, None, ["tt"], [], columns)
+    assert row[-2] == cin

@@ -440,8 +440,8 @@ def write_results(path, twins, probes, points, controls, chosen, best_twin, bala
         for load in loads:
             tag = f"{corner}_{load}"
             figures += [f"speedup_{tag}", f"t90_ratio_{tag}", f"edp_{tag}", f"td_ps_{tag}", f"twin_td_ps_{tag}"]
-        figures += [f"cin_ratio_{corner}", f"ring_{corner}", f"long_net_{corner}", f"leak_ratio_{corner}",
-                    f"high_{corner}"]
+        figures += [f"cin_ratio_{corner}", f"cin_ff_{corner}", f"ring_{corner}", f"long_net_{corner}",
+                    f"leak_ratio_{corner}", f"high_{corner}"]
     columns += figures + ["missed"]
     groups = [("twin", twins), ("probe", probes), ("grid", points), ("control", controls)]
     write_table(path, columns, groups, refused, lambda label: label.split("_")[0],
@@ -489,6 +489,7 @@ def missed_text(point):
 def result_row(kind, point, chosen, best_twin, balanced, corners, loads, figures):
     values = {}
     get = printed_value(point)
+    cell = "sf_inv_4_cmos" if kind in ("twin", "calibration") else "sf_inv_4"
 
     for corner in corners:
         for load in loads:
@@ -500,6 +501,7 @@ def result_row(kind, point, chosen, best_twin, balanced, corners, loads, figures
             values[f"td_ps_{tag}"] = get(where, "sf_inv_4_td_ps")
             values[f"twin_td_ps_{tag}"] = get(where, "sf_inv_4_cmos_td_ps")
         values[f"cin_ratio_{corner}"] = get(f"delay/{corner}_cload_1p", "inv_cin_ratio")
+        values[f"cin_ff_{corner}"] = get(f"delay/{corner}_cload_1p", f"{cell}_cin_ff")
         values[f"ring_{corner}"] = get(f"ring/{corner}", "speedup_pct")
         values[f"long_net_{corner}"] = get(f"delay/{corner}_cload_1p", "inv_long_speedup_pct")
         values[f"leak_ratio_{corner}"] = get(f"leakage/{corner}", "inv_4_ratio")
