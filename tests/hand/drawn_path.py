@@ -280,9 +280,14 @@ def pull_down_supply_geometry(path, cell):
         slab = db.Box(device["active"].left, cuts.bottom, device["active"].right, cuts.top)
         strips.append((rail, (rail["metal1"] & db.Region(slab)).interacting(rail["contacts"]).bbox()))
 
-    # The opening drops the strips from the piece, so that the top is the piece's own.
-    width = max(strip.width() for _, strip in strips)
-    top = own.sized(-width).sized(width).bbox().top
+    # the piece's own top, with the rails' x-spans taken out of it
+    stubs = db.Region()
+    for _, strip in strips:
+        stubs.insert(db.Box(strip.left, own.bbox().bottom, strip.right, own.bbox().top))
+    body = own - stubs
+    if body.is_empty():
+        raise HandError(f"{path}: the Metal1 over the VSS band is no wider than the pull-down's rails")
+    top = body.bbox().top
 
     geometry = {"rails": [], "tap_contacts": count_inside(contacts, own, db.Region(tap)),
                 "tap_cuts": count_inside(regions["Via1"], own), "others": []}
