@@ -65,3 +65,17 @@ def test_only_the_chosen_point_is_marked(index):
         row = nand2.result_row(kind, each, chosen, twin, ["tt"], ["1p"], [])
         marks[each["label"]] = row[5]  # after label, kind, topology, sizes and status
     assert marks == {chosen["label"]: "chosen", points[1 - index]["label"]: "", "twin_p3.36": "twin"}
+
+
+# TWIN FINGER COUNTS
+
+@pytest.mark.parametrize("pair, stack", [(1, 1), (1, 2), (2, 1)])
+def test_twin_draws_every_finger_count_the_generator_allows(pair, stack):
+    text = nand2.twin(3.76, 3.60, LIMITS, pair, stack)
+    assert device_line(text, "XMPPB")[-1] == f"ng={pair}"
+    assert device_line(text, "XMPDA")[-1] == f"ng={stack}"
+
+
+def test_twin_pair_in_two_fingers_over_a_two_finger_stack_is_refused():
+    with pytest.raises(picker.PointError, match="in line"):
+        nand2.twin(3.76, 3.60, LIMITS, 2, 2)

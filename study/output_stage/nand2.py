@@ -26,6 +26,9 @@ def twin(pmos, nmos, limits, pair=None, stack=None):
     """The twin NAND2, its PMOS pair in `pair` fingers each and its series pull-down in `stack`
     fingers each (the fewest when None)."""
     output = limits["output"]
+    if stack == 2 and pair is not None and pair > 1:
+        raise picker.PointError("a PMOS pair in two fingers over a stack in two fingers puts a B finger in line "
+                                "with an A finger")
     return subckt(TWIN, [
         run.device("XMPPA", "Y", "A", "VDD", "VDD", PMOS, pmos, limits, output, pair),
         run.device("XMPPB", "Y", "B", "VDD", "VDD", PMOS, pmos, limits, output, pair),

@@ -242,6 +242,8 @@ fn nand2_stacks_are_refused_when_they_cannot_be_drawn() {
     let refused = [
         // a series stack with two fingers on one device and one on the other
         format!("{TWIN_PAIR}XMPDA Y A YN VSS sg13_lv_nmos w=4.00u l=0.13u ng=2\nXMPDB YN B VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=1\n"),
+        // a pair in two fingers over a stack in two fingers would put a B finger in line with an A finger
+        format!("{TWIN_PAIR_TWO}{STACK_TWO}"),
         // two fingers of 4.4 um leave no room under the stack for the link of its middle columns
         format!("{TWIN_PAIR}XMPDA Y A YN VSS sg13_lv_nmos w=8.80u l=0.13u ng=2\nXMPDB YN B VSS VSS sg13_lv_nmos w=8.80u l=0.13u ng=2\n"),
         // unequal fingers in one stack
@@ -265,13 +267,12 @@ const NAND2_PRE_TWO: &str = "XMPREA G A VDD VDD sg13_lv_pmos w=1.60u l=0.13u ng=
                              XNPREA G A GN VSS sg13_lv_nmos w=0.80u l=0.13u ng=1\nXNPREB GN B VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1\n";
 
 #[test]
-fn nand2_rows_in_two_fingers_are_mirrored_and_keep_a_and_b_apart() {
+fn nand2_rows_in_two_fingers_keep_a_and_b_apart() {
     let kit = Kit::from_env("ihp-sg13g2").expect("PDK_ROOT must point at the kit");
     let frame = Frame::new(&kit).unwrap();
     let rule = frame.abutment_rule(&kit).unwrap();
     let cases = [
         format!("{STACK_TWO}{TWIN_PAIR}"),
-        format!("{STACK_TWO}{TWIN_PAIR_TWO}"),
         format!("{STACK}{TWIN_PAIR_TWO}"),
         format!("{NAND2_PRE_TWO}{H}{PULL_UP}{STACK_TWO}{MPP_H}"),
     ];
@@ -286,8 +287,12 @@ fn nand2_rows_in_two_fingers_are_mirrored_and_keep_a_and_b_apart() {
             if fingers.len() != 4 {
                 continue;
             }
-            let on_a = poly_cluster(&cell, &fingers[0]);
-            assert!(!on_a.contains(&fingers[1]) && !on_a.contains(&fingers[2]), "{body}: A and B share poly");
+            // two fingers a net, so a poly cluster over three of them joins A and B
+            for finger in &fingers {
+                let cluster = poly_cluster(&cell, finger);
+                let joined = fingers.iter().filter(|other| cluster.contains(other)).count();
+                assert!(joined <= 2, "{body}: {joined} of the four fingers share poly");
+            }
         }
 
         // a stack in two fingers has a Metal2 link under its active

@@ -29,6 +29,7 @@ pub(super) fn draw(cell: &mut Cell, frame: &Frame, stage: &OutputStage, placed: 
         "B" => low_bar_y,
         _ => bar_y,
     };
+    apart(cell, &outputs, &height_of)?;
     let a_bar = bar_on(cell, tech, &outputs, "A", &height_of)?;
     let h_bar = bar_on(cell, tech, &outputs, "H", &height_of)?;
     let b_bar = if two_inputs { bar_on(cell, tech, &outputs, "B", &height_of)? } else { None };
@@ -183,6 +184,26 @@ fn first_finger_on(cell: &Cell, row: &Row, net: &str) -> Result<i64> {
     let fingers = row.fingers_on(net);
     let first = fingers.first().ok_or_else(|| anyhow!("{}: no finger of the row at x = {} nm sits on {net}", cell.name, row.mos.active.x0))?;
     Ok(row.mos.gates[*first])
+}
+
+/// Refuses an NMOS and a PMOS finger of different nets in line whose gate bars would make their
+/// poly meet (an NMOS finger on A rising past a PMOS finger on B coming down).
+fn apart(cell: &Cell, rows: &[&Row], bar_y: &dyn Fn(&str) -> i64) -> Result<()> {
+    for nmos in rows.iter().filter(|row| row.mos.kind == Kind::N) {
+        for pmos in rows.iter().filter(|row| row.mos.kind == Kind::P) {
+            for (n, x) in nmos.mos.gates.iter().enumerate() {
+                for (p, other) in pmos.mos.gates.iter().enumerate() {
+                    let (low, high) = (&nmos.nets[n], &pmos.nets[p]);
+                    ensure!(
+                        (x - other).abs() >= nmos.mos.length || low.eq_ignore_ascii_case(high) || bar_y(high) > bar_y(low),
+                        "{}: the {low} finger of the NMOS row and the {high} finger of the PMOS row at x = {x} nm would share poly",
+                        cell.name
+                    );
+                }
+            }
+        }
+    }
+    Ok(())
 }
 
 /// Joins the fingers of the rows on net at the height that bar_y gives it, on a poly bar where no

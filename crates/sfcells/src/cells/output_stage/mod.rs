@@ -331,12 +331,11 @@ fn in_row(cell: &Cell, mos: &Mos) -> Result<()> {
 }
 
 /// Draws the devices on one active, fingers in the order given, so that the gates of the
-/// first device come first from the left. Two devices of two fingers each are mirrored
-/// (A B B A), so that a series stack has its output at both ends and the rail in the middle, and
-/// the fingers of each net line up between the NMOS and the PMOS row.
+/// first device come first from the left. A series stack of two devices in two fingers each is
+/// mirrored (A B B A), so that it has its output at both ends and the rail in the middle.
 fn row(cell: &mut Cell, tech: &Tech, devices: &[Device], join: Join, kind: Kind, x0: i64, edge: i64) -> Result<Row> {
     let first = &devices[0];
-    let mirrored = devices.len() == 2 && devices.iter().all(|device| device.fingers == 2);
+    let mirrored = join == Join::Series && devices.len() == 2 && devices.iter().all(|device| device.fingers == 2);
     for device in devices {
         ensure!(
             device.finger_width() == first.finger_width(),
