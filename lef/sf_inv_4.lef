@@ -22,7 +22,7 @@ MACRO sf_inv_4
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-    ANTENNAGATEAREA 0.8151 LAYER Metal1 ;
+    ANTENNAGATEAREA 0.8229 LAYER Metal1 ;
     PORT
       LAYER Metal2 ;
         RECT 39.660 0.000 40.340 0.900 ;
@@ -65,14 +65,14 @@ MACRO sf_inv_4
       RECT 35.125 12.720 35.415 13.680 ;
       RECT 35.125 12.720 35.415 18.930 ;
       RECT 37.505 3.750 37.795 9.580 ;
-      RECT 37.505 8.690 37.795 9.580 ;
-      RECT 37.505 12.720 37.795 13.610 ;
+      RECT 37.505 8.670 37.795 9.580 ;
+      RECT 37.505 12.720 37.795 13.630 ;
       RECT 37.505 12.720 37.795 18.930 ;
       RECT 37.820 11.020 38.680 11.280 ;
       RECT 37.820 11.020 42.090 11.280 ;
-      RECT 38.105 8.690 38.395 9.580 ;
-      RECT 38.105 12.720 38.395 13.610 ;
-      RECT 38.705 12.720 38.995 13.610 ;
+      RECT 38.105 8.670 38.395 9.580 ;
+      RECT 38.105 12.720 38.395 13.630 ;
+      RECT 38.705 12.720 38.995 13.630 ;
       RECT 38.705 12.720 38.995 18.930 ;
       RECT 39.855 0.305 40.145 22.045 ;
       RECT 40.325 12.235 41.990 12.495 ;
@@ -104,9 +104,9 @@ MACRO sf_inv_4
       RECT 0.000 18.480 80.000 21.480 ;
       RECT 34.525 8.955 36.210 9.245 ;
       RECT 34.525 13.055 36.210 13.345 ;
-      RECT 36.710 8.990 37.000 13.310 ;
-      RECT 36.710 8.990 38.395 9.280 ;
-      RECT 36.710 13.020 38.395 13.310 ;
+      RECT 36.710 8.980 37.000 13.320 ;
+      RECT 36.710 8.980 38.395 9.270 ;
+      RECT 36.710 13.030 38.395 13.320 ;
       RECT 40.165 12.220 40.865 12.510 ;
       RECT 41.105 5.815 51.575 9.440 ;
       RECT 41.105 12.915 49.580 16.485 ;

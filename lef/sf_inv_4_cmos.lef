@@ -55,18 +55,20 @@ MACRO sf_inv_4_cmos
       RECT 0.300 1.550 39.400 3.850 ;
       RECT 0.300 18.830 39.400 21.010 ;
       RECT 39.855 0.305 40.145 22.045 ;
-      RECT 40.000 11.020 42.090 11.280 ;
+      RECT 40.000 11.020 42.690 11.280 ;
       RECT 40.600 1.550 45.965 3.850 ;
       RECT 40.600 18.830 45.965 21.010 ;
       RECT 41.105 6.740 41.805 9.580 ;
-      RECT 41.105 12.720 41.805 17.160 ;
+      RECT 41.105 12.720 41.805 14.920 ;
       RECT 41.515 6.740 41.805 9.580 ;
-      RECT 41.515 12.720 41.805 17.160 ;
-      RECT 41.830 11.020 42.090 11.280 ;
+      RECT 41.515 12.720 41.805 14.920 ;
+      RECT 41.830 11.020 42.690 11.280 ;
       RECT 42.115 3.750 42.405 9.580 ;
       RECT 42.115 6.740 42.405 9.580 ;
-      RECT 42.115 12.720 42.405 17.160 ;
+      RECT 42.115 12.720 42.405 14.920 ;
       RECT 42.115 12.720 42.405 18.930 ;
+      RECT 42.715 12.720 43.005 14.920 ;
+      RECT 42.715 12.720 43.415 14.920 ;
       RECT 46.420 6.785 49.580 22.045 ;
       RECT 50.035 1.550 79.700 3.850 ;
       RECT 50.035 18.830 79.700 21.010 ;
@@ -74,7 +76,7 @@ MACRO sf_inv_4_cmos
       RECT 0.000 1.200 80.000 4.200 ;
       RECT 0.000 18.480 80.000 21.480 ;
       RECT 41.105 6.785 49.580 9.535 ;
-      RECT 41.105 12.745 49.580 17.135 ;
+      RECT 41.105 12.855 49.580 14.785 ;
       RECT 46.420 6.785 49.580 18.240 ;
   END
 END sf_inv_4_cmos

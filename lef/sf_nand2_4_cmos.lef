@@ -12,7 +12,7 @@ MACRO sf_nand2_4_cmos
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 8.2844 LAYER Metal1 ;
+    ANTENNADIFFAREA 6.3668 LAYER Metal1 ;
     PORT
       LAYER Metal2 ;
         RECT 46.420 21.720 49.580 22.680 ;
@@ -65,23 +65,26 @@ MACRO sf_nand2_4_cmos
       RECT 0.300 1.550 39.400 3.850 ;
       RECT 0.300 18.830 39.400 21.010 ;
       RECT 39.855 0.305 40.145 22.045 ;
-      RECT 40.000 11.020 42.090 11.280 ;
+      RECT 40.000 11.020 42.690 11.280 ;
       RECT 40.600 1.550 45.965 3.850 ;
       RECT 40.600 18.830 45.965 21.010 ;
       RECT 41.105 6.020 41.805 9.580 ;
-      RECT 41.105 12.720 41.805 16.440 ;
+      RECT 41.105 12.720 41.805 14.560 ;
       RECT 41.515 6.020 41.805 9.580 ;
-      RECT 41.515 12.720 41.805 16.440 ;
-      RECT 41.830 11.020 42.090 11.280 ;
+      RECT 41.515 12.720 41.805 14.560 ;
+      RECT 41.830 11.020 42.690 11.280 ;
       RECT 42.115 6.020 42.405 9.580 ;
-      RECT 42.115 12.720 42.405 16.440 ;
+      RECT 42.115 12.720 42.405 14.560 ;
       RECT 42.115 12.720 42.405 18.930 ;
       RECT 42.415 9.805 42.705 10.120 ;
-      RECT 42.430 9.805 42.690 10.065 ;
+      RECT 42.430 9.805 43.890 10.065 ;
       RECT 42.715 3.750 43.005 9.580 ;
       RECT 42.715 6.020 43.005 9.580 ;
-      RECT 42.715 12.720 43.005 16.440 ;
-      RECT 42.715 12.720 43.415 16.440 ;
+      RECT 42.715 12.720 43.005 14.560 ;
+      RECT 43.315 12.720 43.605 14.560 ;
+      RECT 43.315 12.720 43.605 18.930 ;
+      RECT 43.915 12.720 44.205 14.560 ;
+      RECT 43.915 12.720 44.615 14.560 ;
       RECT 46.420 6.220 49.580 22.045 ;
       RECT 50.035 1.550 55.400 3.850 ;
       RECT 50.035 18.830 55.400 21.010 ;
@@ -92,7 +95,7 @@ MACRO sf_nand2_4_cmos
       RECT 0.000 1.200 80.000 4.200 ;
       RECT 0.000 18.480 80.000 21.480 ;
       RECT 41.105 6.220 49.580 9.380 ;
-      RECT 41.105 12.795 49.580 16.365 ;
+      RECT 41.105 12.880 49.580 14.400 ;
       RECT 42.210 9.820 42.910 10.110 ;
       RECT 46.420 6.220 49.580 18.240 ;
       RECT 55.650 9.820 56.350 10.110 ;

@@ -69,7 +69,8 @@ def test_garbled_or_missing_areas_fail(tmp_path):
 
 def test_gate_area_of_sf_inv_4_a_against_the_schematic():
     drawn = antennas("sf_inv_4")["A"]["gate"]
-    assert schematic_gate_area("sf_inv_4", "A") == pytest.approx(0.8151, abs=1e-6)
+    # XMPD 3.48, XMPRE 1.90 and XNPRE 0.95 um on A, at L = 0.13 um
+    assert schematic_gate_area("sf_inv_4", "A") == pytest.approx((3.48 + 1.90 + 0.95) * 0.13, abs=1e-6)
     assert drawn == pytest.approx(schematic_gate_area("sf_inv_4", "A"), rel=0.01)
 
 

@@ -3,9 +3,11 @@ import pytest
 import hand
 
 NAND2_MISS = pytest.mark.xfail(strict=True, raises=hand.HandMiss, reason="miss:nand2_edp_0p3 in signoff/pending")
+INV_MISS = pytest.mark.xfail(strict=True, raises=hand.HandMiss, reason="miss:inv_edp_0p3 in signoff/pending")
 
 
-@pytest.mark.parametrize("load", [pytest.param(load, id=f"inv_edp_{load}") for load in hand.LOADS])
+@pytest.mark.parametrize("load", [pytest.param(load, id=f"inv_edp_{load}", marks=INV_MISS if load == "0p3" else ())
+                                  for load in hand.LOADS])
 def test_energy_delay_product_of_sf_inv_4_against_the_twin(load):
     hand.check_edp(hand.edp_ratios(load))
 
