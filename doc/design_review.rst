@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries the findings of the design review of the architecture (rows 1 to 11), the cases of the second review of the plan (rows S1 to S5), the review of the second output-stage topology (rows T1 to T5, added as their parts are built) faults found by our own probes (rows P1 and up) and the review of the views as a chip team adopting the library would use them (rows V1 and up). Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the release step that will cover it, and its open item stands in ``signoff/pending``.
+This table carries the findings of the design review of the architecture (rows 1 to 11), the cases of the second review of the plan (rows S1 to S5), the review of the second output-stage topology (rows T1 to T5, added as their parts are built) faults found by our own probes (rows P1 and up), the review of the views as a chip team adopting the library would use them (rows V1 and up) and the findings from the drawn inverter and NAND2 (rows F1 to F3). Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the release step that will cover it, and its open item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - The twin's PMOS/NMOS split was left open, so a badly split twin inflates the speed-up and eases the time-to-90-percent limit.
      - high
      - Every twin is the split with the least average delay, chosen by a listed sweep of splits and finger rules that is committed with the study. The NCMOS cell is then solved to the twin's input capacitance.
-     - ``study/output_stage/run.py`` on extracted layouts: twelve splits of 7.36 um in two finger rules on the first drawing, and six splits with the fewest fingers on the redrawn stage. The twin is XMPP 4.48 um and XMPD 2.88 um, each in one finger, the fastest split at both corners (14.97 fF at tt). It is 5.5 ps slower than sg13g2_inv_4 at 1.0 pF and tt, where the first drawing's twin, with XMPP in two fingers, was 0.2 ps faster. The kit's model gives one 4.48 um PMOS 1.4 percent less current than two of 2.24 um (``doc/sizing.md``). ``study/output_stage/nand2.py``: five splits of 7.36 um on each input for the NAND2 twin, fastest at XMPPA and XMPPB 3.76 um over XMPDA and XMPDB 3.60 um (839.7 and 845.1 ps on A and B at 1.0 pF and tt), with slower splits on both sides (``doc/sizing.md``).
+     - ``study/output_stage/run.py`` on extracted layouts: twelve splits of 7.36 um in two finger rules on the first drawing, six splits with the fewest fingers on the redrawn stage (f2e23db), and the same six splits in every finger count of XMPP and XMPD that the rows allow (17 drawn, results of 234a3bb). The twin is XMPP 4.48 um in two fingers and XMPD 2.88 um in one, the fastest option at both corners (658.9 ps at 1.0 pF and tt, 15.07 fF). ``study/output_stage/nand2.py``: five splits of 7.36 um on each input in three finger options for the NAND2 twin, fastest at XMPPA and XMPPB 3.76 um in two fingers over XMPDA and XMPDB 3.60 um in one (834.0 and 840.0 ps on A and B at 1.0 pF and tt), with slower splits on both sides (``doc/sizing.md``).
    * - S2
      - Wide metal beside a neighbour's narrow metal can break the wide-metal spacing in a pair that no row tests.
      - medium
@@ -145,8 +145,8 @@ This table carries the findings of the design review of the architecture (rows 1
    * - P6
      - The output stage was drawn as a core-row cell, with 1 um fingers in the middle of the row, one cut at each layer change and 0.29 um Metal1 straps to the bands. Solved from sign-off's RC netlists on 507ef22, 28 to 35 ohm lay between the Y pin and the output devices of both inverters, and 14 ohm between XMPU and the VDD port. Found in the RC netlist of the first layout, with the wiring solve that the level hand checks use.
      - medium
-     - The output devices take the fewest fingers that the row allows, with their rails on Metal1 straight to the tap strips and XMPU beside XMPD on the same Metal2 strap. Each end column of Y holds two contact columns and two Via1 columns, a wide Y column carries Y across the VDD band on Metal1, and a row of eight Via1 cuts joins it to a 3.16 um pin. ``benches/paths.py`` solves every path from the RC netlist.
-     - ``tests/hand/test_output_paths.py`` after ``signoff run`` in ``make check``: every Y path at most 5 ohm and every supply path at most 10 ohm, for sf_inv_4 and its twin (worst 3.42 and 4.27 ohm on f2e23db, values in ``doc/sizing.md``) and for sf_nand2_4 and its twin (worst 3.13 and 4.53 ohm on fb85f12, the series pull-down taken as one device), and the twin's XMPD Y path against a hand calculation from the drawn cuts and the kit's sheet and cut resistances. ``tests/test_paths.py`` for the solve and the limits. ``output_devices_take_the_fewest_fingers_with_two_contacts`` and ``y_column_holds_the_pin_row_and_crosses_the_band_on_metal1`` in ``crates/sfcells/tests/output_stage.rs``.
+     - The output devices take one or two fingers (the fewest that the row allows where that is more), with their rails on Metal1 straight to the tap strips and XMPU beside XMPD on the same Metal2 strap. Each end column of Y holds two contact columns and two Via1 columns, a wide Y column carries Y across the VDD band on Metal1, and a row of eight Via1 cuts joins it to a 3.16 um pin. ``benches/paths.py`` solves every path from the RC netlist.
+     - ``tests/hand/test_output_paths.py`` after ``signoff run`` in ``make check``: every Y path at most 5 ohm and every supply path at most 10 ohm, for sf_inv_4 and its twin (worst 3.42 and 4.27 ohm on f2e23db, values in ``doc/sizing.md``) and for sf_nand2_4 and its twin (worst 3.13 and 4.53 ohm on fb85f12, the series pull-down taken as one device), and the twin's XMPD Y path against a hand calculation from the drawn cuts and the kit's sheet and cut resistances. ``tests/test_paths.py`` for the solve and the limits. ``output_devices_take_one_or_two_fingers_with_two_contacts`` and ``y_column_holds_the_pin_row_and_crosses_the_band_on_metal1`` in ``crates/sfcells/tests/output_stage.rs``.
    * - P7
      - In the NAND2 the pull-up earns little. The chosen sf_nand2_4 beats its own control without XMPU by only 2.4 percent on B at 0.3 pF and ss, four of the six NAND2 candidates whose controls ran were slower than them there, and the control of the XMPP 10 um point (no XMPU) gains 16.2, 26.3 and 34.4 percent over the twin at tt, more than the chosen point at every load and more than every point with XMPU at 0.3 and 0.5 pF. Found by the controls of the NAND2 study.
      - medium
@@ -157,6 +157,11 @@ This table carries the findings of the design review of the architecture (rows 1
      - low
      - The drop's Metal1 is grown upwards to the least area that M1.d allows, computed from the kit's rule.
      - drc of sf_nand2_4, sf_nand2_4_cmos and their rows in ``signoff run`` on fb85f12.
+   * - P9
+     - The first drawing of a two-input row in two fingers mirrored the twin's PMOS pair (A B B A), so that its fingers lined up with a mirrored stack. That left B of the pair on the middle column of Y alone, without the second contact column of an end, and its Y path read 7.37 ohm against the limit of 5 in ``signoff run`` on the NAND2 pick of that drawing (3c7b99d). Found by ``tests/hand/test_output_paths.py``.
+     - medium
+     - A parallel pair keeps A's fingers first (A A B B), so that each input has an end column of Y, and only a series stack in two fingers is mirrored. A pair in two fingers over a stack in two fingers would put a B finger in line with an A finger, and the generator refuses it (the study lists it as not drawn). The NAND2 study was run again on the corrected generator.
+     - ``tests/hand/test_output_paths.py`` on 234a3bb (twin's XMPPA and XMPPB 3.60 and 3.49 ohm); ``nand2_rows_in_two_fingers_keep_a_and_b_apart`` and ``nand2_stacks_are_refused_when_they_cannot_be_drawn`` in ``crates/sfcells/tests/output_stage.rs``; ``test_twin_pair_in_two_fingers_over_a_two_finger_stack_is_refused`` in ``tests/test_nand2_study.py``.
    * - V1
      - The LEF abstracts carried no antenna areas. sf_inv_4's Y, routed 1.1 mm on Metal3 to an sg13g2_inv_1 in the pad-ring example, failed ``check_antennas`` on its global route with a cumulative ratio of 461 on Metal3 against 200 at core_far's A, with the abstracts of 50ab6c1.
      - high
@@ -182,3 +187,19 @@ This table carries the findings of the design review of the architecture (rows 1
      - medium
      - The frame bench refuses a GDS without a top cell of the requested name. The slews and the ring levels are measured again from the waveform of a second simulation, and the gain over the control is worked out again from the study's tables. Four of five mutated bounds of the LEF reader in ``benches/frame.py`` are equivalent, because they differ only when the pair of tokens is the last of the file, where the original sets a value that is never read.
      - ``test_gds_of_another_cell_fails`` in ``tests/test_frame_bench.py``; ``test_slews_against_the_waveform`` and ``test_ring_swing_against_the_waveform`` in ``tests/hand/test_hand.py``; ``test_gain_over_control_of_the_chosen_point`` in ``tests/hand/test_study.py``; ``test_lef_cut_after_the_macro_name`` for the fifth bound.
+
+   * - F1
+     - The fewest-finger rule drew the twin's 4.48 um PMOS in one finger. The kit's model gives it 1.4 percent less current than two fingers of 2.24 um, so part of the inverter's speed-up was the twin's handicap, and the register twin is drawn by the same generator.
+     - high
+     - Finger count is a study axis for every output device of the cell and of its twin alike (one or two fingers, each with two contacts, or the fewest that the row allows where that is more). Each twin is drawn at its fastest option. The generator draws a series stack in two fingers (A B B A, its middle columns joined on Metal2 under the row). ``study/output_stage/fingers_dc.sp`` shows why the counts differ by type: two PMOS fingers of 2.24 um give 1.4 percent more current than one of 4.48 um, and two NMOS fingers of 1.44 um 5.6 percent less than one of 2.88 um.
+     - ``study/output_stage/results.csv`` and ``nand2_results.csv`` with the finger axis, tables in ``doc/sizing.md``. Both twins now have their PMOS in two fingers and their NMOS in one: sf_inv_4_cmos is 0.5 percent faster at 1.0 pF and tt (658.9 against 662.5 ps) and 1.0 percent at ss, the NAND2 twin 0.7 and 1.2 percent. ``signoff run`` on 234a3bb: inverter speed-ups 15.7, 25.4 and 33.4 percent at tt (15.1, 24.8 and 32.7 at ss), NAND2 10.0, 20.7 and 29.3 (9.2, 19.9 and 28.6), every speed-up row met. The inverter's energy-delay row at 0.3 pF, met before, reads 1.005 at ss and is listed as miss:inv_edp_0p3.
+   * - F2
+     - The inverter's pick (pre-driver n/p 0.50) sat on the top edge of its axis and the NAND2's pick on the edges of four axes, so the optimum could lie outside the grid.
+     - medium
+     - n/p 0.60, 0.70 and 0.85 were run at the inverter's chosen sizes, and one step past each edge of each NAND2 pick, every point with its control.
+     - ``study/output_stage/results.csv``: worst speed-up 15.06 percent at n/p 0.50, falling to 14.69, 14.20 and 12.95. ``nand2_results.csv``: the pick moved to XMPU 4, XMPP 8, share 0.65, n/p 1.0, and the steps past its edges (XMPU 6, share 0.75 with the stack in two fingers) read 8.45 and 6.46 percent against 9.23. Tables in ``doc/sizing.md``.
+   * - F3
+     - In sf_nand2_4 the NMOS pull-up earns little. Against the twin drawn at its best, the chosen point beats its own control by 0.24 percent at the worst (B, 0.3 pF, ss), and the points with XMPU 6 or XMPP 10 are slower than their controls.
+     - high
+     - None yet. A NAND2 topology in which the pull-up earns its place needs a change to the architecture and its own review, after the register. Until then the speed-up rows stand as measured. The same finding on the first NAND2 study is row P7.
+     - ``study/output_stage/nand2_results.csv`` (control rows and ``control_gain_pct``); ``doc/sizing.md``, NAND2 results.

@@ -39,7 +39,7 @@ Every deck simulates once. `ngspice -b` carries out the `.control` block and the
 | frame | benches/frame.sp with benches/frame.py | sf_tap, sf_fill | band resistance from the drawn GDS |
 | rows | benches/rows.sp | the six abutment rows | standby current with held inputs |
 
-`make check` runs tests/hand after sign-off. These tests check each bench at one point against a hand calculation or a second simulation, and bind our own energy-delay rows and output-path rows. The output-path rows hold the series resistance from the Y pin to every output device at 5 ohm or less and from every output device to its supply port at 10 ohm or less, solved by `benches/paths.py` from the netlists that sign-off extracts. doc/sizing.md lists the figures and the hand values.
+`make check` runs tests/hand after sign-off. These tests check each bench at one point against a hand calculation or a second simulation, and bind our own energy-delay rows and output-path rows. The output-path rows hold the series resistance from the Y pin to every output device at 5 ohm or less and from every output device to its supply port at 10 ohm or less (through the stack net YN for the NAND2's series pull-down), solved by `benches/paths.py` from the netlists that sign-off extracts. doc/sizing.md lists the figures and the hand values.
 
 ## Building and testing
 
@@ -68,7 +68,7 @@ The layout comes from our own code. Rule values are read from the kit's `sg13g2_
 
 `signoff/cells.toml` is the one list of library cells and abutment rows. `sfcells build`, the Makefile, the pad-ring example and sign-off all read it, so a new cell is added there once. The NCMOS output stage is one module, `crates/sfcells/src/cells/output_stage/`, which draws the pre-driver, the H inverter, the pull-up, MPP and MPD of every topology of the study and reads which topology a cell has from its schematic. The twin is the same module with MPP and MPD alone. For the NAND2 the same module draws the series pull-down (A at Y, B at VSS) and the pre-driver's series NMOS on one active each, and the twin's two PMOS side by side, and takes B from its core-side pin to both B fingers on Metal3. Every output device is drawn in one or two fingers, as its schematic asks, or in the fewest that its row allows where that is more, and the module refuses any other count and a finger too narrow for two contacts. Two output devices of two fingers on one active are mirrored (A B B A): a series pull-down in two fingers has Y at both ends and VSS in the middle, and its two middle columns are joined on Metal2 under the row. The pre-driver's series NMOS keeps one finger a device.
 
-The output-stage study (`python3 study/output_stage/run.py`, about 40 minutes with seven workers) draws every point with `sfcells draw`, extracts it with `signoff extract` and runs the committed benches on it with `signoff sim`, one folder a point under `build/study/output_stage/points`. It writes `study/output_stage/results.csv`, and `python3 study/output_stage/plot.py` draws `frontier.svg` from it. `python3 study/output_stage/nand2.py` runs the same method on the NAND2 from `study/output_stage/nand2.toml` and writes `study/output_stage/nand2_results.csv`.
+The output-stage study (`python3 study/output_stage/run.py`, about 30 minutes with seven workers) draws every point with `sfcells draw`, extracts it with `signoff extract` and runs the committed benches on it with `signoff sim`, one folder a point under `build/study/output_stage/points`. It writes `study/output_stage/results.csv`, and `python3 study/output_stage/plot.py` draws `frontier.svg` from it. `python3 study/output_stage/nand2.py` runs the same method on the NAND2 from `study/output_stage/nand2.toml` and writes `study/output_stage/nand2_results.csv`.
 
 The LEF abstracts give every input pin the gate area on its net (ANTENNAGATEAREA) and every output pin the drain diffusion on its net (ANTENNADIFFAREA), in the form of the kit's stdcell LEF. The geometry core traces each pin's net through the shapes it drew (`crates/sfgeom/src/antenna.rs`), and the build stops on an input that reaches no gate or an output that reaches no diffusion. `tests/test_lef_antennas.py` compares each gate area with W x L from the schematic and `tests/hand/test_antenna.py` each drain area with the areas that Magic extracts.
 
@@ -96,4 +96,4 @@ The times below come from `.ci/run` on a clean clone of fda90f6 with an empty HO
 
 The 16 ngspice runs of the benches made 24 analyses at fb85f12, because each of the eight delay and ring runs simulated its transient twice, and make 16 now. The load on the other cores differed between the two CI runs, so the saving is better read from two runs of `signoff run` on the tree of 50ab6c1 and two on the same tree with the new decks, on eight cores: the benches took 37.8 and 44.6 s before and 26.5 and 28.3 s after, and the ngspice time summed over the 16 runs fell from 240 and 260 s to 169 and 186 s. Every figure of `report.json` was the same in all four runs. Since fb85f12 the pad-ring example routes a core 1.2 mm wide and checks antennas, and pytest also compiles and lints the models and runs the deck variants in ngspice. The step times were not broken down further.
 
-`sfcells build` alone (0.05 s) and `signoff extract` (4 s for the 8 cells) were timed on eight cores at 8688bec. On eight cores, one delay run takes about 10 s and one ring run about 15 s. The output-stage study is not part of `.ci/run`; its picker and plot have unit tests there, and its chosen point is compared with sign-off by `tests/hand/test_study.py`. Its re-pick on the redrawn output stage ran 110 points with the twin splits, probes and controls, in two calls of 18 minutes (seven workers) and 7 minutes (eight workers) on eight cores. The NAND2 study (`study/output_stage/nand2.py`) ran 34 grid points with 7 twin splits, a probe and 6 controls in two calls of about 24 minutes (seven workers, beside other jobs) and 9 minutes (eight workers).
+`sfcells build` alone (0.05 s) and `signoff extract` (4 s for the 8 cells) were timed on eight cores at 8688bec. On eight cores, one delay run takes about 10 s and one ring run about 15 s. The output-stage study is not part of `.ci/run`; its picker and plot have unit tests there, and its chosen point is compared with sign-off by `tests/hand/test_study.py`. With the finger axis it ran 157 points with the twin options, probes and controls in one call of 30 minutes (seven workers, beside the NAND2 study on three), and two more points with their controls in a later call. The NAND2 study (`study/output_stage/nand2.py`) ran 31 grid points with 21 twin options and calibration splits, a probe and 14 controls in one call of 9 minutes (eight workers), and two more points with their controls in a later call.

@@ -1,6 +1,6 @@
 # Output-stage studies of sf_inv_4 and sf_nand2_4
 
-sf_inv_4 drives Y through an NCMOS stage in which MPP is driven from inside the cell. A pre-driver (XMPRE, XNPRE) turns A into G. G drives the gate of the NMOS pull-up XMPU and an inverter (XMPH, XNH) that makes H, and H drives the PMOS XMPP that finishes the rising edge. The pull-down XMPD stays on A. A therefore sees only XMPD and the pre-driver, and XMPP can be as large as the tail of the edge needs. Its twin sf_inv_4_cmos is a plain inverter of XMPP and XMPD on A, with the split of least average delay at the same input capacitance.
+sf_inv_4 drives Y through an NCMOS stage in which MPP is driven from inside the cell. A pre-driver (XMPRE, XNPRE) turns A into G. G drives the gate of the NMOS pull-up XMPU and an inverter (XMPH, XNH) that makes H, and H drives the PMOS XMPP that finishes the rising edge. The pull-down XMPD stays on A. A therefore sees only XMPD and the pre-driver, and XMPP can be as large as the tail of the edge needs. Its twin sf_inv_4_cmos is a plain inverter of XMPP and XMPD on A, with the split and the finger counts of least average delay at the same input capacitance.
 
 This note records how the stage was drawn and chosen, first for the inverter and then for the NAND2 (see The NAND2). Every figure comes from layouts drawn by our generator and extracted with wire resistance by `signoff extract`, unless it says otherwise.
 
@@ -10,38 +10,50 @@ Every device has L = 0.13 um. Widths are totals, split into ng fingers of equal 
 
 | cell | device | model | gate | W (um) | ng |
 |---|---|---|---|---|---|
-| sf_inv_4 | XMPRE | sg13_lv_pmos | A | 1.86 | 2 |
-| sf_inv_4 | XNPRE | sg13_lv_nmos | A | 0.93 | 1 |
+| sf_inv_4 | XMPRE | sg13_lv_pmos | A | 1.90 | 2 |
+| sf_inv_4 | XNPRE | sg13_lv_nmos | A | 0.95 | 1 |
 | sf_inv_4 | XMPH | sg13_lv_pmos | G | 2.00 | 2 |
 | sf_inv_4 | XNH | sg13_lv_nmos | G | 1.00 | 1 |
 | sf_inv_4 | XMPU | sg13_lv_nmos | G | 4.00 | 1 |
 | sf_inv_4 | XMPP | sg13_lv_pmos | H | 8.00 | 2 |
 | sf_inv_4 | XMPD | sg13_lv_nmos | A | 3.48 | 1 |
-| sf_inv_4_cmos | XMPP | sg13_lv_pmos | A | 4.48 | 1 |
+| sf_inv_4_cmos | XMPP | sg13_lv_pmos | A | 4.48 | 2 |
 | sf_inv_4_cmos | XMPD | sg13_lv_nmos | A | 2.88 | 1 |
 
 ## Drawing the output path
 
-The output devices are drawn for a 1 pF load by the rules of "Drawing the output path" in the architecture. Each has the fewest fingers that its row allows (4.40 um NMOS, 5.00 um PMOS), and the generator refuses a schematic that asks for more fingers, or for a finger too narrow for two contacts. The pre-driver and the H inverter keep fingers near 1 um.
+The output devices are drawn for a 1 pF load by the rules of "Drawing the output path" in the architecture. Each is drawn in one or two fingers, as its schematic asks, or in the fewest fingers that its row allows (4.40 um NMOS, 5.00 um PMOS) where that is more than two. The generator refuses any other count and a finger too narrow for two contacts (0.66 um). The study chooses the count for the cell and for its twin alike (see Finger count). The pre-driver and the H inverter keep fingers near 1 um.
 
 - XMPD sits right of the A riser with XMPP above it, then comes the Y column, then XMPU, so that XMPU and XMPD share one Metal2 strap. XMPPA of the split topology sits right of XMPP.
-- Y takes the end columns of every output device. An end column of Y holds a second column of contacts on active drawn further out, and a 0.70 um strip with two columns of Via1 cuts along its whole length. The rail columns have one contact column each.
-- The Y strips of each row land on a Metal2 strap over the row. Both straps join the Y column, 3.16 um of Metal1 and Metal2 joined by an array of Via1 cuts, which carries Y across the VDD band on Metal1 through a gap in the ntap strip. A row of eight Via1 cuts joins the column to a 3.16 um Metal2 pin on the slot above it.
+- A device in one finger has Y on its left column and its rail on the right. A device in two fingers has Y on both end columns and its rail in the middle. An end column of Y holds a second column of contacts on active drawn further out, and a 0.70 um strip with two columns of Via1 cuts along its whole length. The rail columns have one contact column each.
+- The Y strips of each row land on a Metal2 strap over the row. The straps join the Y column, 3.16 um of Metal1 and Metal2 joined by an array of Via1 cuts, which carries Y across the VDD band on Metal1 through a gap in the ntap strip. A row of eight Via1 cuts joins the column to a 3.16 um Metal2 pin on the slot above it.
 - Rail columns run on Metal1 straight to their tap strips, XMPD down to the ptap strip and XMPP up to the ntap strip. XMPU's drains rise past the empty PMOS row to the ntap strip, widened to 0.60 um above the active.
 - A reaches the stage on a Metal1 trunk, G runs over Metal3 to a contact at the left end of XMPU's own poly bar, and H runs over Metal3 to a landing left of the PMOS strap. XMPU's bar touches no other device and joins G only through that one contact, so the pullup_gate_contact_cut fault leaves its gate open.
 
 `benches/paths.py` solves, from the RC netlist that sign-off extracts, the series resistance from the Y port to each output device (its fingers joined) and from each output device to its supply port. tests/hand/test_output_paths.py binds the rule's limits after `signoff run` in `make check`.
 
-| cell | device | Y path before / after (ohm) | supply path before / after (ohm) |
+| cell | device | Y path first / redrawn / now (ohm) | supply path first / redrawn / now (ohm) |
 |---|---|---|---|
-| sf_inv_4 | XMPU | 32.9 / 2.89 | 14.2 / 4.27 |
-| sf_inv_4 | XMPP | 28.2 / 2.22 | 3.22 / 3.57 |
-| sf_inv_4 | XMPD | 32.6 / 3.19 | 4.01 / 3.84 |
-| sf_inv_4_cmos | XMPP | 33.3 / 2.74 | 3.37 / 3.32 |
-| sf_inv_4_cmos | XMPD | 34.9 / 3.42 | 4.51 / 4.22 |
+| sf_inv_4 | XMPU | 32.9 / 2.89 / 2.89 | 14.2 / 4.27 / 4.27 |
+| sf_inv_4 | XMPP | 28.2 / 2.22 / 2.22 | 3.22 / 3.57 / 3.57 |
+| sf_inv_4 | XMPD | 32.6 / 3.19 / 3.19 | 4.01 / 3.84 / 3.84 |
+| sf_inv_4_cmos | XMPP | 33.3 / 2.74 / 2.80 | 3.37 / 3.32 / 5.33 |
+| sf_inv_4_cmos | XMPD | 34.9 / 3.42 / 3.44 | 4.51 / 4.22 / 4.22 |
 | limit | | 5 | 10 |
 
-"Before" is `signoff run` on 507ef22, the cells of the first study. "After" is `signoff run` on f2e23db. Most of what is left is cuts. On the twin's XMPD, the 16 contacts on its Y column give 1.06 ohm, its 14 Via1 cuts 0.64 ohm and the eight cuts under the pin 1.13 ohm, against 0.50 ohm for the strap and the column together. The same test sums these parts from the drawn GDS and the kit's sheet and cut resistances (the plain style of the kit's Magic extraction rules, 17 ohm a contact, 9 ohm a Via1 cut, 0.110 and 0.088 ohm per square on Metal1 and Metal2) and gets 3.34 ohm against the 3.42 ohm solved from the netlist, inside the 20 percent that it allows.
+"First" is `signoff run` on 507ef22, the cells of the first study. "Redrawn" is `signoff run` on f2e23db, with every output device in its fewest fingers. "Now" is `signoff run` on 234a3bb. The twin's XMPP in two fingers has its VDD column in the middle, with one contact column, so its supply path rose by 2.0 ohm and stays under its limit. Most of what is left is cuts. On the twin's XMPD, the 16 contacts on its Y column give 1.06 ohm, its 14 Via1 cuts 0.64 ohm and the eight cuts under the pin 1.13 ohm, against 0.50 ohm for the strap and the column together.
+
+The same test sums these parts from the drawn GDS and the kit's sheet and cut resistances (the plain style of the kit's Magic extraction rules, 17 ohm a contact, 9 ohm a Via1 cut, 0.110 and 0.088 ohm per square on Metal1 and Metal2), for one Y path and one supply path of each cell that holds a pull-down. The supply estimate adds the tap's contacts and cuts, because the kit's rules give the tap diffusion no resistance and join the pieces of Metal1 over it. On 234a3bb:
+
+| cell | path | solved (ohm) | hand (ohm) | difference |
+|---|---|---|---|---|
+| sf_inv_4_cmos | XMPD, Y | 3.44 | 3.34 | +3.3 % |
+| sf_inv_4 | XMPD, Y | 3.19 | 3.10 | +3.0 % |
+| sf_inv_4 | XMPD, VSS | 3.84 | 3.87 | -0.8 % |
+| sf_nand2_4 | stack, Y | 3.04 | 2.94 | +3.3 % |
+| sf_nand2_4 | stack, VSS | 3.54 | 3.61 | -1.9 % |
+
+The test allows 20 percent.
 
 ## Topologies
 
@@ -62,201 +74,279 @@ python3 study/output_stage/run.py
 python3 study/output_stage/plot.py
 ```
 
-study/output_stage/grid.toml holds the objective, the constraints, the axes and the probes. A point is a pair of schematics (the candidate and the twin). For each point, run.py writes a folder under build/study/output_stage/points with both schematics, a copy of the benches, the limits file and a sign-off configuration (`point.toml`, both cells with `parasitics = "rc"`). In that folder it draws both cells with `sfcells draw`, extracts them with `signoff extract` and runs the delay, ring, levels and leakage benches with `signoff sim ... -j 1`. Each worker runs one point at a time and each run uses one ngspice thread. A folder whose inputs (schematics, decks, post script, limits file and generator binary) are unchanged and whose last run passed is not run again. A point fails when it cannot be drawn or extracted, or when a run printed no figures. A failed point is never counted as a pass or as a zero, and it runs again on the next call.
+study/output_stage/grid.toml holds the objective, the constraints, the axes and the probes. A point is a pair of schematics (the candidate and the twin). For each point, run.py writes a folder under build/study/output_stage/points with both schematics, a copy of the benches, the limits file and a sign-off configuration (`point.toml`, both cells with `parasitics = "rc"`). In that folder it draws both cells with `sfcells draw`, extracts them with `signoff extract` and runs the delay, ring, levels and leakage benches with `signoff sim ... -j 1`. Each worker runs one point at a time and each run uses one ngspice thread. Points with the same schematics share one folder and one run. A folder whose inputs (schematics, decks, post script, limits file and generator binary) are unchanged and whose last run passed is not run again. A point fails when it cannot be drawn or extracted, or when a run printed no figures. A failed point is never counted as a pass or as a zero, and it runs again on the next call.
 
 The figures of a point are those that `benches/figures.py` prints for each run. The picker (study/output_stage/picker.py) reads every row it needs from the limits file and from our own rows in signoff/sfcells.toml, so the study and sign-off use the same limits.
 
-The objective was fixed in grid.toml before the grid was run. The study maximises the worst value of the three speed-up rows over the three loads and both corners. A point must also meet these rows at every load and corner: the t90 ratio, the input capacitance ratio, the gain over sg13g2_inv_4, the ring, the long net, our three energy-delay rows, both output levels and the leakage row (so leakage at ss is a constraint). It must also be faster than its own control, the same schematic without XMPU, at every load and corner. The controls are run for the six best candidates. When no point meets every constraint, the point that misses the fewest row values wins, and a control that was not run or is not slower counts as one more miss. Only the first, tail and split topologies are candidates, and the re-pick ran the tail and split topologies only.
+The objective was fixed in grid.toml before the grid was run. The study maximises the worst value of the three speed-up rows over the three loads and both corners. A point must also meet these rows at every load and corner: the t90 ratio, the input capacitance ratio, the gain over sg13g2_inv_4, the ring, the long net, our three energy-delay rows, both output levels and the leakage row (so leakage at ss is a constraint). It must also be faster than its own control, the same schematic without XMPU, at every load and corner. The controls are run for the six best candidates and for every point of a block that asks for them. When no point meets every constraint, the point that misses the fewest row values wins, and a control that was not run or is not slower counts as one more miss. Only the first, tail and split topologies are candidates.
 
-### Twin splits and input charge
+### Finger count
 
-The twin was swept again on the redrawn layouts, with the total gate width on A of the first twin (7.36 um) and the output rule of fewest fingers. The twin is the split with the least average delay at 1.0 pF and tt.
+The kit's model gives a device a current per um that depends on the width of each finger, in opposite senses for the two types. `study/output_stage/fingers_dc.sp` runs each type alone at tt with full gate drive and its drain swept over the first half of the output swing. Two PMOS fingers of 2.24 um give 1.4 percent more current than one of 4.48 um, and two NMOS fingers of 1.44 um give 5.6 percent less than one of 2.88 um. A finger count also moves the input charge and the rail path, so it is a study axis for every output device of the cell and of its twin.
 
-| XMPP W (um) | ng | Cin tt (fF) | td_avg 1.0 pF tt (ps) | td_avg 1.0 pF ss (ps) |
-|---|---|---|---|---|
-| 3.36 | 1 | 15.51 | 706 | 1128 |
-| 3.92 | 1 | 15.23 | 669 | 1073 |
-| 4.48 | 1 | 14.97 | 662 | 1066 |
-| 5.04 | 2 | 14.78 | 687 | 1106 |
-| 5.60 | 2 | 14.50 | 769 | 1245 |
-| 6.16 | 2 | 14.22 | 971 | 1584 |
+The twin is swept over every split of 7.36 um on A (the first twin's total) in every finger count of XMPP and XMPD that the rows allow. The twin is the split and count with the least average delay at 1.0 pF and tt.
 
-The twin stays at XMPP 4.48 um and XMPD 2.88 um, now both in one finger. It is the fastest split at both corners, but 0.9 percent slower at 1.0 pF and tt than the same widths in the first study's drawing (657 ps, with XMPP in two fingers). The difference is in the rise. In DC runs of the kit's model alone (tt, full gate drive, drain swept over the first half of the swing), one 4.48 um PMOS gives 1.4 percent less current than two of 2.24 um, because the model's current per um depends on the width of each device. The twin's input charge also rose, from 14.84 to 14.97 fF. The balanced twin, whose rise and fall are closest (XMPP 5.04 um), is 4 percent slower at 1.0 pF.
+| XMPP W (um) | XMPD W (um) | XMPP ng | XMPD ng | Cin tt (fF) | td_avg 1.0 pF tt (ps) | td_avg 1.0 pF ss (ps) |
+|---|---|---|---|---|---|---|
+| 3.36 | 4.00 | 1 | 1 | 15.51 | 705.6 | 1128 |
+| 3.92 | 3.44 | 1 | 1 | 15.24 | 669.0 | 1073 |
+| 4.48 | 2.88 | 1 | 1 | 14.97 | 662.5 | 1066 |
+| 3.36 | 4.00 | 1 | 2 | 15.64 | 717.9 | 1149 |
+| 3.92 | 3.44 | 1 | 2 | 15.37 | 683.8 | 1098 |
+| 4.48 | 2.88 | 1 | 2 | 15.12 | 680.0 | 1097 |
+| 3.36 | 4.00 | 2 | 1 | 15.64 | 700.8 | 1112 |
+| 3.92 | 3.44 | 2 | 1 | 15.35 | 665.0 | 1060 |
+| 4.48 (twin) | 2.88 | 2 | 1 | 15.07 | 658.9 | 1055 |
+| 5.04 | 2.32 | 2 | 1 | 14.78 | 687.1 | 1106 |
+| 5.60 | 1.76 | 2 | 1 | 14.50 | 769.0 | 1245 |
+| 6.16 | 1.20 | 2 | 1 | 14.22 | 970.6 | 1584 |
+| 3.36 | 4.00 | 2 | 2 | 15.63 | 713.0 | 1133 |
+| 3.92 | 3.44 | 2 | 2 | 15.35 | 679.6 | 1085 |
+| 4.48 | 2.88 | 2 | 2 | 15.08 | 676.3 | 1085 |
+| 5.04 | 2.32 | 2 | 2 | 14.82 | 709.8 | 1146 |
+| 5.60 | 1.76 | 2 | 2 | 14.55 | 801.4 | 1302 |
 
-The input charge of these splits and two calibration splits of other totals is fitted as 3.72 fF plus 1.809 fF per um of NMOS and 1.356 fF per um of PMOS on A. One probe of each topology then measures what its pre-driver adds on top (0.74 fF for tail, 1.44 fF for split and 0.65 fF for control), and every grid point is solved from that model. Every grid point that ran lands at 0.99 to 1.01 of the twin's input capacitance at both corners.
+XMPP of 5.04 um and more needs two fingers, and 6.16 um over an XMPD in two fingers of 0.60 um is refused, so those seven options were not drawn. The twin stays at XMPP 4.48 um and XMPD 2.88 um, now with XMPP in two fingers. It is the fastest option at both corners, 0.5 percent faster than the one-finger twin at 1.0 pF and tt (658.9 against 662.5 ps) and 1.0 percent at ss. XMPD in two fingers is slower at every split, by 2.6 percent at the chosen one, as the DC run predicts. The balanced twin, whose rise and fall are closest (XMPP 5.04 um, two fingers), is 4.3 percent slower at 1.0 pF and tt.
+
+The same axis was run for XMPU, XMPP and XMPD of sf_inv_4 at its chosen sizes, each point with its control. XMPP of 8 um needs two fingers, so its count was compared at 4 um, the widest step of its axis that one finger holds.
+
+| XMPU ng | XMPP ng | XMPD ng | td_avg 1.0 pF tt / ss (ps) | speed-up tt at 0.3, 0.5, 1.0 pF (%) | worst speed-up (%) | EDP at 0.3 pF tt / ss | gain over control (%) | misses |
+|---|---|---|---|---|---|---|---|---|
+| 1 (chosen) | 2 | 1 | 438.7 / 709.8 | 15.7, 25.4, 33.4 | 15.06 | 0.994 / 1.005 | 5.4 | 1 |
+| 1 | 2 | 2 | 453.4 / 735.1 | 13.5, 23.2, 31.2 | 12.66 | 1.017 / 1.029 | 5.0 | 2 |
+| 2 | 2 | 1 | 442.5 / 716.2 | 15.0, 24.8, 32.8 | 14.30 | 1.004 / 1.015 | 4.5 | 2 |
+| 2 | 2 | 2 | 456.9 / 741.0 | 12.9, 22.7, 30.7 | 12.03 | 1.023 / 1.036 | 4.3 | 2 |
+| 1 | 1 (XMPP 4 um) | 1 | 522.7 / 849.3 | 7.8, 14.9, 20.7 | 6.63 | 1.018 / 1.033 | 19.1 | 3 |
+| 1 | 2 (XMPP 4 um) | 1 | 521.3 / 844.5 | 7.9, 15.1, 20.9 | 6.92 | 1.017 / 1.031 | 18.7 | 3 |
+
+Both NMOS of the cell are fastest in one finger. XMPD in two fingers costs 2.4 points of speed-up at 0.3 pF, as in the twin, and XMPU in two fingers 0.7 points. At 4 um, XMPP in two fingers is 0.3 percent faster than in one, the sense of the DC run. The chosen point keeps every output device at the count that the fewest-finger rule gave it, so its layout is unchanged and only its pre-driver moved with the twin's input charge.
+
+### Input charge
+
+The input charge of the twin's splits in its finger count and of two calibration splits of other totals is fitted as 4.01 fF plus 1.813 fF per um of NMOS and 1.304 fF per um of PMOS on A. One probe of each topology then measures what its pre-driver adds on top (0.54 fF for tail, 1.22 fF for split and 0.45 fF for control), and every grid point is solved from that model. Every grid point that ran lands at 0.99 to 1.01 of the twin's input capacitance at both corners.
 
 ### Grid
 
-The re-pick ran around the point that the first study chose (tail, XMPU 4, XMPP 6, MPD share 0.70, pre-driver n/p 0.35), which sat on the low edge of that study's XMPU, XMPP and pre-driver axes and on the high edge of its MPD share.
+The grid keeps the blocks of the re-pick on the redrawn output path, centred on the point that the first study chose (tail, XMPU 4, XMPP 6, MPD share 0.70, pre-driver n/p 0.35), and adds the finger axis and the pre-driver past its top edge at the re-pick's point (XMPU 4, XMPP 8, share 0.60, n/p 0.50).
 
 | block | points | axes |
 |---|---|---|
 | tail | 54 | XMPU 2.5, 4, 6; XMPP 4, 6, 8; MPD share 0.60, 0.70, 0.80; pre-driver n/p 0.25, 0.35 |
-| tail (n/p 0.50) | 27 | XMPU 2.5, 4, 6; XMPP 6, 8, 10; MPD share 0.50, 0.60, 0.70; pre-driver n/p 0.50 |
+| tail_np | 27 | XMPU 2.5, 4, 6; XMPP 6, 8, 10; MPD share 0.50, 0.60, 0.70; pre-driver n/p 0.50 |
+| tail_fingers | 16 | XMPU 4 in 1 or 2 fingers; XMPP 8; MPD share 0.60 with XMPD in 1 or 2 fingers; pre-driver n/p 0.50, 0.60, 0.70, 0.85; each with its control |
+| tail_mpp_fingers | 2 | XMPU 4; XMPP 4 in 1 or 2 fingers; MPD share 0.60; pre-driver n/p 0.50; each with its control |
 | split | 4 | XMPU 4; XMPP 6, 8; XMPPA 0.8, 1.2; MPD share 0.70; pre-driver n/p 0.35 |
-| control | 18 | the first tail block's axes without XMPU |
+| control | 18 | the tail block's axes without XMPU |
 
-The H inverter is 0.25 of XMPP (XMPH) and half that (XNH). MPD share is the share of the twin's gate charge on A taken by XMPD. The second tail block was added after the first run of the re-pick grid, with the objective unchanged. That run's pick (XMPU 4, XMPP 8, share 0.60, n/p 0.35) sat on the high edge of XMPP and the low edge of MPD share, and missed only the energy-delay row at 0.3 pF and ss (1.009), which n/p 0.25 had made worse at every point.
+The H inverter is 0.25 of XMPP (XMPH) and half that (XNH). MPD share is the share of the twin's gate charge on A taken by XMPD. A block without a finger count gives each output device its fewest fingers.
 
-Of the 103 grid points, 89 ran in full. 14 (MPD share 0.80 with n/p 0.25, and split with XMPPA 1.2) would have had a pre-driver under the least width and were not drawn. The first study's split block at XMPPA 0.6 would now be refused, because a 0.60 um finger holds one contact. Those rows of results.csv name the reason.
+Of the 121 grid points, 107 ran in full. 11 (MPD share 0.80 with n/p 0.25 in the tail block, and split with XMPPA 1.2) would have had a pre-driver under the least width and were not drawn. Three points of the control block (MPD share 0.80, n/p 0.25) failed to draw, because the pre-driver's 0.30 um NMOS strip is too short for the Via1 of the G track. They are no candidates, and their rows of results.csv name the reason.
 
 ## Results
 
-study/output_stage/results.csv has one row for every point, probe, twin split and control, with every figure of the picker at both corners. It was written by `python3 study/output_stage/run.py` on the tree of f2e23db, in two calls, the second after the n/p 0.50 block went in. The twin table above and every study figure below come from it. frontier.svg plots the worst speed-up of each grid point against its worst t90 ratio, with one colour a topology and the chosen point circled.
+study/output_stage/results.csv has one row for every point, probe, twin split and control, with every figure of the picker at both corners. It was written by `python3 study/output_stage/run.py` in three calls, with eight, seven and three workers, on a worktree of 8991887 holding the study files of 234a3bb. The second call added the input capacitance columns, and the third the tail_mpp_fingers block. The generator of 8991887 draws every inverter point as the generator of 234a3bb does (the GDS of twelve cells of every topology and of both chosen cells compare equal with their date records masked). The twin table above and every study figure below come from it. frontier.svg plots the worst speed-up of each grid point against its worst t90 ratio, with one colour a topology and the chosen point circled.
 
 Best point of each topology, speed-up in percent at 0.3, 0.5 and 1.0 pF:
 
 | topology | sizes | speed-up tt | speed-up ss | t90 ratio | ring tt / ss (%) | leakage ratio tt / ss | EDP at 0.3 pF tt / ss | misses |
 |---|---|---|---|---|---|---|---|---|
-| tail (chosen) | XMPU 4, XMPP 8, share 0.60, n/p 0.50 | 16.1, 25.8, 33.7 | 15.8, 25.5, 33.4 | 0.66 | 27.4 / 27.0 | 3.41 / 3.03 | 0.989 / 0.995 | none |
-| split | XMPU 4, XMPP 6, XMPPA 0.8, share 0.70, n/p 0.35 | 8.4, 21.4, 31.8 | 7.8, 21.0, 31.5 | 0.77 | 18.6 / 18.0 | 2.91 / 2.53 | 1.124 / 1.144 | 2 |
-| control | XMPP 8, share 0.70, n/p 0.35 | 14.5, 23.3, 30.7 | 14.5, 23.4, 30.8 | 0.71 | 29.4 / 29.3 | 2.59 / 2.28 | 0.993 / 0.995 | none (no candidate) |
+| tail (chosen) | XMPU 4, XMPP 8, share 0.60, n/p 0.50 | 15.7, 25.4, 33.4 | 15.1, 24.8, 32.7 | 0.67 | 27.1 / 26.5 | 3.43 / 2.97 | 0.994 / 1.005 | 1 |
+| split | XMPU 4, XMPP 6, XMPPA 0.8, share 0.70, n/p 0.35 | 8.7, 21.5, 31.7 | 7.7, 20.7, 31.1 | 0.77 | 18.8 / 17.9 | 2.94 / 2.48 | 1.120 / 1.145 | 2 |
+| control | XMPP 8, share 0.70, n/p 0.35 | 14.1, 22.9, 30.3 | 13.8, 22.7, 30.1 | 0.72 | 29.1 / 28.8 | 2.61 / 2.23 | 0.998 / 1.004 | 1 (no candidate) |
 
-Three points meet every row, all tail points at MPD share 0.60 and n/p 0.50: XMPU 4 with XMPP 6 or 8, and XMPU 6 with XMPP 6. The chosen point has the best objective of the three. The energy-delay row at 0.3 pF, which no point of the first study met, now holds at all three. The pre-driver's split moves it in one direction. Of the tail points that ran at both n/p 0.25 and 0.35 with the other sizes equal, n/p 0.25 has the larger product at 0.3 pF in all 36 comparisons (18 pairs at two corners), and n/p 0.50 the smaller against 0.35 in all 24. We take the cause to be that a stronger NMOS in the pre-driver turns XMPU off sooner on a falling output, so that XMPU fights XMPD for less time, but this was reasoned and not simulated on its own.
+No point meets every row against the faster twin. Every tail point misses the energy-delay row at 0.3 pF and ss, and the picker chose the best objective among the points with one miss, the point that the re-pick chose. It reads 1.005 at ss, where it read 0.995 against the one-finger twin, and the three points that met every row on f2e23db now read 1.003 to 1.005. The row is printed as a stretch row in `signoff run` and bound by tests/hand/test_edp.py, listed as miss:inv_edp_0p3. We take the cause to be the faster twin, because the chosen point's own delay at 0.3 pF and ss moved by 0.2 percent and the twin's by 1.0 percent, but the energies were not compared point by point. The chosen point is faster than its own control at every load and corner, by 5.4 percent at least.
 
-The pull-up now earns its place against the whole control block. The chosen point is faster than its own control at every load and corner, by 5.6, 8.4 and 10.8 percent at tt and 5.3, 7.9 and 10.3 percent at ss. It is also faster than the best control point of the grid at every load. The control still has the better ring (29.4 percent) and long net and less leakage, because it has no XMPU to leak or to load G. Against the balanced twin (XMPP 5.04 um), the chosen point gains 18.5, 28.2 and 36.1 percent at tt (18.3, 27.9 and 35.8 at ss), the comparison of the paper's Table I.
+The pre-driver's axis was run past its top edge at the chosen XMPU, XMPP and MPD share, with controls:
 
-The two split points that were drawn gain 8.3 to 8.4 percent at 0.3 pF and tt, half of the chosen point, and miss the energy-delay row at 0.3 pF (1.12 to 1.21). Their XMPPA takes input charge that XMPD and the pre-driver would otherwise have.
+| n/p | speed-up tt (%) | speed-up ss (%) | worst speed-up (%) | EDP at 0.3 pF tt / ss | leakage ratio tt / ss | gain over control (%) | misses |
+|---|---|---|---|---|---|---|---|
+| 0.50 (chosen) | 15.7, 25.4, 33.4 | 15.1, 24.8, 32.7 | 15.06 | 0.994 / 1.005 | 3.44 / 2.97 | 5.4 | 1 |
+| 0.60 | 15.3, 25.1, 33.2 | 14.7, 24.5, 32.5 | 14.69 | 0.994 / 1.003 | 3.40 / 2.94 | 5.3 | 1 |
+| 0.70 | 14.8, 24.7, 33.0 | 14.2, 24.1, 32.3 | 14.20 | 0.996 / 1.005 | 3.38 / 2.91 | 5.1 | 1 |
+| 0.85 | 13.5, 23.8, 32.5 | 12.9, 23.3, 31.8 | 12.95 | 1.008 / 1.016 | 3.29 / 2.87 | 4.7 | 2 |
+
+The objective falls at every step above 0.50, so the optimum of this axis lies inside it. The energy-delay product at 0.3 pF and ss is flat to 0.70 and worse at 0.85, so no step of the axis meets that row either. The pull-up still earns its place against the control block: the chosen point is faster than the best control point of the grid at every load. Against the balanced twin (XMPP 5.04 um in two fingers), the chosen point gains 18.7, 28.3 and 36.2 percent at tt (18.4, 28.0 and 35.8 at ss), the comparison of the paper's Table I.
 
 ## Before and after in sign-off
 
-sf_inv_4 and sf_inv_4_cmos were redrawn at the chosen point and pass DRC, LVS and logic in `signoff run signoff/sfcells.toml` on f2e23db, with both faults caught. "Before" is `signoff run` on 507ef22, whose cells are those of the first study's pick. Every figure below is sign-off's own, read from build/signoff/sfcells/spec/.
+sf_inv_4 and sf_inv_4_cmos were redrawn at the new pick and pass DRC, LVS and logic in `signoff run signoff/sfcells.toml` on 234a3bb, with every fault caught. "Before" is `signoff run` on f2e23db, whose twin had XMPP in one finger and whose sf_inv_4 had a pre-driver of 1.86 and 0.93 um. Every figure below is sign-off's own, read from build/signoff/sfcells/spec/.
 
 | load (pF) | corner | td_avg sf_inv_4 before / after (ps) | td_avg twin before / after (ps) | sg13g2_inv_4 (ps) | speed-up before / after (%) | t90 ratio before / after | EDP ratio before / after |
 |---|---|---|---|---|---|---|---|
-| 0.3 | tt | 212.9 / 196.8 | 228.5 / 234.4 | 224.1 | 6.8 / 16.1 | 0.816 / 0.653 | 1.113 / 0.989 |
-| 0.5 | tt | 289.0 / 264.8 | 351.0 / 356.9 | 347.9 | 17.7 / 25.8 | 0.755 / 0.594 | 0.910 / 0.816 |
-| 1.0 | tt | 484.3 / 439.0 | 656.8 / 662.5 | 657.0 | 26.3 / 33.7 | 0.707 / 0.547 | 0.772 / 0.693 |
-| 0.3 | ss | 341.7 / 317.1 | 364.0 / 376.5 | 360.4 | 6.1 / 15.8 | 0.818 / 0.656 | 1.124 / 0.995 |
-| 0.5 | ss | 463.3 / 427.5 | 559.7 / 573.7 | 560.1 | 17.2 / 25.5 | 0.754 / 0.596 | 0.916 / 0.821 |
-| 1.0 | ss | 776.1 / 710.1 | 1048.5 / 1066.2 | 1058.9 | 26.0 / 33.4 | 0.704 / 0.547 | 0.774 / 0.697 |
+| 0.3 | tt | 196.8 / 196.5 | 234.4 / 233.1 | 224.1 | 16.1 / 15.7 | 0.653 / 0.660 | 0.989 / 0.994 |
+| 0.5 | tt | 264.8 / 264.6 | 356.9 / 354.9 | 347.9 | 25.8 / 25.4 | 0.594 / 0.600 | 0.816 / 0.820 |
+| 1.0 | tt | 439.0 / 438.7 | 662.5 / 658.9 | 657.0 | 33.7 / 33.4 | 0.547 / 0.552 | 0.693 / 0.696 |
+| 0.3 | ss | 317.1 / 316.6 | 376.5 / 372.8 | 360.4 | 15.8 / 15.1 | 0.656 / 0.667 | 0.995 / 1.005 |
+| 0.5 | ss | 427.5 / 427.1 | 573.7 / 567.9 | 560.1 | 25.5 / 24.8 | 0.596 / 0.606 | 0.821 / 0.829 |
+| 1.0 | ss | 710.1 / 709.8 | 1066.2 / 1055.0 | 1058.9 | 33.4 / 32.7 | 0.547 / 0.557 | 0.697 / 0.704 |
 
 | figure | before tt / ss | after tt / ss | limit |
 |---|---|---|---|
-| gain over sg13g2_inv_4 at 1.0 pF (%) | 26.3 / 26.7 | 33.2 / 32.9 | at least 15 |
-| receiver delay at 1.0 pF, sf_inv_4 / twin (ps) | 591 / 775, 960 / 1254 | 539 / 781, 885 / 1272 | |
-| energy per cycle at 1.0 pF, sf_inv_4 / twin (pJ) | 1.529 / 1.461, 1.238 / 1.184 | 1.542 / 1.475, 1.250 / 1.195 | |
-| energy per cycle at 0.3 pF, sf_inv_4 / twin (pJ) | 0.541 / 0.453, 0.439 / 0.367 | 0.550 / 0.467, 0.447 / 0.379 | |
-| Cin sf_inv_4 / twin (fF) | 15.15 / 14.84, 14.68 / 14.35 | 15.00 / 14.97, 14.53 / 14.48 | |
-| Cin ratio | 1.021 / 1.023 | 1.002 / 1.004 | 0.95 to 1.05 |
-| ring period sf_inv_4 / twin (ps) | 1809 / 2175, 2926 / 3484 | 1607 / 2213, 2617 / 3585 | |
-| ring speed-up (%) | 16.8 / 16.0 | 27.4 / 27.0 | at least 0 |
-| long net, far-end speed-up (%) | 3.2 / 5.0 | 11.3 / 13.7 | at least 0 (our own row) |
-| long net, far-end t90 ratio | 0.871 / 0.848 | 0.743 / 0.706 | |
-| high level with 10 uA drawn (VDD) | 0.9971 / 0.9954 | 0.9979 / 0.9966 | at least 0.95 |
-| low level with 10 uA pushed in (VDD) | 0.0017 / 0.0028 | 0.0016 / 0.0026 | at most 0.05 |
-| standby current sf_inv_4, A low / A high (nA) | 0.29 / 0.45, 1.41 / 3.77 | 0.40 / 0.55, 1.94 / 5.04 | |
-| worst-state current over the twin's | 2.81 / 2.21 | 3.41 / 3.03 | at most 5 |
+| gain over sg13g2_inv_4 at 1.0 pF (%) | 33.2 / 32.9 | 33.2 / 33.0 | at least 15 |
+| receiver delay at 1.0 pF, sf_inv_4 / twin (ps) | 539 / 781, 885 / 1272 | 539 / 777, 884 / 1260 | |
+| energy per cycle at 1.0 pF, sf_inv_4 / twin (pJ) | 1.542 / 1.475, 1.250 / 1.195 | 1.542 / 1.474, 1.250 / 1.195 | |
+| Cin sf_inv_4 / twin (fF) | 15.00 / 14.97, 14.53 / 14.48 | 15.09 / 15.07, 14.62 / 14.58 | |
+| Cin ratio | 1.002 / 1.004 | 1.001 / 1.003 | 0.95 to 1.05 |
+| ring period sf_inv_4 / twin (ps) | 1607 / 2213, 2617 / 3585 | 1603 / 2199, 2610 / 3549 | |
+| ring speed-up (%) | 27.4 / 27.0 | 27.1 / 26.5 | at least 0 |
+| long net, far-end speed-up (%) | 11.3 / 13.7 | 10.9 / 13.0 | at least 0 (our own row) |
+| long net, far-end t90 ratio | 0.743 / 0.706 | 0.749 / 0.716 | |
+| high level with 10 uA drawn (VDD) | 0.9979 / 0.9966 | 0.9979 / 0.9966 | at least 0.95 |
+| low level with 10 uA pushed in (VDD) | 0.0016 / 0.0026 | 0.0016 / 0.0026 | at most 0.05 |
+| standby current sf_inv_4, A low / A high (nA) | 0.40 / 0.55, 1.94 / 5.04 | 0.40 / 0.55, 1.95 / 5.06 | |
+| worst-state current over the twin's | 3.41 / 3.03 | 3.43 / 2.97 | at most 5 |
 
-sf_inv_4 got faster at every load, by 7 to 8 percent at 0.3 pF and 8 to 9 percent at 1.0 pF. The twin did not. It got 0.9 to 3.4 percent slower, mostly on the rising edge at an unchanged output slew, for the reason given with the twin table, so a small part of the larger speed-up comes from the twin and most from sf_inv_4. The twin's fall, which XMPD drives through a Y path that dropped from 35 to 3.4 ohm, changed by less than 1 percent at 1.0 pF and grew by about 2 percent at 0.3 pF. The chosen point meets every speed-up row, the t90 ratio at every load, the input capacitance ratio, the gain over sg13g2_inv_4, the ring row, both levels, the leakage row, the long net and all three energy-delay rows, so miss:inv_edp_0p3 was removed and the 0.3 pF row binds in signoff/sfcells.toml. No row that was met before is missed now. Leakage rose from 2.8 to 3.4 times the twin's at tt, with XMPP grown from 6 to 8 um and the pre-driver's NMOS from 0.54 to 0.93 um, and stays under its limit of 5. The paper's figures (25.2, 34.4 and 43.3 percent, and 37.7 percent for the ring) remain stretch rows and are not reached.
+The twin got 0.5 to 1.1 percent faster at every load, and sf_inv_4 moved by 0.2 percent or less. The speed-ups therefore fell by 0.3 to 0.7 points, less than the 1 to 3 points that were expected, because only XMPP gains from a second finger and XMPD is 2.6 percent slower in two (see Finger count). Every speed-up row of the specification, the t90 ratio at every load, the input capacitance ratio, the gain over sg13g2_inv_4, the ring, both levels, the leakage row, the long net and the energy-delay rows at 0.5 and 1.0 pF are met. The energy-delay row at 0.3 pF, which was met on f2e23db, is missed at ss (1.005) and listed as miss:inv_edp_0p3. The paper's figures (25.2, 34.4 and 43.3 percent, and 37.7 percent for the ring) remain stretch rows and are not reached.
 
 ## Second simulation
 
-tests/hand/test_study.py compares the study's figures of the chosen point (its own extraction and `signoff sim` runs) with the delay bench of `signoff run`. On f2e23db the average delays of sf_inv_4 and of the twin agree within 0.03 percent at every load and corner, well inside the 2 percent that the test allows, and the speed-ups within 0.01 points.
+tests/hand/test_study.py compares the study's figures of the chosen point (its own extraction and `signoff sim` runs) with the delay bench of `signoff run`. On 234a3bb the average delays of sf_inv_4 and of the twin agree within 0.02 percent at every load and corner, well inside the 2 percent that the test allows.
 
 ## Hand checks of the benches
 
-Each bench is checked at 1.0 pF (0.3 pF for the ring) and tt against a hand calculation or a second simulation, by tests/hand/test_hand.py on the runs that sign-off leaves. The device figures come from DC runs of the schematic's device alone with the kit's models. The output levels add the drop of the load current across the extracted wiring of Y and of the supply between the ports and the output devices, which is 7.0 ohm on the NMOS side and 5.8 ohm on the PMOS side of the redrawn cell in `signoff run` on f2e23db (36.6 and 31.4 ohm on the first study's cells). On that run both levels agree with the hand values within 0.2 percent at tt.
+Each bench is checked at 1.0 pF (0.3 pF for the ring) and tt against a hand calculation or a second simulation, by tests/hand/test_hand.py on the runs that sign-off leaves. The device figures come from DC runs of the schematic's device alone with the kit's models. The output levels add the drop of the load current across the extracted wiring of Y and of the supply between the ports and the output devices, which is 7.0 ohm on the NMOS side and 5.8 ohm on the PMOS side of sf_inv_4 in `signoff run` on 234a3bb, as on f2e23db (36.6 and 31.4 ohm on the first study's cells). Both levels agree with the hand values within 0.2 percent at tt.
 
-The ring misses its hand check of six stage delays of the delay bench, by a factor of 1.36 (sf_inv_4) and 1.57 (twin), because each ring stage is driven by the slow edge of the stage before it while the delay bench drives the cell from an sg13g2_inv_1. It stays listed as miss:ring_period_hand. An open chain of the same stages agrees within 10 percent.
+The ring misses its hand check of six stage delays of the delay bench, by a factor of 1.36 (sf_inv_4) and 1.57 (twin) on 234a3bb, because each ring stage is driven by the slow edge of the stage before it while the delay bench drives the cell from an sg13g2_inv_1. It stays listed as miss:ring_period_hand. An open chain of the same stages agrees within 10 percent.
 
 ## The NAND2
 
-sf_nand2_4 takes the tail topology that the inverter's study chose. A pre-driver NAND2 turns A and B into G, with XMPREA and XMPREB in parallel and XNPREA (A, at G) over XNPREB (B, at VSS) in series. G drives XMPU and the H inverter, and H drives XMPP. The pull-down is XMPDA (A, at Y) over XMPDB (B, at VSS), as in the kit's sg13g2_nand2_1. The twin sf_nand2_4_cmos is a plain NAND2 of XMPPA and XMPPB in parallel over the same kind of series pull-down, with the split of least delay at the input capacitance of the inverter's twin on each input.
+sf_nand2_4 takes the tail topology that the inverter's study chose. A pre-driver NAND2 turns A and B into G, with XMPREA and XMPREB in parallel and XNPREA (A, at G) over XNPREB (B, at VSS) in series. G drives XMPU and the H inverter, and H drives XMPP. The pull-down is XMPDA (A, at Y) over XMPDB (B, at VSS), as in the kit's sg13g2_nand2_1. The twin sf_nand2_4_cmos is a plain NAND2 of XMPPA and XMPPB in parallel over the same kind of series pull-down, with the split and finger counts of least delay at the input capacitance of the inverter's twin on each input.
 
 ### Chosen sizes
 
 | cell | device | model | gate | W (um) | ng |
 |---|---|---|---|---|---|
-| sf_nand2_4 | XMPREA, XMPREB | sg13_lv_pmos | A, B | 1.19 each | 1 |
-| sf_nand2_4 | XNPREA, XNPREB (series) | sg13_lv_nmos | A, B | 0.59 each | 1 |
-| sf_nand2_4 | XMPH | sg13_lv_pmos | G | 1.50 | 2 |
-| sf_nand2_4 | XNH | sg13_lv_nmos | G | 0.75 | 1 |
+| sf_nand2_4 | XMPREA, XMPREB | sg13_lv_pmos | A, B | 1.20 each | 1 |
+| sf_nand2_4 | XNPREA, XNPREB (series) | sg13_lv_nmos | A, B | 1.20 each | 1 |
+| sf_nand2_4 | XMPH | sg13_lv_pmos | G | 2.00 | 2 |
+| sf_nand2_4 | XNH | sg13_lv_nmos | G | 1.00 | 1 |
 | sf_nand2_4 | XMPU | sg13_lv_nmos | G | 4.00 | 1 |
-| sf_nand2_4 | XMPP | sg13_lv_pmos | H | 6.00 | 2 |
-| sf_nand2_4 | XMPDA, XMPDB (series) | sg13_lv_nmos | A, B | 4.39 each | 1 |
-| sf_nand2_4_cmos | XMPPA, XMPPB | sg13_lv_pmos | A, B | 3.76 each | 1 |
+| sf_nand2_4 | XMPP | sg13_lv_pmos | H | 8.00 | 2 |
+| sf_nand2_4 | XMPDA, XMPDB (series) | sg13_lv_nmos | A, B | 3.84 each | 1 |
+| sf_nand2_4_cmos | XMPPA, XMPPB | sg13_lv_pmos | A, B | 3.76 each | 2 |
 | sf_nand2_4_cmos | XMPDA, XMPDB (series) | sg13_lv_nmos | A, B | 3.60 each | 1 |
 
 ### Drawing
 
 The NAND2 is drawn by the same output-stage module and rules as the inverter.
 
-- The two devices of a series stack share one active, the A finger left of the B finger, with one finger a device. A series device is therefore at most 4.40 um wide, and the generator refuses one drawn in two fingers. The parallel PMOS of the twin and of the pre-driver share one active in the same order.
-- A's fingers join on the A bar between the rows, as in the inverter. B's fingers join on a second bar just above the NMOS row, so that the two gate nets never share poly.
+- The two devices of a series stack share one active. In one finger a device, A's finger is left of B's, with Y on the left column, VSS on the right and the stack net YN in the diffusion between them. In two fingers a device, the stack is mirrored (A B B A), with Y on both end columns, VSS in the middle and YN on the second and fourth columns. Those two YN columns run down on Metal1 to two Via1 cuts each on a Metal2 link under the row, which passes over the VSS column and keeps a wide space to the stack's own Y strap. The generator refuses a stack whose fingers leave no room for that link above the VSS band.
+- The parallel PMOS of the twin and of the pre-driver share one active, A's fingers first (A A B B in two fingers), so that each input keeps an end column of Y.
+- A's fingers join on the A bar between the rows, as in the inverter. B's fingers join on a second bar just above the NMOS row, so that the two gate nets never share poly. Where a finger of the other net runs through a bar's height between the fingers that it joins (the B fingers of a mirrored stack under the A bar), the bar is drawn as contacted pads joined on Metal1. The generator refuses an NMOS and a PMOS finger of different nets in line whose poly would meet, which is the case of a PMOS pair in two fingers over a stack in two fingers.
 - B has one pin, on the core side at x = 56.000 in both cells (doc/frame.md). It runs down on Metal1 across the VDD band and on Metal3 under the A trunk, and drops to the B finger of the pull-down and of the pre-driver.
-- Solved from the RC netlists of `signoff run` on fb85f12, the worst Y path is 2.90 ohm (sf_nand2_4, XMPU) and 3.13 ohm (twin, the pull-down stack), and the worst supply path 4.53 and 3.80 ohm. `benches/paths.py` takes the series stack as one pull-down, from the Y terminals of XMPDA to the VSS terminals of XMPDB, so the wiring of YN between them is in neither path.
+- The pre-driver's series NMOS keeps one finger a device.
+
+`benches/paths.py` takes the series stack as one pull-down, from the Y terminals of XMPDA to the VSS terminals of XMPDB. Its supply path runs through the wiring of YN from XMPDA's YN terminals to XMPDB's, which it prints on its own line, and then through XMPDB's VSS wiring. The check refuses a YN whose pieces meet only through a device, and extracted output devices that differ from the schematic's in role, gate, supply or stack net. Solved from the RC netlists of `signoff run` on 234a3bb:
+
+| cell | device | Y path (ohm) | supply path (ohm) | of which YN (ohm) |
+|---|---|---|---|---|
+| sf_nand2_4 | XMPU | 2.89 | 4.53 | |
+| sf_nand2_4 | XMPP | 2.22 | 3.57 | |
+| sf_nand2_4 | stack | 3.04 | 3.54 | 0 |
+| sf_nand2_4_cmos | XMPPA | 3.60 | 5.99 | |
+| sf_nand2_4_cmos | XMPPB | 3.49 | 5.98 | |
+| sf_nand2_4_cmos | stack | 3.15 | 3.59 | 0 |
+
+A stack in one finger has YN in its diffusion alone, which the kit's rules give no resistance. In two fingers, the Metal2 link between the two YN columns carries almost no current, because each half of the stack runs from its own Y column to the shared VSS column.
 
 ### How the NAND2 study runs
 
 `python3 study/output_stage/nand2.py` runs the inverter's method on the NAND2 from `study/output_stage/nand2.toml`, with the delay, levels and leakage benches (the ring bench holds inverters only). Every point draws and extracts all four logic cells, because the benches instance them all, and takes the committed schematics for the cells it does not study. The objective is the worst NAND2 speed-up row over the loads and corners, each row already the worse of the two inputs. The constraints are the NAND2 rows of t90 ratio, input capacitance, levels and leakage, and our own energy-delay rows nand2_edp_0p3, nand2_edp_0p5 and nand2_edp_1p0. They were fixed in the grid file before the grid ran. The chosen point must be faster than its own control without XMPU on both inputs at every load and corner.
 
-Fewer axes than the inverter's were run, where the inverter's results bound them. XMPU stays at 4 um (the inverter's best of 2.5, 4 and 6 um in the first block), the H inverter at a quarter of XMPP, and the series MPD stays at one finger.
+Fewer axes than the inverter's were run, where the inverter's results bound them. The H inverter stays at a quarter of XMPP, and XMPU at 4 um except in the tail_np and edge blocks.
 
-The twin splits keep 7.36 um on each input, the inverter twin's total, so that the NAND2 loads its driver as sf_inv_4 does. The twin is the split with the least delay at 1.0 pF and tt averaged over both inputs.
+The twin splits keep 7.36 um on each input, the inverter twin's total, so that the NAND2 loads its driver as sf_inv_4 does, in every finger count of the pair and of the stack that the generator draws. The twin is the option with the least delay at 1.0 pF and tt averaged over both inputs.
 
-| XMPPA, XMPPB (um) | XMPDA, XMPDB (um) | td A / B at 1.0 pF tt (ps) | at ss (ps) | Cin A / B (fF) |
-|---|---|---|---|---|
-| 2.96 | 4.40 | 882.8 / 890.0 | 1408 / 1420 | 15.70 / 15.40 |
-| 3.36 | 4.00 | 850.6 / 856.9 | 1359 / 1370 | 15.51 / 15.23 |
-| 3.76 (twin) | 3.60 | 839.7 / 845.1 | 1345 / 1354 | 15.31 / 15.06 |
-| 4.16 | 3.20 | 849.2 / 854.3 | 1363 / 1372 | 15.12 / 15.10 |
-| 4.56 | 2.80 | 881.3 / 885.7 | 1417 / 1425 | 14.93 / 14.92 |
+| XMPPA, XMPPB (um) | XMPDA, XMPDB (um) | pair ng | stack ng | td A / B at 1.0 pF tt (ps) | at ss (ps) | Cin A / B tt (fF) |
+|---|---|---|---|---|---|---|
+| 2.96 | 4.40 | 1 | 1 | 882.8 / 890.0 | 1408 / 1420 | 15.70 / 15.40 |
+| 3.36 | 4.00 | 1 | 1 | 850.6 / 856.9 | 1359 / 1370 | 15.51 / 15.23 |
+| 3.76 | 3.60 | 1 | 1 | 839.7 / 845.1 | 1345 / 1354 | 15.31 / 15.06 |
+| 4.16 | 3.20 | 1 | 1 | 849.2 / 854.3 | 1363 / 1372 | 15.12 / 15.10 |
+| 4.56 | 2.80 | 1 | 1 | 881.3 / 885.7 | 1417 / 1425 | 14.93 / 14.92 |
+| 2.96 | 4.40 | 1 | 2 | 904.3 / 912.2 | 1445 / 1458 | 16.06 / 15.65 |
+| 3.36 | 4.00 | 1 | 2 | 875.2 / 882.2 | 1402 / 1414 | 15.88 / 15.60 |
+| 3.76 | 3.60 | 1 | 2 | 867.0 / 873.0 | 1393 / 1403 | 15.69 / 15.31 |
+| 4.16 | 3.20 | 1 | 2 | 881.1 / 886.5 | 1419 / 1428 | 15.51 / 15.25 |
+| 4.56 | 2.80 | 1 | 2 | 917.8 / 922.3 | 1483 / 1491 | 15.33 / 14.96 |
+| 2.96 | 4.40 | 2 | 1 | 875.8 / 883.6 | 1387 / 1400 | 15.83 / 15.88 |
+| 3.36 | 4.00 | 2 | 1 | 844.8 / 851.7 | 1342 / 1353 | 15.63 / 15.72 |
+| 3.76 (twin) | 3.60 | 2 | 1 | 834.0 / 840.0 | 1328 / 1339 | 15.42 / 15.55 |
+| 4.16 | 3.20 | 2 | 1 | 844.2 / 849.9 | 1348 / 1358 | 15.23 / 15.60 |
+| 4.56 | 2.80 | 2 | 1 | 876.2 / 881.4 | 1403 / 1413 | 15.02 / 15.42 |
 
-The fit of Cin on A over these and two calibration splits gives 3.81 fF of wiring, 1.810 fF/um of NMOS and 1.326 fF/um of PMOS gate, and the probe put the NCMOS cell 0.90 fF over the fit. The grid solves every point for the twin's Cin on A.
+The pair in two fingers over the stack in two fingers is not drawn (see Drawing). The twin stays at 3.76 um over 3.60 um, now with its PMOS pair in two fingers, 0.7 percent faster at 1.0 pF and tt and 1.2 percent at ss than in one. The stack in two fingers is 3.3 percent slower, for the NMOS reason of the inverter. The fit of Cin on A over the twin's option and its two calibration splits gives 4.00 fF of wiring, 1.811 fF/um of NMOS and 1.305 fF/um of PMOS gate, and the probe put the NCMOS cell 0.73 fF over the fit. The grid solves every point for the twin's Cin on A.
 
 ### NAND2 results
 
-study/output_stage/nand2_results.csv has one row for every point, written by `python3 study/output_stage/nand2.py` in two calls, on a copy of the working tree whose generator, benches, limits and study files are those that fb85f12 committed. The first ran the tail block (18 points). The second added the tail_np block (16 points), for the reason written in the grid file, with the objective unchanged. All 34 points ran.
+study/output_stage/nand2_results.csv has one row for every point, written by `python3 study/output_stage/nand2.py` on a worktree of f3eab78 holding the grid of 234a3bb, in two calls, the second adding the mpp_fingers_2 block. The generator of f3eab78 is that of 234a3bb.
 
-Every point misses the energy-delay row at 0.3 pF at both corners. The only other row missed is the input capacitance, at MPD share 0.55 and at share 0.65 with n/p 0.50. The picker therefore chose the best objective among the points with two misses that beat their control.
+The grid holds the blocks of the first NAND2 study (tail and tail_np), the blocks that take the finger axis and one step past each edge of that study's pick (XMPU 4, XMPP 6, share 0.75, n/p 0.50), and the same for the new pick. Two earlier calls on 3c7b99d, whose generator drew the PMOS pair in two fingers mirrored (A B B A), moved the pick to XMPU 4, XMPP 8, share 0.65, n/p 1.0, which led to the blocks fingers_2, edge_mpu_2 and edge_share_2. That drawing left B of the twin's pair on the middle column alone, 7.37 ohm from the Y pin in `signoff run`, over the 5 ohm limit, so the generator went back to A A B B for a parallel pair (design review row P9) and the whole study was run again. Their table was replaced.
 
-| sizes | speed-up tt (%) | speed-up ss (%) | t90 ratio | Cin ratio | EDP at 0.3 pF tt / ss | gain over control (%) |
+Against the twin with its pair in two fingers, whose input takes 0.11 fF more, every share 0.75 point puts the series MPD 0.03 um over one finger of the NMOS row, so only its stack in two fingers was drawn. 21 grid points were not drawn for that reason. Every point that ran misses the energy-delay row at 0.3 pF at both corners. The picker chose the best objective among the points with two misses that beat their control.
+
+| sizes | speed-up tt (%) | worst speed-up (%) | Cin ratio tt | EDP at 0.3 pF tt / ss | gain over control (%) | misses |
 |---|---|---|---|---|---|---|
-| XMPU 4, XMPP 6, share 0.75, n/p 0.50 (chosen) | 11.6, 22.8, 31.6 | 10.8, 22.2, 31.2 | 0.70 | 1.028 | 1.066 / 1.085 | 2.4 |
-| XMPU 4, XMPP 8, share 0.75, n/p 0.50 | 11.9, 24.7, 34.8 | 11.1, 24.1, 34.4 | 0.60 | 1.028 | 1.111 / 1.131 | -3.1 |
-| XMPU 4, XMPP 6, share 0.65, n/p 1.0 (least EDP) | 8.8, 18.3, 26.0 | 8.4, 17.9, 25.5 | 0.71 | 1.033 | 1.035 / 1.042 | not run |
-| control of XMPP 10, share 0.75, n/p 0.50 (no XMPU) | 16.2, 26.3, 34.4 | 15.8, 26.1, 34.3 | 0.54 | 0.971 | 1.014 / 1.023 | |
+| XMPU 4, XMPP 8, share 0.65, n/p 1.0 (chosen) | 10.0, 20.7, 29.3 | 9.23 | 0.986 | 1.059 / 1.072 | 0.2 | 2 |
+| the same with XMPU 6 | 9.3, 20.9, 30.4 | 8.45 | 0.986 | 1.085 / 1.099 | -0.6 | 2 |
+| the same with share 0.75, stack in two fingers | 7.3, 20.3, 30.9 | 6.46 | 1.018 | 1.116 / 1.132 | -3.1 | 2 |
+| the same with XMPP 10 | 10.2, 21.9, 31.4 | 9.51 | 0.990 | 1.089 / 1.101 | -2.6 | 2 |
+| the same with XMPP 6 | 8.6, 18.2, 25.9 | 7.79 | 0.984 | 1.043 / 1.056 | 4.8 | 2 |
+| the same with n/p 0.50 | 11.1, 21.8, 30.2 | 9.82 | 1.048 | 1.080 / 1.101 | not run | 3 |
+| the same with n/p 1.5 | 6.7, 18.4, 28.0 | 6.17 | 0.987 | 1.088 / 1.097 | not run | 2 |
 
-- B is the worse input of every row figure at every load and corner of the chosen point, by 1.8 points of speed-up at 0.3 pF and 0.7 at 1.0 pF. B sits at VSS in the stack, and its wire to the pre-driver is longer than A's.
-- The solve matches A. B of the NCMOS cell carries 0.3 to 1.1 fF more than A at tt (15.48 against 15.08 fF at the chosen point), while the twin's B carries 0.25 fF less, so the Cin row is set by B. At n/p 0.50 and MPD share 0.55 or 0.65 this put the ratio at 1.07 to 1.09, over its limit. The chosen point reads 1.028.
-- The energy-delay product at 0.3 pF is 1.035 at best. At 0.3 pF and tt the NCMOS cell takes 11 to 31 percent more energy a cycle than the twin, against a speed-up of 1 to 12 percent. A stronger pre-driver NMOS helped up to n/p 1.0 (17 of 18 comparisons) and hurt beyond it (n/p 1.5 against 1.0 in all 8 comparisons), and XMPU 2.5 um moved the product by 0.022 or less either way against 4 um. The row stays listed as miss:nand2_edp_0p3.
-- The pull-up earns little in the NAND2. The chosen point is faster than its own control at every load and corner, by 2.4 percent at least (B, 0.3 pF, ss) and 12.2 percent at most (A, 1.0 pF, tt). But four of the six candidates whose controls ran were slower than their controls on B at 0.3 pF and ss, and the control of the XMPP 10 um point, which has no XMPU at all, is faster than every point with XMPU at 0.3 and 0.5 pF at both corners, and faster than the chosen point at every load. Only at 1.0 pF do points with XMPU pass it (36.7 against 34.4 percent at tt). We take the cause to be the load that XMPU's gate adds to G, which delays H and so the large MPP, and XMPU fighting the weaker series pull-down until G falls through the pre-driver's series NMOS, but neither was simulated on its own. Because the architecture asks for an NMOS pull-up in every NCMOS cell, the chosen point keeps it, and this finding is design review row P7.
+Finger counts at the chosen sizes, each with its control (XMPP of 8 um needs two fingers, so its count was compared at 4 um):
+
+| XMPU ng | XMPP ng | stack ng | td B at 1.0 pF tt / ss (ps) | speed-up tt (%) | worst speed-up (%) | EDP at 0.3 pF tt / ss | gain over control (%) | misses |
+|---|---|---|---|---|---|---|---|---|
+| 1 (chosen) | 2 | 1 | 593.7 / 956.1 | 10.0, 20.7, 29.3 | 9.23 | 1.059 / 1.072 | 0.2 | 2 |
+| 1 | 2 | 2 | 620.1 / 1002 | 7.0, 17.6, 26.2 | 5.92 | 1.090 / 1.104 | 0.1 | 2 |
+| 2 | 2 | 1 | 598.3 / 963.7 | 9.2, 20.0, 28.8 | 8.38 | 1.071 / 1.084 | -0.7 | 2 |
+| 2 | 2 | 2 | 624.0 / 1009 | 6.3, 17.0, 25.7 | 5.26 | 1.097 / 1.113 | -0.6 | 2 |
+| 1 | 1 (XMPP 4 um) | 1 | 674.8 / 1091 | 5.1, 13.2, 19.7 | 3.89 | 1.049 / 1.064 | 13.3 | 2 |
+| 1 | 2 (XMPP 4 um) | 1 | 673.5 / 1086 | 5.1, 13.2, 19.8 | 4.06 | 1.049 / 1.063 | 12.9 | 2 |
+
+- The pick sits inside every axis that it can be moved along. XMPU 6 and share 0.75 (the step past the two edges on which it sits) are worse in objective and slower than their controls. XMPP and n/p have drawn points on both sides. As in the inverter, both NMOS are fastest in one finger and XMPP gains 0.2 points of worst speed-up in two.
+- B is the worse input of every row figure at every load and corner of the chosen point, by 1.6 points of speed-up at 0.3 pF and 0.6 to 0.7 at 1.0 pF in `signoff run`.
+- The energy-delay product at 0.3 pF is 1.043 at best (XMPP 6) and 1.059 and 1.072 at the chosen point. The row stays listed as miss:nand2_edp_0p3.
+- The pull-up now earns almost nothing in the NAND2. The chosen point is faster than its own control at every load and corner, but by only 0.24 percent at the worst (B, 0.3 pF, ss). Its control, with the same widths and no XMPU, gains 9.5 (tt) and 9.0 (ss) percent at 0.3 pF and 24.1 percent at 1.0 pF and tt, with an energy-delay product of 1.019 and 1.025 at 0.3 pF. This is design review rows P7 and F3, and no change of the topology is made without a change to the architecture and its review.
 
 ### NAND2 in sign-off
 
-sf_nand2_4 and sf_nand2_4_cmos pass DRC, LVS, extraction, LEF, original and logic in `signoff run signoff/sfcells.toml` on fb85f12, and so do their rows. The pull-up fault is caught by lvs of sf_nand2_4 as well. Every figure below is sign-off's own, from the worse input (B at every point).
+sf_nand2_4 and sf_nand2_4_cmos pass DRC, LVS, extraction, LEF, original and logic in `signoff run signoff/sfcells.toml` on 234a3bb, and so do their rows. The pull-up fault is caught by lvs of sf_nand2_4 as well. Every figure below is sign-off's own, from the worse input (B at every point). "Before" is `signoff run` on fb85f12, the first NAND2 study's pick against the twin with its pair in one finger.
 
-| load (pF) | corner | td_avg sf_nand2_4 / twin (ps) | speed-up (%) | t90 ratio | EDP ratio | receiver delay sf_nand2_4 / twin (ps) |
+| load (pF) | corner | td_avg sf_nand2_4 / twin (ps) | speed-up before / after (%) | t90 ratio | EDP ratio before / after | receiver delay sf_nand2_4 / twin (ps) |
 |---|---|---|---|---|---|---|
-| 0.3 | tt | 262.4 / 296.9 | 11.6 | 0.699 | 1.066 | 334 / 380 |
-| 0.5 | tt | 350.0 / 453.6 | 22.8 | 0.639 | 0.857 | 437 / 554 |
-| 1.0 | tt | 577.8 / 845.1 | 31.6 | 0.591 | 0.715 | 690 / 975 |
-| 0.3 | ss | 424.5 / 475.7 | 10.8 | 0.702 | 1.085 | 547 / 618 |
-| 0.5 | ss | 565.2 / 726.7 | 22.2 | 0.641 | 0.868 | 715 / 900 |
-| 1.0 | ss | 931.6 / 1354.0 | 31.2 | 0.591 | 0.721 | 1127 / 1580 |
+| 0.3 | tt | 265.3 / 294.8 | 11.6 / 10.0 | 0.612 | 1.066 / 1.059 | 335 / 377 |
+| 0.5 | tt | 357.5 / 450.6 | 22.8 / 20.7 | 0.542 | 0.857 / 0.873 | 442 / 550 |
+| 1.0 | tt | 593.7 / 840.0 | 31.6 / 29.3 | 0.485 | 0.715 / 0.740 | 702 / 969 |
+| 0.3 | ss | 426.6 / 469.9 | 10.8 / 9.2 | 0.619 | 1.085 / 1.072 | 546 / 611 |
+| 0.5 | ss | 575.1 / 718.2 | 22.2 / 19.9 | 0.547 | 0.868 / 0.883 | 721 / 891 |
+| 1.0 | ss | 956.1 / 1338.6 | 31.2 / 28.6 | 0.489 | 0.721 / 0.748 | 1145 / 1563 |
 
 | figure | tt | ss | limit |
 |---|---|---|---|
-| Cin A, sf_nand2_4 / twin (fF) | 15.08 / 15.31 | 14.61 / 14.80 | |
-| Cin B, sf_nand2_4 / twin (fF) | 15.48 / 15.06 | 15.00 / 14.56 | |
-| Cin ratio, the input further from 1 | 1.028 | 1.031 | 0.95 to 1.05 |
-| high level with 10 uA drawn, lowest of three states (VDD) | 0.9972 | 0.9955 | at least 0.95 |
-| low level with 10 uA pushed in (VDD) | 0.0024 | 0.0040 | at most 0.05 |
-| standby current, worst state A = B = 1, sf_nand2_4 / twin (nA) | 0.49 / 0.25 | 4.46 / 2.81 | |
-| worst-state current over the twin's | 1.95 | 1.59 | at most 5 |
-| energy per cycle at 1.0 pF, B switching, sf_nand2_4 / twin (pJ) | 1.558 / 1.489 | 1.265 / 1.207 | |
+| Cin A, sf_nand2_4 / twin (fF) | 15.22 / 15.42 | 14.73 / 14.92 | |
+| Cin B, sf_nand2_4 / twin (fF) | 15.65 / 15.55 | 15.17 / 15.04 | |
+| Cin ratio, the input further from 1 | 0.986 | 0.988 | 0.95 to 1.05 |
+| high level with 10 uA drawn, lowest of three states (VDD) | 0.9979 | 0.9966 | at least 0.95 |
+| low level with 10 uA pushed in (VDD) | 0.0028 | 0.0046 | at most 0.05 |
+| standby current, worst state A = B = 1, sf_nand2_4 / twin (nA) | 0.56 / 0.27 | 5.25 / 2.88 | |
+| worst-state current over the twin's | 2.05 | 1.82 | at most 5 |
+| energy per cycle at 1.0 pF, B switching, sf_nand2_4 / twin (pJ) | 1.555 / 1.486 | 1.261 / 1.205 | |
 
-Every NAND2 row of the specification is met at both corners, and the 0.6 um paper's NAND2 figures (11.1, 19.3 and 31.1 percent, stretch rows) are reached at tt and at 0.5 and 1.0 pF at ss, but not at 0.3 pF and ss (10.8). The energy-delay rows hold at 0.5 and 1.0 pF and miss at 0.3 pF. The rows bench reads 1.45 nA for the sf_nand2_4 row and 0.74 nA for its twin's at tt, with the four input states held in turn.
+The twin got 0.6 to 1.2 percent faster. sf_nand2_4 moved to MPD share 0.65 and a stronger pre-driver, because share 0.75 no longer fits one finger, and got 0.5 to 2.8 percent slower, so the speed-ups fell by 1.6 to 2.6 points. Every NAND2 row of the specification is met at both corners. Of the 0.6 um paper's NAND2 figures (11.1, 19.3 and 31.1 percent, stretch rows), only the one at 0.5 pF is reached now, at both corners. The energy-delay rows hold at 0.5 and 1.0 pF and miss at 0.3 pF.
 
-The study and sign-off agree. tests/hand/test_study.py compares the chosen point's delays on both inputs with sign-off's delay bench, within 2 percent, and tests/hand/test_hand.py recomputes the NAND2 speed-up and t90 ratio at 1.0 pF and tt from the printed delays of the worse input.
+The study and sign-off agree. tests/hand/test_study.py compares the chosen point's delays on both inputs with sign-off's delay bench on 234a3bb, within 0.03 percent against the 2 percent that it allows, and tests/hand/test_hand.py recomputes the NAND2 speed-up and t90 ratio at 1.0 pF and tt from the printed delays of the worse input.
 
 ## History
 
 The first sizing point (XMPP on A, XMPU 16 um, XMPP 2.76 um, XMPD 2.64 um) was chosen by a schematic grid whose script, grid and note are in the history of the repository (study/first_point, removed after 50ab6c1). Extracted with wire resistance, it gained -0.2, 7.5 and 13.8 percent over the old twin at 0.3, 0.5 and 1.0 pF and tt, its t90 ratio at 0.3 pF was 1.31 and its ring was 12 percent slower than the twin's.
 
-The first study of this note (commit 5433e29) ran 134 grid points on the first drawing of the output stage, with fingers near 1 or 2 um, over the first, tail, split, control and chain topologies. Its grid, its results and its table of the best point of each topology are in the history of this file and of study/output_stage. It found that the first topology loses against the twin at every load (-15 to -23 percent), and that the three-stage chain is the fastest (23 to 54 percent over the twin) but leaks 7.9 times the twin's current, over the limit of 5. It chose the tail point XMPU 4, XMPP 6, share 0.70, n/p 0.35, which gained 6.8, 17.7 and 26.3 percent at tt and missed the energy-delay row at 0.3 pF (1.113 at tt, 1.124 at ss). Those are the "before" figures above.
+The first study of this note (commit 5433e29) ran 134 grid points on the first drawing of the output stage, with fingers near 1 or 2 um, over the first, tail, split, control and chain topologies. Its grid, its results and its table of the best point of each topology are in the history of this file and of study/output_stage. It found that the first topology loses against the twin at every load (-15 to -23 percent), and that the three-stage chain is the fastest (23 to 54 percent over the twin) but leaks 7.9 times the twin's current, over the limit of 5. It chose the tail point XMPU 4, XMPP 6, share 0.70, n/p 0.35, which gained 6.8, 17.7 and 26.3 percent at tt and missed the energy-delay row at 0.3 pF (1.113 at tt, 1.124 at ss).
+
+The re-pick on the redrawn output path (f2e23db) ran the tail, split and control blocks with every output device in its fewest fingers, and chose XMPU 4, XMPP 8, share 0.60, n/p 0.50 against a twin with XMPP in one finger. Its figures are the "before" columns of the inverter's sign-off tables above.
 
 ## Not covered here
 
-Only the tt and ss corners were simulated. The re-pick ran the tail, split and control topologies only, and ran the controls for the six best candidates only. The first and chain topologies were not run again on the redrawn stage. The NAND2 study ran the tail topology only, with XMPU at 4 um in all but eight points, and no series device in more than one finger. The registers will call the same output-stage module, but their sizes are not studied yet.
+Only the tt and ss corners were simulated. The inverter study ran the tail, split and control topologies only, and ran the controls for the six best candidates and for the finger blocks only. The first and chain topologies were not run again on the redrawn stage. The finger axis was run at the chosen sizes only, not over the whole grid. The NAND2 study ran the tail topology only. The registers will call the same output-stage module, but their sizes are not studied yet.
