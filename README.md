@@ -96,4 +96,4 @@ The times below come from `.ci/run` on a clean clone of fda90f6 with an empty HO
 
 The 16 ngspice runs of the benches made 24 analyses at fb85f12, because each of the eight delay and ring runs simulated its transient twice, and make 16 now. The load on the other cores differed between the two CI runs, so the saving is better read from two runs of `signoff run` on the tree of 50ab6c1 and two on the same tree with the new decks, on eight cores: the benches took 37.8 and 44.6 s before and 26.5 and 28.3 s after, and the ngspice time summed over the 16 runs fell from 240 and 260 s to 169 and 186 s. Every figure of `report.json` was the same in all four runs. Since fb85f12 the pad-ring example routes a core 1.2 mm wide and checks antennas, and pytest also compiles and lints the models and runs the deck variants in ngspice. The step times were not broken down further.
 
-`sfcells build` alone (0.05 s) and `signoff extract` (4 s for the 8 cells) were timed on eight cores at 8688bec. On eight cores, one delay run takes about 10 s and one ring run about 15 s. The output-stage study is not part of `.ci/run`; its picker and plot have unit tests there, and its chosen point is compared with sign-off by `tests/hand/test_study.py`. With the finger axis it ran 157 points with the twin options, probes and controls in one call of 30 minutes (seven workers, beside the NAND2 study on three), and two more points with their controls in a later call. The NAND2 study (`study/output_stage/nand2.py`) ran 31 grid points with 21 twin options and calibration splits, a probe and 14 controls in one call of 9 minutes (eight workers), and two more points with their controls in a later call.
+`sfcells build` alone (0.05 s) and `signoff extract` (4 s for the 8 cells) were timed on eight cores at 8688bec. On eight cores, one delay run takes about 10 s and one ring run about 15 s. The output-stage study is not part of `.ci/run`; its picker and plot have unit tests there, and its chosen point is compared with sign-off by `tests/hand/test_study.py`. With the finger axis it ran 153 points with the twin options, probes and controls in one call of 30 minutes (seven workers, beside the NAND2 study on three, and points with the same schematics share one run), and two more points with their controls in a later call. The NAND2 study (`study/output_stage/nand2.py`) ran 29 grid points with 15 twin options, 6 calibration splits, a probe and 12 controls in one call of 9 minutes (eight workers), and two more points with their controls in a second call.
