@@ -144,7 +144,7 @@ Of the 121 grid points, 107 ran in full. 11 (MPD share 0.80 with n/p 0.25 in the
 
 ## Results
 
-study/output_stage/results.csv has one row for every point, probe, twin split and control, with every figure of the picker at both corners. It was written by `python3 study/output_stage/run.py` in three calls, with seven, seven and three workers, on a worktree of 8991887 holding the study files of 234a3bb. The second call added the input capacitance columns, and the third the tail_mpp_fingers block. The generator of 8991887 draws every inverter point as the generator of 234a3bb does (the GDS of twelve cells of every topology and of both chosen cells compare equal with their date records masked). The twin table above and every study figure below come from it. frontier.svg plots the worst speed-up of each grid point against its worst t90 ratio, with one colour a topology and the chosen point circled.
+study/output_stage/results.csv has one row for every point, probe, twin split and control, with every figure of the picker at both corners. It was written by `python3 study/output_stage/run.py` in three calls, with seven, seven and three workers, on a worktree of 8991887 holding the study files of 234a3bb. The second call added the input capacitance columns, and the third the tail_mpp_fingers block. The generator of 8991887 draws the inverter's cells as the generator of 234a3bb does. Its later changes touch only rows of two devices and series stacks, and the GDS of twelve cells of every topology and of both chosen cells compare equal with their date records masked. The twin table above and every study figure below come from it. frontier.svg plots the worst speed-up of each grid point against its worst t90 ratio, with one colour a topology and the chosen point circled.
 
 Best point of each topology, speed-up in percent at 0.3, 0.5 and 1.0 pF:
 
