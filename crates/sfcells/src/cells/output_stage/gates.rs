@@ -186,6 +186,14 @@ fn first_finger_on(cell: &Cell, row: &Row, net: &str) -> Result<i64> {
     Ok(row.mos.gates[*first])
 }
 
+/// Whether the poly of a finger, which runs from its active to the bar of its net, reaches y.
+fn reaches(row: &Row, index: usize, y: i64, bar_y: &dyn Fn(&str) -> i64) -> bool {
+    match row.mos.kind {
+        Kind::N => bar_y(&row.nets[index]) >= y,
+        Kind::P => bar_y(&row.nets[index]) <= y,
+    }
+}
+
 /// Refuses an NMOS and a PMOS finger of different nets in line whose gate bars would make their
 /// poly meet (an NMOS finger on A rising past a PMOS finger on B coming down).
 fn apart(cell: &Cell, rows: &[&Row], bar_y: &dyn Fn(&str) -> i64) -> Result<()> {
@@ -195,7 +203,7 @@ fn apart(cell: &Cell, rows: &[&Row], bar_y: &dyn Fn(&str) -> i64) -> Result<()> 
                 for (p, other) in pmos.mos.gates.iter().enumerate() {
                     let (low, high) = (&nmos.nets[n], &pmos.nets[p]);
                     ensure!(
-                        (x - other).abs() >= nmos.mos.length || low.eq_ignore_ascii_case(high) || bar_y(high) > bar_y(low),
+                        (x - other).abs() >= nmos.mos.length || low.eq_ignore_ascii_case(high) || !reaches(nmos, n, bar_y(high), bar_y),
                         "{}: the {low} finger of the NMOS row and the {high} finger of the PMOS row at x = {x} nm would share poly",
                         cell.name
                     );
@@ -219,12 +227,9 @@ fn bar_on(cell: &mut Cell, tech: &Tech, rows: &[&Row], net: &str, bar_y: &dyn Fn
     let (low, high) = (chosen.iter().min().copied().unwrap_or(0), chosen.iter().max().copied().unwrap_or(0));
     let crossed = rows.iter().any(|row| {
         (0..row.nets.len()).any(|index| {
-            let other = &row.nets[index];
-            let passes = match row.mos.kind {
-                Kind::N => bar_y(other) >= y,
-                Kind::P => bar_y(other) <= y,
-            };
-            !other.eq_ignore_ascii_case(net) && passes && (low..=high).contains(&row.mos.gates[index])
+            !row.nets[index].eq_ignore_ascii_case(net)
+                && reaches(row, index, y, bar_y)
+                && (low..=high).contains(&row.mos.gates[index])
         })
     });
     Ok(Some(if crossed { finger_pads(cell, tech, &fingers, y)? } else { finger_bar(cell, tech, &fingers, y)? }))

@@ -315,6 +315,11 @@ impl Row {
     }
 }
 
+/// Least Metal1 strip length that holds two Via1 cuts in a column.
+fn two_via_length(tech: &Tech) -> i64 {
+    2 * tech.via1 + tech.via1_line_space + 2 * tech.via1_end
+}
+
 fn finger_count(devices: &[Device]) -> usize {
     devices.iter().map(|device| device.fingers).sum()
 }

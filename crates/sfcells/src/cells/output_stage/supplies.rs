@@ -1,7 +1,7 @@
 use anyhow::{ensure, Result};
 use sfgeom::geom::{Cell, Layer, Rect};
 
-use super::{Placed, Row};
+use super::{two_via_length, Placed, Row};
 use crate::devices::{cut_positions, strips_to_rail, via1};
 use crate::frame::{self, Frame};
 
@@ -39,8 +39,7 @@ fn stack_link(cell: &mut Cell, frame: &Frame, row: &Row) -> Result<()> {
     let tech = &frame.tech;
     let mos = &row.mos;
     let strap_low = row.out.iter().map(|index| mos.strips[*index].y0).min().unwrap_or(mos.active.y0);
-    let least = 2 * tech.via1 + tech.via1_line_space + 2 * tech.via1_end;
-    let top = strap_low.min(mos.active.y1 - least) - tech.mn_wide_space;
+    let top = strap_low.min(mos.active.y1 - two_via_length(tech)) - tech.mn_wide_space;
     let height = 2 * tech.via1 + tech.via1_space + 2 * tech.via1_end;
     let link_y0 = tech.snap(top - height);
     ensure!(

@@ -1,6 +1,6 @@
 use sfgeom::geom::{Cell, Layer, Rect};
 
-use super::{Placed, Row};
+use super::{two_via_length, Placed, Row};
 use crate::devices::{cut_positions, via1, Kind};
 use crate::frame::{self, Frame};
 use crate::tech::Tech;
@@ -59,7 +59,7 @@ pub(super) fn draw(cell: &mut Cell, frame: &Frame, placed: &Placed) {
 fn y_cuts(cell: &mut Cell, tech: &Tech, row: &Row) -> (i64, i64) {
     let mos = &row.mos;
     let pitch = tech.via1 + tech.via1_line_space;
-    let least = 2 * tech.via1 + tech.via1_line_space + 2 * tech.via1_end;
+    let least = two_via_length(tech);
     let (mut low, mut high) = (i64::MAX, i64::MIN);
     for index in &row.out {
         let mut strip = mos.strips[*index];
