@@ -12,6 +12,21 @@ NAND2 = {"nand": "sf_nand2_4", "nandcmos": "sf_nand2_4_cmos"}
 INPUTS = ("a", "b")
 NAND2_STATES = ("a0b0", "a0b1", "a1b0", "a1b1")
 NAND2_HIGH = ("a0b0", "a0b1", "a1b0")  # the states that give Y high
+REGISTERS = {"dfrbp": "sf_dfrbp_4", "dfrbpcmos": "sf_dfrbp_4_cmos"}
+STOCK_REGISTER = {"dfrbpstock": "sg13g2_dfrbp_1"}
+REGISTER_STATES = ("q1clk1", "q1clk0", "q0clk1", "q0clk0")  # stored Q, then the level CLK is held at
+REGISTER_HIGH = ("q1clk1", "q1clk0")
+REGISTER_LOW = ("q0clk1", "q0clk0")
+# Latch nodes, True for a node that follows the stored Q and False for one that is its complement.
+# In sg13g2_dfrbp_1, net6 and net4 are the master latch (net6 takes the inverted D through the
+# CLK-low transmission gate, net4 = !net6) and net5 and net2 the slave latch (net5 = net4 through
+# the CLK-high gate, net2 = !net5, Q = net5).
+LATCH_NODES = {
+    "dfrbp": {"m2": True, "m1": False, "sl": True, "sb": False},
+    "dfrbpcmos": {"m2": True, "m1": False, "sl": True, "sb": False},
+    "dfrbpstock": {"net4": True, "net6": False, "net5": True, "net2": False},
+}
+RAIL_MARGIN = 0.1  # of VDD, the most a latch node may lie from its rail
 LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 
@@ -161,6 +176,24 @@ def ring(values, vdd, where="ring"):
     }
 
 
+# REGISTER STATES
+
+def check_latches(values, vdd, key, cell, where):
+    """Refuse a run in which a latch node of a register state is off its rail or on the wrong one."""
+    for state in REGISTER_STATES:
+        stored = state.startswith("q1")
+        for node, follows in LATCH_NODES[key].items():
+            name = f"{node}_{key}_{state}"
+            fraction = need(values, [name], where)[0] / vdd
+            if RAIL_MARGIN <= fraction <= 1 - RAIL_MARGIN:
+                raise FigureError(f"{where}: run void, {cell} in state {state} has latch node {node} at "
+                                  f"{fraction:.3f} VDD, between the rails ({name})")
+            high = fraction > 1 - RAIL_MARGIN
+            if high != (stored == follows):
+                raise FigureError(f"{where}: run void, {cell} in state {state} has latch node {node} "
+                                  f"{'high' if high else 'low'}, on the wrong rail for Q = {int(stored)} ({name})")
+
+
 # LEVELS
 
 def levels(values, vdd, where="levels"):
@@ -180,6 +213,25 @@ def levels(values, vdd, where="levels"):
         figures[f"{name}_high_frac"] = min(highs) / vdd
         figures[f"{name}_low_frac"] = low / vdd
     return figures
+
+
+# registers, the lowest high and the highest low of both CLK levels
+def register_levels(values, vdd, where="levels"):
+    figures = {}
+    for key, cell in REGISTERS.items():
+        check_latches(values, vdd, key, cell, where)
+        name = cell[3:]
+        highs = need(values, [f"high_{key}_{state}" for state in REGISTER_HIGH], where)
+        lows = need(values, [f"low_{key}_{state}" for state in REGISTER_LOW], where)
+        for state, level in zip(REGISTER_HIGH + REGISTER_LOW, highs + lows):
+            figures[f"{name}_{state}_frac"] = level / vdd
+        figures[f"{name}_high_frac"] = min(highs) / vdd
+        figures[f"{name}_low_frac"] = max(lows) / vdd
+    return figures
+
+
+def all_levels(values, vdd, where="levels"):
+    return levels(values, vdd, where) | register_levels(values, vdd, where)
 
 
 # LEAKAGE
@@ -213,7 +265,22 @@ def leakage(values, vdd=None, where="leakage"):
     return figures
 
 
-BENCHES = {"delay": delay, "ring": ring, "levels": levels, "leakage": leakage}
+def register_leakage(values, vdd, where="leakage"):
+    figures = {}
+    registers = REGISTERS | STOCK_REGISTER
+    for key, cell in registers.items():
+        check_latches(values, vdd, key, cell, where)
+    worst = {key: standby(values, figures, key, cell, REGISTER_STATES, where) for key, cell in registers.items()}
+    figures["dfrbp_4_ratio"] = worst["dfrbp"] / worst["dfrbpcmos"]
+    figures["dfrbp_4_stock_ratio"] = worst["dfrbp"] / worst["dfrbpstock"]
+    return figures
+
+
+def all_leakage(values, vdd, where="leakage"):
+    return leakage(values, vdd, where) | register_leakage(values, vdd, where)
+
+
+BENCHES = {"delay": delay, "ring": ring, "levels": all_levels, "leakage": all_leakage}
 
 
 # COMMAND

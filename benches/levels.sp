@@ -1,4 +1,4 @@
-* levels: DC output levels with 10 uA drawn from Y when high and pushed into Y when low
+* levels: output levels with 10 uA drawn from the output when high and pushed into it when low
 
 * SUPPLIES
 vhigh high 0 {vdd}
@@ -44,28 +44,66 @@ xnandcmos_a1b1 high high y_nandcmos_a1b1 vdd_nandcmos 0 sf_nand2_4_cmos
 il_nand_a1b1 0 y_nand_a1b1 10u
 il_nandcmos_a1b1 0 y_nandcmos_a1b1 10u
 
+* REGISTER SUPPLIES AND INPUTS
+* RESET_B is low from 1 to 2 ns and CLK rises at 4 ns. The clock of the CLK-low states falls again at 7 ns.
+vdfrbp vdd_dfrbp 0 {vdd}
+vdfrbpcmos vdd_dfrbpcmos 0 {vdd}
+vreset reset 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 2n 0 2.05n {vdd})
+vclk1 clk1 0 pwl(0 0 4n 0 4.05n {vdd})
+vclk0 clk0 0 pwl(0 0 4n 0 4.05n {vdd} 7n {vdd} 7.05n 0)
+
+* REGISTERS, Q HIGH, 10 UA DRAWN
+xdfrbp_q1clk1 clk1 high reset q_dfrbp_q1clk1 qn_dfrbp_q1clk1 vdd_dfrbp 0 sf_dfrbp_4
+xdfrbp_q1clk0 clk0 high reset q_dfrbp_q1clk0 qn_dfrbp_q1clk0 vdd_dfrbp 0 sf_dfrbp_4
+xdfrbpcmos_q1clk1 clk1 high reset q_dfrbpcmos_q1clk1 qn_dfrbpcmos_q1clk1 vdd_dfrbpcmos 0 sf_dfrbp_4_cmos
+xdfrbpcmos_q1clk0 clk0 high reset q_dfrbpcmos_q1clk0 qn_dfrbpcmos_q1clk0 vdd_dfrbpcmos 0 sf_dfrbp_4_cmos
+ih_dfrbp_q1clk1 q_dfrbp_q1clk1 0 10u
+ih_dfrbp_q1clk0 q_dfrbp_q1clk0 0 10u
+ih_dfrbpcmos_q1clk1 q_dfrbpcmos_q1clk1 0 10u
+ih_dfrbpcmos_q1clk0 q_dfrbpcmos_q1clk0 0 10u
+
+* REGISTERS, Q LOW, 10 UA PUSHED IN
+xdfrbp_q0clk1 clk1 0 reset q_dfrbp_q0clk1 qn_dfrbp_q0clk1 vdd_dfrbp 0 sf_dfrbp_4
+xdfrbp_q0clk0 clk0 0 reset q_dfrbp_q0clk0 qn_dfrbp_q0clk0 vdd_dfrbp 0 sf_dfrbp_4
+xdfrbpcmos_q0clk1 clk1 0 reset q_dfrbpcmos_q0clk1 qn_dfrbpcmos_q0clk1 vdd_dfrbpcmos 0 sf_dfrbp_4_cmos
+xdfrbpcmos_q0clk0 clk0 0 reset q_dfrbpcmos_q0clk0 qn_dfrbpcmos_q0clk0 vdd_dfrbpcmos 0 sf_dfrbp_4_cmos
+il_dfrbp_q0clk1 0 q_dfrbp_q0clk1 10u
+il_dfrbp_q0clk0 0 q_dfrbp_q0clk0 10u
+il_dfrbpcmos_q0clk1 0 q_dfrbpcmos_q0clk1 10u
+il_dfrbpcmos_q0clk0 0 q_dfrbpcmos_q0clk0 10u
+
 .control
 set num_threads=1
-op
-let high_inv = v(yh_inv)
-let high_cmos = v(yh_cmos)
-let high_stock = v(yh_stock)
-let low_inv = v(yl_inv)
-let low_cmos = v(yl_cmos)
-let low_stock = v(yl_stock)
-echo "high_inv = $&high_inv"
-echo "high_cmos = $&high_cmos"
-echo "high_stock = $&high_stock"
-echo "low_inv = $&low_inv"
-echo "low_cmos = $&low_cmos"
-echo "low_stock = $&low_stock"
-foreach state nand_a0b0 nand_a0b1 nand_a1b0 nandcmos_a0b0 nandcmos_a0b1 nandcmos_a1b0
-  let level = v(y_$state)
-  echo "high_$state = $&level"
+* The registers take their states in this transient and are never left to an operating point. The
+* gates are read at its end as well, where their outputs agree with an op analysis to 1e-6 V.
+* Gear integration is used because the trapezoidal rule keeps ringing from the CLK edges in the
+* latch nodes of the CLK-low states.
+option method=gear
+tran 10p 20n 0 0.5n
+
+* LEVELS AT 20 NS
+foreach state inv cmos stock
+  meas tran high_$state find v(yh_$state) at=20n
+  meas tran low_$state find v(yl_$state) at=20n
 end
-let low_nand = v(y_nand_a1b1)
-let low_nandcmos = v(y_nandcmos_a1b1)
-echo "low_nand_a1b1 = $&low_nand"
-echo "low_nandcmos_a1b1 = $&low_nandcmos"
+foreach state nand_a0b0 nand_a0b1 nand_a1b0 nandcmos_a0b0 nandcmos_a0b1 nandcmos_a1b0
+  meas tran high_$state find v(y_$state) at=20n
+end
+meas tran low_nand_a1b1 find v(y_nand_a1b1) at=20n
+meas tran low_nandcmos_a1b1 find v(y_nandcmos_a1b1) at=20n
+foreach state dfrbp_q1clk1 dfrbp_q1clk0 dfrbpcmos_q1clk1 dfrbpcmos_q1clk0
+  meas tran high_$state find v(q_$state) at=20n
+end
+foreach state dfrbp_q0clk1 dfrbp_q0clk0 dfrbpcmos_q0clk1 dfrbpcmos_q0clk0
+  meas tran low_$state find v(q_$state) at=20n
+end
+
+* LATCH NODES
+foreach state dfrbp_q1clk1 dfrbp_q1clk0 dfrbp_q0clk1 dfrbp_q0clk0 dfrbpcmos_q1clk1 dfrbpcmos_q1clk0 dfrbpcmos_q0clk1 dfrbpcmos_q0clk0
+  meas tran m1_$state find v(x{$state}.m1) at=20n
+  meas tran m2_$state find v(x{$state}.m2) at=20n
+  meas tran sl_$state find v(x{$state}.sl) at=20n
+  meas tran sb_$state find v(x{$state}.sb) at=20n
+end
 .endc
 .end

@@ -7,13 +7,14 @@ from pathlib import Path
 import numpy
 
 # limits of "Drawing the output path" in the architecture
-Y_LIMIT = 5.0  # ohm, Y port to the output device
+OUTPUT_LIMIT = 5.0  # ohm, output pin to the output device
 SUPPLY_LIMIT = 10.0  # ohm, output device to its band
-LIMITS = {"y": Y_LIMIT, "supply": SUPPLY_LIMIT}
+LIMITS = {"y": OUTPUT_LIMIT, "supply": SUPPLY_LIMIT}  # y for the output pin, Y or Q
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "signoff" / "cells.toml"
 SUPPLIES = ("VDD", "VSS")
+OUTPUTS = ("Y", "Q")  # gates, registers
 ROLES = ("mpu", "mpp", "mppa", "mppb", "mpd")
 DEVICE = re.compile(r"^(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$")
 
@@ -138,15 +139,16 @@ def stack_resistance(cells_spice, cell, stack):
 
 
 def output_paths(cells_spice, cell, kind, supply, schematic=None):
-    """Resistance of Y and of the supply between the ports and the output devices of one type."""
-    devices = [device for device in output_devices(cells_spice, cell, schematic).values()
-               if device["model"] == kind and device["supply"] == supply]
+    """Resistance of the output net and of the supply between the ports and the output devices of one type."""
+    found = output_devices(cells_spice, cell, schematic)
+    output = output_of(found)
+    devices = [device for device in found.values() if device["model"] == kind and device["supply"] == supply]
     if not devices:
-        raise PathError(f"{cell}: no {kind} between Y and {supply} in {cells_spice}")
-    y_nodes = set().union(*(device["y_nodes"] for device in devices))
+        raise PathError(f"{cell}: no {kind} between {output} and {supply} in {cells_spice}")
+    output_nodes = set().union(*(device["output_nodes"] for device in devices))
     supply_nodes = set().union(*(device["supply_nodes"] for device in devices))
     stacks = sum(stack_resistance(cells_spice, cell, device) for device in devices if "stack_nets" in device)
-    return (wire_resistance(cells_spice, cell, "Y", y_nodes)
+    return (wire_resistance(cells_spice, cell, output, output_nodes)
             + wire_resistance(cells_spice, cell, supply, supply_nodes) + stacks)
 
 
@@ -159,6 +161,19 @@ def subcircuit_ports(lines):
             break
         words += line[1:].split()
     return {word.upper() for word in words if "=" not in word and not word.endswith(":")}
+
+
+def output_port(netlist, cell, ports):
+    found = [net for net in OUTPUTS if net in ports]
+    if not found:
+        raise PathError(f"{netlist}: {cell} has no output port {' or '.join(OUTPUTS)}")
+    if len(found) > 1:
+        raise PathError(f"{netlist}: {cell} has the ports {' and '.join(found)}, so its output net is unclear")
+    return found[0]
+
+
+def output_of(devices):
+    return next(iter(devices.values()))["output_net"]
 
 
 def read_devices(netlist, lines):
@@ -181,7 +196,7 @@ def channel_ends(device):
     return (device["drain"], device["source"]), (device["source"], device["drain"])
 
 
-def role_names(cell, model, supply, gates):
+def role_names(cell, model, supply, gates, output):
     if model == "sg13_lv_nmos" and supply == "VSS" and len(gates) == 1:
         return {gates[0]: "mpd"}
     if model == "sg13_lv_nmos" and supply == "VDD" and len(gates) == 1:
@@ -193,13 +208,13 @@ def role_names(cell, model, supply, gates):
     if model == "sg13_lv_pmos" and supply == "VDD" and sorted(gates) == ["A", "B"]:
         return {"A": "mppa", "B": "mppb"}
     raise PathError(f"{cell}: cannot tell the role of the {model} on {', '.join(sorted(gates))} "
-                    f"between Y and {supply}")
+                    f"between {output} and {supply}")
 
 
-def series_stack(cell, lines, devices, net, ports):
-    """Two-high stack from Y through net to its supply, net reached by nothing but the stack."""
+def series_stack(cell, lines, devices, net, ports, output):
+    """Two-high stack from the output net through net to its supply, net reached by nothing but the stack."""
     if net in ports:
-        raise PathError(f"{cell}: a device channel joins Y to the port {net}")
+        raise PathError(f"{cell}: a device channel joins {output} to the port {net}")
     for words in map(str.split, lines):
         if len(words) >= 3 and words[0][0] in "Rr":
             nets = {base_name(words[1]), base_name(words[2])}
@@ -210,7 +225,7 @@ def series_stack(cell, lines, devices, net, ports):
     upper, lower = [], []
     for device in devices:
         if net in (base_name(device["gate"]), base_name(device["bulk"])):
-            raise PathError(f"{cell}: {net}, below a device on Y, also reaches the gate or bulk of "
+            raise PathError(f"{cell}: {net}, below a device on {output}, also reaches the gate or bulk of "
                             f"{device['name']}, so it is no stack net")
         ends = [(here, there) for here, there in channel_ends(device) if base_name(here) == net]
         if not ends:
@@ -219,7 +234,7 @@ def series_stack(cell, lines, devices, net, ports):
             raise PathError(f"{cell}: {device['name']} has both ends of its channel on {net}")
         here, there = ends[0]
         far = base_name(there)
-        if far == "Y":
+        if far == output:
             upper.append((device, there, here))
         elif far in SUPPLIES:
             lower.append((device, there, here))
@@ -229,71 +244,81 @@ def series_stack(cell, lines, devices, net, ports):
             raise PathError(f"{cell}: {device['name']} carries the stack net {net} on to {far}, "
                             f"and a stack of more than two devices has no role")
     if not lower:
-        raise PathError(f"{cell}: the stack from Y through {net} reaches no supply")
+        raise PathError(f"{cell}: the stack from {output} through {net} reaches no supply")
 
     # only an NMOS pull-down
     models = sorted({device["model"] for device, _, _ in upper + lower})
     supplies = sorted({base_name(terminal) for _, terminal, _ in lower})
     if models != ["sg13_lv_nmos"] or supplies != ["VSS"]:
-        raise PathError(f"{cell}: the {' and '.join(models)} stack from Y through {net} to "
-                        f"{' and '.join(supplies)} has no role, since only an NMOS stack to VSS pulls Y down")
+        raise PathError(f"{cell}: the {' and '.join(models)} stack from {output} through {net} to "
+                        f"{' and '.join(supplies)} has no role, since only an NMOS stack to VSS pulls "
+                        f"{output} down")
 
     # one gate on each side
     upper_gates = sorted({base_name(device["gate"]) for device, _, _ in upper})
     lower_gates = sorted({base_name(device["gate"]) for device, _, _ in lower})
     if len(upper_gates) != 1 or len(lower_gates) != 1 or upper_gates == lower_gates:
-        raise PathError(f"{cell}: the stack through {net} is on {', '.join(upper_gates)} at Y and on "
+        raise PathError(f"{cell}: the stack through {net} is on {', '.join(upper_gates)} at {output} and on "
                         f"{', '.join(lower_gates)} at VSS, but each side must be on one gate of its own")
     return {"model": models[0], "gates": (upper_gates[0], lower_gates[0]), "supply": "VSS",
-            "y_nodes": {terminal for _, terminal, _ in upper},
+            "output_net": output,
+            "output_nodes": {terminal for _, terminal, _ in upper},
             "supply_nodes": {terminal for _, terminal, _ in lower},
             "stack_nets": {net},
             "upper_nodes": {node for _, _, node in upper},
             "lower_nodes": {node for _, _, node in lower}}
 
 
-def read_output_devices(netlist, cell):
-    """Terminals of every output device on Y and on its supply, fingers joined, by role.
+def read_output_devices(netlist, cell, output=None):
+    """Terminals of every output device on the output net and on its supply, fingers joined, by role.
 
-    A two-high NMOS stack from Y to VSS is one device, its Y terminals on the upper fingers and
-    its VSS terminals on the lower ones. Its stack net's terminals are kept apart by side, upper
-    and lower, so that the stack's own wiring can be solved between them.
+    The output net is Y for a gate and Q for a register, taken from the ports unless given. Every
+    device with a channel end on it is an output device, and no other.
+
+    A two-high NMOS stack from the output net to VSS is one device, its output terminals on the
+    upper fingers and its VSS terminals on the lower ones. Its stack net's terminals are kept apart
+    by side, upper and lower, so that the stack's own wiring can be solved between them.
     """
     lines = subcircuit(netlist, cell)
     ports = subcircuit_ports(lines)
+    if output is None:
+        output = output_port(netlist, cell, ports)
+    elif output not in ports:
+        raise PathError(f"{netlist}: {cell} has no port {output}")
     devices = read_devices(netlist, lines)
 
-    # devices from Y straight to a supply
+    # devices from the output net straight to a supply
     groups = {}
     stack_nets = set()
     for device in devices:
         model, gate = device["model"], base_name(device["gate"])
-        for y_end, other in channel_ends(device):
-            if base_name(y_end) != "Y":
+        for output_end, other in channel_ends(device):
+            if base_name(output_end) != output:
                 continue
             supply = base_name(other)
-            if supply == "Y":
-                raise PathError(f"{cell}: {device['name']} has both ends of its channel on Y")
+            if supply == output:
+                raise PathError(f"{cell}: {device['name']} has both ends of its channel on {output}")
             if supply not in SUPPLIES:
                 stack_nets.add(supply)
                 continue
             group = groups.setdefault((model, gate), {"model": model, "gates": (gate,), "supply": supply,
-                                                      "y_nodes": set(), "supply_nodes": set()})
+                                                      "output_net": output,
+                                                      "output_nodes": set(), "supply_nodes": set()})
             if group["supply"] != supply:
-                raise PathError(f"{cell}: the {model} on {gate} has fingers from Y to both VDD and VSS")
-            group["y_nodes"].add(y_end)
+                raise PathError(f"{cell}: the {model} on {gate} has fingers from {output} to both VDD and VSS")
+            group["output_nodes"].add(output_end)
             group["supply_nodes"].add(other)
 
     # stacks, split stack nets joined
     stacks = {}
     for net in sorted(stack_nets):
-        stack = series_stack(cell, lines, devices, net, ports)
+        stack = series_stack(cell, lines, devices, net, ports, output)
         group = stacks.setdefault(stack["gates"], stack)
         if group is not stack:
-            for key in ("y_nodes", "supply_nodes", "stack_nets", "upper_nodes", "lower_nodes"):
+            for key in ("output_nodes", "supply_nodes", "stack_nets", "upper_nodes", "lower_nodes"):
                 group[key] |= stack[key]
     if not groups and not stacks:
-        raise PathError(f"{cell}: no output device between Y and VDD or VSS in {netlist}")
+        raise PathError(f"{cell}: no output device between {output} and VDD or VSS in {netlist}")
 
     # roles
     kinds = {}
@@ -301,14 +326,14 @@ def read_output_devices(netlist, cell):
         kinds.setdefault((model, group["supply"]), []).append(gate)
     found = {}
     for (model, supply), gates in kinds.items():
-        for gate, role in role_names(cell, model, supply, gates).items():
+        for gate, role in role_names(cell, model, supply, gates, output).items():
             found[role] = groups[(model, gate)]
     if len(stacks) > 1:
         orders = " and ".join("/".join(gates) for gates in sorted(stacks))
-        raise PathError(f"{cell}: Y has stacks on {orders}, and the role of a second stack is unclear")
+        raise PathError(f"{cell}: {output} has stacks on {orders}, and the role of a second stack is unclear")
     for gates, stack in stacks.items():
         if "mpd" in found:
-            raise PathError(f"{cell}: Y is pulled down by the stack on {'/'.join(gates)} and by the NMOS "
+            raise PathError(f"{cell}: {output} is pulled down by the stack on {'/'.join(gates)} and by the NMOS "
                             f"on {found['mpd']['gates'][0]} straight to VSS, so the role of either is unclear")
         found["mpd"] = stack
     return {role: found[role] for role in ROLES if role in found}
@@ -355,6 +380,7 @@ def output_devices(netlist, cell, schematic=None):
 
     Without a schematic given, a cell of the library is checked against its own, so that a NAND2
     whose stack net went missing in the layout cannot pass as an inverter. Other cells go unchecked.
+    The schematic is read on the extraction's output net, which it must have as a port.
     """
     found = read_output_devices(netlist, cell)
     if schematic is None:
@@ -362,24 +388,25 @@ def output_devices(netlist, cell, schematic=None):
     if schematic is not None:
         if not Path(schematic).is_file():
             raise PathError(f"{schematic} is missing, so the output devices of {cell} cannot be checked")
-        compare(found, read_output_devices(schematic, cell), cell, schematic)
+        compare(found, read_output_devices(schematic, cell, output_of(found)), cell, schematic)
     return found
 
 
 # PATHS
 
 def device_paths(netlist, cell, schematic=None):
-    """Y path and supply path of every output device, in ohm.
+    """Output path and supply path of every output device, in ohm.
 
     The supply path of a stack runs from the upper devices through the stack net's wiring and the
     lower devices' supply wiring, and that stack wiring is also given alone.
     """
     devices = output_devices(netlist, cell, schematic)
+    output = output_of(devices)
 
     # A netlist with capacitance only has its terminals on the ports and would give 0 ohm.
     resistors = [words for words in map(str.split, subcircuit(netlist, cell))
                  if len(words) >= 4 and words[0][0] in "Rr"]
-    for net in sorted({"Y", *(device["supply"] for device in devices.values())}):
+    for net in sorted({output, *(device["supply"] for device in devices.values())}):
         piece = net_piece(net)
         if not any(piece.match(words[1]) and piece.match(words[2]) for words in resistors):
             raise PathError(f"{netlist}: {cell} has no wire resistance on {net}; it needs an RC extraction")
@@ -387,8 +414,9 @@ def device_paths(netlist, cell, schematic=None):
     paths = {}
     for role, device in devices.items():
         path = {
+            "output_net": output,
             "supply_net": device["supply"],
-            "y": wire_resistance(netlist, cell, "Y", device["y_nodes"]),
+            "y": wire_resistance(netlist, cell, output, device["output_nodes"]),
             "supply": wire_resistance(netlist, cell, device["supply"], device["supply_nodes"]),
         }
         if "stack_nets" in device:
@@ -412,7 +440,7 @@ def worst_paths(paths, kinds=tuple(LIMITS)):
 
 
 def miss(role, path, kind):
-    net = "Y" if kind == "y" else path["supply_net"]
+    net = path["output_net"] if kind == "y" else path["supply_net"]
     text = f"{net} path of {role} is {path[kind]:.3g} ohm, over {LIMITS[kind]:g}"
     if kind == "supply" and "stack" in path:
         text += f" ({path['stack']:.3g} ohm of it on the stack net {path['stack_net']})"
@@ -431,12 +459,14 @@ def check_paths(paths, kinds=tuple(LIMITS)):
 def figures(cell, paths):
     values = {}
     for role, path in paths.items():
-        values[f"{cell}_{role}_y_ohm"] = path["y"]
+        output = path["output_net"].lower()
+        values[f"{cell}_{role}_{output}_ohm"] = path["y"]
         values[f"{cell}_{role}_supply_ohm"] = path["supply"]
         if "stack" in path:
             values[f"{cell}_{role}_stack_ohm"] = path["stack"]
-    for kind, (_, ohms) in worst_paths(paths).items():
-        values[f"{cell}_{kind}_worst_ohm"] = ohms
+    for kind, (role, ohms) in worst_paths(paths).items():
+        name = paths[role]["output_net"].lower() if kind == "y" else kind
+        values[f"{cell}_{name}_worst_ohm"] = ohms
     return values
 
 

@@ -407,6 +407,167 @@ def test_garbled_nand2_level_fails(tmp_path, word):
         figures.levels(figures.read_log(path), VDD)
 
 
+# REGISTER STATES
+
+LEVELS_LOG = "levels_tt_registers.log"
+LEAKAGE_LOG = "leakage_tt_registers.log"
+
+
+def register_case(tmp_path, bench, case, **change):
+    path = log_with(tmp_path, case, **change) if change else CASES / case
+    return getattr(figures, f"all_{bench}")(figures.read_log(path), VDD)
+
+
+def test_state_check_keeps_a_run_with_every_node_near_a_rail():
+    for key, cell in (figures.REGISTERS | figures.STOCK_REGISTER).items():
+        figures.check_latches(figures.read_log(CASES / LEAKAGE_LOG), VDD, key, cell, "leakage")
+
+
+@pytest.mark.parametrize("bench, case, name", [
+    ("levels", LEVELS_LOG, "m2_dfrbp_q1clk0"),
+    ("levels", LEVELS_LOG, "sb_dfrbpcmos_q0clk1"),
+    ("leakage", LEAKAGE_LOG, "sl_dfrbp_q0clk0"),
+    ("leakage", LEAKAGE_LOG, "net5_dfrbpstock_q1clk1"),
+])
+def test_latch_node_at_mid_rail_voids_the_run(tmp_path, bench, case, name):
+    with pytest.raises(FigureError, match=rf"void.*state {name.split('_')[-1]}.*between the rails \({name}\)"):
+        register_case(tmp_path, bench, case, replace={name: "0.6"})
+
+
+@pytest.mark.parametrize("bench, case, name", [
+    ("levels", LEVELS_LOG, "m1_dfrbp_q1clk1"),
+    ("levels", LEVELS_LOG, "sl_dfrbpcmos_q0clk0"),
+    ("leakage", LEAKAGE_LOG, "sb_dfrbpcmos_q1clk0"),
+    ("leakage", LEAKAGE_LOG, "net6_dfrbpstock_q0clk1"),
+])
+def test_missing_latch_node_fails(tmp_path, bench, case, name):
+    with pytest.raises(FigureError, match=name):
+        register_case(tmp_path, bench, case, drop=name)
+
+
+# each node on the rail of the other stored value
+@pytest.mark.parametrize("bench, case, name, word", [
+    ("levels", LEVELS_LOG, "sl_dfrbp_q0clk1", "1.2"),
+    ("levels", LEVELS_LOG, "m1_dfrbpcmos_q1clk0", "1.19"),
+    ("leakage", LEAKAGE_LOG, "m2_dfrbp_q1clk1", "0"),
+    ("leakage", LEAKAGE_LOG, "net2_dfrbpstock_q0clk0", "1e-3"),
+])
+def test_latch_node_on_the_wrong_rail_fails(tmp_path, bench, case, name, word):
+    with pytest.raises(FigureError, match=rf"wrong rail.*\({name}\)"):
+        register_case(tmp_path, bench, case, replace={name: word})
+
+
+@pytest.mark.parametrize("bench, case", [("levels", LEVELS_LOG), ("leakage", LEAKAGE_LOG)])
+@pytest.mark.parametrize("name, fraction, kept", [
+    ("m1_dfrbp_q1clk0", 0.099, True), ("m1_dfrbp_q1clk0", 0.101, False),
+    ("m2_dfrbpcmos_q1clk1", 0.901, True), ("m2_dfrbpcmos_q1clk1", 0.899, False),
+])
+def test_latch_node_just_inside_and_just_past_the_margin(tmp_path, bench, case, name, fraction, kept):
+    replace = {name: f"{fraction * VDD:.6g}"}
+    if kept:
+        register_case(tmp_path, bench, case, replace=replace)
+    else:
+        with pytest.raises(FigureError, match="between the rails"):
+            register_case(tmp_path, bench, case, replace=replace)
+
+
+@pytest.mark.parametrize("word", ["failed", "nan", "-"])
+def test_garbled_latch_node_fails(tmp_path, word):
+    with pytest.raises(FigureError, match="sl_dfrbp_q1clk1"):
+        register_case(tmp_path, "levels", LEVELS_LOG, replace={"sl_dfrbp_q1clk1": word})
+
+
+# REGISTER LEVELS
+
+def test_register_levels_of_the_committed_run():
+    result = register_case(None, "levels", LEVELS_LOG)
+    assert result["dfrbp_4_high_frac"] == pytest.approx(1.198267 / VDD, rel=1e-6)
+    assert result["dfrbp_4_low_frac"] == pytest.approx(3.613454e-4 / VDD, rel=1e-6)
+    assert result["dfrbp_4_cmos_high_frac"] == pytest.approx(1.199072 / VDD, rel=1e-6)
+    assert result["dfrbp_4_cmos_q0clk1_frac"] == pytest.approx(4.391345e-4 / VDD, rel=1e-6)
+    assert result["inv_4_high_frac"] == pytest.approx(1.197495 / VDD, rel=1e-6)
+
+
+@pytest.mark.parametrize("key, name", [("dfrbp", "dfrbp_4"), ("dfrbpcmos", "dfrbp_4_cmos")])
+@pytest.mark.parametrize("highs, lows", [((1.10, 1.18), (0.05, 0.02)), ((1.18, 1.10), (0.02, 0.05))])
+def test_register_levels_take_the_worst_state(tmp_path, key, name, highs, lows):
+    replace = {f"high_{key}_{state}": level for state, level in zip(figures.REGISTER_HIGH, highs)}
+    replace |= {f"low_{key}_{state}": level for state, level in zip(figures.REGISTER_LOW, lows)}
+    result = register_case(tmp_path, "levels", LEVELS_LOG, replace=replace)
+    assert result[f"{name}_high_frac"] == pytest.approx(1.10 / VDD)
+    assert result[f"{name}_low_frac"] == pytest.approx(0.05 / VDD)
+    for state, level in zip(figures.REGISTER_HIGH + figures.REGISTER_LOW, highs + lows):
+        assert result[f"{name}_{state}_frac"] == pytest.approx(level / VDD)
+
+
+@pytest.mark.parametrize("name", ["high_dfrbp_q1clk0", "low_dfrbp_q0clk1", "high_dfrbpcmos_q1clk1",
+                                  "low_dfrbpcmos_q0clk0"])
+def test_missing_register_level_fails(tmp_path, name):
+    with pytest.raises(FigureError, match=name):
+        register_case(tmp_path, "levels", LEVELS_LOG, drop=name)
+
+
+@pytest.mark.parametrize("word", ["failed", "nan", "inf", "-", "1.19V"])
+def test_garbled_register_level_fails(tmp_path, word):
+    with pytest.raises(FigureError, match="low_dfrbpcmos_q0clk1"):
+        register_case(tmp_path, "levels", LEVELS_LOG, replace={"low_dfrbpcmos_q0clk1": word})
+
+
+def test_levels_bench_refuses_a_log_without_registers():
+    with pytest.raises(FigureError, match="no value for m2_dfrbp_q1clk1"):
+        figures.all_levels(figures.read_log(CASES / "levels_tt.log"), VDD)
+
+
+# REGISTER LEAKAGE
+
+def test_register_leakage_of_the_committed_run():
+    result = register_case(None, "leakage", LEAKAGE_LOG)
+    assert result["sf_dfrbp_4_q0clk1_na"] == pytest.approx(5.393464, rel=1e-6)
+    assert result["sf_dfrbp_4_worst_na"] == pytest.approx(5.393464, rel=1e-6)
+    assert result["sf_dfrbp_4_cmos_worst_na"] == pytest.approx(1.615300, rel=1e-6)
+    assert result["sg13g2_dfrbp_1_q1clk0_na"] == pytest.approx(0.4502212, rel=1e-6)
+    assert result["dfrbp_4_ratio"] == pytest.approx(5.393464 / 1.615300, rel=1e-6)
+    assert result["dfrbp_4_stock_ratio"] == pytest.approx(5.393464 / 0.4502212, rel=1e-6)
+    assert result["inv_4_ratio"] == pytest.approx(5.550168 / 1.687242, rel=1e-5)
+
+
+# the worst state first, last and in between, for each register
+@pytest.mark.parametrize("currents", [(6e-9, 1e-9, 2e-9, 3e-9), (1e-9, 2e-9, 3e-9, 6e-9), (2e-9, 6e-9, 1e-9, 3e-9)])
+@pytest.mark.parametrize("key, cell", [("dfrbp", "sf_dfrbp_4"), ("dfrbpcmos", "sf_dfrbp_4_cmos"),
+                                       ("dfrbpstock", "sg13g2_dfrbp_1")])
+def test_register_leakage_takes_the_worst_state(tmp_path, currents, key, cell):
+    replace = {f"idd_{key}_{state}": current for state, current in zip(figures.REGISTER_STATES, currents)}
+    result = register_case(tmp_path, "leakage", LEAKAGE_LOG, replace=replace)
+    assert result[f"{cell}_worst_na"] == pytest.approx(6.0)
+    for state, current in zip(figures.REGISTER_STATES, currents):
+        assert result[f"{cell}_{state}_na"] == pytest.approx(current * 1e9)
+    others = {"dfrbp": 5.393464, "dfrbpcmos": 1.615300, "dfrbpstock": 0.4502212} | {key: 6.0}
+    assert result["dfrbp_4_ratio"] == pytest.approx(others["dfrbp"] / others["dfrbpcmos"], rel=1e-6)
+    assert result["dfrbp_4_stock_ratio"] == pytest.approx(others["dfrbp"] / others["dfrbpstock"], rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["idd_dfrbp_q1clk0", "idd_dfrbpcmos_q0clk1", "idd_dfrbpstock_q0clk0"])
+def test_missing_register_current_fails(tmp_path, name):
+    with pytest.raises(FigureError, match=name):
+        register_case(tmp_path, "leakage", LEAKAGE_LOG, drop=name)
+
+
+@pytest.mark.parametrize("word", ["failed", "nan", "-inf", "-", "5.4nA"])
+def test_garbled_register_current_fails(tmp_path, word):
+    with pytest.raises(FigureError, match="idd_dfrbp_q0clk1"):
+        register_case(tmp_path, "leakage", LEAKAGE_LOG, replace={"idd_dfrbp_q0clk1": word})
+
+
+def test_register_current_back_into_the_source_fails(tmp_path):
+    with pytest.raises(FigureError, match="sg13g2_dfrbp_1 in state q1clk1 returns"):
+        register_case(tmp_path, "leakage", LEAKAGE_LOG, replace={"idd_dfrbpstock_q1clk1": "-1e-12"})
+
+
+def test_leakage_bench_refuses_a_log_without_registers():
+    with pytest.raises(FigureError, match="no value for m2_dfrbp_q1clk1"):
+        figures.all_leakage(figures.read_log(CASES / "leakage_tt.log"), VDD)
+
+
 # COMMAND
 
 def test_command_prints_the_figures(monkeypatch, capsys):
@@ -417,6 +578,24 @@ def test_command_prints_the_figures(monkeypatch, capsys):
     assert "inv_edp_ratio = " in out
     assert "nand2_speedup_pct = 37.12" in out
     assert "nand2_speedup_worse_b = 1\n" in out
+
+
+def test_command_prints_the_register_figures(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert figures.main(["leakage", "--log", str(CASES / LEAKAGE_LOG)]) == 0
+    out = capsys.readouterr().out
+    assert "inv_4_ratio = " in out
+    assert "dfrbp_4_ratio = 3.33" in out
+    assert "sg13g2_dfrbp_1_q0clk0_na = " in out
+
+
+def test_command_names_the_node_and_state_of_a_void_run(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    path = log_with(tmp_path, LEVELS_LOG, replace={"sb_dfrbpcmos_q1clk0": "0.55"})
+    assert figures.main(["levels", "--log", str(path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "sf_dfrbp_4_cmos in state q1clk0 has latch node sb" in captured.err
 
 
 @pytest.mark.parametrize("vdd", [None, "", "1.2V", "0"])
@@ -531,6 +710,41 @@ def test_missing_signoff_run_fails(monkeypatch, tmp_path):
     with pytest.raises(hand.HandError, match="missing") as caught:
         hand.edp_ratios("0p3")
     assert not isinstance(caught.value, hand.HandMiss)
+
+
+# REGISTER HAND CHECKS
+
+def test_register_state_names_are_read():
+    assert hand.stored_and_clock("q0clk1") == (0, 1)
+    for word in ("q2clk0", "q1clk", "nokit"):
+        with pytest.raises(hand.HandError, match=word):
+            hand.stored_and_clock(word)
+
+
+@pytest.mark.parametrize("state", figures.REGISTER_STATES)
+def test_twin_levels_cover_every_net_of_the_schematic(state):
+    stored, clock = hand.stored_and_clock(state)
+    lines = hand.bias_lines("sf_dfrbp_4_cmos", hand.schematic_devices("sf_dfrbp_4_cmos"),
+                            hand.twin_levels(stored, clock), {"XMPP": "output", "XMPD": "output"})
+    nodes = {line.split()[0]: line.split()[1:5] for line in lines}
+    assert nodes["XMPD"] == (["vdd_output", "0", "0", "0"] if stored else ["0", "vdd_output", "0", "0"])
+    assert nodes["XTM_N"][1] == ("vdd_core" if not clock else "0")
+
+
+# the hand map of the twin against its latch nodes in the schematic run
+@pytest.mark.parametrize("state", figures.REGISTER_STATES)
+def test_twin_levels_agree_with_the_schematic_run(state):
+    values = figures.read_log(CASES / LEAKAGE_LOG)
+    levels = hand.twin_levels(*hand.stored_and_clock(state))
+    for node in figures.LATCH_NODES["dfrbpcmos"]:
+        assert values[f"{node}_dfrbpcmos_{state}"] == pytest.approx(levels[node] * VDD, abs=0.01 * VDD)
+
+
+def test_twin_net_without_a_level_fails():
+    levels = hand.twin_levels(1, 0)
+    del levels["sd"]
+    with pytest.raises(hand.HandError, match="net sd of"):
+        hand.bias_lines("sf_dfrbp_4_cmos", hand.schematic_devices("sf_dfrbp_4_cmos"), levels, {})
 
 
 # ENERGY-DELAY ROWS

@@ -96,6 +96,44 @@ Cw0 Y__n0 VSS 1e-15
 .ends demo
 """
 
+# Register stage on Q, MPU on G, MPP on S and MPD on S in two fingers. The core's Q_N inverter, S
+# driver and G driver, its stack included, are no output devices and sit on long wires.
+REGISTER = """* demo, extracted by Magic
+.subckt demo CLK D RESET_B Q Q_N VDD VSS
+X0 VDD__t0 g__t0 Q__t0 VSS__b sg13_lv_nmos w=4.3u l=0.13u
+X1 Q__t1 s__t0 VDD__t1 VDD__b sg13_lv_pmos w=3.85u l=0.13u
+X2 Q__t2 s__t0 VSS__t2 VSS__b sg13_lv_nmos w=4.3u l=0.13u
+X3 VSS__t3 s__t0 Q__t3 VSS__b sg13_lv_nmos w=4.3u l=0.13u
+X4 Q_N__t0 sd VSS__t4 VSS__b sg13_lv_nmos w=0.74u l=0.13u
+X5 Q_N__t1 sd VDD__t5 VDD__b sg13_lv_pmos w=1.12u l=0.13u
+X6 s__t1 sd VSS__t6 VSS__b sg13_lv_nmos w=0.74u l=0.13u
+X7 x cp nxa VSS__b sg13_lv_nmos w=3u l=0.13u
+X8 nxa m2 VSS__t8 VSS__b sg13_lv_nmos w=3u l=0.13u
+X9 g__t1 x VSS__t9 VSS__b sg13_lv_nmos w=2.5u l=0.13u
+Rw0 Q Q__n0 {q_common}
+Rw1 Q__n0 Q__t0 {q_mpu}
+Rw2 Q__n0 Q__t1 {q_mpp}
+Rw3 Q__n0 Q__t2 {q_mpd}
+Rw4 Q__n0 Q__t3 {q_mpd}
+Rw5 VDD VDD__t0 {vdd_mpu}
+Rw6 VDD VDD__t1 {vdd_mpp}
+Rw7 VSS VSS__t2 {vss_mpd}
+Rw8 VSS VSS__t3 {vss_mpd}
+Rw9 Q_N Q_N__t0 30
+Rw10 Q_N Q_N__t1 30
+Rw11 VSS VSS__t4 20
+Rw12 VDD VDD__t5 20
+Rw13 VSS VSS__t6 20
+Rw14 VSS VSS__t8 20
+Rw15 VSS VSS__t9 20
+Rw16 s__t0 s__t1 2
+Rw17 g__t0 g__t1 2
+Cw0 Q__n0 VSS 1e-15
+.ends demo
+"""
+REGISTER_DEFAULTS = {"q_common": 1.0, "q_mpu": 0.5, "q_mpp": 1.5, "q_mpd": 4.0,
+                     "vdd_mpu": 2.0, "vdd_mpp": 3.0, "vss_mpd": 5.0}
+
 
 def write(tmp_path, replace=(), netlist=NETLIST, defaults=DEFAULTS, **values):
     text = netlist.format(**{**defaults, **values})
@@ -117,6 +155,10 @@ def twin(tmp_path, replace=(), **values):
 
 def twin_devices(tmp_path, replace=(), **values):
     return paths.output_devices(write(tmp_path, replace, TWIN, TWIN_DEFAULTS, **values), "demo")
+
+
+def register(tmp_path, replace=(), **values):
+    return write(tmp_path, replace, REGISTER, REGISTER_DEFAULTS, **values)
 
 
 def added(devices, wires):
@@ -162,7 +204,7 @@ def test_twin_nand_stack_and_both_pmos(tmp_path):
 
     devices = twin_devices(tmp_path)
     assert devices["mpd"]["gates"] == ("A", "B")
-    assert devices["mpd"]["y_nodes"] == {"Y__t2"} and devices["mpd"]["supply_nodes"] == {"VSS__t3"}
+    assert devices["mpd"]["output_nodes"] == {"Y__t2"} and devices["mpd"]["supply_nodes"] == {"VSS__t3"}
     assert devices["mpd"]["upper_nodes"] == {"YN__t0"} and devices["mpd"]["lower_nodes"] == {"YN__t1"}
     assert paths.output_paths(write(tmp_path, (), TWIN, TWIN_DEFAULTS), "demo",
                               "sg13_lv_nmos", "VSS") == pytest.approx(8.9)
@@ -176,7 +218,7 @@ def test_twin_nand_stack_and_both_pmos(tmp_path):
 ], ids=["whole", "lower_case_pieces", "anonymous", "anonymous_pieces"])
 def test_stack_net_names(tmp_path, upper, lower):
     devices = twin_devices(tmp_path, replace=[("YN__t0", upper), ("YN__t1", lower)])
-    assert devices["mpd"]["y_nodes"] == {"Y__t2"} and devices["mpd"]["supply_nodes"] == {"VSS__t3"}
+    assert devices["mpd"]["output_nodes"] == {"Y__t2"} and devices["mpd"]["supply_nodes"] == {"VSS__t3"}
     assert devices["mpd"]["upper_nodes"] == {upper} and devices["mpd"]["lower_nodes"] == {lower}
     assert twin(tmp_path, replace=[("YN__t0", upper), ("YN__t1", lower)])["mpd"]["stack"] == pytest.approx(
         0.0 if upper == lower else 0.4)
@@ -187,7 +229,7 @@ def test_ncmos_nand_leaves_the_pre_driver_out(tmp_path):
     devices = paths.output_devices(path, "demo")
     assert list(devices) == ["mpu", "mpp", "mpd"]
     assert devices["mpd"]["gates"] == ("A", "B")
-    assert devices["mpd"]["y_nodes"] == {"Y__t2"} and devices["mpd"]["supply_nodes"] == {"VSS__t3"}
+    assert devices["mpd"]["output_nodes"] == {"Y__t2"} and devices["mpd"]["supply_nodes"] == {"VSS__t3"}
     assert devices["mpu"]["supply_nodes"] == {"VDD__t1"}
 
     found = paths.device_paths(path, "demo")
@@ -214,7 +256,7 @@ def test_stack_in_fingers(tmp_path, upper, lower, wire, stack):
                      f"X5 VSS__t5 B__t0 {lower} VSS__b sg13_lv_nmos w=3.92u l=0.13u"],
                     ["Rw10 Y__n0 Y__t4 3.0", "Rw11 VSS VSS__t5 6.0", wire])
     devices = twin_devices(tmp_path, replace, y_mpd=3.0)
-    assert devices["mpd"]["y_nodes"] == {"Y__t2", "Y__t4"}
+    assert devices["mpd"]["output_nodes"] == {"Y__t2", "Y__t4"}
     assert devices["mpd"]["supply_nodes"] == {"VSS__t3", "VSS__t5"}
     assert devices["mpd"]["upper_nodes"] == {"YN__t0", upper}
     assert devices["mpd"]["lower_nodes"] == {"YN__t1", lower}
@@ -240,17 +282,61 @@ def test_worst_device_of_the_twin_nand(tmp_path, values, y_role, supply_role):
     assert worst["supply"][0] == supply_role and worst["supply"][1] == pytest.approx(8.0)
 
 
+# REGISTERS
+
+def test_register_stage_by_its_q_terminals(tmp_path):
+    found = paths.device_paths(register(tmp_path), "demo")
+    assert list(found) == ["mpu", "mpp", "mpd"]
+    expected = {"mpu": ("VDD", 1.5, 2.0), "mpp": ("VDD", 2.5, 3.0), "mpd": ("VSS", 3.0, 2.5)}
+    for role, (supply, q, rail) in expected.items():
+        assert found[role]["output_net"] == "Q" and found[role]["supply_net"] == supply
+        assert found[role]["y"] == pytest.approx(q)
+        assert found[role]["supply"] == pytest.approx(rail)
+    assert paths.check_paths(found) == {"y": ("mpd", pytest.approx(3.0)), "supply": ("mpp", pytest.approx(3.0))}
+    assert paths.output_paths(register(tmp_path), "demo", "sg13_lv_nmos", "VSS") == pytest.approx(5.5)
+
+
+def test_register_core_is_no_output_device(tmp_path):
+    devices = paths.output_devices(register(tmp_path), "demo")
+    assert {role: device["gates"] for role, device in devices.items()} == {
+        "mpu": ("G",), "mpp": ("S",), "mpd": ("S",)}
+    assert devices["mpu"]["output_nodes"] == {"Q__t0"} and devices["mpu"]["supply_nodes"] == {"VDD__t0"}
+    assert devices["mpp"]["output_nodes"] == {"Q__t1"} and devices["mpp"]["supply_nodes"] == {"VDD__t1"}
+    assert devices["mpd"]["output_nodes"] == {"Q__t2", "Q__t3"}
+    assert devices["mpd"]["supply_nodes"] == {"VSS__t2", "VSS__t3"}
+
+    # a core device moved onto Q is an output device, and one without a role
+    replace = [("X4 Q_N__t0 sd", "X4 Q__t4 sd")] + added([], ["Rw18 Q__n0 Q__t4 1"])
+    with pytest.raises(PathError, match=re.escape("cannot tell the role of the sg13_lv_nmos on S, SD between Q "
+                                                  "and VSS")):
+        paths.device_paths(register(tmp_path, replace), "demo")
+
+
+@pytest.mark.parametrize("replace, message", [
+    ([("RESET_B Q Q_N", "RESET_B Q_N")], "demo has no output port Y or Q"),
+    ([("Q__", "a_3_4#__")], "no output device between Q and VDD or VSS"),
+    ([(line, "") for line in REGISTER.format(**REGISTER_DEFAULTS).splitlines(keepends=True)
+      if line.startswith(("Rw0 ", "Rw1 ", "Rw2 ", "Rw3 ", "Rw4 "))], "demo has no wire resistance on Q"),
+    ([("RESET_B Q Q_N", "RESET_B Q Q_N Y")], "demo has the ports Y and Q, so its output net is unclear"),
+], ids=["no_q_port", "no_device_on_q", "no_wire_on_q", "q_and_y"])
+def test_register_without_one_q_fails(tmp_path, replace, message):
+    with pytest.raises(PathError, match=re.escape(message)):
+        paths.device_paths(register(tmp_path, replace), "demo")
+
+
 # LIMITS
 
-# Each netlist puts the given ohms on the pull-down's Y or VSS path: the inverter through two
-# fingers in parallel after 1 ohm of common Y wire, the twin NAND2 through its stack, with most
-# of the supply path on VSS or on the stack net.
+# Each netlist puts the given ohms on the pull-down's output or VSS path: the inverter and the
+# register through two fingers in parallel after 1 ohm of common output wire, the twin NAND2
+# through its stack, with most of the supply path on VSS or on the stack net.
 LIMIT_CASES = {
     "y": lambda tmp_path, ohms: solved(tmp_path, y_mpd=2 * (ohms - 1.0)),
     "supply": lambda tmp_path, ohms: solved(tmp_path, vss_mpd=2 * ohms),
     "stack_y": lambda tmp_path, ohms: twin(tmp_path, y_mpd=ohms - 1.0),
     "stack_supply": lambda tmp_path, ohms: twin(tmp_path, vss_mpd=ohms - 0.4),
     "stack_net_supply": lambda tmp_path, ohms: twin(tmp_path, vss_mpd=1.0, yn=ohms - 1.0),
+    "register_y": lambda tmp_path, ohms: paths.device_paths(register(tmp_path, q_mpd=2 * (ohms - 1.0)), "demo"),
+    "register_supply": lambda tmp_path, ohms: paths.device_paths(register(tmp_path, vss_mpd=2 * ohms), "demo"),
 }
 
 
@@ -262,8 +348,9 @@ def test_path_limits(tmp_path, case, over):
     ohms = limit + 0.01 if over else limit - 0.01
     found = LIMIT_CASES[case](tmp_path, ohms)
     other = "y" if kind == "supply" else "supply"
+    net = "VSS" if kind == "supply" else "Q" if case.startswith("register") else "Y"
     if over:
-        with pytest.raises(PathMiss, match=f"{'VSS' if kind == 'supply' else 'Y'} path of mpd") as error:
+        with pytest.raises(PathMiss, match=f"{net} path of mpd") as error:
             paths.check_paths(found)
         if case == "stack_net_supply":
             assert f"({ohms - 1.0:.3g} ohm of it on the stack net YN)" in str(error.value)
@@ -345,6 +432,56 @@ def test_library_cell_checked_against_its_own_schematic(tmp_path):
         with pytest.raises(PathError, match=re.escape("cells/sf_nand2_4/sf_nand2_4.spice, which has mpd "
                                                       "(sg13_lv_nmos on A/B through YN to VSS)")):
             paths.device_paths(library_nand2(tmp_path, stack_net), "sf_nand2_4")
+
+
+REGISTER_SCHEMATIC = """.subckt demo CLK D RESET_B Q Q_N VDD VSS
+XQN_N Q_N sd VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XQN_P Q_N sd VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+XSS_N S sd VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2
+XNG_N G X VSS VSS sg13_lv_nmos w=2.50u l=0.13u ng=1
+XMPU VDD G Q VSS sg13_lv_nmos w=90.30u l=0.13u ng=21
+XMPP Q S VDD VDD sg13_lv_pmos w=11.55u l=0.13u ng=3
+XMPD Q S VSS VSS sg13_lv_nmos w=17.30u l=0.13u ng=4
+.ends
+"""
+REGISTER_MPU = "XMPU VDD G Q VSS sg13_lv_nmos w=90.30u l=0.13u ng=21\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    (REGISTER_SCHEMATIC, None),
+    (REGISTER_SCHEMATIC.replace(REGISTER_MPU, ""), "which has nothing more where the extraction has mpu "
+                                                   "(sg13_lv_nmos on G to VDD)"),
+    (REGISTER_SCHEMATIC.replace("RESET_B Q Q_N", "RESET_B Y Q_N"), "demo has no port Q"),
+], ids=["same", "cmos_twin", "no_q_port"])
+def test_register_against_its_schematic(tmp_path, text, message):
+    netlist = register(tmp_path)
+    if message is None:
+        assert list(paths.device_paths(netlist, "demo", schematic(tmp_path, text))) == ["mpu", "mpp", "mpd"]
+    else:
+        with pytest.raises(PathError, match=re.escape(message)):
+            paths.device_paths(netlist, "demo", schematic(tmp_path, text))
+
+
+def library_register(tmp_path, cell, replace=()):
+    text = register(tmp_path, replace).read_text().replace("demo", cell)
+    path = tmp_path / f"{cell}.spice"
+    path.write_text(text)
+    return path
+
+
+def test_library_register_checked_against_its_own_schematic(tmp_path):
+    cmos = [("X0 VDD__t0 g__t0 Q__t0 VSS__b sg13_lv_nmos w=4.3u l=0.13u\n", "")]
+    assert list(paths.output_devices(library_register(tmp_path, "sf_dfrbp_4"), "sf_dfrbp_4")) == [
+        "mpu", "mpp", "mpd"]
+    assert list(paths.output_devices(library_register(tmp_path, "sf_dfrbp_4_cmos", cmos), "sf_dfrbp_4_cmos")) == [
+        "mpp", "mpd"]
+
+    with pytest.raises(PathError, match=re.escape("cells/sf_dfrbp_4/sf_dfrbp_4.spice, which has mpu "
+                                                  "(sg13_lv_nmos on G to VDD) where the extraction has nothing")):
+        paths.output_devices(library_register(tmp_path, "sf_dfrbp_4", cmos), "sf_dfrbp_4")
+    with pytest.raises(PathError, match=re.escape("cells/sf_dfrbp_4_cmos/sf_dfrbp_4_cmos.spice, which has nothing "
+                                                  "more where the extraction has mpu (sg13_lv_nmos on G to VDD)")):
+        paths.output_devices(library_register(tmp_path, "sf_dfrbp_4_cmos"), "sf_dfrbp_4_cmos")
 
 
 def test_missing_schematic_or_cell_list_fails(tmp_path, monkeypatch):
@@ -519,6 +656,21 @@ def test_command_prints_every_figure(tmp_path):
         "demo_y_worst_ohm = 3", "demo_supply_worst_ohm = 4",
     ]
     assert result.stderr == ""
+
+
+def test_command_names_the_register_figures_after_q(tmp_path):
+    result = run(register(tmp_path), "demo", cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [
+        "demo_mpu_q_ohm = 1.5", "demo_mpu_supply_ohm = 2",
+        "demo_mpp_q_ohm = 2.5", "demo_mpp_supply_ohm = 3",
+        "demo_mpd_q_ohm = 3", "demo_mpd_supply_ohm = 2.5",
+        "demo_q_worst_ohm = 3", "demo_supply_worst_ohm = 3",
+    ]
+
+    result = run(register(tmp_path, q_mpd=10.0), "demo", cwd=tmp_path)
+    assert result.returncode != 0
+    assert "Q path of mpd is 6 ohm, over 5" in result.stderr
 
 
 def test_command_prints_the_stack_on_its_own_line(tmp_path):

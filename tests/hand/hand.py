@@ -307,3 +307,62 @@ def edp_ratios(load, figure="inv_edp_ratio"):
         figures, _ = printed(run_folder("delay", f"{corner}_cload_{LOADS[load]}"))
         ratios[corner] = value(figures, figure)
     return ratios
+
+
+# REGISTER STATES
+
+# the keepers' stack nodes of both registers, left to settle between their own devices
+KEEPER_STACKS = {"kmb", "kmr", "kmp", "ksb", "ksr", "ksp"}
+REGISTER_INPUTS = ("CLK", "D", "RESET_B")
+
+
+def stored_and_clock(state):
+    """Stored Q and held CLK of a register state of the levels and leakage benches (q1clk0 and so on)."""
+    match = re.fullmatch(r"q([01])clk([01])", state)
+    if not match:
+        raise HandError(f"{state!r} is not a register state")
+    return int(match.group(1)), int(match.group(2))
+
+
+def twin_levels(stored, clock):
+    """Level of every net of sf_dfrbp_4_cmos but the keepers' stack nodes, D held at the stored value."""
+    return {"VDD": 1, "VSS": 0, "CLK": clock, "D": stored, "RESET_B": 1, "cn": 1 - clock, "cp": clock,
+            "dn": 1 - stored, "m1": 1 - stored, "m2": stored, "sb": 1 - stored, "sl": stored, "sd": stored,
+            "S": 1 - stored, "Q": stored, "Q_N": 1 - stored}
+
+
+def bias_lines(cell, devices, levels, groups, floating=KEEPER_STACKS, inputs=REGISTER_INPUTS):
+    """Each device alone, its nets held at the rails of their levels, one supply node per group.
+
+    A net in floating settles between its own devices. A high input port is fed from inputs, a
+    source that is not measured, as in the bench. Devices that groups does not name are in "core".
+    """
+    lines = []
+    for name, device in devices.items():
+        group = groups.get(name, "core")
+
+        def node(net):
+            if net in floating:
+                return f"free_{net}"
+            if net not in levels:
+                raise HandError(f"{cell}: net {net} of {name} has no level and does not float")
+            if not levels[net]:
+                return "0"
+            return "inputs" if net in inputs else f"vdd_{group}"
+
+        lines.append(instance(name, device, *(node(device[terminal]) for terminal in ("d", "g", "s", "b"))))
+    return lines
+
+
+def devices_at_bias(cell, devices, levels, groups, corner, folder):
+    """Supply current of each group of devices, every device alone at the bias of one state."""
+    vdd = CORNERS[corner]["vdd"]
+    names = sorted(set(groups.values()) | {"core"})
+    lines = [f"vinputs inputs 0 {vdd}"] + [f"v{group} vdd_{group} 0 {vdd}" for group in names]
+    lines += bias_lines(cell, devices, levels, groups)
+    lines += [".control", "set num_threads=1", "op"]
+    for group in names:
+        lines += [f"let supply = -i(v{group})", f'echo "idd_{group} = $&supply"']
+    lines.append(".endc")
+    values = ngspice(folder, f"devices of {cell} alone", lines, corner)
+    return {group: value(values, f"idd_{group}") for group in names}

@@ -3,14 +3,17 @@ import pytest
 import drawn_path
 import hand
 
-CELLS = ("sf_inv_4", "sf_inv_4_cmos", "sf_nand2_4", "sf_nand2_4_cmos")
+CELLS = ("sf_inv_4", "sf_inv_4_cmos", "sf_nand2_4", "sf_nand2_4_cmos", "sf_dfrbp_4", "sf_dfrbp_4_cmos")
 KINDS = ("y", "supply")
 ROLES = {
     "sf_inv_4": ["mpu", "mpp", "mpd"],
     "sf_inv_4_cmos": ["mpp", "mpd"],
     "sf_nand2_4": ["mpu", "mpp", "mpd"],
     "sf_nand2_4_cmos": ["mppa", "mppb", "mpd"],
+    "sf_dfrbp_4": ["mpu", "mpp", "mpd"],
+    "sf_dfrbp_4_cmos": ["mpp", "mpd"],
 }
+OUTPUTS = {"sf_dfrbp_4": "Q", "sf_dfrbp_4_cmos": "Q"}
 STACKS = {"sf_nand2_4": "YN", "sf_nand2_4_cmos": "YN"}
 
 
@@ -18,11 +21,13 @@ STACKS = {"sf_nand2_4": "YN", "sf_nand2_4_cmos": "YN"}
 def test_output_devices_of_every_cell(cell):
     found = hand.device_paths(hand.extracted_netlist(cell), cell)
     assert list(found) == ROLES[cell]
+    assert {path["output_net"] for path in found.values()} == {OUTPUTS.get(cell, "Y")}
     assert found["mpd"].get("stack_net") == STACKS.get(cell)
 
 
-@pytest.mark.parametrize("cell, kind", [pytest.param(cell, kind, id=f"{cell}_{kind}_path")
-                                        for cell in CELLS for kind in KINDS])
+@pytest.mark.parametrize("cell, kind", [
+    pytest.param(cell, kind, id=f"{cell}_{OUTPUTS.get(cell, 'Y').lower() if kind == 'y' else kind}_path")
+    for cell in CELLS for kind in KINDS])
 def test_output_path_of_every_device(cell, kind):
     found = hand.device_paths(hand.extracted_netlist(cell), cell)
     hand.check_paths(found, [kind])

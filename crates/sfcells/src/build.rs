@@ -6,7 +6,7 @@ use sfgeom::geom::{Cell, Library};
 use sfgeom::abut::AbutmentRule;
 use sfgeom::{gds, lefout, Kit};
 
-use crate::cells::{frame_cells, logic};
+use crate::cells::{frame_cells, logic, register};
 use crate::frame::Frame;
 use crate::rows;
 use crate::schematic::Schematic;
@@ -54,6 +54,7 @@ fn generate(frame: &Frame, schematic: &Schematic) -> Result<Cell> {
         "sf_fill" => frame_cells::fill(frame),
         "sf_tap" => frame_cells::tap(frame),
         "sf_inv_4" | "sf_inv_4_cmos" | "sf_nand2_4" | "sf_nand2_4_cmos" => logic::logic(frame, schematic),
+        "sf_dfrbp_4" | "sf_dfrbp_4_cmos" => register::register(frame, schematic),
         other => anyhow::bail!("no generator for {other}"),
     }
 }

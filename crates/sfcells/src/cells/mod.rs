@@ -1,3 +1,4 @@
 pub mod frame_cells;
 pub mod logic;
 pub mod output_stage;
+pub mod register;

@@ -1,17 +1,29 @@
 use anyhow::{anyhow, bail, ensure, Result};
 use sfgeom::geom::{Cell, Layer, Rect};
 
-use super::{finger_count, in_row, row, Join, OutputStage, Placed, Row, LANDING, LINK_CLEARANCE, RISER_CLEARANCE};
+use super::{finger_count, in_row, row, Join, OutputStage, Placed, Row, Topology, LANDING, LINK_CLEARANCE, RISER_CLEARANCE};
 use crate::devices::{contact, finger_bar, finger_pads, gate_bar, mos, strips_to_rail, strips_to_track, via1, via2, Kind, Mos};
 use crate::frame::{self, Frame};
 use crate::tech::Tech;
 
-pub(super) fn draw(cell: &mut Cell, frame: &Frame, stage: &OutputStage, placed: &Placed) -> Result<Option<i64>> {
+/// What the gate wiring leaves for the cell to join.
+pub(super) struct Gates {
+    pub b_riser: Option<i64>,
+    pub g_landing: Option<(i64, i64)>,
+}
+
+/// Height of the stage input's Metal1 trunk and of the G wire on Metal3.
+pub(super) fn trunk_y() -> i64 {
+    (frame::NMOS_GATE_EDGE + frame::PMOS_GATE_EDGE) / 2
+}
+
+pub(super) fn draw(cell: &mut Cell, frame: &Frame, stage: &OutputStage, placed: &Placed) -> Result<Gates> {
     let tech = &frame.tech;
     let half = tech.track / 2;
-    let axis = frame.axis();
+    let axis = placed.origin;
+    let input = stage.input();
     let bar_height = tech.cont + 2 * tech.cont_in_poly;
-    let bar_y = (frame::NMOS_GATE_EDGE + frame::PMOS_GATE_EDGE) / 2;
+    let bar_y = trunk_y();
     let low_bar_y = tech.snap(frame::NMOS_GATE_EDGE + tech.gate_endcap + bar_height / 2 + tech.grid);
     let high_bar_y = tech.snap(frame::PMOS_GATE_EDGE - tech.gate_endcap - bar_height / 2 - tech.grid);
     let ptap_rail = frame::PTAP_METAL.1 - 100;
@@ -30,7 +42,7 @@ pub(super) fn draw(cell: &mut Cell, frame: &Frame, stage: &OutputStage, placed: 
         _ => bar_y,
     };
     apart(cell, &outputs, &height_of)?;
-    let a_bar = bar_on(cell, tech, &outputs, "A", &height_of)?;
+    let a_bar = bar_on(cell, tech, &outputs, input, &height_of)?;
     let h_bar = bar_on(cell, tech, &outputs, "H", &height_of)?;
     let b_bar = if two_inputs { bar_on(cell, tech, &outputs, "B", &height_of)? } else { None };
 
@@ -52,7 +64,7 @@ pub(super) fn draw(cell: &mut Cell, frame: &Frame, stage: &OutputStage, placed: 
         in_row(cell, &pre_n.mos)?;
         in_row(cell, &pre_p.mos)?;
         let link = x - LINK_CLEARANCE - half;
-        let bar = bar_on(cell, tech, &[&pre_n, &pre_p], "A", &height_of)?
+        let bar = bar_on(cell, tech, &[&pre_n, &pre_p], input, &height_of)?
             .ok_or_else(|| anyhow!("{}: no pre-driver finger sits on A", cell.name))?;
         trunk = (trunk.0.min(bar.x0), trunk.1.max(bar.x1));
         if two_inputs {
@@ -110,7 +122,8 @@ pub(super) fn draw(cell: &mut Cell, frame: &Frame, stage: &OutputStage, placed: 
     }
 
     // PULL-UP GATE ON ITS OWN BAR, JOINED TO G OVER METAL3
-    if let (Some(pull_up), Some(g_link)) = (&placed.pull_up, g_link) {
+    let mut g_landing = None;
+    if let Some(pull_up) = &placed.pull_up {
         let pull_up = &pull_up.mos;
         let x = placed.g_landing;
         let pad = tech.cont / 2 + tech.cont_in_poly;
@@ -125,16 +138,23 @@ pub(super) fn draw(cell: &mut Cell, frame: &Frame, stage: &OutputStage, placed: 
         contact(cell, tech, x, low_bar_y);
         cell.draw(Layer::Metal1, Rect::new(x - half, low_bar_y - tech.cont / 2 - tech.m1_end, x + half, bar_y + half));
         via_stack(cell, frame, x, bar_y);
-        via2(cell, tech, g_link, bar_y);
-        cell.draw(Layer::Metal3, Rect::new(g_link - half, bar_y - half, x + LANDING / 2, bar_y + half));
+        match g_link {
+            Some(g_link) => {
+                via2(cell, tech, g_link, bar_y);
+                cell.draw(Layer::Metal3, Rect::new(g_link - half, bar_y - half, x + LANDING / 2, bar_y + half));
+            }
+            None if topology == Topology::Lead => g_landing = Some((x, bar_y)),
+            None => bail!("{}: nothing drives the pull-up gate", cell.name),
+        }
     }
 
     // B FROM A RISER RIGHT OF THE STAGE, OVER METAL3 TO BOTH B BARS
-    match b_bar {
-        Some(_) => Ok(Some(b_wire(cell, frame, placed, pre_b, low_bar_y)?)),
+    let b_riser = match b_bar {
+        Some(_) => Some(b_wire(cell, frame, placed, pre_b, low_bar_y)?),
         None if two_inputs => bail!("{}: no output device sits on B", cell.name),
-        None => Ok(None),
-    }
+        None => None,
+    };
+    Ok(Gates { b_riser, g_landing })
 }
 
 /// Drops B from its Metal3 wire to the first B finger of the pull-down and of the pre-driver,

@@ -16,7 +16,7 @@ const LINK_CLEARANCE: i64 = 500;
 /// Gap between the A riser and the devices on either side of it.
 const RISER_CLEARANCE: i64 = 1000;
 /// Length of the Metal2 landing between a Via1 and a Via2, enough for the Metal2 area rule.
-const LANDING: i64 = 700;
+pub(crate) const LANDING: i64 = 700;
 
 /// Where the output devices take their gates from, and which stages drive them.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -35,6 +35,9 @@ pub enum Topology {
     Split,
     /// three CMOS stages, A to G to H to Y, with MPP and MPD on H
     Chain,
+    /// MPP and MPD on the stage input, the pull-up on a G that the cell drives from elsewhere
+    /// (the lead-gate register stage)
+    Lead,
 }
 
 impl Topology {
@@ -47,6 +50,7 @@ impl Topology {
             Topology::Control => "control",
             Topology::Split => "split",
             Topology::Chain => "chain",
+            Topology::Lead => "lead",
         }
     }
 
@@ -54,8 +58,9 @@ impl Topology {
         matches!(self, Topology::Tail | Topology::Control | Topology::Split | Topology::Chain)
     }
 
+    /// Whether the stage draws G's driver itself.
     fn has_pre_driver(self) -> bool {
-        self != Topology::Cmos
+        !matches!(self, Topology::Cmos | Topology::Lead)
     }
 }
 
@@ -228,6 +233,50 @@ impl OutputStage {
         Ok(stage)
     }
 
+    /// The output stage of a register on S: XMPP and XMPD, and XMPU on G in the lead-gate stage.
+    /// The other devices of the schematic are the register's core, which draws G and S.
+    pub fn register(schematic: &Schematic) -> Result<OutputStage> {
+        let find = |name: &str| schematic.devices.iter().find(|device| device.name.eq_ignore_ascii_case(name)).cloned();
+        let pull_down = schematic.device("XMPD")?.clone();
+        let parallel = schematic.device("XMPP")?.clone();
+        expect(&pull_down, "Q", "S", "VSS", NMOS)?;
+        expect(&parallel, "Q", "S", "VDD", PMOS)?;
+        let pull_up = find("XMPU");
+        if let Some(device) = &pull_up {
+            expect(device, "VDD", "G", "Q", NMOS)?;
+            ensure!(device.body.eq_ignore_ascii_case("VSS"), "XMPU must sit in the substrate (body VSS)");
+        }
+        Ok(OutputStage {
+            topology: if pull_up.is_some() { Topology::Lead } else { Topology::Cmos },
+            inputs: vec!["S".to_string()],
+            pull_down: vec![pull_down],
+            parallel: vec![parallel],
+            parallel_on_a: None,
+            pull_up,
+            pre_n: Vec::new(),
+            pre_p: Vec::new(),
+            h_n: None,
+            h_p: None,
+        })
+    }
+
+    /// Names of the devices that the stage draws.
+    pub fn device_names(&self) -> Vec<String> {
+        let mut names: Vec<String> = Vec::new();
+        for device in self.pull_down.iter().chain(&self.parallel).chain(&self.pre_n).chain(&self.pre_p) {
+            names.push(device.name.clone());
+        }
+        for device in [&self.parallel_on_a, &self.pull_up, &self.h_n, &self.h_p].into_iter().flatten() {
+            names.push(device.name.clone());
+        }
+        names
+    }
+
+    /// The net that the output devices and the pre-driver take as the stage input.
+    fn input(&self) -> &str {
+        &self.inputs[0]
+    }
+
     /// The pull-up, the H inverter and the device names, alike for one and two inputs.
     fn check_common(&self, schematic: &Schematic, known: &[&str]) -> Result<()> {
         if let Some(device) = &self.pull_up {
@@ -260,6 +309,11 @@ pub struct Drawn {
     pub y_column: (i64, i64),
     /// x of the B riser, whose Metal1 runs up to the core-side pin row
     pub b_riser: Option<i64>,
+    /// Metal3 landing of the pull-up gate, where the cell brings G when the stage has no
+    /// pre-driver of its own
+    pub g_landing: Option<(i64, i64)>,
+    /// height of the Metal1 trunk that takes the stage input from the origin to the devices
+    pub trunk_y: i64,
 }
 
 /// Devices of the output stage and where they sit.
@@ -272,6 +326,8 @@ struct Placed {
     column: (i64, i64),
     /// x of the contact that joins the pull-up's own gate bar to G
     g_landing: i64,
+    /// x where the stage input arrives on Metal1 (the A riser of a logic cell)
+    origin: i64,
 }
 
 /// Draws the stage in a cell of the frame. The output devices sit right of the A riser on
@@ -280,11 +336,22 @@ struct Placed {
 /// trunk at bar_y, G on Metal2 and Metal3, H on Metal3, and B on Metal3 from a riser right
 /// of XMPU.
 pub fn draw(cell: &mut Cell, frame: &Frame, stage: &OutputStage) -> Result<Drawn> {
-    let placed = placement::place(cell, frame, stage)?;
+    draw_at(cell, frame, stage, frame.axis(), None)
+}
+
+/// Draws the stage with its input arriving at x = origin instead of the axis, and the Y column
+/// on the slot given, where a cell and its twin must put their output pin at the same place.
+pub fn draw_at(cell: &mut Cell, frame: &Frame, stage: &OutputStage, origin: i64, y_slot: Option<i64>) -> Result<Drawn> {
+    let placed = placement::place(cell, frame, stage, origin, y_slot)?;
     y_path::draw(cell, frame, &placed);
     supplies::draw(cell, frame, &placed)?;
-    let b_riser = gates::draw(cell, frame, stage, &placed)?;
-    Ok(Drawn { y_column: placed.column, b_riser })
+    let gates = gates::draw(cell, frame, stage, &placed)?;
+    Ok(Drawn {
+        y_column: placed.column,
+        b_riser: gates.b_riser,
+        g_landing: gates.g_landing,
+        trunk_y: gates::trunk_y(),
+    })
 }
 
 // ROWS

@@ -14,15 +14,15 @@ const Y_CLEARANCE: i64 = 500;
 /// Via1 cuts in the one row that joins the Y column to its pin.
 const PIN_CUTS: i64 = 8;
 
-pub(super) fn place(cell: &mut Cell, frame: &Frame, stage: &OutputStage) -> Result<Placed> {
+pub(super) fn place(cell: &mut Cell, frame: &Frame, stage: &OutputStage, origin: i64, y_slot: Option<i64>) -> Result<Placed> {
     let tech = &frame.tech;
 
     // the PMOS strap starts at the first strip and keeps a wide space to the H landing,
     // whose Metal1 keeps M1_b to the A riser
-    let landing_left = frame.axis() + tech.strip / 2 + tech.m1_space + tech.via1;
+    let landing_left = origin + tech.strip / 2 + tech.m1_space + tech.via1;
     let strap_left = landing_left + LANDING / 2 + tech.mn_wide_space;
     let first_strip = tech.cont_in_active + tech.cont / 2 - tech.via1 - tech.via1_line_space - tech.strip / 2;
-    let x0 = tech.ceil((strap_left - first_strip).max(frame.axis() + RISER_CLEARANCE));
+    let x0 = tech.ceil((strap_left - first_strip).max(origin + RISER_CLEARANCE));
     let pull_down = output_row(cell, frame, &stage.pull_down, pull_down_join(&stage.pull_down), Kind::N, x0)?;
     let parallel = output_row(cell, frame, &stage.parallel, Join::Parallel { out_even: true }, Kind::P, x0)?;
     let parallel_on_a = match &stage.parallel_on_a {
@@ -38,7 +38,14 @@ pub(super) fn place(cell: &mut Cell, frame: &Frame, stage: &OutputStage) -> Resu
         .max()
         .unwrap_or(x0);
     let width = y_column_width(tech);
-    let centre = frame.slot_at_or_right_of(right + Y_CLEARANCE + width / 2);
+    let nearest = frame.slot_at_or_right_of(right + Y_CLEARANCE + width / 2);
+    let centre = match y_slot {
+        Some(slot) => {
+            ensure!(slot >= nearest, "{}: the output devices reach past the Y column's slot at x = {slot} nm", cell.name);
+            slot
+        }
+        None => nearest,
+    };
     let column = (centre - width / 2, centre + width / 2);
     let g_landing = tech.snap(column.1 + Y_CLEARANCE + LANDING / 2);
     let pull_up = match &stage.pull_up {
@@ -52,6 +59,7 @@ pub(super) fn place(cell: &mut Cell, frame: &Frame, stage: &OutputStage) -> Resu
         pull_up,
         column,
         g_landing,
+        origin,
     })
 }
 

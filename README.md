@@ -12,6 +12,8 @@ Every cell is an 80 um by 22.68 um block with supply bands on Metal2 and Metal3 
 | sf_inv_4_cmos | Y = !A | CMOS twin | drawn, DRC and LVS clean |
 | sf_nand2_4 | Y = !(A & B) | NCMOS | drawn, DRC and LVS clean |
 | sf_nand2_4_cmos | Y = !(A & B) | CMOS twin | drawn, DRC and LVS clean |
+| sf_dfrbp_4 | D flip-flop, rising CLK, active-low RESET_B, Q and Q_N | NCMOS on Q (lead-gate stage) | drawn, DRC and LVS clean |
+| sf_dfrbp_4_cmos | as sf_dfrbp_4 | CMOS twin on Q | drawn, DRC and LVS clean |
 | sf_tap | well and substrate ties | none | drawn, DRC and LVS clean |
 | sf_fill | frame only | none | drawn, DRC and LVS clean |
 
@@ -22,6 +24,9 @@ Every other cell of the specification, with every unmet figure, is listed in `si
 | A | pad side | Metal2 | x = 39.66 to 40.34, covers the p2c pin of sg13g2_IOPadIn in N and FN |
 | A, Y | core side | Metal2 | slots every 4.00 um (A at 40.00, 0.68 um wide; Y at 48.00, 3.16 um wide over eight Via1 cuts) |
 | B | core side | Metal2 | at 56.00, 0.68 um wide, in sf_nand2_4 and its twin |
+| D | pad side and core side | Metal2 | as A of the logic cells, in sf_dfrbp_4 and its twin |
+| CLK, RESET_B, Q_N | core side | Metal2 | at 4.00, 16.00 and 32.00, 0.68 um wide |
+| Q | core side | Metal2 | at 52.00, 3.16 um wide over eight Via1 cuts |
 | VDD, VSS | both long sides | Metal3 | the bands, x = 0 to 80 |
 
 ## Benches
@@ -34,10 +39,12 @@ Every deck simulates once. `ngspice -b` carries out the `.control` block and the
 |---|---|---|---|
 | delay | benches/delay.sp, at 0.3, 0.5 and 1.0 pF | sf_inv_4, sf_inv_4_cmos, sg13g2_inv_4, each driven through two sg13g2_inv_1 and loaded by an sg13g2_inv_1 receiver; sf_inv_4 and sf_inv_4_cmos again on a 2.0 mm by 0.5 um Metal4 line (20 pi segments from the kit's tech LEF) with 0.2 pF and an sg13g2_inv_1 at the far end, whatever the load; sf_nand2_4 and sf_nand2_4_cmos twice each, driven and loaded as the inverters, once with A switching and B held high and once with B switching and A held high | inv_speedup_pct, inv_t90_ratio, inv_cin_ratio, inv_stock_speedup_pct, inv_edp_ratio, inv_long_speedup_pct, inv_long_t90_ratio; nand2_speedup_pct, nand2_t90_ratio, nand2_cin_ratio and nand2_edp_ratio, each the worse of the two inputs, with the per-input values and a flag naming the worse input; per cell (and input) the rise, fall and average delay, t90, slews, receiver delay, input capacitance and energy per cycle, and the far-end average delay and t90 on the line |
 | ring | benches/ring.sp | three sf_inv_4 and three sf_inv_4_cmos, 0.3 pF a stage, both started with stage 1 held at 0 V for the operating point | speedup_pct, both periods and both swings |
-| levels | benches/levels.sp | the three inverters with 10 uA drawn from Y high and pushed into Y low; both NAND2 cells in the three input states that give Y high and in A = B = 1 | inv_4_high_frac, inv_4_low_frac, the same for the twin and sg13g2_inv_4, nand2_4_high_frac (the lowest of the three high states), nand2_4_low_frac, the twin's, and each state's level |
-| leakage | benches/leakage.sp | the three inverters with A held low and high, both NAND2 cells in all four input states, each on its own source | inv_4_ratio, nand2_4_ratio (worst state over the twin's worst state) and every state's current |
+| levels | benches/levels.sp | the three inverters with 10 uA drawn from Y high and pushed into Y low; both NAND2 cells in the three input states that give Y high and in A = B = 1; both registers with Q high and Q low, each with CLK held high and held low, 10 uA drawn or pushed in | inv_4_high_frac, inv_4_low_frac, the same for the twin and sg13g2_inv_4, nand2_4_high_frac (the lowest of the three high states), nand2_4_low_frac, the twin's, dfrbp_4_high_frac (the lower of the two CLK states), dfrbp_4_low_frac, the twin's, and each state's level |
+| leakage | benches/leakage.sp | the three inverters with A held low and high, both NAND2 cells in all four input states, both registers and sg13g2_dfrbp_1 with Q = 0 and Q = 1, each with CLK held high and held low and D at the stored value, each on its own source | inv_4_ratio, nand2_4_ratio, dfrbp_4_ratio (worst state over the twin's worst state), dfrbp_4_stock_ratio and every state's current |
 | frame | benches/frame.sp with benches/frame.py | sf_tap, sf_fill | band resistance from the drawn GDS |
-| rows | benches/rows.sp | the six abutment rows | standby current with held inputs |
+| rows | benches/rows.sp | the eight abutment rows | standby current with held inputs, the register rows storing 0, 1, 0 and 1 with CLK held high in the first two and low in the others |
+
+Every register state is set in a transient, never left to an operating point: RESET_B is pulsed low from 1 to 2 ns, CLK rises at 4 ns with D held, and in the CLK-low states falls again at 7 ns. The levels are read at 20 ns and the currents averaged from 180 to 200 us, because the stack nodes between off devices take tens of microseconds to settle at 25 C. A run is void unless every latch node (m1, m2, sl and sb of our registers, net2, net4, net5 and net6 of sg13g2_dfrbp_1) lies within 0.1 VDD of the rail that its state gives it. The post script checks this for levels and leakage, and the rows deck itself stops with an error before it prints a current. The levels, leakage and rows decks therefore run one transient each, and the gates in them are read at its end, where their values agree with an operating point to 5e-7 V and 2e-4 of the current. The decks use Gear integration, because the trapezoidal rule keeps ringing from the CLK edges in the latch nodes.
 
 `make check` runs tests/hand after sign-off. These tests check each bench at one point against a hand calculation or a second simulation, and bind our own energy-delay rows and output-path rows. The output-path rows hold the series resistance from the Y pin to every output device at 5 ohm or less and from every output device to its supply port at 10 ohm or less (through the stack net YN for the NAND2's series pull-down), solved by `benches/paths.py` from the netlists that sign-off extracts. doc/sizing.md lists the figures and the hand values.
 
@@ -66,7 +73,9 @@ make check    # runs the unit tests, sign-off and the hand checks of the benches
 
 The layout comes from our own code. Rule values are read from the kit's `sg13g2_tech_default.json` by their names (Mn_b, Cnt_a, pSD_b and so on) and layer numbers from the kit's `sg13g2.lyp`. The cell width and the pad-side pin span are read from the kit's sg13g2_io LEF. Device sizes are read from the hand-written schematics in `cells/NAME/NAME.spice`. No kit cell or PCell is used in a library cell.
 
-`signoff/cells.toml` is the one list of library cells and abutment rows. `sfcells build`, the Makefile, the pad-ring example and sign-off all read it, so a new cell is added there once. The NCMOS output stage is one module, `crates/sfcells/src/cells/output_stage/`, which draws the pre-driver, the H inverter, the pull-up, MPP and MPD of every topology of the study and reads which topology a cell has from its schematic. The twin is the same module with MPP and MPD alone. For the NAND2 the same module draws the series pull-down (A at Y, B at VSS) and the pre-driver's series NMOS on one active each, and the twin's two PMOS side by side, and takes B from its core-side pin to both B fingers on Metal3. Every output device is drawn in one or two fingers, as its schematic asks, or in the fewest that its row allows where that is more, and the module refuses any other count and a finger too narrow for two contacts. Two output devices of two fingers on one active are mirrored (A B B A): a series pull-down in two fingers has Y at both ends and VSS in the middle, and its two middle columns are joined on Metal2 under the row. The pre-driver's series NMOS keeps one finger a device.
+`signoff/cells.toml` is the one list of library cells and abutment rows. `sfcells build`, the Makefile, the pad-ring example and sign-off all read it, so a new cell is added there once. The NCMOS output stage is one module, `crates/sfcells/src/cells/output_stage/`, which draws the pre-driver, the H inverter, the pull-up, MPP and MPD of every topology of the study and reads which topology a cell has from its schematic. The twin is the same module with MPP and MPD alone. For the NAND2 the same module draws the series pull-down (A at Y, B at VSS) and the pre-driver's series NMOS on one active each, and the twin's two PMOS side by side, and takes B from its core-side pin to both B fingers on Metal3. The registers are drawn by `crates/sfcells/src/cells/register/`. Their core is every device of the schematic that is not an output device, placed left to right in schematic order, NMOS under the channel and PMOS over it, each on its own active, with the devices of a stage (the name up to its first underscore) starting together. A device moves one column right where its gate would fall in line with a gate of another net on the other row. Every core net is routed on one Metal2 track in each region that it has pins in (27 tracks at 0.50 um pitch: under the NMOS, in the channel of gate pads, over the PMOS), and the tracks of a net are joined by its pin's Metal1 riser or by a Metal3 riser. The output stage is the same module as the logic cells', with its input S arriving on Metal1 right of the core and G brought on a 0.60 um Metal3 wire from its inverter to the pull-up. The generator knows its core by the pins: RESET_B draws a reset core and SET_B a set core, and any other set of pins is refused. Inner nets carry text labels, so that a bench can probe them after a layout fault.
+
+Every output device is drawn in one or two fingers, as its schematic asks, or in the fewest that its row allows where that is more, and the module refuses any other count and a finger too narrow for two contacts. Two output devices of two fingers on one active are mirrored (A B B A): a series pull-down in two fingers has Y at both ends and VSS in the middle, and its two middle columns are joined on Metal2 under the row. The pre-driver's series NMOS keeps one finger a device.
 
 The output-stage study (`python3 study/output_stage/run.py`, about 30 minutes with seven workers) draws every point with `sfcells draw`, extracts it with `signoff extract` and runs the committed benches on it with `signoff sim`, one folder a point under `build/study/output_stage/points`. It writes `study/output_stage/results.csv`, and `python3 study/output_stage/plot.py` draws `frontier.svg` from it. `python3 study/output_stage/nand2.py` runs the same method on the NAND2 from `study/output_stage/nand2.toml` and writes `study/output_stage/nand2_results.csv`.
 

@@ -27,6 +27,8 @@ Every sfcells cell is a block of one pad pitch by six core rows. The cells are p
 | tap Metal1 | y = 1.550 to 3.850 and 18.830 to 21.010 | gapped 0.455 clear of every signal that crosses the band on Metal1 |
 | NMOS row | active y = 5.200 to 9.600, gate side up | NMOS fingers up to 4.40 |
 | PMOS row | active y = 12.700 to 17.700, gate side down | PMOS fingers up to 5.00 |
+| register core rows | NMOS gate edge at y = 8.600, PMOS gate edge at y = 13.200 | eight rows of gate pads between them; core NMOS fingers up to 3.40, core PMOS fingers up to 4.50 |
+| register core tracks | Metal2 at y = 4.600 + 0.500 k, k = 0 to 26 | k = 0 to 8 reached from NMOS strips, 9 to 16 from gate pads, 17 to 26 from PMOS strips |
 | poly finger pitch | 0.600 | a Via1 with its end enclosure fits every source and drain strip |
 
 The tap strips are not drawn across the sides. A strip that reaches a side leaves a lone cell, or the end of a row, with no NWell enclosure of the ntap (NW.e) and no pSD enclosure of the ptap (pSD.c1). Each strip therefore stops 0.24 short of both sides, and two neighbours leave 0.48 of field between their strips, above Act_b.
@@ -39,6 +41,14 @@ Pins sit on the same slots in an NCMOS cell and its twin, so that one can replac
 |---|---|---|---|
 | sf_inv_4, sf_inv_4_cmos | 40.000, and the pad side | 48.000, 3.160 wide | |
 | sf_nand2_4, sf_nand2_4_cmos | 40.000, and the pad side | 48.000, 3.160 wide | 56.000 |
+
+Registers take the pad-side D in the same place as A, and their other pins on the core side:
+
+| cell | CLK | RESET_B | Q_N | D | Q |
+|---|---|---|---|---|---|
+| sf_dfrbp_4, sf_dfrbp_4_cmos | 4.000 | 16.000 | 32.000 | 40.000, and the pad side | 52.000, 3.160 wide |
+
+Q sits one slot further right than Y of the logic cells, because the twin's parallel PMOS (21.6 um in five fingers) needs the room, and the NCMOS register keeps the same slot. CLK, RESET_B, Q_N and D each run down on Metal1 from the pin to every core track of their net, so no core device is placed within 0.60 of these slots.
 
 B is taken two slots right of the Y column. It runs down on Metal1 across the VDD band to a Metal3 wire under the A trunk, which drops to the B finger of the pull-down stack and of the pre-driver. A slot further right is taken only when the pull-up would leave no room there, and the generator refuses a B riser that reaches the cell's side.
 
