@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries the findings of the design review of the architecture (rows 1 to 11), the cases of the second review of the plan (rows S1 to S5), the review of the second output-stage topology (rows T1 to T5, added as their parts are built) faults found by our own probes (rows P1 and up), the review of the views as a chip team adopting the library would use them (rows V1 and up) and the findings from the drawn inverter and NAND2 (rows F1 to F3). Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the release step that will cover it, and its open item stands in ``signoff/pending``.
+This table carries the findings of the design review of the architecture (rows 1 to 11), the cases of the second review of the plan (rows S1 to S5), the review of the second output-stage topology (rows T1 to T5, added as their parts are built) faults found by our own probes (rows P1 and up), the review of the register plan (rows R1 to R5) and of the lead-gate stage (rows L1 to L5), the review of the views as a chip team adopting the library would use them (rows V1 and up) and the findings from the drawn inverter and NAND2 (rows F1 to F3). Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the release step that will cover it, and its open item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - A deleted parallel PMOS still creeps up to 0.88 to 0.95 VDD unloaded, so a settled high level does not show it.
      - high
      - Levels are taken at DC with 10 uA drawn from the output when high and pushed in when low (limits 0.95 and 0.05 VDD).
-     - Release step 3: the pmos_deleted fault on sf_dfrbp_4. The levels bench in ``signoff run`` on f2e23db reads sf_inv_4 at 0.9979 (tt) and 0.9966 (ss) VDD high and 0.0016 and 0.0026 VDD low, and at tt both levels agree within 0.2 percent with 10 uA through MPP or MPD alone and the extracted wiring (``tests/hand/test_hand.py``).
+     - Fault ``pmos_deleted`` in ``signoff run`` on 255c6c7, caught by spec:dfrbp_4_high at -0.206 (tt) and -0.201 (ss) VDD, with the clean sf_dfrbp_4 at 0.9985 (tt) and 0.9976 (ss) VDD. ``test_register_high_level_against_mpp`` in ``tests/hand/test_register.py`` holds the clean level within 20 percent of the drop of 10 uA through XMPP alone. The levels bench in ``signoff run`` on f2e23db reads sf_inv_4 at 0.9979 (tt) and 0.9966 (ss) VDD high and 0.0016 and 0.0026 VDD low, and at tt both levels agree within 0.2 percent with 10 uA through MPP or MPD alone and the extracted wiring (``tests/hand/test_hand.py``).
    * - 2
      - The band fault never reaches DRC, because the geometry core refuses a band 0.10 um short of a side and a stopped build is no catch.
      - high
@@ -203,3 +203,58 @@ This table carries the findings of the design review of the architecture (rows 1
      - high
      - None yet. A NAND2 topology in which the pull-up earns its place needs a change to the architecture and its own review, after the register. Until then the speed-up rows stand as measured. The same finding on the first NAND2 study is row P7.
      - ``study/output_stage/nand2_results.csv`` (control rows and ``control_gain_pct``); ``doc/sizing.md``, NAND2 results.
+   * - P10
+     - The first register core took D straight into the master's transmission gate. D then reached no gate, so the LEF writer stopped the build (an input with no ANTENNAGATEAREA), and the pad-side net would have driven the master node itself.
+     - medium
+     - D drives an input inverter, whose output passes the master's transmission gate. The forward gate of each latch became an inverter and its clocked keeper a NAND2 with RESET_B, so that reset still clears the holding latch with the stored polarity.
+     - The build's antenna trace; ``tests/test_lef_antennas.py`` (D of both registers against W x L of the input inverter); logic in ``signoff run`` on 255c6c7.
+   * - R1
+     - Reset cleared only the slave: D = 1 clocked in, CLK held high, RESET_B pulsed and released while CLK is high, and the master's keeper still holds 1, so Q returns to 1 with no clock edge.
+     - high
+     - Both keepers are clocked NAND2 gates with RESET_B. The master's holds while CLK is high and the slave's while CLK is low, so reset clears the latch that holds in either phase and the open one passes the cleared value. S and Q_N are taken from sd, which reset forces through sb, and X = NAND3(cp, m2, RESET_B) holds G low under reset.
+     - logic in ``signoff run`` on 255c6c7 (96 steps on Q and Q_N of both registers at tt and ss). The reset-release case with CLK high and with CLK low is the clk2q bench's, in the next issue of release step 3.
+   * - R2
+     - A bisecting toggle search can skip a failure in the middle of the list, take a voided run as a failure, or pass a Q that stopped toggling.
+     - high
+     - The search sweeps up the fixed list and stops at the first failure, refines in 1 percent steps, and treats a voided run as an error.
+     - Release step 3: the toggle bench and its own tests (a pass above a failure, a stuck Q, a voided run).
+   * - R3
+     - Matching the stage input capacitance at S alone lets a stage that loads core nodes grow its charge there, and a supply charge counts the shared clock and S buffers.
+     - high
+     - Each stage is drawn alone as a study cell with every core node it loads as a pin, and its input capacitance is the charge over swing summed over those pins. Setup and the CLK capacitance are printed beside the twin's.
+     - Release step 3: the register stage study and the clk2q bench (miss:register_stage_cin until then).
+   * - R4
+     - A register state left to a DC operating point settles wherever the solver converges, so levels, leakage and row currents can be read in the wrong state or at mid-rail.
+     - medium
+     - Every register state is set in a transient (a RESET_B pulse, then a CLK edge with D held), with CLK held high and then low. The levels and leakage post script voids a run whose latch node (m1, m2, sl, sb, or net2, net4, net5, net6 of sg13g2_dfrbp_1) lies more than 0.1 VDD from the rail its state gives it, or is missing, and the rows deck stops with an error before it prints a current.
+     - The levels, leakage and rows benches in ``signoff run`` on 255c6c7 (every latch node within 6e-5 V of its rail at tt and ss); the state-check tests in ``tests/test_figures.py`` (a node at mid-rail, 0.099 and 0.101 VDD, 0.899 and 0.901 VDD, a node on the wrong rail, a missing and a garbled node).
+   * - R5
+     - sf_dfrbp_8 on the same core cannot reach 0.7 of sf_dfrbp_4's CLK to Q at 1 pF by doubling its output devices.
+     - medium
+     - sf_dfrbp_8 keeps the master-slave core and scales the S buffer, the pre-driver and the output devices. sf_dfrbp_4 is never resized to meet the row.
+     - Release step 5: dfrbp_8_clk2q_ratio in ``signoff run``.
+   * - L1
+     - G can fire at the falling CLK edge when D changed while CLK was high and the CLK fall is slow, so XMPU lifts a Q that must stay low.
+     - high
+     - A falling-edge case at the fastest and slowest CLK slews of the Liberty index and 0.01 pF, at tt and ss, where Q must stay within 10 percent of VDD. If normal slews fail, the NAND3's clock input moves to a node that falls before the master opens.
+     - Release step 3: the falling-edge case of the clk2q bench (next issue) and a constraint of the register study.
+   * - L2
+     - A D edge inside the setup or hold window, or a RESET_B release just after the rising edge, leaves m2 moving while cp is high, so XMPU can fight XMPD with Q held at 0.
+     - high
+     - The D-arrival, hold and removal sweeps run in both directions at 0.01 and 1.0 pF and both ends of the CLK slew range, and any point where Q should hold but moves by more than 10 percent of VDD fails.
+     - Release step 3: the sweeps of the clk2q bench (next issue); release step 4: the characteriser's constraint tests.
+   * - L3
+     - With CLK high and Q = 1, G follows RESET_B through the NAND3's 0.42 um PMOS and XMPU holds Q up for 0.5 to 0.75 ns, so clear depends on the clock phase.
+     - medium
+     - Clear is measured in both CLK phases and the slower value goes into Liberty. The RESET_B PMOS of the NAND3 is a study axis.
+     - Release step 3: the reset case of the clk2q bench in both phases and the register study; release step 4: Liberty.
+   * - L4
+     - sf_dfrbp_8 cannot reach 0.7 of sf_dfrbp_4's CLK to Q by its output stage alone, and doubling the NAND3 grows setup, hold and the window of L1.
+     - medium
+     - sf_dfrbp_8 also speeds up its clock and S buffers and prints setup, hold and the L1 case.
+     - Release step 5: dfrbp_8_clk2q_ratio and the L1 case on sf_dfrbp_8.
+   * - L5
+     - G pulses on every rising CLK while Q is held at 1, about eight times the twin's energy a clock cycle, and no per-arc energy table holds it.
+     - low
+     - The CLK pin's internal power in Liberty carries when-conditions on Q. A fourth NAND input on S is a study point.
+     - Release step 4: the characteriser's energy check; release step 3: the Q-gated variant of the register study.

@@ -56,3 +56,34 @@ def test_twin_leakage_in_its_worst_state_against_devices(leakage, work):
     alone = hand.devices_at_bias(TWIN, hand.schematic_devices(TWIN), levels, TWIN_OUTPUT, CORNER,
                                  work / f"twin_{state}")
     within(currents[state], (alone["output"] + alone["core"]) * 1e9, 0.10, f"{TWIN} in state {state}")
+
+
+# ROW CURRENTS
+
+# The register rows hold their four registers in these states from the left, and their fillers draw
+# nothing, so a row draws the sum of the four states of the leakage bench. A register left out of the
+# row or counted twice moves the sum by more than a fifth.
+ROW_STATES = ("q0clk1", "q1clk1", "q0clk0", "q1clk0")
+ROWS = {"sf_dfrbp_4": "sf_row_dfrbp_4", "sf_dfrbp_4_cmos": "sf_row_dfrbp_4_cmos"}
+
+
+def row_currents(corner):
+    log = hand.RUNS / "rows" / corner / "run.log"
+    if not log.is_file():
+        raise hand.HandError(f"{log} is missing; run `signoff run signoff/sfcells.toml` first")
+    lines = [line.strip() for line in log.read_text(errors="replace").splitlines()]
+    orders = [line[1:].replace(" ", "").split(",") for line in lines if line.startswith("* sf_row_")]
+    currents = []
+    for line in lines:
+        if line.startswith("idd_ua"):
+            currents.append(float(line.split("=", 1)[1]))
+    if len(orders) != 1 or len(orders[0]) != len(currents):
+        raise hand.HandError(f"{log}: {len(currents)} row currents against the order {orders}")
+    return dict(zip(orders[0], currents))
+
+
+@pytest.mark.parametrize("cell", sorted(ROWS))
+def test_register_row_current_against_its_four_states(leakage, cell):
+    row = row_currents(CORNER)[ROWS[cell]] * 1e3
+    states = sum(value(leakage, f"{cell}_{state}_na") for state in ROW_STATES)
+    within(row, states, 0.05, f"standby current of {ROWS[cell]} (nA)")

@@ -4,8 +4,10 @@ use anyhow::{anyhow, bail, ensure, Result};
 use sfgeom::geom::{Cell, Label, Layer, Rect};
 
 use super::core::{Island, N_EDGE, P_EDGE};
+use crate::cells::output_stage::LANDING;
 use crate::devices::{contact, strips_to_rail, via1, via2, Kind};
 use crate::frame::{self, Frame};
+use crate::tech::Tech;
 
 /// Metal2 rows of the core, one track a net in each region that the net has pins in.
 const FIRST_ROW: i64 = 4600;
@@ -85,7 +87,7 @@ fn region_of(pin: &Pin, islands: &[Island]) -> Region {
 }
 
 /// Metal1 of a gate pad row over a device's fingers: a contact on each finger and one Via1.
-fn gate_metal(tech: &crate::tech::Tech, island: &Island, y: i64) -> Rect {
+fn gate_metal(tech: &Tech, island: &Island, y: i64) -> Rect {
     let gates = &island.mos.gates;
     let half = tech.via1 / 2 + tech.via1_end + 30;
     let height = tech.cont / 2 + 80;
@@ -98,6 +100,7 @@ fn gate_metal(tech: &crate::tech::Tech, island: &Island, y: i64) -> Rect {
 pub fn route(cell: &mut Cell, frame: &Frame, islands: &[Island], risers: &[(String, i64)], outside: &Outside) -> Result<()> {
     let tech = &frame.tech;
     let half = tech.track / 2;
+    ensure!(N_EDGE < row_y(9) && P_EDGE > row_y(16), "the channel rows run into the core's devices");
     let ptap_rail = frame::PTAP_METAL.1 - 100;
     let ntap_rail = frame::NTAP_METAL.0 + 100;
 
@@ -304,14 +307,13 @@ pub fn route(cell: &mut Cell, frame: &Frame, islands: &[Island], risers: &[(Stri
         };
         let (low, high) = (row_y(g.rows[&Region::N]), row_y(g.rows[&Region::P]));
         ensure!(low + G_HALF < landing_y && high - G_HALF > landing_y, "{}: the G riser does not pass the G wire", cell.name);
-        cell.draw(Layer::Metal3, Rect::new(x - half, landing_y - G_HALF, landing + crate::cells::output_stage::LANDING / 2, landing_y + G_HALF));
+        cell.draw(Layer::Metal3, Rect::new(x - half, landing_y - G_HALF, landing + LANDING / 2, landing_y + G_HALF));
     }
-    ensure!(N_EDGE < row_y(9) && P_EDGE > row_y(16), "the channel rows run into the core's devices");
     Ok(())
 }
 
 /// A contacted poly pad row at y over the fingers of a device, its poly joined to every finger.
-fn gate_pad(cell: &mut Cell, tech: &crate::tech::Tech, island: &Island, y: i64) {
+fn gate_pad(cell: &mut Cell, tech: &Tech, island: &Island, y: i64) {
     let mos = &island.mos;
     let pad = tech.cont / 2 + tech.cont_in_poly;
     let edge = mos.gate_edge();

@@ -339,6 +339,45 @@ The twin got 0.6 to 1.2 percent faster. sf_nand2_4 moved to MPD share 0.65 and a
 
 The study and sign-off agree. tests/hand/test_study.py compares the chosen point's delays on both inputs with sign-off's delay bench on 234a3bb, within 0.03 percent against the 2 percent that it allows, and tests/hand/test_hand.py recomputes the NAND2 speed-up and t90 ratio at 1.0 pF and tt from the printed delays of the worse input.
 
+## The registers
+
+sf_dfrbp_4 and sf_dfrbp_4_cmos share one core: an input inverter on D, a transmission gate into each latch, and in each latch a forward inverter and a clocked NAND2 keeper with RESET_B. The master's keeper holds while CLK is high and the slave's while CLK is low, so reset clears whichever latch is holding and the open one passes the cleared value. CLK is buffered twice (cn, cp). The slave drives the S buffer (0.74/1.12 um, then 1.48/2.24 um) and the Q_N inverter (0.74/1.12 um) from sd, which reset forces low through sb. Its other devices are 0.42 um NMOS and 0.42 or 0.64 um PMOS. The first point of each output stage is the schematic probe of the architecture, drawn and measured but not studied yet:
+
+| device | sf_dfrbp_4 | sf_dfrbp_4_cmos |
+|---|---|---|
+| XMPU (gate G) | 90.30 um in 21 fingers | none |
+| XMPP (gate S) | 11.55 um in 3 fingers | 21.60 um in 5 fingers |
+| XMPD (gate S) | 17.30 um in 4 fingers | 14.40 um in 4 fingers |
+| NAND3 X of cp, m2, RESET_B | NMOS 3.00, 3.00, 6.00 um, PMOS 0.60, 0.60, 0.42 um | none |
+| G inverter on X | NMOS 2.50 um, PMOS 10.00 um in 4 fingers | none |
+
+The probe's widths were rounded to whole nanometres a finger on the 5 nm grid in the fewest fingers that the rows allow (XMPU 90 to 90.30 um, XMPP 11.5 to 11.55 um). The core and the lead gate are drawn left of the axis and the output stage right of it, with Q on the slot at 52.00 in both cells.
+
+Sign-off on 255c6c7 reads these figures at tt and ss:
+
+| figure | tt | ss |
+|---|---|---|
+| Q high of sf_dfrbp_4, 10 uA drawn (of VDD) | 0.99851 | 0.99762 |
+| Q low of sf_dfrbp_4, 10 uA pushed in (of VDD) | 0.00034 | 0.00054 |
+| Q high and low of sf_dfrbp_4_cmos (of VDD) | 0.99919, 0.00040 | 0.99871, 0.00065 |
+| worst-state current of sf_dfrbp_4, Q = 0 and CLK high (nA) | 5.32 | 37.6 |
+| worst-state current of sf_dfrbp_4_cmos, Q = 0 and CLK low (nA) | 1.58 | 10.1 |
+| worst-state current of sg13g2_dfrbp_1, Q = 1 (nA) | 0.44 | 2.76 |
+| dfrbp_4_ratio (limit 5, goal 1.5) | 3.37 | 3.72 |
+| sf_row_dfrbp_4 and sf_row_dfrbp_4_cmos standby current (nA) | 14.4, 5.7 | 97.1, 34.3 |
+
+The Q levels are those of the inverter (0.9979 and 0.0016 of VDD at tt). The leakage ratio is above the probe's 2.9 and 3.1. We take the cause to be that Q low leaves XMPU, XMPP and the 10 um PMOS of the G inverter leaking together, but this is reasoned and was not simulated device by device. With XMPP deleted (the pmos_deleted fault) Q high reads -0.206 of VDD at tt and -0.201 at ss. With CLK low G is low, so nothing holds Q up against the 10 uA.
+
+The output paths of both registers meet their limits (``benches/paths.py`` on the netlists of the same run):
+
+| device | Q path (ohm, limit 5) | supply path (ohm, limit 10) |
+|---|---|---|
+| XMPU of sf_dfrbp_4 | 1.82 | 0.71 |
+| XMPP of sf_dfrbp_4 | 2.57 | 2.01 |
+| XMPD of sf_dfrbp_4 | 2.13 | 1.68 |
+| XMPP of sf_dfrbp_4_cmos | 2.21 | 1.34 |
+| XMPD of sf_dfrbp_4_cmos | 2.27 | 1.92 |
+
 ## History
 
 The first sizing point (XMPP on A, XMPU 16 um, XMPP 2.76 um, XMPD 2.64 um) was chosen by a schematic grid whose script, grid and note are in the history of the repository (study/first_point, removed after 50ab6c1). Extracted with wire resistance, it gained -0.2, 7.5 and 13.8 percent over the old twin at 0.3, 0.5 and 1.0 pF and tt, its t90 ratio at 0.3 pF was 1.31 and its ring was 12 percent slower than the twin's.
@@ -349,4 +388,4 @@ The re-pick on the redrawn output path (f2e23db) ran the tail, split and control
 
 ## Not covered here
 
-Only the tt and ss corners were simulated. The inverter study ran the tail, split and control topologies only, and ran the controls for the six best candidates and for the finger blocks only. The first and chain topologies were not run again on the redrawn stage. The finger axis was run at the chosen sizes only, not over the whole grid. The NAND2 study ran the tail topology only. The registers will call the same output-stage module, but their sizes are not studied yet.
+Only the tt and ss corners were simulated. The inverter study ran the tail, split and control topologies only, and ran the controls for the six best candidates and for the finger blocks only. The first and chain topologies were not run again on the redrawn stage. The finger axis was run at the chosen sizes only, not over the whole grid. The NAND2 study ran the tail topology only. The registers' output stages are drawn at the schematic probe's first point, and their twin sweep and stage study are not run yet. Q_N is no output path in the rule's sense and reads 26 ohm from its pin to its inverter.
