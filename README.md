@@ -85,23 +85,26 @@ The geometry core refuses a cell that breaks the abutment rule of `doc/frame.md`
 
 ## Step times
 
-The times below come from `.ci/run` on a clean clone of fda90f6 with an empty HOME, pinned to two cores with `taskset -c 0,1`, while the other six cores of the machine were idle. The column for fb85f12 is the same kind of run before the bench decks were made to simulate once, taken while other jobs used the remaining six cores. Sign-off runs its checks in parallel, so its per-check times overlap and add up to more than its total.
+The times below come from `.ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, on 255c6c7 (with both registers and their rows) and on fda90f6, each while the other six cores of the machine were idle. The column for fb85f12 is the same kind of run before the bench decks were made to simulate once, taken while other jobs used the remaining six cores. Sign-off runs its checks in parallel, so its per-check times overlap and add up to more than its total.
 
-| step | fda90f6 | fb85f12 |
-|---|---|---|
-| tool and package check | 4 s | 3 s |
-| `make`: `cargo build --release` from scratch with crates fetched, then `sfcells build` | 69 s | 57 s |
-| unit tests: cargo, with its test build | 16 s | 10 s |
-| unit tests: pytest | 26 s | 13 s |
-| pad-ring example (`make example`) | 19 s | 7 s |
-| core-edge assemblies: three kit DRC runs side by side (`tests/edge/core_edge.py`) | 349 s | 286 s |
-| `signoff run`, kit DRC of 12 cells | 30 s | 23 s |
-| `signoff run`, LVS and extraction, RC for the logic cells and their rows | 80 s | 104 s |
-| `signoff run`, benches: delay (3 loads, with the long net and both NAND2 inputs), ring, levels, leakage, frame and rows at tt and ss, 16 ngspice runs | 103 s | 144 s |
-| `signoff run`, planted faults (3) | 52 s | 48 s |
-| `signoff run` in all | 156 s | 194 s |
-| hand checks of the benches, the output-path rows, the antenna areas and the studies' second simulation (`tests/hand`) | 14 s | 7 s |
-| `.ci/run` in all | 654 s | 578 s |
+| step | 255c6c7 | fda90f6 | fb85f12 |
+|---|---|---|---|
+| tool and package check | 3 s | 4 s | 3 s |
+| `make`: `cargo build --release` from scratch with crates fetched, then `sfcells build` | 42 s | 69 s | 57 s |
+| unit tests: cargo, with its test build | 10 s | 16 s | 10 s |
+| unit tests: pytest | 18 s | 26 s | 13 s |
+| pad-ring example (`make example`) | 7 s | 19 s | 7 s |
+| core-edge assemblies: three kit DRC runs side by side (`tests/edge/core_edge.py`) | 220 s | 349 s | 286 s |
+| `signoff run`, kit DRC of 16 cells (12 before the registers) | 18 s | 30 s | 23 s |
+| `signoff run`, LVS and extraction, RC for the cells with transistors and their rows | 89 s | 80 s | 104 s |
+| `signoff run`, logic of every cell against its model at tt and ss | 132 s | | |
+| `signoff run`, benches: delay (3 loads, with the long net and both NAND2 inputs), ring, levels, leakage, frame and rows at tt and ss, 16 ngspice runs | 154 s | 103 s | 144 s |
+| `signoff run`, planted faults (4 on 255c6c7, 3 before) | 66 s | 52 s | 48 s |
+| `signoff run` in all | 221 s | 156 s | 194 s |
+| hand checks of the benches, the output-path rows, the antenna areas and the studies' second simulation (`tests/hand`) | 11 s | 14 s | 7 s |
+| `.ci/run` in all | 532 s | 654 s | 578 s |
+
+On 255c6c7 the levels run simulates a transient of 20 ns and the leakage and rows runs one of 200 us, which set the registers' states, in place of an operating point, and the benches took 154 s against 103 s. The logic time was not given on its own before 255c6c7.
 
 The 16 ngspice runs of the benches made 24 analyses at fb85f12, because each of the eight delay and ring runs simulated its transient twice, and make 16 now. The load on the other cores differed between the two CI runs, so the saving is better read from two runs of `signoff run` on the tree of 50ab6c1 and two on the same tree with the new decks, on eight cores: the benches took 37.8 and 44.6 s before and 26.5 and 28.3 s after, and the ngspice time summed over the 16 runs fell from 240 and 260 s to 169 and 186 s. Every figure of `report.json` was the same in all four runs. Since fb85f12 the pad-ring example routes a core 1.2 mm wide and checks antennas, and pytest also compiles and lints the models and runs the deck variants in ngspice. The step times were not broken down further.
 
