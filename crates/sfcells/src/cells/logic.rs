@@ -2,7 +2,7 @@ use anyhow::Result;
 use sfgeom::geom::{Cell, Direction};
 
 use crate::cells::output_stage::{self, OutputStage};
-use crate::devices::{cut_positions, via1};
+use crate::devices::via1;
 use crate::frame::{self, Frame};
 use crate::schematic::Schematic;
 
@@ -15,12 +15,7 @@ pub fn logic(frame: &Frame, schematic: &Schematic) -> Result<Cell> {
     let stage = OutputStage::from_schematic(schematic)?;
     let drawn = output_stage::draw(&mut cell, frame, &stage)?;
 
-    // Y PIN OVER A ROW OF CUTS ON THE COLUMN
-    let (left, right) = drawn.y_column;
-    for x in cut_positions(left + tech.via1_end, right - tech.via1_end, tech.via1, tech.via1 + tech.via1_line_space) {
-        via1(&mut cell, tech, x, frame::core_pin_y());
-    }
-    frame.wide_core_pin(&mut cell, "Y", Direction::Output, drawn.y_column);
+    drawn.output_pin(&mut cell, frame, "Y");
 
     // A ON BOTH SIDES
     frame.pad_pin(&mut cell, "A", Direction::Input);

@@ -1,7 +1,7 @@
 use anyhow::{bail, ensure, Result};
-use sfgeom::geom::Cell;
+use sfgeom::geom::{Cell, Direction};
 
-use crate::devices::{mos, Kind, Mos};
+use crate::devices::{cut_positions, mos, via1, Kind, Mos};
 use crate::frame::{self, Frame};
 use crate::schematic::{Device, Schematic};
 use crate::tech::Tech;
@@ -314,6 +314,18 @@ pub struct Drawn {
     pub g_landing: Option<(i64, i64)>,
     /// height of the Metal1 trunk that takes the stage input from the origin to the devices
     pub trunk_y: i64,
+}
+
+impl Drawn {
+    /// The output pin over a row of Via1 cuts on the Y column, where its Metal1 ends.
+    pub fn output_pin(&self, cell: &mut Cell, frame: &Frame, name: &str) {
+        let tech = &frame.tech;
+        let (left, right) = self.y_column;
+        for x in cut_positions(left + tech.via1_end, right - tech.via1_end, tech.via1, tech.via1 + tech.via1_line_space) {
+            via1(cell, tech, x, frame::core_pin_y());
+        }
+        frame.wide_core_pin(cell, name, Direction::Output, self.y_column);
+    }
 }
 
 /// Devices of the output stage and where they sit.

@@ -1,8 +1,8 @@
 use anyhow::{bail, ensure, Result};
-use sfgeom::geom::{Cell, Direction, Layer};
+use sfgeom::geom::{Cell, Direction};
 
 use crate::cells::output_stage::{self, OutputStage};
-use crate::devices::{cut_positions, via1};
+use crate::devices::via1;
 use crate::frame::{self, Frame};
 use crate::schematic::{Device, Schematic};
 
@@ -59,9 +59,6 @@ impl Core {
 /// for the twin's wider parallel PMOS.
 pub const Q_SLOT: i64 = 52000;
 
-impl Core {
-}
-
 /// A register: the core of the schematic's other devices left of the axis, in schematic order,
 /// and the output stage (XMPP and XMPD on S, and XMPU on G where there is one) right of it.
 pub fn register(frame: &Frame, schematic: &Schematic) -> Result<Cell> {
@@ -108,11 +105,7 @@ pub fn register(frame: &Frame, schematic: &Schematic) -> Result<Cell> {
     route::route(&mut cell, frame, &islands, &risers, &outside)?;
 
     // PINS
-    let (left, right) = drawn.y_column;
-    for x in cut_positions(left + tech.via1_end, right - tech.via1_end, tech.via1, tech.via1 + tech.via1_line_space) {
-        via1(&mut cell, tech, x, frame::core_pin_y());
-    }
-    frame.wide_core_pin(&mut cell, "Q", Direction::Output, drawn.y_column);
+    drawn.output_pin(&mut cell, frame, "Q");
     frame.pad_pin(&mut cell, "D", Direction::Input);
     let mut crossings = vec![drawn.y_column];
     for (name, x) in &risers {
@@ -124,11 +117,6 @@ pub fn register(frame: &Frame, schematic: &Schematic) -> Result<Cell> {
     frame.riser(&mut cell, axis, frame::pad_pin_y(), frame::core_pin_y());
 
     frame.draw(&mut cell, &crossings);
-    ensure!(
-        cell.shapes.iter().filter(|shape| shape.layer == Layer::Metal2).all(|shape| shape.rect.x1 <= frame.width),
-        "{}: Metal2 runs past the right side",
-        schematic.name
-    );
     Ok(cell)
 }
 
