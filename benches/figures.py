@@ -36,7 +36,9 @@ class FigureError(Exception):
 
 # RUN LOG
 
-def read_log(path):
+def read_log(path, repeats=()):
+    """The values printed as "name = number". A name printed twice with two values is refused,
+    except a name that starts with one of repeats (a search's trial values), which is skipped."""
     try:
         text = Path(path).read_text(errors="replace")
     except OSError as error:
@@ -48,6 +50,8 @@ def read_log(path):
         if not match:
             continue
         name, word = match.group(1).lower(), match.group(2)
+        if name.startswith(tuple(repeats)):
+            continue
         try:
             value = float(word)
         except ValueError:

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -9,66 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 TWICE = CASES / "deck_runs_twice.sp"
-ANALYSES = {"ac", "dc", "disto", "noise", "op", "pss", "pz", "sens", "sp", "tf", "tran"}
-BLOCKS = {"foreach", "repeat", "while", "dowhile", "if"}  # each closed by end
-THREADS = re.compile(r"set\s+num_threads\s*=\s*1", re.I)
-
-
-class DeckError(Exception):
-    pass
-
-
-# COUNTING
-
-def first_words(text):
-    # The first line of a deck is its title.
-    for line in text.splitlines()[1:]:
-        line = line.strip()
-        if line and line[0] not in "*+":
-            yield line.split()[0].lower(), line
-
-
-def simulations(text):
-    """How many analyses ngspice -b makes of a deck, and whether one thread is set before the first.
-
-    ngspice -b carries out the .control block first and then every analysis line of the netlist,
-    so those lines count once on their own and once more for each run in the block.
-    """
-    netlist, commands, runs = 0, 0, 0
-    threads, inside, depth = False, False, 0
-    for word, line in first_words(text):
-        if word == ".control":
-            inside = True
-        elif word == ".endc":
-            inside = False
-        elif not inside:
-            netlist += word[0] == "." and word[1:] in ANALYSES
-        elif word in BLOCKS:
-            depth += 1
-        elif word == "end":
-            depth -= 1
-        elif word in ANALYSES or word == "run":
-            if depth:
-                raise DeckError(f"{word} inside a loop or condition, which cannot be counted")
-            if not threads:
-                raise DeckError(f"{word} comes before set num_threads=1")
-            runs += word == "run"
-            commands += word != "run"
-        elif THREADS.fullmatch(line):
-            threads = True
-    return netlist * (1 + runs) + commands, threads
-
-
-def check_deck(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise DeckError(f"cannot read {path}: {error}") from error
-    count, threads = simulations(text)
-    if count != 1:
-        raise DeckError(f"{Path(path).name} simulates {count} times under ngspice -b, not once")
-    if not threads:
-        raise DeckError(f"{Path(path).name} does not set num_threads=1 in its .control block")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from deckcount import DeckError, check_deck, simulations  # noqa: E402
 
 
 def bench_decks():
@@ -97,6 +40,14 @@ VARIANTS = {
     "no_analysis": (variant(["set num_threads=1"], ""), 0),
 }
 
+# Searches: an analysis in a loop with a fixed count, and no analysis of the netlist.
+LOOPS = {
+    "op_in_foreach": (variant(["set num_threads=1", "foreach load 1p 2p 3p", "alter c1 $load", "op", "end"], ""), 3),
+    "op_in_repeat": (variant(["set num_threads=1", "let steps = 2", "repeat $&steps", "op", "end"], ""), 2),
+    "op_in_nested_loops": (variant(["set num_threads=1", "repeat 2", "foreach load 1p 2p", "alter c1 $load",
+                                    "op", "end", "end"], ""), 4),
+}
+
 
 # BENCH DECKS
 
@@ -107,7 +58,13 @@ def test_bench_deck_simulates_once_on_one_thread(deck):
 
 def test_every_bench_deck_is_counted():
     names = {path.name for path in bench_decks()}
-    assert {"delay.sp", "ring.sp", "levels.sp", "leakage.sp", "frame.sp", "rows.sp"} <= names
+    assert {"delay.sp", "ring.sp", "levels.sp", "leakage.sp", "frame.sp", "rows.sp", "clk2q.sp", "falling.sp",
+            "hazard.sp", "setup.sp"} <= names
+
+
+@pytest.mark.parametrize("deck, count", [("hazard.sp", 16), ("setup.sp", 10), ("clk2q.sp", 1)])
+def test_search_decks_count_their_passes(deck, count):
+    assert check_deck(ROOT / "benches" / deck) == count
 
 
 # REFUSED DECKS
@@ -140,17 +97,43 @@ def test_deck_without_one_thread_fails(tmp_path):
         check_deck(path)
 
 
-def test_analysis_in_a_loop_fails():
-    text = variant(["set num_threads=1", "foreach load 1p 2p", "alter c1 $load", "op", "end"], "")
-    with pytest.raises(DeckError, match="loop"):
-        simulations(text)
+@pytest.mark.parametrize("control", [
+    ["set num_threads=1", "let n = 0", "while n < 2", "op", "let n = n + 1", "end"],
+    ["set num_threads=1", "repeat", "op", "end"],
+    ["set num_threads=1", "let steps = count", "repeat $&steps", "op", "end"],
+    ["set num_threads=1", "if 1", "op", "end"],
+])
+def test_analysis_whose_count_the_run_decides_fails(control):
+    with pytest.raises(DeckError, match="cannot be counted"):
+        simulations(variant(control, ""))
+
+
+def test_search_that_also_analyses_its_netlist_fails(tmp_path):
+    path = tmp_path / "both.sp"
+    path.write_text(variant(["set num_threads=1", "repeat 2", "op", "end"]))
+    with pytest.raises(DeckError, match="analyses its netlist as well"):
+        check_deck(path)
+
+
+def test_unclosed_or_stray_block_fails():
+    with pytest.raises(DeckError, match="not closed"):
+        simulations(variant(["set num_threads=1", "repeat 2", "op"], ""))
+    with pytest.raises(DeckError, match="closes no block"):
+        simulations(variant(["set num_threads=1", "op", "end"], ""))
+
+
+@pytest.mark.parametrize("name", sorted(LOOPS))
+def test_search_deck_is_counted(tmp_path, name):
+    path = tmp_path / f"{name}.sp"
+    path.write_text(LOOPS[name][0])
+    assert check_deck(path) == LOOPS[name][1]
 
 
 # THE RULE AGAINST NGSPICE
 
-@pytest.mark.parametrize("name", sorted(VARIANTS))
+@pytest.mark.parametrize("name", sorted(VARIANTS | LOOPS))
 def test_count_agrees_with_ngspice(tmp_path, name):
-    text, count = VARIANTS[name]
+    text, count = (VARIANTS | LOOPS)[name]
     assert simulations(text)[0] == count
 
     # ngspice prints the number of data rows once at the end of every analysis.

@@ -1,9 +1,13 @@
 import subprocess
+import sys
 
 import pytest
 
 import hand
 from hand import HandError, value, within
+
+sys.path.insert(0, str(hand.ROOT / "tests"))
+from deckcount import check_deck  # noqa: E402
 
 CORNER = "tt"
 VDD = hand.CORNERS[CORNER]["vdd"]
@@ -220,14 +224,22 @@ def test_twin_leakage_against_devices(leakage, twin_devices):
 
 # SIGN-OFF RUNS
 
-# ngspice prints the number of data rows once at the end of every analysis.
-def test_every_bench_run_simulates_once():
+# ngspice prints the number of data rows once at the end of every analysis. Each run makes as many
+# as the deck that sign-off wrote for it asks: one, or one a pass of a search's loop.
+def test_every_bench_run_simulates_as_its_deck_says():
     logs = sorted(hand.RUNS.glob("*/*/run.log"))
     if not logs:
         raise HandError(f"no run.log under {hand.RUNS}; run `signoff run signoff/sfcells.toml` first")
-    counts = {str(log.parent.relative_to(hand.RUNS)): log.read_text(errors="replace").count("No. of Data Rows")
-              for log in logs}
-    assert {run: count for run, count in counts.items() if count != 1} == {}
+    wrong = {}
+    for log in logs:
+        deck = log.parent / "run.sp"
+        if not deck.is_file():
+            raise HandError(f"{deck} is missing")
+        expected = check_deck(deck)
+        found = log.read_text(errors="replace").count("No. of Data Rows")
+        if found != expected:
+            wrong[str(log.parent.relative_to(hand.RUNS))] = (found, expected)
+    assert wrong == {}
 
 
 def test_ngspice_is_present():
