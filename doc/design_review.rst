@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries the findings of the design review of the architecture (rows 1 to 11), the cases of the second review of the plan (rows S1 to S5), the review of the second output-stage topology (rows T1 to T5, added as their parts are built) faults found by our own probes (rows P1 and up), the review of the register plan (rows R1 to R5) and of the lead-gate stage (rows L1 to L5), the review of the views as a chip team adopting the library would use them (rows V1 and up) and the findings from the drawn inverter and NAND2 (rows F1 to F3). Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the release step that will cover it, and its open item stands in ``signoff/pending``.
+This table carries the findings of the design review of the architecture (rows 1 to 11), the cases of the second review of the plan (rows S1 to S5), the review of the second output-stage topology (rows T1 to T5, added as their parts are built) faults found by our own probes (rows P1 and up), the review of the register plan (rows R1 to R5) and of the lead-gate stage (rows L1 to L5), the review of the views as a chip team adopting the library would use them (rows V1 and up) the findings from the drawn inverter and NAND2 (rows F1 to F3) and from the drawn registers (rows F4 to F6). Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the release step that will cover it, and its open item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -203,6 +203,21 @@ This table carries the findings of the design review of the architecture (rows 1
      - high
      - None yet. A NAND2 topology in which the pull-up earns its place needs a change to the architecture and its own review, after the register. Until then the speed-up rows stand as measured. The same finding on the first NAND2 study is row P7.
      - ``study/output_stage/nand2_results.csv`` (control rows and ``control_gain_pct``); ``doc/sizing.md``, NAND2 results.
+   * - F4
+     - sf_dfrbp_4 at the probe's first point gains 3.8, 5.6 and 9.1 percent over the twin at 0.3, 0.5 and 1.0 pF (tt) and 2.9, 4.6 and 8.1 percent (ss), not the probe's 15 to 21. The drawn core is slow (the twin at 1.0 pF and tt 819 ps against the probe's 430, our schematics 568), and XMPU drives against XMPD for about 470 ps, from G rising until S falls. That fight raises the energy per cycle to 5.07 pJ against the twin's 1.85 at 1.0 pF.
+     - high
+     - None in this issue: the three speed-up rows stay pending with these values. The register stage study must keep XMPD off while G is high or take S earlier, and the core's path is part of it.
+     - The clk2q bench in ``signoff run`` on 3c479db; the schematic run and the waveform run named in ``doc/sizing.md``, "CLK to Q, reset and hazards".
+   * - F5
+     - The NAND3 of the lead-gate stage changes the register's constraints. Setup is 331 ps (tt) and 531 ps (ss) against the twin's 261 and 415, 1.27 and 1.28 times, not the probe's 1.10. sf_dfrbp_4 still takes D with RESET_B released 113 ps (tt) and 199 ps (ss) after CLK, where the twin holds from 14 and 87 ps. The RESET_B pin is 20.6 fF against 8.1 fF.
+     - medium
+     - None yet: the characteriser's setup and removal searches will write these, and the register study weighs them (stretch row dfrbp_4_setup_ratio prints the ratio against the probe's 1.10).
+     - The setup bench in ``signoff run`` on 3c479db, held to a finer bisection of the same deck in ``tests/hand/test_clk2q.py``; the removal sweep of the hazard bench; the pin charges of the clk2q bench, held to gate area and wiring in ``tests/hand/test_clk2q.py``.
+   * - F6
+     - At ss and 1.0 pF the clk2q deck stopped with 'timestep too small' at the source's CLK edge at 75 ns with a largest step of 20 ps, and did so with only the CLK drivers (two sg13g2_inv_1) in the circuit.
+     - low
+     - The clk2q deck takes a largest step of 25 ps, with which every run ends. The other decks keep 20 ps and end at both corners.
+     - The clk2q bench in ``signoff run`` on 3c479db, six runs at tt and ss.
    * - P10
      - The first register core took D straight into the master's transmission gate. D then reached no gate, so the LEF writer stopped the build (an input with no ANTENNAGATEAREA), and the pad-side net would have driven the master node itself.
      - medium
@@ -212,7 +227,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - Reset cleared only the slave: D = 1 clocked in, CLK held high, RESET_B pulsed and released while CLK is high, and the master's keeper still holds 1, so Q returns to 1 with no clock edge.
      - high
      - Both keepers are clocked NAND2 gates with RESET_B. The master's holds while CLK is high and the slave's while CLK is low, so reset clears the latch that holds in either phase and the open one passes the cleared value. S and Q_N are taken from sd, which reset forces through sb, and X = NAND3(cp, m2, RESET_B) holds G low under reset.
-     - logic in ``signoff run`` on 255c6c7 (96 steps on Q and Q_N of both registers at tt and ss). The reset-release case with CLK high and with CLK low is the clk2q bench's, in the next issue of release step 3.
+     - logic in ``signoff run`` on 255c6c7 (96 steps on Q and Q_N of both registers at tt and ss). The reset case of the clk2q bench in ``signoff run`` on 3c479db: RESET_B low for 4 ns and released with CLK high and with CLK low, at 0.3, 0.5 and 1.0 pF, tt and ss; Q below 0.0004 of VDD at the release and until the next rising CLK, which then takes D = 1, in both registers (rows dfrbp_4_reset and dfrbp_4_cmos_reset, at most 0.1, met). The post script's tests in ``tests/test_timing.py`` (a Q cleared only after the release, a register that takes no D after it, a high Q after the release).
    * - R2
      - A bisecting toggle search can skip a failure in the middle of the list, take a voided run as a failure, or pass a Q that stopped toggling.
      - high
@@ -237,17 +252,17 @@ This table carries the findings of the design review of the architecture (rows 1
      - G can fire at the falling CLK edge when D changed while CLK was high and the CLK fall is slow, so XMPU lifts a Q that must stay low.
      - high
      - A falling-edge case at the fastest and slowest CLK slews of the Liberty index and 0.01 pF, at tt and ss, where Q must stay within 10 percent of VDD. If normal slews fail, the NAND3's clock input moves to a node that falls before the master opens.
-     - Release step 3: the falling-edge case of the clk2q bench (next issue) and a constraint of the register study.
+     - The falling bench in ``signoff run`` on 3c479db, CLK ramps of 0.0186 and 2.5074 ns at the pin, 0.01 pF: with Q = 0 and D rising while CLK is high Q moves by at most 0.0002 of VDD, and with Q = 1 it dips by 0.038 (tt) and 0.034 (ss) of VDD when G falls; the twin 0.0003 (rows dfrbp_4_falling and dfrbp_4_cmos_falling, at most 0.1, met). The NAND3 keeps cp, and the largest clean slew is the index's largest. Still to come: a constraint of the register study.
    * - L2
      - A D edge inside the setup or hold window, or a RESET_B release just after the rising edge, leaves m2 moving while cp is high, so XMPU can fight XMPD with Q held at 0.
      - high
      - The D-arrival, hold and removal sweeps run in both directions at 0.01 and 1.0 pF and both ends of the CLK slew range, and any point where Q should hold but moves by more than 10 percent of VDD fails.
-     - Release step 3: the sweeps of the clk2q bench (next issue); release step 4: the characteriser's constraint tests.
+     - The hazard bench in ``signoff run`` on 3c479db: D arriving and leaving with Q = 0 and Q = 1, and RESET_B released, at 16 offsets from -1000 to +2000 ps, 0.01 and 1.0 pF, tt and ss, with CLK through two sg13g2_inv_1. The twin moves Q by at most 0.0013 of VDD (row dfrbp_4_cmos_hazard, met). sf_dfrbp_4 lifts Q to 0.363 (tt) and 0.356 (ss) of VDD inside its setup window and just past its removal edge (stretch row dfrbp_4_hazard, ``miss:dfrbp_4_hazard``, bound by a strict xfail in ``tests/hand/test_clk2q.py``); the register study must remove it. The sweeps did not run at the ends of the CLK slew range, and a fixed list of 16 offsets can step over a narrow window. Release step 4: the characteriser's constraint tests.
    * - L3
      - With CLK high and Q = 1, G follows RESET_B through the NAND3's 0.42 um PMOS and XMPU holds Q up for 0.5 to 0.75 ns, so clear depends on the clock phase.
      - medium
      - Clear is measured in both CLK phases and the slower value goes into Liberty. The RESET_B PMOS of the NAND3 is a study axis.
-     - Release step 3: the reset case of the clk2q bench in both phases and the register study; release step 4: Liberty.
+     - The reset case of the clk2q bench in ``signoff run`` on 3c479db prints the clear delay in both phases: with CLK high sf_dfrbp_4 takes 1122 to 1252 ps (tt) and 1811 to 2014 ps (ss) from 0.3 to 1.0 pF, 4 to 8 percent more than the twin, and G falls 564 ps (tt) and 894 ps (ss) after RESET_B; with CLK low both are within 3 percent of each other. ``tests/hand/test_clk2q.py`` reads both clear delays and the lag of G again from the waveforms of a second run. Still to come: the register study; release step 4: Liberty.
    * - L4
      - sf_dfrbp_8 cannot reach 0.7 of sf_dfrbp_4's CLK to Q by its output stage alone, and doubling the NAND3 grows setup, hold and the window of L1.
      - medium
@@ -257,4 +272,4 @@ This table carries the findings of the design review of the architecture (rows 1
      - G pulses on every rising CLK while Q is held at 1, about eight times the twin's energy a clock cycle, and no per-arc energy table holds it.
      - low
      - The CLK pin's internal power in Liberty carries when-conditions on Q. A fourth NAND input on S is a study point.
-     - Release step 4: the characteriser's energy check; release step 3: the Q-gated variant of the register study.
+     - The clk2q bench in ``signoff run`` on 3c479db prints the idle clock energy: with Q held at 1 sf_dfrbp_4 draws 314 fJ a cycle (tt) against the twin's 99 fJ, 3.2 times, and with Q at 0 88 against 63 fJ. Release step 4: the characteriser's energy check; release step 3: the Q-gated variant of the register study.

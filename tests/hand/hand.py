@@ -41,9 +41,10 @@ def run_folder(bench, run):
     return folder
 
 
-def printed(folder):
+def printed(folder, repeats=()):
+    """The figures of a run's post script and the values of its log; repeats as in read_log."""
     try:
-        return read_log(folder / "post.log"), read_log(folder / "run.log")
+        return read_log(folder / "post.log"), read_log(folder / "run.log", repeats)
     except FigureError as error:
         raise HandError(str(error)) from error
 
@@ -188,7 +189,7 @@ def ngspice(folder, title, lines, corner):
                                         f".temp {setting['temp']}", *lines])
 
 
-def ngspice_deck(folder, title, lines):
+def ngspice_deck(folder, title, lines, repeats=()):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text("\n".join([f"* {title}", *lines, ".end", ""]))
     kit.copy_spiceinit(folder)
@@ -198,7 +199,7 @@ def ngspice_deck(folder, title, lines):
     if result.returncode != 0:
         raise HandError(f"ngspice failed in {folder}")
     try:
-        return read_log(folder / "run.log")
+        return read_log(folder / "run.log", repeats)
     except FigureError as error:
         raise HandError(str(error)) from error
 

@@ -1,7 +1,7 @@
 """Hand checks of the register timing benches on the runs of `signoff run`, at tt and 1 pF unless
 a test says otherwise: the locked ratios from the printed delays, a second simulation of the clk2q
 and hazard decks that writes waveforms read here, a finer bisection of the setup deck, the pin
-capacitances against gate area, and the hazard row that sf_dfrbp_4 misses."""
+capacitances against gate area and wiring, and the hazard row that sf_dfrbp_4 misses."""
 import re
 import shutil
 import sys
@@ -131,21 +131,24 @@ def test_clear_delays_from_the_waveforms(clk2q, waves, key):
         within(value(figures, "dfrbp_4_g_lag_ps"), (g_fall - assert_at) * 1e12, 0.01, "lag of G after RESET_B")
 
 
-# PIN CAPACITANCE AGAINST GATE AREA
+# PIN CAPACITANCE AGAINST GATE AREA AND WIRING
 
+# The gates on CLK and RESET_B are small, so the pin's extracted wiring is as large as their oxide
+# capacitance and is added to it.
 @pytest.mark.parametrize("cell", ["sf_dfrbp_4", "sf_dfrbp_4_cmos"])
 @pytest.mark.parametrize("pin, figure", [("CLK", "clk_cin_ff"), ("RESET_B", "reset_cin_ff")])
-def test_pin_capacitance_against_gate_area(clk2q, cell, pin, figure):
-    _, figures, _ = clk2q
+def test_pin_capacitance_against_gate_area_and_wiring(clk2q, cell, pin, figure):
+    folder, figures, _ = clk2q
     gate = hand.gate_capacitance(hand.schematic_devices(cell), pin, CORNER)
-    within(value(figures, f"{cell}_{figure}"), gate * 1e15, 0.25, f"{pin} capacitance of {cell}")
+    wiring = hand.net_capacitance(folder / "cells.spice", cell, pin)
+    within(value(figures, f"{cell}_{figure}"), (gate + wiring) * 1e15, 0.25, f"{pin} capacitance of {cell}")
 
 
 # SETUP: A FINER BISECTION OF THE SAME DECK
 
 def test_setup_of_the_twin_against_a_finer_bisection(tmp_path):
     folder = hand.run_folder("setup", f"{CORNER}_cload_1p")
-    figures, raw = hand.printed(folder)
+    figures, raw = hand.printed(folder, timing.REPEATS["setup"])
     coarse = value(figures, "dfrbp_4_cmos_setup_ps")
     step = value(figures, "dfrbp_4_cmos_setup_step_ps")
     edge = "r" if value(figures, "dfrbp_4_cmos_setup_rise_ps") >= value(figures, "dfrbp_4_cmos_setup_fall_ps") else "f"
@@ -164,13 +167,14 @@ def test_setup_of_the_twin_against_a_finer_bisection(tmp_path):
     lines = text.splitlines()[1:]
     if lines and lines[-1].strip() == ".end":
         lines = lines[:-1]
-    found = hand.ngspice_deck(work, "finer bisection of the setup deck", lines)
+    found = hand.ngspice_deck(work, "finer bisection of the setup deck", lines, timing.REPEATS["setup"])
     passed = value(found, f"pass_{edge}_dfrbpcmos")
     if not 1 <= passed <= 7:
         raise HandError(f"the finer search passed {passed:g} of 8 trials, so its bracket missed the edge")
     fine = value(found, f"setup_{edge}_dfrbpcmos") * 1e12
-    fine_step = 16 / 2 ** 8
-    if abs(fine - coarse) > step + fine_step:
+    # Two steps of the coarse search: each trial's delay is read on its own time steps, which moves
+    # the edge between the two searches by a fraction of a picosecond (0.2 ps on 3c479db).
+    if abs(fine - coarse) > 2 * step:
         raise HandMiss(f"setup of the twin {coarse:.2f} ps against {fine:.2f} ps from the finer bisection")
 
 

@@ -31,9 +31,11 @@ Every other cell of the specification, with every unmet figure, is listed in `si
 
 ## Benches
 
-Sign-off runs every bench at tt (1.20 V, 25 C) and ss (1.08 V, 125 C) on the netlists that `signoff extract` writes. Our cells with transistors are extracted with wire resistance (`parasitics = "rc"`), and sf_tap, sf_fill and their rows, which hold no MOS, with capacitance only. The kit cells in a deck (sg13g2_inv_1 and sg13g2_inv_4) are extracted by sign-off from the kit's own layouts with wiring capacitance and no wire resistance, so the comparison with sg13g2_inv_4 has wiring on both sides but resistance on ours only. `benches/figures.py` is the post script that turns each run's measures into figures.
+Sign-off runs every bench at tt (1.20 V, 25 C) and ss (1.08 V, 125 C) on the netlists that `signoff extract` writes. Our cells with transistors are extracted with wire resistance (`parasitics = "rc"`), and sf_tap, sf_fill and their rows, which hold no MOS, with capacitance only. The kit cells in a deck (sg13g2_inv_1, sg13g2_inv_4 and sg13g2_dfrbp_1) are extracted by sign-off from the kit's own layouts with wiring capacitance and no wire resistance, so the comparison with sg13g2_inv_4 has wiring on both sides but resistance on ours only. `benches/figures.py` is the post script that turns each run's measures into figures.
 
-Every deck simulates once. `ngspice -b` carries out the `.control` block and then the netlist's analyses, so a deck with a `.tran` line keeps only `set num_threads=1` in its block. `tests/test_decks.py` counts the analyses of every bench deck.
+Every deck simulates once, except the hazard and setup decks, which run one transient for each pass of a loop with a fixed count (16 and 10) and none from their netlist. `ngspice -b` carries out the `.control` block and then the netlist's analyses, so a deck with a `.tran` line keeps only `set num_threads=1` in its block. `tests/test_decks.py` counts the analyses of every bench deck, and `tests/hand/test_hand.py` holds the log of every sign-off run to the count of its own deck.
+
+`benches/timing.py` is the post script of the four register timing benches (clk2q, hazard, falling and setup). It takes every delay from the printed times of the edges and refuses edges out of their order, an idle cycle or a reset case whose Q is not in the state the bench set, a sweep point that did not start from its state or lacks a measure, a sweep whose points all took the new value or all held, and a setup search that never passed, never failed or whose reference delay is not that of its own edge. The clk2q, hazard, falling and setup decks use the KLU solver, with which the clk2q run at tt and 1.0 pF took 35 s instead of 63 s with Sparse 1.3 and gave the same delays to 0.01 ps, and Gear integration as the levels bench does.
 
 | bench | deck | cells | figures |
 |---|---|---|---|
@@ -41,6 +43,10 @@ Every deck simulates once. `ngspice -b` carries out the `.control` block and the
 | ring | benches/ring.sp | three sf_inv_4 and three sf_inv_4_cmos, 0.3 pF a stage, both started with stage 1 held at 0 V for the operating point | speedup_pct, both periods and both swings |
 | levels | benches/levels.sp | the three inverters with 10 uA drawn from Y high and pushed into Y low; both NAND2 cells in the three input states that give Y high and in A = B = 1; both registers with Q high and Q low, each with CLK held high and held low, 10 uA drawn or pushed in | inv_4_high_frac, inv_4_low_frac, the same for the twin and sg13g2_inv_4, nand2_4_high_frac (the lowest of the three high states), nand2_4_low_frac, the twin's, dfrbp_4_high_frac (the lower of the two CLK states), dfrbp_4_low_frac, the twin's, and each state's level |
 | leakage | benches/leakage.sp | the three inverters with A held low and high, both NAND2 cells in all four input states, both registers and sg13g2_dfrbp_1 with Q = 0 and Q = 1, each with CLK held high and held low and D at the stored value, each on its own source | inv_4_ratio, nand2_4_ratio, dfrbp_4_ratio (worst state over the twin's worst state), dfrbp_4_stock_ratio and every state's current |
+| clk2q | benches/clk2q.sp, at 0.3, 0.5 and 1.0 pF | sf_dfrbp_4, sf_dfrbp_4_cmos and sg13g2_dfrbp_1, each on its own source, with CLK, D and RESET_B each driven through two sg13g2_inv_1 and RESET_B high except in the reset cases, in one 180 ns transient: Q rising, falling, rising, held at 1 and held at 0 on five rising CLK edges, then RESET_B low for 4 ns with CLK high and again with CLK low, each followed by a rising CLK with D = 1 | speedup_pct, stock_ratio, t90_ratio; per cell the rise, fall and average CLK to Q, t90, energy per output cycle (two clock cycles), energy per idle clock cycle with Q held at 1 and at 0, and the CLK and RESET_B pin capacitances (charge over swing); for both registers the clear delay (RESET_B at 50 percent to Q at 10 percent of VDD) in each CLK phase and dfrbp_4_reset_frac and dfrbp_4_cmos_reset_frac, the highest Q at the release and until the next rising CLK, and for sf_dfrbp_4 G from 2 ns into the reset, over VDD; the lag of G after RESET_B |
+| hazard | benches/hazard.sp, at 0.01 and 1.0 pF | sf_dfrbp_4 and sf_dfrbp_4_cmos, each tried five ways in one transient for each of 16 listed offsets tau of D or RESET_B from the rising CLK (-1000 to +2000 ps at the sources): D arriving with Q = 0 and with Q = 1, D leaving again with Q = 0 and with Q = 1, and RESET_B released with D = 1 | dfrbp_4_excursion_frac and dfrbp_4_cmos_excursion_frac, the largest excursion of Q from its old rail, over VDD, at the points where Q did not take the new value cleanly, with the pin offset of that point; the same for each way, and how many points held |
+| falling | benches/falling.sp, at 0.01 pF | sf_dfrbp_4 and sf_dfrbp_4_cmos with CLK straight from a ramp at the pin, 0.0186 and 2.5074 ns from 20 to 80 percent, and D changing while CLK is high, with Q = 0 and with Q = 1 | dfrbp_4_excursion_frac and dfrbp_4_cmos_excursion_frac, the largest excursion of Q from the D change to the next rising CLK, over VDD, and each case's |
+| setup | benches/setup.sp, at 1.0 pF | sf_dfrbp_4 and sf_dfrbp_4_cmos, Q rising and Q falling, driven as in clk2q; ten halvings of D's offset from the rising CLK between 0.2 ns after it and 1.5 ns before it | dfrbp_4_setup_ps and dfrbp_4_cmos_setup_ps, the worse of Q rising and Q falling, the offset at the pins at which Q still crosses 50 percent no later than 1.1 times its delay far from the edge and settles; dfrbp_4_setup_ratio; each edge's setup and reference delay, and the step |
 | frame | benches/frame.sp with benches/frame.py | sf_tap, sf_fill | band resistance from the drawn GDS |
 | rows | benches/rows.sp | the eight abutment rows | standby current with held inputs, the register rows storing 0, 1, 0 and 1 with CLK held high in the first two and low in the others |
 

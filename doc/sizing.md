@@ -378,6 +378,54 @@ The output paths of both registers meet their limits (``benches/paths.py`` on th
 | XMPP of sf_dfrbp_4_cmos | 2.21 | 1.34 |
 | XMPD of sf_dfrbp_4_cmos | 2.27 | 1.92 |
 
+### CLK to Q, reset and hazards
+
+`signoff run` on 3c479db runs the clk2q, hazard, falling and setup benches (README, "Benches") on the extracted registers. CLK to Q, in ps, with CLK and D through two sg13g2_inv_1:
+
+| figure | tt 0.3 pF | tt 0.5 pF | tt 1.0 pF | ss 0.3 pF | ss 0.5 pF | ss 1.0 pF |
+|---|---|---|---|---|---|---|
+| sf_dfrbp_4 rise / fall | 800 / 591 | 809 / 613 | 829 / 661 | 1325 / 955 | 1340 / 989 | 1374 / 1063 |
+| sf_dfrbp_4_cmos rise / fall | 859 / 588 | 891 / 615 | 967 / 672 | 1404 / 945 | 1454 / 986 | 1574 / 1077 |
+| average: sf_dfrbp_4, twin, sg13g2_dfrbp_1 | 696, 723, 918 | 711, 753, 1412 | 745, 819, 2648 | 1140, 1174, 1474 | 1164, 1220, 2272 | 1219, 1326, 4260 |
+| speedup_pct (rows 5, 10 and 15) | 3.83 | 5.56 | 9.09 | 2.93 | 4.59 | 8.06 |
+| stock_ratio (row 0.35 at 1.0 pF) | 0.758 | 0.503 | 0.281 | 0.773 | 0.512 | 0.286 |
+| t90_ratio (row 1.25 at 1.0 pF) | 1.056 | 1.053 | 1.052 | 1.062 | 1.058 | 1.056 |
+| energy per output cycle: sf_dfrbp_4, twin, sg13g2_dfrbp_1 (pJ) | 4.15, 0.83, 0.54 | 4.41, 1.12, 0.83 | 5.07, 1.85, 1.55 | 3.52, 0.67, 0.44 | 3.73, 0.90, 0.67 | 4.27, 1.49, 1.25 |
+
+All three speed-up rows are missed at both corners and stay pending with these values; dff_stock_1p0 and dff_t90_1p0 are met. The probe's schematic expected 15.3 to 21.4 percent. Two causes are measured:
+
+- The core is slow. At 1.0 pF and tt the twin averages 819 ps against the probe's 430 ps, while sg13g2_dfrbp_1 agrees with the probe (2648 ps against 2649 ps). Our own schematics, run with `signoff sim signoff/sfcells.toml clk2q --corner tt --schematic` while the bench was written (cells of 8af51c7), give 568 ps for the twin and 476 ps for sf_dfrbp_4 at 1.0 pF (16.1 percent), and 475 and 430 ps at 0.3 pF (9.5 percent). So of the twin's 389 ps over the probe, 138 ps are our core and 251 ps the drawn wiring. The core's devices are mostly 0.42 um wide, and the probe had another buffer on S.
+- XMPU fights XMPD. The lead-gate stage fires G from the master about four gate delays after CLK, but XMPD on S stays on until the slave and the S buffer have switched. In a second run of the deck that `signoff sim` wrote for tt and 1.0 pF on the cells of 8af51c7 (outside CI, with waveforms written), cp rises at 5.27 ns, G at 5.40 ns and S falls only at 5.87 ns, so the 90 um XMPU drives against the 17.3 um XMPD for about 470 ps and Q crosses 50 percent at 5.90 ns, 0.14 ns before the twin's. The fight costs the energy per cycle: 5.07 pJ against the twin's 1.85 pJ at 1.0 pF, and 4.15 against 0.83 pJ at 0.3 pF. The schematic run above gave 2.20 pJ at 0.3 pF, against the probe's 0.51 pJ.
+
+So the register stage study must either keep XMPD off while G is high or take S earlier; a stage that only resizes XMPU cannot reach the rows.
+
+Idle clock, pins and reset, the same run:
+
+| figure | sf_dfrbp_4 tt / ss | sf_dfrbp_4_cmos tt / ss | sg13g2_dfrbp_1 tt / ss |
+|---|---|---|---|
+| energy per idle clock cycle, Q = 1 (fJ) | 314 / 251 | 99 / 80 | 37 / 33 |
+| energy per idle clock cycle, Q = 0 (fJ) | 88 / 72 | 63 / 51 | 37 / 30 |
+| CLK pin capacitance (fF) | 7.91 / 7.93 | 7.91 / 7.93 | 3.56 / 3.55 |
+| RESET_B pin capacitance (fF) | 20.6 / 19.7 | 8.06 / 7.85 | 6.71 / 6.55 |
+| clear delay, CLK high, at 0.3 / 1.0 pF (ps) | 1122, 1252 / 1811, 2014 | 1048, 1205 / 1678, 1928 | |
+| clear delay, CLK low, at 0.3 / 1.0 pF (ps) | 708, 838 / 1128, 1333 | 703, 859 / 1111, 1361 | |
+| G falls after RESET_B, CLK high (ps) | 564 / 894 | | |
+| setup time at 1.0 pF, the worse of Q rising and falling (ps) | 331 / 531 | 261 / 415 | |
+
+The idle clock with Q = 1 costs 3.2 times the twin's energy, not the probe's eight (both cells' cores draw more than the probe's). The RESET_B pin is 2.6 times the twin's, because the NAND3's 6 um RESET_B NMOS hangs on it. Setup is 1.27 (tt) and 1.28 (ss) times the twin's, against the probe's 1.10; its Q-falling edge grows most (321 against 193 ps at tt). In both CLK phases and at every load Q is low at the release and stays below 0.0004 of VDD until the next rising CLK, and G stays below 0.0004 of VDD from 2 ns into the reset (dfrbp_4_reset and dfrbp_4_cmos_reset, met). With CLK high the clear of sf_dfrbp_4 is 4 to 8 percent slower than the twin's, because G falls 0.56 ns (tt) to 0.89 ns (ss) after RESET_B; with CLK low it is within 3 percent of the twin's.
+
+Hazards, the largest excursion of Q over VDD where Q did not take the new value:
+
+| case | sf_dfrbp_4 tt | sf_dfrbp_4 ss | sf_dfrbp_4_cmos tt | sf_dfrbp_4_cmos ss |
+|---|---|---|---|---|
+| D and RESET_B sweeps, 0.01 pF | 0.363 (RESET_B released 178 ps after CLK) | 0.354 (D leaving 3 ps before CLK) | 0.0013 | 0.0010 |
+| D and RESET_B sweeps, 1.0 pF | 0.363 (the same point) | 0.356 (D leaving 33 ps before CLK) | 0.0003 | 0.0003 |
+| falling CLK edge, 0.0186 and 2.5074 ns, 0.01 pF | 0.038 (Q = 1, fast edge) | 0.034 | 0.0003 | 0.0002 |
+
+The falling-edge rows are met at both slews, so the NAND3 keeps cp and Liberty needs no cap on CLK's slew for this case. The sweep row of sf_dfrbp_4 is missed (miss:dfrbp_4_hazard). At tt, D rising 268 ps before CLK and D falling 24 ps before it lift Q to 0.36 and 0.32 to 0.33 of VDD, and so does RESET_B released 178 ps after CLK (0.36). A second run of the first of these points, with waveforms, on the hazard deck that `signoff sim` wrote for tt and 1.0 pF on the cells of 8af51c7 (outside CI, an earlier timing of the same deck with the edge under test at 11 ns), shows what happens. m2 reaches 1.0 V before cp rises, but the master does not keep it: with cp high, m2 falls back to 0 within 0.6 ns. G follows cp and m2 and is high for about 600 ps meanwhile, and XMPU holds Q at 0.43 V against XMPD. Inside its setup window the twin's master loses a value in the same way, but with no G its Q does not move. sf_dfrbp_4 still takes D with RESET_B released 113 ps (tt) and 199 ps (ss) after CLK, where the twin holds from 14 ps (tt) and 87 ps (ss). We take the NAND3's load on m2 to be what lengthens the setup and moves this removal edge, but that is reasoned, not simulated apart. Q of sf_dfrbp_4 held at 1 dips by 2 to 4 percent of VDD at the falling CLK, when G falls, which is within the limit.
+
+The sweeps use a fixed list of 16 offsets. They can step over a narrow window, as at ss, where no point fell inside the removal window that gave 0.363 at tt.
+
 ## History
 
 The first sizing point (XMPP on A, XMPU 16 um, XMPP 2.76 um, XMPD 2.64 um) was chosen by a schematic grid whose script, grid and note are in the history of the repository (study/first_point, removed after 50ab6c1). Extracted with wire resistance, it gained -0.2, 7.5 and 13.8 percent over the old twin at 0.3, 0.5 and 1.0 pF and tt, its t90 ratio at 0.3 pF was 1.31 and its ring was 12 percent slower than the twin's.
@@ -388,4 +436,4 @@ The re-pick on the redrawn output path (f2e23db) ran the tail, split and control
 
 ## Not covered here
 
-Only the tt and ss corners were simulated. The inverter study ran the tail, split and control topologies only, and ran the controls for the six best candidates and for the finger blocks only. The first and chain topologies were not run again on the redrawn stage. The finger axis was run at the chosen sizes only, not over the whole grid. The NAND2 study ran the tail topology only. The registers' output stages are drawn at the schematic probe's first point, and their twin sweep and stage study are not run yet. Q_N is no output path in the rule's sense and reads 26 ohm from its pin to its inverter.
+Only the tt and ss corners were simulated. The inverter study ran the tail, split and control topologies only, and ran the controls for the six best candidates and for the finger blocks only. The first and chain topologies were not run again on the redrawn stage. The finger axis was run at the chosen sizes only, not over the whole grid. The NAND2 study ran the tail topology only. The registers' output stages are drawn at the schematic probe's first point, and their twin sweep and stage study are not run yet. The hazard sweeps ran with CLK through two sg13g2_inv_1 only, not at the ends of the slew index, and on a fixed list of offsets. Q_N is no output path in the rule's sense and reads 26 ohm from its pin to its inverter.
