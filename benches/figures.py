@@ -299,9 +299,11 @@ def corner_vdd():
         raise FigureError(f"SIGNOFF_VDD is not a number: {word}") from error
 
 
-def main(argv=None):
+def post(benches, argv=None, repeats=None):
+    """A bench's post script: reads the run's log, prints its figures, and returns 1 on an error.
+    benches maps a bench to its function; repeats a bench to the names that its search repeats."""
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("bench", choices=sorted(benches))
     parser.add_argument("--log", help="run log (default: $SIGNOFF_DIR/run.log)")
     args = parser.parse_args(argv)
 
@@ -312,7 +314,8 @@ def main(argv=None):
             if not folder:
                 raise FigureError("SIGNOFF_DIR is not set and no --log was given")
             log = os.path.join(folder, "run.log")
-        figures = BENCHES[args.bench](read_log(log), corner_vdd(), log)
+        values = read_log(log, (repeats or {}).get(args.bench, ()))
+        figures = benches[args.bench](values, corner_vdd(), log)
     except FigureError as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
@@ -320,6 +323,10 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return post(BENCHES, argv)
 
 
 if __name__ == "__main__":

@@ -4,17 +4,15 @@ Each function takes the values that a run printed (figures.read_log) and the cor
 returns the figures that sign-off reads. Anything that a figure needs and the run did not give,
 or gave out of its order, raises FigureError, which voids the run.
 """
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 try:
-    from .figures import FigureError, corner_vdd, need, positive, read_log
+    from .figures import FigureError, need, positive, post
 except ImportError:  # run as a script by sign-off's post
     sys.path.insert(0, str(Path(__file__).resolve().parent))
-    from figures import FigureError, corner_vdd, need, positive, read_log
+    from figures import FigureError, need, positive, post
 
 REGISTERS = {"dfrbp": "sf_dfrbp_4", "dfrbpcmos": "sf_dfrbp_4_cmos"}
 STOCK = {"dfrbpstock": "sg13g2_dfrbp_1"}
@@ -87,21 +85,27 @@ def register_clk2q(values, vdd, key, cell, where):
 
 def reset_case(values, vdd, key, cell, where):
     """RESET_B low and released with CLK high, then with CLK low: Q must be low at the release and
-    stay low until the next rising CLK, and take D = 1 on that edge."""
+    stay low until the next rising CLK, and take D = 1 on that edge. A Q that is not cleared by the
+    release gives no clear delay, and its level at the release is the phase's figure."""
     figures = {}
     high = need(values, [f"thigh_{key}"], where)[0]
     if not near(high, 1, vdd):
         raise FigureError(f"{where}: {cell} does not hold Q = 1 before the reset with CLK high")
     worst = 0.0
-    for phase, names in (("clkhigh", ["trbf1", "tclr1", "trbr1", "tclk7"]),
-                         ("clklow", ["tclkf8", "trbf2", "tclr2", "trbr2", "tclk9"])):
+    for phase, names in (("clkhigh", ["trbf1", "trbr1", "tclk7"]),
+                         ("clklow", ["tclkf8", "trbf2", "trbr2", "tclk9"])):
         index = 1 if phase == "clkhigh" else 2
         times = in_order(values, [f"{n}_{key}" for n in names], where, f"the reset of {cell} with {phase}")
-        assert_at, cleared = times[-4], times[-3]
-        low, after, end = need(values, [f"qlow{index}_{key}", f"qmax{index}_{key}", f"qend{index}_{key}"], where)
+        assert_at, release = times[-3], times[-2]
+        cleared, low, after, end = need(
+            values, [f"tclr{index}_{key}", f"qlow{index}_{key}", f"qmax{index}_{key}", f"qend{index}_{key}"], where)
         if not near(end, 1, vdd):
             raise FigureError(f"{where}: {cell} does not take D = 1 at the first rising CLK after the reset with {phase}")
-        figures[f"clear_{phase}_ps"] = (cleared - assert_at) * 1e12
+        if assert_at < cleared < release:
+            figures[f"clear_{phase}_ps"] = (cleared - assert_at) * 1e12
+        elif low / vdd < HOLD:
+            raise FigureError(f"{where}: {cell} with {phase} is low at the release but was never cleared "
+                              f"between {assert_at:g} and {release:g} s (tclr{index}_{key} = {cleared:g} s)")
         figures[f"reset_q_{phase}_frac"] = max(low, after) / vdd
         worst = max(worst, low / vdd, after / vdd)
     figures["reset_q_frac"] = worst
@@ -257,27 +261,7 @@ REPEATS = {"setup": ("trial_",)}  # a search prints its trials' values again on 
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--log", help="run log (default: $SIGNOFF_DIR/run.log)")
-    args = parser.parse_args(argv)
-
-    try:
-        log = args.log
-        if not log:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise FigureError("SIGNOFF_DIR is not set and no --log was given")
-            log = os.path.join(folder, "run.log")
-        values = read_log(log, REPEATS.get(args.bench, ()))
-        figures = BENCHES[args.bench](values, corner_vdd(), log)
-    except FigureError as error:
-        print(f"{args.bench}: {error}", file=sys.stderr)
-        return 1
-
-    for figure, value in figures.items():
-        print(f"{figure} = {value:.6g}")
-    return 0
+    return post(BENCHES, argv, REPEATS)
 
 
 if __name__ == "__main__":

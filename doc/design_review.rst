@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries the findings of the design review of the architecture (rows 1 to 11), the cases of the second review of the plan (rows S1 to S5), the review of the second output-stage topology (rows T1 to T5, added as their parts are built) faults found by our own probes (rows P1 and up), the review of the register plan (rows R1 to R5) and of the lead-gate stage (rows L1 to L5), the review of the views as a chip team adopting the library would use them (rows V1 and up) the findings from the drawn inverter and NAND2 (rows F1 to F3) and from the drawn registers (rows F4 to F6). Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the release step that will cover it, and its open item stands in ``signoff/pending``.
+This table carries the findings of the design review of the architecture (rows 1 to 11), the cases of the second review of the plan (rows S1 to S5), the review of the second output-stage topology (rows T1 to T5, added as their parts are built) faults found by our own probes (rows P1 and up), the review of the register plan (rows R1 to R5) and of the lead-gate stage (rows L1 to L5), the review of the views as a chip team adopting the library would use them (rows V1 and up), and the findings from the drawn inverter and NAND2 (rows F1 to F3) and from the drawn registers (rows F4 to F6). Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the release step that will cover it, and its open item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -103,10 +103,26 @@ def test_reset_figure_takes_the_highest_q_or_g(name, level):
     assert result[f"{cell}_reset_frac"] == pytest.approx(level)
 
 
-def test_reset_refuses_a_q_cleared_only_after_the_release():
+def test_reset_that_misses_q_gives_its_level_at_the_release():
+    # Q still high at the release with CLK high, and cleared only by the next reset
     found = values("clk2q_tt_1p.log")
-    with pytest.raises(FigureError, match="tclr1_dfrbp"):
+    result = timing.clk2q(values("clk2q_tt_1p.log", {"tclr1_dfrbp": found["tclr2_dfrbp"], "qlow1_dfrbp": VDD}), VDD)
+    assert result["dfrbp_4_reset_frac"] == pytest.approx(1.0)
+    assert not timing.holds(result["dfrbp_4_reset_frac"])
+    assert "dfrbp_4_clear_clkhigh_ps" not in result
+    assert "dfrbp_4_clear_clklow_ps" in result
+
+
+def test_reset_refuses_a_q_low_at_the_release_that_was_never_cleared():
+    found = values("clk2q_tt_1p.log")
+    with pytest.raises(FigureError, match="never cleared"):
         timing.clk2q(values("clk2q_tt_1p.log", {"tclr1_dfrbp": found["trbr1_dfrbp"] + 1e-12}), VDD)
+
+
+def test_reset_refuses_a_release_out_of_order():
+    found = values("clk2q_tt_1p.log")
+    with pytest.raises(FigureError, match="trbr2_dfrbpcmos"):
+        timing.clk2q(values("clk2q_tt_1p.log", {"trbr2_dfrbpcmos": found["tclk9_dfrbpcmos"] + 1e-12}), VDD)
 
 
 def test_reset_refuses_a_register_that_takes_no_d_after_it():
@@ -298,3 +314,32 @@ def test_setup_refuses_a_reference_delay_off_its_own_edge(reference):
 def test_setup_refuses_a_missing_reference():
     with pytest.raises(FigureError, match="ref_f_dfrbp"):
         timing.setup(values("setup_tt_1p.log", drop=["ref_f_dfrbp"]), VDD)
+
+
+# COMMAND
+
+def test_command_prints_the_setup_figures_past_the_repeated_trials(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert timing.main(["setup", "--log", str(CASES / "setup_tt_1p.log")]) == 0
+    out = capsys.readouterr().out
+    assert "dfrbp_4_setup_ratio = 1.268" in out
+    assert "trial_" not in out
+
+
+def test_command_fails_on_a_void_run(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    path = tmp_path / "hazard.log"
+    path.write_text("\n".join(line for line in (CASES / "hazard_tt_1p.log").read_text().splitlines()
+                              if not line.startswith("max_rem_dfrbp_16 ")) + "\n")
+    assert timing.main(["hazard", "--log", str(path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "max_rem_dfrbp_16" in captured.err
+
+
+def test_command_without_a_log_or_supply_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert timing.main(["clk2q"]) == 1
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert timing.main(["falling", "--log", str(CASES / "falling_tt.log")]) == 1

@@ -52,7 +52,7 @@ Every deck simulates once, except the hazard and setup decks, which run one tran
 
 Every register state is set in a transient, never left to an operating point: RESET_B is pulsed low from 1 to 2 ns, CLK rises at 4 ns with D held, and in the CLK-low states falls again at 7 ns. The levels are read at 20 ns and the currents averaged from 180 to 200 us, because the stack nodes between off devices take tens of microseconds to settle at 25 C. A run is void unless every latch node (m1, m2, sl and sb of our registers, net2, net4, net5 and net6 of sg13g2_dfrbp_1) lies within 0.1 VDD of the rail that its state gives it. The post script checks this for levels and leakage, and the rows deck itself stops with an error before it prints a current. The levels, leakage and rows decks therefore run one transient each, and the gates in them are read at its end, where their values agree with an operating point to 5e-7 V and 2e-4 of the current. The decks use Gear integration, because the trapezoidal rule keeps ringing from the CLK edges in the latch nodes.
 
-`make check` runs tests/hand after sign-off. These tests check each bench at one point against a hand calculation or a second simulation, and bind our own energy-delay rows and output-path rows. The output-path rows hold the series resistance from the Y pin to every output device at 5 ohm or less and from every output device to its supply port at 10 ohm or less (through the stack net YN for the NAND2's series pull-down), solved by `benches/paths.py` from the netlists that sign-off extracts. doc/sizing.md lists the figures and the hand values.
+`make check` runs tests/hand after sign-off. These tests check each bench at one point against a hand calculation or a second simulation, and bind our own energy-delay rows and output-path rows. For the register timing benches (`tests/hand/test_clk2q.py`, tt and 1.0 pF) they recompute the locked ratios from the printed delays, read the delays, t90, energies, clear delays and the lag of G again from the waveforms of a second run of the clk2q deck, hold the CLK and RESET_B capacitances to gate area plus the pin's extracted wiring, hold the twin's setup time to a finer bisection of the same deck and the worst hazard point to a second run of it, and bind the hazard rows, that of sf_dfrbp_4 as a listed miss. The output-path rows hold the series resistance from the Y pin to every output device at 5 ohm or less and from every output device to its supply port at 10 ohm or less (through the stack net YN for the NAND2's series pull-down), solved by `benches/paths.py` from the netlists that sign-off extracts. doc/sizing.md lists the figures and the hand values.
 
 ## Building and testing
 
