@@ -61,7 +61,8 @@ vrb_dfrbpstock r2_dfrbpstock rb_dfrbpstock 0
 xdfrbpstock q_dfrbpstock qn_dfrbpstock clk_dfrbpstock d_dfrbpstock rb_dfrbpstock vdd_dfrbpstock 0 sg13g2_dfrbp_1
 cl_dfrbpstock q_dfrbpstock 0 {cload}
 
-* KLU factors this circuit faster than Sparse 1.3, to the same figures.
+* KLU: the three runs at tt, side by side, took 35 s with it and 63 s with Sparse 1.3, with the same
+* delays to 0.01 ps.
 .option klu
 
 .control
@@ -87,6 +88,7 @@ foreach reg dfrbp dfrbpcmos dfrbpstock
   meas tran qdd_$reg integ i(v$reg) from=4n to=44n
   meas tran qidle1_$reg integ i(v$reg) from=64n to=84n
   meas tran qidle0_$reg integ i(v$reg) from=104n to=124n
+  * Q at the end of the idle cycles that start with the rising edges at 65 and 105 ns
   meas tran q65_$reg find v(q_$reg) at=84n
   meas tran q105_$reg find v(q_$reg) at=124n
   * CLK PIN CHARGE over the rising edge at 65 ns and the falling edge at 75 ns, before D moves at 78 ns

@@ -58,6 +58,7 @@ xfe0fast_dfrbpcmos cfast d0fast rb q_fe0fast_dfrbpcmos d_fe0fast_dfrbpcmos vdd_d
 xfe1slow_dfrbpcmos cslow d1slow rb q_fe1slow_dfrbpcmos d_fe1slow_dfrbpcmos vdd_dfrbpcmos vdd fe_dfrbpcmos
 xfe0slow_dfrbpcmos cslow d0slow rb q_fe0slow_dfrbpcmos d_fe0slow_dfrbpcmos vdd_dfrbpcmos vdd fe_dfrbpcmos
 
+* KLU, as in the hazard bench.
 .option klu
 
 .control

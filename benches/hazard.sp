@@ -1,7 +1,8 @@
 * hazard: Q of sf_dfrbp_4 and sf_dfrbp_4_cmos into {cload} while D or RESET_B moves at tau around the rising CLK
 
 * Each register is tried five ways in every transient, each from the state that the first rising
-* CLK at 1.5 ns leaves (RESET_B is low from 0.2 to 0.7 ns), and the edge under test rises at 6.5 ns:
+* CLK at 1.5 ns takes from D (RESET_B is low from 0.2 to 0.7 ns as well, too short to clear Q at ss,
+* so that edge sets the state), and the edge under test rises at 6.5 ns:
 *   arr1  Q = 0, D rises at 6.5 ns + tau (a new value arrives: setup, and hold after the edge)
 *   arr0  Q = 1, D falls at 6.5 ns + tau
 *   ret1  Q = 0, D rose at 5 ns and falls at 6.5 ns + tau (a value leaves inside the setup window)
@@ -62,7 +63,8 @@ xret1_dfrbpcmos clk dret1 rb q_ret1_dfrbpcmos c_ret1_dfrbpcmos d_ret1_dfrbpcmos 
 xret0_dfrbpcmos clk dret0 rb q_ret0_dfrbpcmos c_ret0_dfrbpcmos d_ret0_dfrbpcmos r_ret0_dfrbpcmos vdd_dfrbpcmos vdd hz_dfrbpcmos
 xrem_dfrbpcmos clk vdd rbrem q_rem_dfrbpcmos c_rem_dfrbpcmos d_rem_dfrbpcmos r_rem_dfrbpcmos vdd_dfrbpcmos vdd hz_dfrbpcmos
 
-* KLU factors this circuit of ten registers about six times faster than Sparse 1.3.
+* KLU: in one trial of this circuit of ten registers at tt, run outside CI, it factored the matrix
+* in 4.1 s where Sparse 1.3 took 26 s.
 .option klu
 
 .control

@@ -58,7 +58,7 @@ xsf_dfrbp clk dsf_dfrbp rb q_sf_dfrbp c_sf_dfrbp d_sf_dfrbp vdd_dfrbp vdd su_dfr
 xsu_dfrbpcmos clk dsu_dfrbpcmos rb q_su_dfrbpcmos c_su_dfrbpcmos d_su_dfrbpcmos vdd_dfrbpcmos vdd su_dfrbpcmos
 xsf_dfrbpcmos clk dsf_dfrbpcmos rb q_sf_dfrbpcmos c_sf_dfrbpcmos d_sf_dfrbpcmos vdd_dfrbpcmos vdd su_dfrbpcmos
 
-* KLU factors this circuit about four times faster than Sparse 1.3.
+* KLU, as in the hazard bench.
 .option klu
 
 .control

@@ -227,7 +227,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - Reset cleared only the slave: D = 1 clocked in, CLK held high, RESET_B pulsed and released while CLK is high, and the master's keeper still holds 1, so Q returns to 1 with no clock edge.
      - high
      - Both keepers are clocked NAND2 gates with RESET_B. The master's holds while CLK is high and the slave's while CLK is low, so reset clears the latch that holds in either phase and the open one passes the cleared value. S and Q_N are taken from sd, which reset forces through sb, and X = NAND3(cp, m2, RESET_B) holds G low under reset.
-     - logic in ``signoff run`` on 255c6c7 (96 steps on Q and Q_N of both registers at tt and ss). The reset case of the clk2q bench in ``signoff run`` on 3c479db: RESET_B low for 4 ns and released with CLK high and with CLK low, at 0.3, 0.5 and 1.0 pF, tt and ss; Q below 0.0004 of VDD at the release and until the next rising CLK, which then takes D = 1, in both registers (rows dfrbp_4_reset and dfrbp_4_cmos_reset, at most 0.1, met). The post script's tests in ``tests/test_timing.py`` (a Q cleared only after the release, a register that takes no D after it, a high Q after the release).
+     - logic in ``signoff run`` on 255c6c7 (96 steps on Q and Q_N of both registers at tt and ss). The reset case of the clk2q bench in ``signoff run`` on 3c479db: RESET_B low for 4 ns and released with CLK high and with CLK low, at 0.3, 0.5 and 1.0 pF, tt and ss; Q below 0.0004 of VDD at the release and until the next rising CLK, which then takes D = 1, in both registers (rows dfrbp_4_reset and dfrbp_4_cmos_reset, at most 0.1, met). Fault ``master_keeper_reset_deleted`` (the RESET_B PMOS of the master's keeper deleted) in ``.ci/run`` on d3e9284, caught by spec:dfrbp_4_reset at 1.006 to 1.027 of VDD: Q stays at 1 through the reset with CLK high. The post script's tests in ``tests/test_timing.py`` (a reset that leaves Q high at the release, a Q low at the release that was never cleared, a release out of order, a register that takes no D after it, a high Q or G after the release).
    * - R2
      - A bisecting toggle search can skip a failure in the middle of the list, take a voided run as a failure, or pass a Q that stopped toggling.
      - high

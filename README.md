@@ -35,7 +35,7 @@ Sign-off runs every bench at tt (1.20 V, 25 C) and ss (1.08 V, 125 C) on the net
 
 Every deck simulates once, except the hazard and setup decks, which run one transient for each pass of a loop with a fixed count (16 and 10) and none from their netlist. `ngspice -b` carries out the `.control` block and then the netlist's analyses, so a deck with a `.tran` line keeps only `set num_threads=1` in its block. `tests/test_decks.py` counts the analyses of every bench deck, and `tests/hand/test_hand.py` holds the log of every sign-off run to the count of its own deck.
 
-`benches/timing.py` is the post script of the four register timing benches (clk2q, hazard, falling and setup). It takes every delay from the printed times of the edges and refuses edges out of their order, an idle cycle or a reset case whose Q is not in the state the bench set, a sweep point that did not start from its state or lacks a measure, a sweep whose points all took the new value or all held, and a setup search that never passed, never failed or whose reference delay is not that of its own edge. The clk2q, hazard, falling and setup decks use the KLU solver, with which the clk2q run at tt and 1.0 pF took 35 s instead of 63 s with Sparse 1.3 and gave the same delays to 0.01 ps, and Gear integration as the levels bench does.
+`benches/timing.py` is the post script of the four register timing benches (clk2q, hazard, falling and setup). It takes every delay from the printed times of the edges and refuses edges out of their order, an idle cycle or a reset case whose Q is not in the state the bench set, a sweep point that did not start from its state or lacks a measure, a sweep whose points all took the new value or all held, and a setup search that never passed, never failed or whose reference delay is not that of its own edge. The clk2q, hazard, falling and setup decks use the KLU solver, with which the three clk2q runs at tt, side by side on eight cores, took 35 s instead of 63 s with Sparse 1.3 and gave the same delays to 0.01 ps, and Gear integration as the levels bench does.
 
 | bench | deck | cells | figures |
 |---|---|---|---|
@@ -91,26 +91,26 @@ The geometry core refuses a cell that breaks the abutment rule of `doc/frame.md`
 
 ## Step times
 
-The times below come from `.ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, on 255c6c7 (with both registers and their rows) and on fda90f6, each while the other six cores of the machine were idle. The column for fb85f12 is the same kind of run before the bench decks were made to simulate once, taken while other jobs used the remaining six cores. Sign-off runs its checks in parallel, so its per-check times overlap and add up to more than its total.
+The times below come from `.ci/run` on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, on d3e9284 (with the register timing benches), on 255c6c7 (with both registers and their rows) and on fda90f6, each while the other six cores of the machine were idle. The column for fb85f12 is the same kind of run before the bench decks were made to simulate once, taken while other jobs used the remaining six cores. Sign-off runs its checks in parallel, so its per-check times overlap and add up to more than its total.
 
-| step | 255c6c7 | fda90f6 | fb85f12 |
-|---|---|---|---|
-| tool and package check | 3 s | 4 s | 3 s |
-| `make`: `cargo build --release` from scratch with crates fetched, then `sfcells build` | 42 s | 69 s | 57 s |
-| unit tests: cargo, with its test build | 10 s | 16 s | 10 s |
-| unit tests: pytest | 18 s | 26 s | 13 s |
-| pad-ring example (`make example`) | 7 s | 19 s | 7 s |
-| core-edge assemblies: three kit DRC runs side by side (`tests/edge/core_edge.py`) | 220 s | 349 s | 286 s |
-| `signoff run`, kit DRC of 16 cells (12 before the registers) | 18 s | 30 s | 23 s |
-| `signoff run`, LVS and extraction, RC for the cells with transistors and their rows | 89 s | 80 s | 104 s |
-| `signoff run`, logic of every cell against its model at tt and ss | 132 s | | |
-| `signoff run`, benches: delay (3 loads, with the long net and both NAND2 inputs), ring, levels, leakage, frame and rows at tt and ss, 16 ngspice runs | 154 s | 103 s | 144 s |
-| `signoff run`, planted faults (4 on 255c6c7, 3 before) | 66 s | 52 s | 48 s |
-| `signoff run` in all | 221 s | 156 s | 194 s |
-| hand checks of the benches, the output-path rows, the antenna areas and the studies' second simulation (`tests/hand`) | 11 s | 14 s | 7 s |
-| `.ci/run` in all | 532 s | 654 s | 578 s |
+| step | d3e9284 | 255c6c7 | fda90f6 | fb85f12 |
+|---|---|---|---|---|
+| tool and package check | 2 s | 3 s | 4 s | 3 s |
+| `make`: `cargo build --release` from scratch with crates fetched, then `sfcells build` | 28 s | 42 s | 69 s | 57 s |
+| unit tests: cargo, with its test build | 7 s | 10 s | 16 s | 10 s |
+| unit tests: pytest | 12 s | 18 s | 26 s | 13 s |
+| pad-ring example (`make example`) | 7 s | 7 s | 19 s | 7 s |
+| core-edge assemblies: three kit DRC runs side by side (`tests/edge/core_edge.py`) | 145 s | 220 s | 349 s | 286 s |
+| `signoff run`, kit DRC of 16 cells (12 before the registers) | 15 s | 18 s | 30 s | 23 s |
+| `signoff run`, LVS and extraction, RC for the cells with transistors and their rows | 113 s | 89 s | 80 s | 104 s |
+| `signoff run`, logic of every cell against its model at tt and ss | 86 s | 132 s | | |
+| `signoff run`, benches: delay (3 loads, with the long net and both NAND2 inputs), ring, levels, leakage, frame and rows at tt and ss, 16 ngspice runs, and on d3e9284 also clk2q (3 loads), hazard (2 loads), falling and setup, 14 more | 750 s | 154 s | 103 s | 144 s |
+| `signoff run`, planted faults (6 on d3e9284, 4 on 255c6c7, 3 before) | 213 s | 66 s | 52 s | 48 s |
+| `signoff run` in all | 964 s | 221 s | 156 s | 194 s |
+| hand checks of the benches, the output-path rows, the antenna areas and the studies' second simulation (`tests/hand`) | 101 s | 11 s | 14 s | 7 s |
+| `.ci/run` in all | 1265 s | 532 s | 654 s | 578 s |
 
-On 255c6c7 the levels run simulates a transient of 20 ns and the leakage and rows runs one of 200 us, which set the registers' states, in place of an operating point, and the benches took 154 s against 103 s. The logic time was not given on its own before 255c6c7.
+On d3e9284 each hazard run simulates 16 transients of ten extracted registers and each setup run ten of four, so the benches took 750 s against 154 s; the sixth fault simulates the clk2q bench at both corners and three loads (213 s against 66 s for the faults); and the hand checks run the clk2q deck again with waveforms, a finer bisection of the setup deck and one hazard point again (101 s against 11 s). On 255c6c7 the levels run simulates a transient of 20 ns and the leakage and rows runs one of 200 us, which set the registers' states, in place of an operating point, and the benches took 154 s against 103 s. The logic time was not given on its own before 255c6c7.
 
 The 16 ngspice runs of the benches made 24 analyses at fb85f12, because each of the eight delay and ring runs simulated its transient twice, and make 16 now. The load on the other cores differed between the two CI runs, so the saving is better read from two runs of `signoff run` on the tree of 50ab6c1 and two on the same tree with the new decks, on eight cores: the benches took 37.8 and 44.6 s before and 26.5 and 28.3 s after, and the ngspice time summed over the 16 runs fell from 240 and 260 s to 169 and 186 s. Every figure of `report.json` was the same in all four runs. Since fb85f12 the pad-ring example routes a core 1.2 mm wide and checks antennas, and pytest also compiles and lints the models and runs the deck variants in ngspice. The step times were not broken down further.
 
