@@ -62,7 +62,7 @@ xdfrbpstock q_dfrbpstock qn_dfrbpstock clk_dfrbpstock d_dfrbpstock rb_dfrbpstock
 cl_dfrbpstock q_dfrbpstock 0 {cload}
 
 * KLU: the three runs at tt, side by side, took 35 s with it and 63 s with Sparse 1.3, with the same
-* delays to 0.01 ps.
+* delays to 0.01 ps (two signoff sim runs on the cells of 8af51c7).
 .option klu
 
 .control

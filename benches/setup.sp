@@ -64,6 +64,8 @@ xsf_dfrbpcmos clk dsf_dfrbpcmos rb q_sf_dfrbpcmos c_sf_dfrbpcmos d_sf_dfrbpcmos 
 .control
 set num_threads=1
 option method=gear
+* The four searches are written out in full, because ngspice does not substitute a variable inside
+* $&NAME, so one loop body cannot name another search's vectors.
 * the bracket at the sources, in seconds, and the number of halvings: D 0.2 ns after CLK fails and
 * D 1.5 ns before it passes
 let lo = -0.2e-9

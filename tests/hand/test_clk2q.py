@@ -27,14 +27,22 @@ def clk2q():
     return folder, figures, raw
 
 
-def rerun(folder, work, control):
-    """The sign-off deck of a run folder, run again in work with another .control block."""
+def rerun(folder, work, control=None, edits=(), repeats=()):
+    """The sign-off deck of a run folder, run again in work: with each (old, new) of edits made to
+    its text, and its .control block replaced by control unless that is None."""
     work.mkdir(parents=True, exist_ok=True)
     shutil.copy(folder / "cells.spice", work / "cells.spice")
     text = (folder / "run.sp").read_text()
-    start = text.index(".control")
-    lines = text[:start].splitlines()[1:]  # ngspice_deck writes its own title
-    return hand.ngspice_deck(work, "second run of a sign-off deck", [*lines, ".control", *control, ".endc"])
+    for old, new in edits:
+        if old not in text:
+            raise HandError(f"{folder / 'run.sp'} has no line {old!r}")
+        text = text.replace(old, new)
+    if control is not None:
+        text = "\n".join([text[:text.index(".control")].rstrip(), ".control", *control, ".endc"])
+    lines = text.splitlines()[1:]  # ngspice_deck writes its own title and .end
+    if lines and lines[-1].strip() == ".end":
+        lines = lines[:-1]
+    return hand.ngspice_deck(work, "second run of a sign-off deck", lines, repeats)
 
 
 # CLK TO Q: THE LOCKED RATIOS FROM THE PRINTED DELAYS
@@ -155,19 +163,9 @@ def test_setup_of_the_twin_against_a_finer_bisection(tmp_path):
     # the same deck, its bracket narrowed to 16 ps around the twin's passing offset at the sources,
     # halved 8 times instead of 10
     centre = value(raw, f"hi_{edge}_dfrbpcmos")
-    text = (folder / "run.sp").read_text()
-    for old, new in (("let lo = -0.2e-9", f"let lo = {centre - 8e-12:.6e}"),
-                     ("let hi = 1.5e-9", f"let hi = {centre + 8e-12:.6e}"), ("let steps = 10", "let steps = 8")):
-        if old not in text:
-            raise HandError(f"{folder / 'run.sp'} has no line {old!r}")
-        text = text.replace(old, new)
-    work = tmp_path / "setup_fine"
-    work.mkdir()
-    shutil.copy(folder / "cells.spice", work / "cells.spice")
-    lines = text.splitlines()[1:]
-    if lines and lines[-1].strip() == ".end":
-        lines = lines[:-1]
-    found = hand.ngspice_deck(work, "finer bisection of the setup deck", lines, timing.REPEATS["setup"])
+    edits = (("let lo = -0.2e-9", f"let lo = {centre - 8e-12:.6e}"),
+             ("let hi = 1.5e-9", f"let hi = {centre + 8e-12:.6e}"), ("let steps = 10", "let steps = 8"))
+    found = rerun(folder, tmp_path / "setup_fine", edits=edits, repeats=timing.REPEATS["setup"])
     passed = value(found, f"pass_{edge}_dfrbpcmos")
     if not 1 <= passed <= 7:
         raise HandError(f"the finer search passed {passed:g} of 8 trials, so its bracket missed the edge")

@@ -35,7 +35,7 @@ Sign-off runs every bench at tt (1.20 V, 25 C) and ss (1.08 V, 125 C) on the net
 
 Every deck simulates once, except the hazard and setup decks, which run one transient for each pass of a loop with a fixed count (16 and 10) and none from their netlist. `ngspice -b` carries out the `.control` block and then the netlist's analyses, so a deck with a `.tran` line keeps only `set num_threads=1` in its block. `tests/test_decks.py` counts the analyses of every bench deck, and `tests/hand/test_hand.py` holds the log of every sign-off run to the count of its own deck.
 
-`benches/timing.py` is the post script of the four register timing benches (clk2q, hazard, falling and setup). It takes every delay from the printed times of the edges and refuses edges out of their order, an idle cycle or a reset case whose Q is not in the state the bench set, a sweep point that did not start from its state or lacks a measure, a sweep whose points all took the new value or all held, and a setup search that never passed, never failed or whose reference delay is not that of its own edge. The clk2q, hazard, falling and setup decks use the KLU solver, with which the three clk2q runs at tt, side by side on eight cores, took 35 s instead of 63 s with Sparse 1.3 and gave the same delays to 0.01 ps, and Gear integration as the levels bench does.
+`benches/timing.py` is the post script of the four register timing benches (clk2q, hazard, falling and setup). It takes every delay from the printed times of the edges and refuses edges out of their order, an idle cycle or a reset case whose Q is not in the state the bench set, a sweep point that did not start from its state or lacks a measure, a sweep whose points all took the new value or all held, and a setup search that never passed, never failed or whose reference delay is not that of its own edge. The clk2q, hazard, falling and setup decks use the KLU solver, with which the three clk2q runs at tt, side by side on eight cores, took 35 s instead of 63 s with Sparse 1.3 and gave the same delays to 0.01 ps (two `signoff sim signoff/sfcells.toml clk2q --corner tt` runs on the cells of 8af51c7, made while the deck was written), and Gear integration as the levels bench does.
 
 | bench | deck | cells | figures |
 |---|---|---|---|
