@@ -18,12 +18,13 @@ REGISTER_STATES = ("q1clk1", "q1clk0", "q0clk1", "q0clk0")  # stored Q, then the
 REGISTER_HIGH = ("q1clk1", "q1clk0")
 REGISTER_LOW = ("q0clk1", "q0clk0")
 # Latch nodes, True for a node that follows the stored Q and False for one that is its complement.
+# In our registers m2 and sb carry D through the transmission gates, m1 and sl their complements.
 # In sg13g2_dfrbp_1, net6 and net4 are the master latch (net6 takes the inverted D through the
 # CLK-low transmission gate, net4 = !net6) and net5 and net2 the slave latch (net5 = net4 through
 # the CLK-high gate, net2 = !net5, Q = net5).
 LATCH_NODES = {
-    "dfrbp": {"m2": True, "m1": False, "sl": True, "sb": False},
-    "dfrbpcmos": {"m2": True, "m1": False, "sl": True, "sb": False},
+    "dfrbp": {"m2": True, "m1": False, "sb": True, "sl": False},
+    "dfrbpcmos": {"m2": True, "m1": False, "sb": True, "sl": False},
     "dfrbpstock": {"net4": True, "net6": False, "net5": True, "net2": False},
 }
 RAIL_MARGIN = 0.1  # of VDD, the most a latch node may lie from its rail

@@ -80,7 +80,7 @@ let dfrbpcmos_4_sb = v(xdfrbpcmos.x4.sb)
 let rail = v(high)[last]
 let void = 0
 foreach row dfrbp dfrbpcmos
-  foreach node 1_m1 1_sb 2_m2 2_sl 3_m1 3_sb 4_m2 4_sl
+  foreach node 1_m1 1_sl 2_m2 2_sb 3_m1 3_sl 4_m2 4_sb
     let level = 0.5 * rail
     let level = {$row}_{$node}[last]
     if level < 0.9 * rail
@@ -88,7 +88,7 @@ foreach row dfrbp dfrbpcmos
       let void = void + 1
     end
   end
-  foreach node 1_m2 1_sl 2_m1 2_sb 3_m2 3_sl 4_m1 4_sb
+  foreach node 1_m2 1_sb 2_m1 2_sl 3_m2 3_sb 4_m1 4_sl
     let level = 0.5 * rail
     let level = {$row}_{$node}[last]
     if level > 0.1 * rail

@@ -70,6 +70,17 @@ pub fn cut_positions(lo: i64, hi: i64, cut: i64, pitch: i64) -> Vec<i64> {
 
 /// Draws the active, poly fingers, source and drain contacts and their Metal1 strips.
 pub fn mos(cell: &mut Cell, tech: &Tech, device: &Device, kind: Kind, x0: i64, gate_edge: i64) -> Result<Mos> {
+    draw_mos(cell, tech, device, kind, x0, gate_edge, false)
+}
+
+/// A MOS whose first column is the last column of the device drawn just left of it, on the same
+/// active. That column keeps the contacts and strip of the device before, which may be narrower,
+/// so that contact rows of two widths never meet in one column.
+pub fn mos_after(cell: &mut Cell, tech: &Tech, device: &Device, kind: Kind, x0: i64, gate_edge: i64) -> Result<Mos> {
+    draw_mos(cell, tech, device, kind, x0, gate_edge, true)
+}
+
+fn draw_mos(cell: &mut Cell, tech: &Tech, device: &Device, kind: Kind, x0: i64, gate_edge: i64, shared: bool) -> Result<Mos> {
     let fingers = device.fingers;
     let finger_width = device.finger_width();
     ensure!(
@@ -100,9 +111,12 @@ pub fn mos(cell: &mut Cell, tech: &Tech, device: &Device, kind: Kind, x0: i64, g
     // SOURCE AND DRAIN STRIPS
     let rows = cut_positions(y0 + tech.cont_in_active, y1 - tech.cont_in_active, tech.cont, tech.cont + tech.cont_space);
     let mut strips = Vec::new();
-    for x in &columns {
-        for y in &rows {
-            contact(cell, tech, *x, *y);
+    for (index, x) in columns.iter().enumerate() {
+        let drawn = !(shared && index == 0);
+        if drawn {
+            for y in &rows {
+                contact(cell, tech, *x, *y);
+            }
         }
         let mut strip = Rect::new(
             x - tech.strip / 2,
@@ -119,7 +133,9 @@ pub fn mos(cell: &mut Cell, tech: &Tech, device: &Device, kind: Kind, x0: i64, g
                 Kind::P => strip.y1 = strip.y0 + least,
             }
         }
-        cell.draw(Layer::Metal1, strip);
+        if drawn {
+            cell.draw(Layer::Metal1, strip);
+        }
         strips.push(strip);
     }
 

@@ -14,8 +14,8 @@ pub use self::route::{row_y, Region};
 
 /// Space from the core's last device to the stage's origin, where S arrives on Metal1.
 const ORIGIN_CLEARANCE: i64 = 1200;
-/// First device column of the core.
-const CORE_START: i64 = 1200;
+/// Leftmost first column of the core, right of the core-side pin slots.
+const CORE_START: i64 = 13200;
 
 /// The cores that the register generator draws, each known by its pins.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -49,9 +49,10 @@ impl Core {
         }
     }
 
-    /// Core-side pin slots left of the axis; D has the axis on both sides.
+    /// Core-side pin slots left of the core; D has the axis on both sides. CLK is nearest the
+    /// core, whose first stage is the clock buffer.
     pub fn slots(self) -> [(&'static str, i64); 3] {
-        [("CLK", 4000), (self.control(), 16000), ("Q_N", 32000)]
+        [(self.control(), 8000), ("CLK", 12000), ("Q_N", 36000)]
     }
 }
 
@@ -84,10 +85,25 @@ pub fn register(frame: &Frame, schematic: &Schematic) -> Result<Cell> {
     // CORE DEVICES BETWEEN THE PIN RISERS
     let mut risers: Vec<(String, i64)> = option.slots().iter().map(|(name, x)| (name.to_string(), *x)).collect();
     risers.push(("D".to_string(), axis));
+    // The core ends just left of the D riser on the axis, so that S and the stage's inputs stay
+    // short; a trial placement without risers gives its width.
     let reserved: Vec<i64> = risers.iter().map(|(_, x)| *x).collect();
-    let islands: Vec<Island> = core::place(&mut cell, frame, &core_devices, &reserved, CORE_START)?;
-    let core_right = islands.iter().map(|island| island.mos.active.x1).max().unwrap_or(CORE_START);
-    let origin = tech.snap((core_right + ORIGIN_CLEARANCE).max(axis + ORIGIN_CLEARANCE));
+    let last_column = axis - core::RISER_SPACE;
+    let mut start = last_column.div_euclid(core::PITCH) * core::PITCH;
+    for _ in 0..8 {
+        let mut trial = Cell::new("trial", frame.width, frame::HEIGHT);
+        let placed = core::place(&mut trial, frame, &core_devices, &reserved, start)?;
+        let right = placed.iter().map(|island| island.right_column()).max().unwrap_or(start);
+        if right <= last_column {
+            break;
+        }
+        start -= (right - last_column + core::PITCH - 1).div_euclid(core::PITCH) * core::PITCH;
+    }
+    ensure!(start >= CORE_START, "{}: the core is too wide to fit between the pin slots and the axis", schematic.name);
+    let islands: Vec<Island> = core::place(&mut cell, frame, &core_devices, &reserved, start)?;
+    let core_right = islands.iter().map(|island| island.mos.active.x1).max().unwrap_or(start);
+    ensure!(core_right < axis, "{}: the core crosses the axis", schematic.name);
+    let origin = tech.snap(axis + ORIGIN_CLEARANCE);
 
     // OUTPUT STAGE
     let drawn = output_stage::draw_at(&mut cell, frame, &stage, origin, Some(Q_SLOT))?;

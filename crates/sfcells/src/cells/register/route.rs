@@ -32,11 +32,17 @@ pub enum Region {
 
 impl Region {
     fn rows(self) -> Vec<usize> {
-        // NMOS strips reach down from their active, PMOS strips up from theirs
+        // NMOS strips reach down from their active, PMOS strips up from theirs. Every other row
+        // is taken first, so that two tracks side by side couple only where the region is full.
+        let spread = |rows: Vec<usize>| -> Vec<usize> {
+            let (first, second): (Vec<(usize, usize)>, Vec<(usize, usize)>) =
+                rows.into_iter().enumerate().partition(|(index, _)| index % 2 == 0);
+            first.into_iter().chain(second).map(|(_, row)| row).collect()
+        };
         match self {
-            Region::N => (0..=8).rev().collect(),
-            Region::Channel => (9..=16).collect(),
-            Region::P => (17..=26).collect(),
+            Region::N => spread((0..=8).rev().collect()),
+            Region::Channel => spread((9..=16).collect()),
+            Region::P => spread((17..=26).collect()),
         }
     }
 }
