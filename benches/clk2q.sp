@@ -19,11 +19,16 @@ vdfrbpstock vdd_dfrbpstock 0 {vdd}
 * 125 ns    D = 1 since 118 ns: Q rises; RESET_B low from 128 to 132 ns while CLK is high
 * 145 ns    Q rises again, the first rising CLK after that release
 * 165 ns    Q rises again, after RESET_B was low from 158 to 162 ns while CLK was low
+* 180.5 ns  RESET_B low until 198 ns, held across the CLK edges at 185 and 195 ns with D = 1
+* 205 ns    Q rises again
+* 220.5 ns  D = 0 since 218 ns, RESET_B low until 238 ns, across the CLK edges at 225 and 235 ns
 * RESET_B is low from 0.5 to 2.5 ns as well, to set the first state in the transient.
 vclk clk 0 pulse(0 {vdd} 5n 30p 30p 9.97n 20n)
-vd d 0 pwl(0 {vdd} 18n {vdd} 18.03n 0 38n 0 38.03n {vdd} 78n {vdd} 78.03n 0 118n 0 118.03n {vdd})
+vd d 0 pwl(0 {vdd} 18n {vdd} 18.03n 0 38n 0 38.03n {vdd} 78n {vdd} 78.03n 0 118n 0 118.03n {vdd}
++ 218n {vdd} 218.03n 0)
 vrb rb 0 pwl(0 {vdd} 0.5n {vdd} 0.53n 0 2.5n 0 2.53n {vdd} 128n {vdd} 128.03n 0 132n 0 132.03n {vdd}
-+ 158n {vdd} 158.03n 0 162n 0 162.03n {vdd})
++ 158n {vdd} 158.03n 0 162n 0 162.03n {vdd} 180.5n {vdd} 180.53n 0 198n 0 198.03n {vdd}
++ 220.5n {vdd} 220.53n 0 238n 0 238.03n {vdd})
 
 * SF_DFRBP_4
 xc1_dfrbp c1_dfrbp clk vdd 0 sg13g2_inv_1
@@ -61,6 +66,12 @@ vrb_dfrbpstock r2_dfrbpstock rb_dfrbpstock 0
 xdfrbpstock q_dfrbpstock qn_dfrbpstock clk_dfrbpstock d_dfrbpstock rb_dfrbpstock vdd_dfrbpstock 0 sg13g2_dfrbp_1
 cl_dfrbpstock q_dfrbpstock 0 {cload}
 
+* SCHEMATIC RUN AND KIT PAIRS
+* The post script runs this deck again with both registers and every kit cell from its schematic
+* netlist, over the first two rising CLK edges, and adds sg13g2_dfrbp_1 followed by sg13g2_buf_8 and
+* sg13g2_dfrbp_2 followed by sg13g2_buf_16, each wired as sg13g2_dfrbp_1 is here with the load on
+* the buffer. The kit's schematic netlists carry no wiring, so the pairs are timed without it.
+
 * KLU: the three runs at tt, side by side, took 35 s with it and 63 s with Sparse 1.3, with the same
 * delays to 0.01 ps (two signoff sim runs on the cells of 8af51c7).
 .option klu
@@ -72,9 +83,9 @@ set num_threads=1
 option method=gear
 * The largest step is 25 ps: with 20 ps, ngspice stops at ss with 'timestep too small' at the
 * source's CLK edge at 75 ns, as it does with only the CLK drivers in the circuit.
-tran 5p 180n 0 25p
+tran 5p 240n 0 25p
 
-* Each edge is printed as the time at which it crosses its level, and benches/figures.py takes
+* Each edge is printed as the time at which it crosses its level, and benches/timing.py takes
 * the delays from them, so that it can refuse an edge out of its order.
 foreach reg dfrbp dfrbpcmos dfrbpstock
   * CLK TO Q
@@ -124,5 +135,30 @@ end
 meas tran tgf1_dfrbp when v(xdfrbp.G)='0.5*vdd' fall=1 from=127.9n
 meas tran gmax1_dfrbp max v(xdfrbp.G) from=130n to=145n
 meas tran gmax2_dfrbp max v(xdfrbp.G) from=160n to=165n
+
+* CLK TO S, the core's own delay: S falls as Q rises and rises as Q falls
+meas tran tsf_dfrbp when v(xdfrbp.S)='0.5*vdd' fall=1 from=3n
+meas tran tsr_dfrbp when v(xdfrbp.S)='0.5*vdd' rise=1 from=3n
+meas tran tsf_dfrbpcmos when v(xdfrbpcmos.S)='0.5*vdd' fall=1 from=3n
+meas tran tsr_dfrbpcmos when v(xdfrbpcmos.S)='0.5*vdd' rise=1 from=3n
+
+* RESET_B HELD ACROSS CLK, with D = 1 (h1) and D = 0 (h0)
+* Q and Q_N are read from 4 ns after RESET_B falls at the source, when the clear has settled, to
+* its release at the source: 184.5 to 198 ns and 224.5 to 238 ns.
+foreach reg dfrbp dfrbpcmos
+  meas tran trbfh1_$reg when v(rb_$reg)='0.5*vdd' fall=1 from=180n
+  meas tran tclkh1_$reg when v(clk_$reg)='0.5*vdd' rise=1 from=180n
+  meas tran tclkfh1_$reg when v(clk_$reg)='0.5*vdd' fall=1 from=180n
+  meas tran trbrh1_$reg when v(rb_$reg)='0.5*vdd' rise=1 from=180n
+  meas tran qmaxh1_$reg max v(q_$reg) from=184.5n to=198n
+  meas tran qnminh1_$reg min v(qn_$reg) from=184.5n to=198n
+  meas tran qpreh0_$reg find v(q_$reg) at=217.9n
+  meas tran trbfh0_$reg when v(rb_$reg)='0.5*vdd' fall=1 from=220n
+  meas tran tclkh0_$reg when v(clk_$reg)='0.5*vdd' rise=1 from=220n
+  meas tran tclkfh0_$reg when v(clk_$reg)='0.5*vdd' fall=1 from=220n
+  meas tran trbrh0_$reg when v(rb_$reg)='0.5*vdd' rise=1 from=220n
+  meas tran qmaxh0_$reg max v(q_$reg) from=224.5n to=238n
+  meas tran qnminh0_$reg min v(qn_$reg) from=224.5n to=238n
+end
 .endc
 .end

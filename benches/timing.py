@@ -5,19 +5,32 @@ returns the figures that sign-off reads. Anything that a figure needs and the ru
 or gave out of its order, raises FigureError, which voids the run.
 """
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
 try:
-    from .figures import FigureError, need, positive, post
+    from .figures import FigureError, need, positive, post, read_log
 except ImportError:  # run as a script by sign-off's post
     sys.path.insert(0, str(Path(__file__).resolve().parent))
-    from figures import FigureError, need, positive, post
+    from figures import FigureError, need, positive, post, read_log
+sys.path.insert(0, str(ROOT))
+from sfkit import kit  # noqa: E402
 
 REGISTERS = {"dfrbp": "sf_dfrbp_4", "dfrbpcmos": "sf_dfrbp_4_cmos"}
 STOCK = {"dfrbpstock": "sg13g2_dfrbp_1"}
 HOLD = 0.1  # of VDD: how far Q may move where it should hold, and how near its rail a settled Q lies
 SETUP_PERIOD = 5e-9  # s, the CLK period of the setup bench
+
+# Kit pairs of the clk2q bench: a kit flop and the kit buffer after it, with the load on the buffer
+PAIRS = {"pair8": ("sg13g2_dfrbp_1", "sg13g2_buf_8"), "pair16": ("sg13g2_dfrbp_2", "sg13g2_buf_16")}
+KIT_PORTS = {"sg13g2_inv_1": "Y A VDD VSS", "sg13g2_dfrbp_1": "Q Q_N CLK D RESET_B VDD VSS",
+             "sg13g2_dfrbp_2": "Q Q_N CLK D RESET_B VDD VSS", "sg13g2_buf_8": "X A VDD VSS",
+             "sg13g2_buf_16": "X A VDD VSS"}
+HOLD_CASES = {"h1": 1, "h0": 0}  # D while RESET_B is held low across CLK
+SCHEMATIC_TIMEOUT = 600  # s
 
 
 def name(cell):
@@ -54,6 +67,24 @@ def worst(runs, figure, least):
 def near(level, rail, vdd):
     """Whether a voltage lies within HOLD of VDD of the rail (0 or 1)."""
     return abs(level / vdd - rail) <= HOLD
+
+
+def edge_delays(values, key, first, second, where, what):
+    """Delays from the first rising CLK to the edge named first and from the second rising CLK to
+    the edge named second, each edge before the next rising CLK."""
+    tclk1, early, tclk2, late, _ = in_order(
+        values, [f"tclk1_{key}", f"{first}_{key}", f"tclk2_{key}", f"{second}_{key}", f"tclk3_{key}"], where, what)
+    return early - tclk1, late - tclk2
+
+
+def delays(prefix, rise, fall):
+    return {f"{prefix}_trise_ps": rise * 1e12, f"{prefix}_tfall_ps": fall * 1e12,
+            f"{prefix}_td_ps": (rise + fall) / 2 * 1e12}
+
+
+def pair_name(key):
+    flop, buffer = PAIRS[key]
+    return f"{flop}_{buffer.removeprefix('sg13g2_')}"
 
 
 # CLK TO Q
@@ -112,6 +143,33 @@ def reset_case(values, vdd, key, cell, where):
     return figures
 
 
+def reset_hold(values, vdd, key, cell, where):
+    """RESET_B held low across a rising and a falling CLK, with D = 1 and with D = 0: how far Q rose
+    from 0 and Q_N fell from VDD once the clear had settled, as fractions of VDD, the worse of the two."""
+    before = need(values, [f"qpreh0_{key}"], where)[0]
+    if not near(before, 1, vdd):
+        raise FigureError(f"{where}: {cell} does not hold Q = 1 before the reset held with D = 0")
+    figures = {}
+    for case, d in HOLD_CASES.items():
+        in_order(values, [f"trbf{case}_{key}", f"tclk{case}_{key}", f"tclkf{case}_{key}", f"trbr{case}_{key}"],
+                 where, f"RESET_B of {cell} held low across CLK with D = {d}")
+        high, low = need(values, [f"qmax{case}_{key}", f"qnmin{case}_{key}"], where)
+        q, q_n = high / vdd, 1 - low / vdd
+        figures[f"reset_hold_d{d}_q_frac"] = q
+        figures[f"reset_hold_d{d}_qn_frac"] = q_n
+        figures[f"reset_hold_d{d}_frac"] = max(q, q_n)
+    figures["reset_hold_frac"] = max(figures["reset_hold_d1_frac"], figures["reset_hold_d0_frac"])
+    return figures
+
+
+def clk2s(values, key, cell, where, label=""):
+    """CLK to the core's output S, which falls as Q rises and rises as Q falls."""
+    fall, rise = edge_delays(values, key, "tsf", "tsr", where, f"S of {cell}")
+    prefix = f"{name(cell)}{label}_clk2s"
+    return {f"{prefix}_fall_ps": fall * 1e12, f"{prefix}_rise_ps": rise * 1e12,
+            f"{prefix}_ps": (fall + rise) / 2 * 1e12}
+
+
 def clk2q(values, vdd, where="clk2q"):
     figures = {}
     cells = {}
@@ -132,6 +190,9 @@ def clk2q(values, vdd, where="clk2q"):
         reset = reset_case(values, vdd, key, cell, where)
         figures.update({f"{name(cell)}_{n}": value for n, value in reset.items()})
         figures[f"{name(cell)}_reset_frac"] = reset["reset_q_frac"]
+        hold = reset_hold(values, vdd, key, cell, where)
+        figures.update({f"{name(cell)}_{n}": value for n, value in hold.items()})
+        figures.update(clk2s(values, key, cell, where))
 
     # G of the lead-gate stage must stay low from 2 ns into each reset to the next rising CLK.
     trbf, tgf = in_order(values, ["trbf1_dfrbp", "tgf1_dfrbp"], where, "G after RESET_B falls with CLK high")
@@ -140,6 +201,122 @@ def clk2q(values, vdd, where="clk2q"):
     figures["dfrbp_4_g_lag_ps"] = (tgf - trbf) * 1e12
     figures["dfrbp_4_reset_frac"] = max(figures["dfrbp_4_reset_q_frac"], figures["dfrbp_4_reset_g_frac"])
     return figures
+
+
+# CLK TO Q FROM THE SCHEMATICS, AND THE KIT PAIRS
+
+def kit_cells(path):
+    """Refuse a kit netlist that lacks a cell of the pairs or wires its ports otherwise."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise FigureError(f"cannot read the kit's netlist {path}: {error}") from error
+    for cell, ports in KIT_PORTS.items():
+        found = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+        if not found or found.group(1).split() != ports.split():
+            raise FigureError(f"{path}: no {cell} with the ports {ports}")
+
+
+def schematic_deck(run_deck, stdcells, cells=ROOT / "cells"):
+    """The run's own deck with our registers and the kit cells from their schematic netlists, the
+    kit pairs wired as the deck wires sg13g2_dfrbp_1, and a short transient of the first two
+    rising CLK edges in place of its control block."""
+    try:
+        lines = Path(run_deck).read_text().splitlines()
+    except OSError as error:
+        raise FigureError(f"cannot read {run_deck}: {error}") from error
+    body, inside = [], False
+    for line in lines[1:]:
+        word = line.strip().lower()
+        if word in (".control", ".endc"):
+            inside = word == ".control"
+        elif not inside and word != ".end":
+            body.append(line)
+    if ".include cells.spice" not in body:
+        raise FigureError(f"{run_deck} does not include cells.spice")
+    at = body.index(".include cells.spice")
+    body[at:at + 1] = [f".include {Path(cells) / cell / f'{cell}.spice'}" for cell in REGISTERS.values()] + [
+        f".include {stdcells}"]
+
+    stock = [line for line in body if "dfrbpstock" in line and not line.startswith("*")]
+    flops = [line for line in stock if line.split()[0] == "xdfrbpstock"]
+    if len(flops) != 1 or len(flops[0].split()) != 9 or flops[0].split()[-1] != "sg13g2_dfrbp_1":
+        raise FigureError(f"{run_deck} holds no single xdfrbpstock, an sg13g2_dfrbp_1 wired as "
+                          f"Q Q_N CLK D RESET_B VDD VSS, to wire the kit pairs from")
+    pairs = []
+    for key, (flop, buffer) in PAIRS.items():
+        for line in stock:
+            words = line.replace("dfrbpstock", key).split()
+            if line in flops:
+                words[1], words[-1] = f"qflop_{key}", flop
+                pairs.append(f"xbuf_{key} q_{key} qflop_{key} vdd_{key} 0 {buffer}")
+            pairs.append(" ".join(words))
+
+    keys = " ".join([*REGISTERS, *STOCK, *PAIRS])
+    control = [".control", "set num_threads=1", "option method=gear", "tran 5p 46n 0 25p",
+               f"foreach reg {keys}",
+               "  meas tran tclk1_$reg when v(clk_$reg)='0.5*vdd' rise=1",
+               "  meas tran tclk2_$reg when v(clk_$reg)='0.5*vdd' rise=2",
+               "  meas tran tclk3_$reg when v(clk_$reg)='0.5*vdd' rise=3",
+               "  meas tran tqr_$reg when v(q_$reg)='0.5*vdd' rise=1 from=3n",
+               "  meas tran tqf_$reg when v(q_$reg)='0.5*vdd' fall=1 from=3n",
+               "end"]
+    for key in REGISTERS:
+        control += [f"meas tran tsf_{key} when v(x{key}.S)='0.5*vdd' fall=1 from=3n",
+                    f"meas tran tsr_{key} when v(x{key}.S)='0.5*vdd' rise=1 from=3n"]
+    title = "* clk2q from the schematic netlists: sf_dfrbp_4, sf_dfrbp_4_cmos and the kit cells, without wiring"
+    return "\n".join([title, *body, *pairs, *control, ".endc", ".end", ""])
+
+
+def simulate_schematic(folder):
+    """Runs the schematic deck of a clk2q run folder in its own folder and returns its values."""
+    work = Path(folder) / "schematic"
+    try:
+        stdcells = kit.path("stdcell_spice")
+        kit_cells(stdcells)
+        deck = schematic_deck(Path(folder) / "run.sp", stdcells)
+        work.mkdir(exist_ok=True)
+        (work / "run.sp").write_text(deck)
+        kit.copy_spiceinit(work)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=kit.ngspice_env(),
+                              capture_output=True, text=True, timeout=SCHEMATIC_TIMEOUT)
+    except (kit.KitError, OSError, subprocess.TimeoutExpired) as error:
+        raise FigureError(f"the schematic run in {work} failed: {error}") from error
+    (work / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise FigureError(f"ngspice failed on {work / 'run.sp'} (exit {done.returncode})")
+    return read_log(work / "run.log")
+
+
+def clk2q_schematic(values, vdd=None, where="clk2q schematic"):
+    figures = {}
+    for key, cell in (REGISTERS | STOCK).items():
+        rise, fall = edge_delays(values, key, "tqr", "tqf", where, f"the edges of {cell}")
+        figures.update(delays(f"{cell}_schematic", rise, fall))
+    for key, cell in REGISTERS.items():
+        figures.update(clk2s(values, key, cell, where, "_schematic"))
+    for key in PAIRS:
+        rise, fall = edge_delays(values, key, "tqr", "tqf", where, f"the edges of {pair_name(key)}")
+        figures.update(delays(pair_name(key), rise, fall))
+    return figures
+
+
+def beside(extracted, schematic):
+    """Extraction cost of each register, and sf_dfrbp_4 (extracted) over each kit pair (schematic)."""
+    figures = {}
+    for cell in (REGISTERS | STOCK).values():
+        figures[f"{cell}_extraction_ps"] = extracted[f"{cell}_td_ps"] - schematic[f"{cell}_schematic_td_ps"]
+    for key in PAIRS:
+        pair = positive(f"CLK to Q of {pair_name(key)}", schematic[f"{pair_name(key)}_td_ps"])
+        figures[f"dfrbp_4_{key}_ratio"] = extracted["sf_dfrbp_4_td_ps"] / pair
+    return figures
+
+
+def clk2q_run(values, vdd, log):
+    """The clk2q figures of a sign-off run, with its schematic run beside them."""
+    extracted = clk2q(values, vdd, log)
+    schematic = clk2q_schematic(simulate_schematic(Path(log).parent), vdd, f"{log} (schematic run)")
+    return extracted | schematic | beside(extracted, schematic)
 
 
 # HAZARDS
@@ -256,7 +433,7 @@ def setup(values, vdd=None, where="setup"):
     return figures
 
 
-BENCHES = {"clk2q": clk2q, "hazard": hazard, "falling": falling, "setup": setup}
+BENCHES = {"clk2q": clk2q_run, "hazard": hazard, "falling": falling, "setup": setup}
 REPEATS = {"setup": ("trial_",)}  # a search prints its trials' values again on every trial
 
 

@@ -11,9 +11,11 @@ sys.path.insert(0, str(ROOT))
 
 from benches import timing  # noqa: E402
 from benches.figures import FigureError, read_log  # noqa: E402
+from tests.deckcount import simulations  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 VDD = 1.2
+SCHEMATIC = "clk2q_schematic_tt_1p.log"
 
 
 def values(case, replace=None, drop=()):
@@ -37,8 +39,8 @@ def test_clk2q_figures_from_the_edges():
     assert result["speedup_pct"] == pytest.approx(100 * (twin - (rise + fall) / 2) / twin)
     assert result["stock_ratio"] == pytest.approx((rise + fall) / 2 / result["sg13g2_dfrbp_1_td_ps"])
     assert result["t90_ratio"] == pytest.approx(result["sf_dfrbp_4_t90_ps"] / result["sf_dfrbp_4_cmos_t90_ps"])
-    # the figures of 8af51c7 at tt and 1 pF
-    assert result["speedup_pct"] == pytest.approx(9.14, abs=0.01)
+    # the figures of the first release (13d7241) at tt and 1 pF
+    assert result["speedup_pct"] == pytest.approx(9.09, abs=0.01)
     assert result["stock_ratio"] == pytest.approx(0.281, abs=0.001)
 
 
@@ -50,6 +52,14 @@ def test_clk2q_energy_and_pin_charges():
     cin = (found["qclkr_dfrbp"] - found["qclkf_dfrbp"]) / 2 / VDD * 1e15
     assert result["sf_dfrbp_4_clk_cin_ff"] == pytest.approx(cin)
     assert 5 < result["sf_dfrbp_4_clk_cin_ff"] < 12
+
+
+def test_reset_pin_capacitance_in_femtofarads():
+    found = values("clk2q_tt_1p.log")
+    result = timing.clk2q(found, VDD)
+    cin = (found["qrbr_dfrbp"] - found["qrbf_dfrbp"]) / 2 / VDD * 1e15
+    assert result["sf_dfrbp_4_reset_cin_ff"] == pytest.approx(cin)
+    assert result["sf_dfrbp_4_reset_cin_ff"] == pytest.approx(20.55, abs=0.01)
 
 
 @pytest.mark.parametrize("first, second", [("tqr", "tqf"), ("tclk1", "tclk2")])
@@ -119,6 +129,15 @@ def test_reset_refuses_a_q_low_at_the_release_that_was_never_cleared():
         timing.clk2q(values("clk2q_tt_1p.log", {"tclr1_dfrbp": found["trbr1_dfrbp"] + 1e-12}), VDD)
 
 
+# A clear at the very time of the release, or of the assertion, is no clear.
+@pytest.mark.parametrize("clear, at", [("tclr1_dfrbp", "trbr1_dfrbp"), ("tclr2_dfrbpcmos", "trbr2_dfrbpcmos"),
+                                       ("tclr1_dfrbpcmos", "trbf1_dfrbpcmos"), ("tclr2_dfrbp", "trbf2_dfrbp")])
+def test_reset_refuses_a_clear_at_the_edge_of_reset(clear, at):
+    found = values("clk2q_tt_1p.log")
+    with pytest.raises(FigureError, match="never cleared"):
+        timing.clk2q(values("clk2q_tt_1p.log", {clear: found[at]}), VDD)
+
+
 def test_reset_refuses_a_release_out_of_order():
     found = values("clk2q_tt_1p.log")
     with pytest.raises(FigureError, match="trbr2_dfrbpcmos"):
@@ -128,6 +147,241 @@ def test_reset_refuses_a_release_out_of_order():
 def test_reset_refuses_a_register_that_takes_no_d_after_it():
     with pytest.raises(FigureError, match="does not take D = 1"):
         timing.clk2q(values("clk2q_tt_1p.log", {"qend2_dfrbpcmos": 0.6}), VDD)
+
+
+# RESET HELD ACROSS CLK
+
+def test_reset_hold_figures_of_the_committed_run():
+    found = values("clk2q_tt_1p.log")
+    result = timing.clk2q(found, VDD)
+    assert result["dfrbp_4_reset_hold_d1_q_frac"] == pytest.approx(found["qmaxh1_dfrbp"] / VDD)
+    assert result["dfrbp_4_reset_hold_d0_qn_frac"] == pytest.approx(1 - found["qnminh0_dfrbp"] / VDD)
+    # the first-release core holds Q_N within 3 mV of VDD in both cases
+    assert result["dfrbp_4_reset_hold_frac"] == pytest.approx(1 - found["qnminh1_dfrbp"] / VDD)
+    assert result["dfrbp_4_reset_hold_frac"] < 0.003
+    assert result["dfrbp_4_cmos_reset_hold_frac"] < 0.001
+
+
+@pytest.mark.parametrize("departure, holds", [(0.1001, False), (0.0999, True)])
+def test_reset_hold_limit_just_past_and_just_short(departure, holds):
+    result = timing.clk2q(values("clk2q_tt_1p.log", {"qmaxh0_dfrbpcmos": departure * VDD}), VDD)
+    assert result["dfrbp_4_cmos_reset_hold_frac"] == pytest.approx(departure)
+    assert timing.holds(result["dfrbp_4_cmos_reset_hold_frac"]) is holds
+
+
+@pytest.mark.parametrize("q, q_n", [(0.05, 0.07), (0.07, 0.05)])
+def test_reset_hold_takes_the_worse_of_q_and_q_n_in_both_orders(q, q_n):
+    result = timing.clk2q(values("clk2q_tt_1p.log", {"qmaxh1_dfrbp": q * VDD, "qnminh1_dfrbp": (1 - q_n) * VDD}), VDD)
+    assert result["dfrbp_4_reset_hold_d1_frac"] == pytest.approx(0.07)
+    assert result["dfrbp_4_reset_hold_frac"] == pytest.approx(0.07)
+
+
+@pytest.mark.parametrize("d1, d0", [(0.04, 0.06), (0.06, 0.04)])
+def test_reset_hold_takes_the_worse_d_in_both_orders(d1, d0):
+    result = timing.clk2q(values("clk2q_tt_1p.log", {"qnminh1_dfrbpcmos": (1 - d1) * VDD,
+                                                     "qnminh0_dfrbpcmos": (1 - d0) * VDD}), VDD)
+    assert result["dfrbp_4_cmos_reset_hold_frac"] == pytest.approx(0.06)
+    assert result["dfrbp_4_cmos_reset_hold_d1_frac"] == pytest.approx(d1)
+    assert result["dfrbp_4_cmos_reset_hold_d0_frac"] == pytest.approx(d0)
+
+
+@pytest.mark.parametrize("name", ["qmaxh1_dfrbp", "qnminh0_dfrbpcmos", "trbrh0_dfrbp", "tclkfh1_dfrbpcmos",
+                                  "qpreh0_dfrbp"])
+def test_reset_hold_refuses_a_missing_measure(name):
+    with pytest.raises(FigureError, match=name):
+        timing.clk2q(values("clk2q_tt_1p.log", drop=[name]), VDD)
+
+
+def test_reset_hold_refuses_a_garbled_measure():
+    with pytest.raises(FigureError, match="qnminh1_dfrbp is not a number"):
+        timing.clk2q(values("clk2q_tt_1p.log", {"qnminh1_dfrbp": math.nan}), VDD)
+
+
+@pytest.mark.parametrize("release, edge", [("trbrh1_dfrbp", "tclkh1_dfrbp"), ("trbrh0_dfrbpcmos", "tclkfh0_dfrbpcmos")])
+def test_reset_hold_refuses_a_release_before_the_clk_edges(release, edge):
+    found = values("clk2q_tt_1p.log")
+    with pytest.raises(FigureError, match="held low across CLK"):
+        timing.clk2q(values("clk2q_tt_1p.log", {release: found[edge] - 1e-12}), VDD)
+
+
+def test_reset_hold_refuses_a_q_not_set_before_the_d0_case():
+    with pytest.raises(FigureError, match="does not hold Q = 1 before the reset held"):
+        timing.clk2q(values("clk2q_tt_1p.log", {"qpreh0_dfrbpcmos": 0.5 * VDD}), VDD)
+
+
+# CLK TO S
+
+def test_clk2s_from_the_edges():
+    found = values("clk2q_tt_1p.log")
+    result = timing.clk2q(found, VDD)
+    fall = (found["tsf_dfrbp"] - found["tclk1_dfrbp"]) * 1e12
+    rise = (found["tsr_dfrbpcmos"] - found["tclk2_dfrbpcmos"]) * 1e12
+    assert result["dfrbp_4_clk2s_fall_ps"] == pytest.approx(fall)
+    assert result["dfrbp_4_cmos_clk2s_rise_ps"] == pytest.approx(rise)
+    assert result["dfrbp_4_clk2s_ps"] == pytest.approx(
+        (result["dfrbp_4_clk2s_fall_ps"] + result["dfrbp_4_clk2s_rise_ps"]) / 2)
+    # S of the first-release core: 800 ps falling, 493 ps rising
+    assert fall == pytest.approx(800.4, abs=0.5)
+
+
+def test_clk2s_refuses_swapped_edges():
+    found = values("clk2q_tt_1p.log")
+    with pytest.raises(FigureError, match="S of sf_dfrbp_4"):
+        timing.clk2q(values("clk2q_tt_1p.log", {"tsf_dfrbp": found["tsr_dfrbp"], "tsr_dfrbp": found["tsf_dfrbp"]}), VDD)
+
+
+def test_clk2s_refuses_an_edge_after_the_next_clk():
+    found = values("clk2q_tt_1p.log")
+    with pytest.raises(FigureError, match="tclk2_dfrbpcmos"):
+        timing.clk2q(values("clk2q_tt_1p.log", {"tsf_dfrbpcmos": found["tclk2_dfrbpcmos"] + 1e-12}), VDD)
+
+
+@pytest.mark.parametrize("name", ["tsf_dfrbp", "tsr_dfrbpcmos"])
+def test_clk2s_refuses_a_missing_or_garbled_measure(name):
+    with pytest.raises(FigureError, match=name):
+        timing.clk2q(values("clk2q_tt_1p.log", drop=[name]), VDD)
+    with pytest.raises(FigureError, match=f"{name} is not a number"):
+        timing.clk2q(values("clk2q_tt_1p.log", {name: math.inf}), VDD)
+
+
+# SCHEMATIC RUN AND KIT PAIRS
+
+def test_schematic_figures_of_the_committed_run():
+    found = values(SCHEMATIC)
+    result = timing.clk2q_schematic(found, VDD)
+    rise = (found["tqr_pair8"] - found["tclk1_pair8"]) * 1e12
+    fall = (found["tqf_pair8"] - found["tclk2_pair8"]) * 1e12
+    assert result["sg13g2_dfrbp_1_buf_8_trise_ps"] == pytest.approx(rise)
+    assert result["sg13g2_dfrbp_1_buf_8_td_ps"] == pytest.approx((rise + fall) / 2)
+    assert result["sf_dfrbp_4_cmos_schematic_td_ps"] == pytest.approx(569.5, abs=0.5)
+    assert result["dfrbp_4_schematic_clk2s_fall_ps"] == pytest.approx(
+        (found["tsf_dfrbp"] - found["tclk1_dfrbp"]) * 1e12)
+
+
+def test_schematic_beside_extracted():
+    extracted = timing.clk2q(values("clk2q_tt_1p.log"), VDD)
+    schematic = timing.clk2q_schematic(values(SCHEMATIC), VDD)
+    result = timing.beside(extracted, schematic)
+    assert result["sf_dfrbp_4_cmos_extraction_ps"] == pytest.approx(
+        extracted["sf_dfrbp_4_cmos_td_ps"] - schematic["sf_dfrbp_4_cmos_schematic_td_ps"])
+    assert result["dfrbp_4_pair16_ratio"] == pytest.approx(
+        extracted["sf_dfrbp_4_td_ps"] / schematic["sg13g2_dfrbp_2_buf_16_td_ps"])
+    # the first release at tt and 1 pF: 745 ps against the pair's 589 ps
+    assert result["dfrbp_4_pair8_ratio"] == pytest.approx(1.264, abs=0.001)
+
+
+@pytest.mark.parametrize("ours, ratio", [(1001.0, 1.001), (999.0, 0.999)])
+def test_pair_ratio_just_past_and_just_short(ours, ratio):
+    extracted = timing.clk2q(values("clk2q_tt_1p.log"), VDD) | {"sf_dfrbp_4_td_ps": ours}
+    schematic = timing.clk2q_schematic(values(SCHEMATIC), VDD) | {"sg13g2_dfrbp_1_buf_8_td_ps": 1000.0}
+    assert timing.beside(extracted, schematic)["dfrbp_4_pair8_ratio"] == pytest.approx(ratio, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["tqf_pair16", "tclk3_pair8", "tsr_dfrbp", "tqr_dfrbpcmos", "tqf_dfrbpstock"])
+def test_schematic_refuses_a_missing_measure(name):
+    with pytest.raises(FigureError, match=name):
+        timing.clk2q_schematic(values(SCHEMATIC, drop=[name]), VDD)
+
+
+def test_schematic_refuses_a_garbled_measure(tmp_path):
+    text = (CASES / SCHEMATIC).read_text()
+    path = tmp_path / "garbled.log"
+    path.write_text(text.replace("tqr_pair8           =  ", "tqr_pair8           =  x"))
+    with pytest.raises(FigureError, match="tqr_pair8 is not a number"):
+        timing.clk2q_schematic(read_log(path), VDD)
+
+
+def test_schematic_refuses_swapped_pair_edges():
+    found = values(SCHEMATIC)
+    with pytest.raises(FigureError, match="sg13g2_dfrbp_2_buf_16"):
+        timing.clk2q_schematic(values(SCHEMATIC, {"tqr_pair16": found["tqf_pair16"], "tqf_pair16": found["tqr_pair16"]}), VDD)
+
+
+def test_pair_ratio_refuses_a_pair_without_a_delay():
+    extracted = timing.clk2q(values("clk2q_tt_1p.log"), VDD)
+    schematic = timing.clk2q_schematic(values(SCHEMATIC), VDD) | {"sg13g2_dfrbp_1_buf_8_td_ps": 0.0}
+    with pytest.raises(FigureError, match="must be positive"):
+        timing.beside(extracted, schematic)
+
+
+# SCHEMATIC DECK
+
+def bench_run_deck(tmp_path, edit=lambda text: text):
+    """benches/clk2q.sp as sign-off hands it to ngspice: its cells included from cells.spice."""
+    lines = (ROOT / "benches" / "clk2q.sp").read_text().splitlines()
+    path = tmp_path / "run.sp"
+    path.write_text(edit("\n".join(["* run at tt", ".include cells.spice", *lines[1:]]) + "\n"))
+    return path
+
+
+def test_schematic_deck_wires_the_pairs_as_the_kit_register(tmp_path):
+    deck = timing.schematic_deck(bench_run_deck(tmp_path), "/kit/sg13g2_stdcell.spice").splitlines()
+    assert f".include {ROOT / 'cells' / 'sf_dfrbp_4' / 'sf_dfrbp_4.spice'}" in deck
+    assert ".include /kit/sg13g2_stdcell.spice" in deck
+    assert ".include cells.spice" not in deck
+    assert "xpair8 qflop_pair8 qn_pair8 clk_pair8 d_pair8 rb_pair8 vdd_pair8 0 sg13g2_dfrbp_1" in deck
+    assert "xbuf_pair16 q_pair16 qflop_pair16 vdd_pair16 0 sg13g2_buf_16" in deck
+    assert "cl_pair16 q_pair16 0 {cload}" in deck
+    for stage in ("xc1", "xc2", "xd1", "xd2", "xr1", "xr2"):
+        assert sum(line.startswith(f"{stage}_pair8 ") and line.endswith(" sg13g2_inv_1") for line in deck) == 1
+    assert not any("qidle" in line for line in deck)
+
+
+def test_schematic_deck_simulates_once_on_one_thread(tmp_path):
+    deck = timing.schematic_deck(bench_run_deck(tmp_path), "/kit/sg13g2_stdcell.spice")
+    assert simulations(deck) == (1, True, False)
+
+
+def test_schematic_deck_refuses_a_deck_without_its_cells_or_kit_register(tmp_path):
+    with pytest.raises(FigureError, match="cells.spice"):
+        timing.schematic_deck(bench_run_deck(tmp_path, lambda text: text.replace(".include cells.spice\n", "")), "k")
+    with pytest.raises(FigureError, match="xdfrbpstock"):
+        timing.schematic_deck(bench_run_deck(tmp_path, lambda text: text.replace(" sg13g2_dfrbp_1\n", " nokit_dff\n")),
+                              "k")
+    with pytest.raises(FigureError, match="cannot read"):
+        timing.schematic_deck(tmp_path / "none.sp", "k")
+
+
+def test_kit_cells_of_the_kit_and_of_a_wrong_netlist(tmp_path):
+    timing.kit_cells(timing.kit.path("stdcell_spice"))
+    path = tmp_path / "stdcells.spice"
+    text = timing.kit.path("stdcell_spice").read_text()
+    path.write_text(text.replace(".subckt sg13g2_buf_16 X A VDD VSS", ".subckt sg13g2_buf_16 A X VDD VSS"))
+    with pytest.raises(FigureError, match="sg13g2_buf_16"):
+        timing.kit_cells(path)
+    with pytest.raises(FigureError, match="cannot read"):
+        timing.kit_cells(tmp_path / "nokit.spice")
+
+
+def test_schematic_run_that_fails_voids_the_run(monkeypatch, capsys, tmp_path):
+    # the bench deck without models: ngspice stops on the unknown sg13_lv devices
+    bench_run_deck(tmp_path)
+    (tmp_path / "run.log").write_text((CASES / "clk2q_tt_1p.log").read_text())
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert timing.main(["clk2q", "--log", str(tmp_path / "run.log")]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "ngspice failed" in captured.err
+    assert (tmp_path / "schematic" / "run.log").is_file()
+
+
+def test_command_prints_the_schematic_figures_beside_the_extracted(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(timing, "simulate_schematic", lambda folder: values(SCHEMATIC))
+    assert timing.main(["clk2q", "--log", str(CASES / "clk2q_tt_1p.log")]) == 0
+    out = capsys.readouterr().out
+    assert "dfrbp_4_pair8_ratio = 1.264" in out
+    assert "sf_dfrbp_4_cmos_schematic_td_ps = 569.5" in out
+    assert "sf_dfrbp_4_cmos_td_ps = 819.0" in out
+
+
+def test_command_fails_on_a_schematic_run_without_a_measure(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(timing, "simulate_schematic", lambda folder: values(SCHEMATIC, drop=["tqf_pair8"]))
+    assert timing.main(["clk2q", "--log", str(CASES / "clk2q_tt_1p.log")]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "tqf_pair8" in captured.err
 
 
 @pytest.mark.parametrize("order", [(0.3, 0.5), (0.5, 0.3)])

@@ -1,7 +1,8 @@
 """Hand checks of the register timing benches on the runs of `signoff run`, at tt and 1 pF unless
 a test says otherwise: the locked ratios from the printed delays, a second simulation of the clk2q
-and hazard decks that writes waveforms read here, a finer bisection of the setup deck, the pin
-capacitances against gate area and wiring, and the hazard row that sf_dfrbp_4 misses."""
+and hazard decks that writes waveforms read here, CLK to S and the kit pairs from decks of their
+own, a finer bisection of the setup deck, the pin capacitances against gate area and wiring, and
+the hazard row that sf_dfrbp_4 misses."""
 import re
 import shutil
 import sys
@@ -229,3 +230,81 @@ def test_register_holds_q(bench, figure, loads):
     where, worst = timing.worst(hazard_runs(bench, loads), figure, least=False)
     if not timing.holds(worst):
         raise HandMiss(f"{figure} is {worst:.3f} of VDD at {where}")
+
+
+# CLK TO S AND THE KIT PAIRS, EACH FROM A DECK OF ITS OWN
+
+# Every pin is driven through two sg13g2_inv_1, as in the bench, on a shorter timeline: RESET_B low
+# from 0.5 to 2 ns, CLK rising at 4 ns with D = 1 and at 14 ns with D = 0, 1 pF on every output.
+OWN_SOURCES = ["vdd vdd 0 {vdd}", "vclk clk 0 pulse(0 {vdd} 4n 30p 30p 4.97n 10n)",
+               "vd d 0 pwl(0 {vdd} 10.5n {vdd} 10.53n 0)", "vrb rb 0 pwl(0 {vdd} 0.5n {vdd} 0.53n 0 2n 0 2.03n {vdd})"]
+
+
+def driven(key):
+    lines = []
+    for pin in ("clk", "d", "rb"):
+        lines += [f"x{pin}1_{key} {pin}1_{key} {pin} vdd 0 sg13g2_inv_1",
+                  f"x{pin}2_{key} {pin}_{key} {pin}1_{key} vdd 0 sg13g2_inv_1"]
+    return lines
+
+
+def waves_control(vectors):
+    return [".control", "set num_threads=1", "option method=gear", "tran 5p 20n 0 25p", "set wr_singlescale",
+            "set wr_vecnames", f"wrdata waves.txt {' '.join(vectors)}", ".endc"]
+
+
+def two_edges(waves, clock, node, first_rising):
+    """Delays from the two rising CLK edges to the first and second edge of node, in ps."""
+    times = waves["time"]
+    edge1 = hand.crossing(times, waves[clock], VDD / 2, True, 3e-9)
+    edge2 = hand.crossing(times, waves[clock], VDD / 2, True, edge1 + 1e-9)
+    first = hand.crossing(times, waves[node], VDD / 2, first_rising, edge1) - edge1
+    second = hand.crossing(times, waves[node], VDD / 2, not first_rising, edge2) - edge2
+    return first * 1e12, second * 1e12
+
+
+@pytest.fixture(scope="module")
+def own_clk2s(clk2q, tmp_path_factory):
+    folder, _, _ = clk2q
+    work = tmp_path_factory.mktemp("clk2s")
+    shutil.copy(folder / "cells.spice", work / "cells.spice")
+    lines = [*hand.bench_header(folder), ".include cells.spice", *OWN_SOURCES]
+    vectors = []
+    for key, cell in timing.REGISTERS.items():
+        lines += [*driven(key), f"x{key} clk_{key} d_{key} rb_{key} q_{key} qn_{key} vdd 0 {cell}", f"cl_{key} q_{key} 0 1p"]
+        vectors += [f"v(clk_{key})", f"v(x{key}.S)"]
+    hand.ngspice_deck(work, "CLK to S of the extracted registers", [*lines, *waves_control(vectors)])
+    return hand.waveform(work / "waves.txt")
+
+
+@pytest.mark.parametrize("key", list(timing.REGISTERS))
+def test_clk2s_against_an_own_deck(clk2q, own_clk2s, key):
+    _, figures, _ = clk2q
+    fall, rise = two_edges(own_clk2s, f"v(clk_{key})", f"v(x{key}.S)", False)
+    cell = timing.name(timing.REGISTERS[key])
+    # The two decks agreed within 0.2 percent on the first release, and S rises in 0.6 of its fall
+    # time, so 2 percent still catches a swapped edge.
+    hand.check_edges(value(figures, f"{cell}_clk2s_rise_ps"), value(figures, f"{cell}_clk2s_fall_ps"), rise, fall,
+                     edge_tolerance=0.02, ratio_tolerance=0.02)
+
+
+@pytest.fixture(scope="module")
+def own_pairs(tmp_path_factory):
+    work = tmp_path_factory.mktemp("kit_pairs")
+    lines = [f".param vdd={VDD}", f".include {hand.kit.path('stdcell_spice')}", *OWN_SOURCES]
+    vectors = []
+    for key, (flop, buffer) in timing.PAIRS.items():
+        lines += [*driven(key), f"x{key} qflop_{key} qn_{key} clk_{key} d_{key} rb_{key} vdd 0 {flop}",
+                  f"xbuf_{key} q_{key} qflop_{key} vdd 0 {buffer}", f"cl_{key} q_{key} 0 1p"]
+        vectors += [f"v(clk_{key})", f"v(q_{key})"]
+    hand.ngspice(work, "kit pairs from the kit's schematic netlists", [*lines, *waves_control(vectors)], CORNER)
+    return hand.waveform(work / "waves.txt")
+
+
+@pytest.mark.parametrize("key", list(timing.PAIRS))
+def test_kit_pair_against_an_own_deck(clk2q, own_pairs, key):
+    _, figures, _ = clk2q
+    rise, fall = two_edges(own_pairs, f"v(clk_{key})", f"v(q_{key})", True)
+    pair = timing.pair_name(key)
+    hand.check_edges(value(figures, f"{pair}_trise_ps"), value(figures, f"{pair}_tfall_ps"), rise, fall,
+                     edge_tolerance=0.02, ratio_tolerance=0.02)

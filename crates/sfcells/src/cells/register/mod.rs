@@ -15,7 +15,7 @@ pub use self::route::{row_y, Region};
 /// Space from the core's last device to the stage's origin, where S arrives on Metal1.
 const ORIGIN_CLEARANCE: i64 = 1200;
 /// Leftmost first column of the core, right of the core-side pin slots.
-const CORE_START: i64 = 13200;
+const CORE_START: i64 = 9000;
 
 /// The cores that the register generator draws, each known by its pins.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -49,10 +49,11 @@ impl Core {
         }
     }
 
-    /// Core-side pin slots left of the core; D has the axis on both sides. CLK is nearest the
-    /// core, whose first stage is the clock buffer.
+    /// Core-side pin slots; D has the axis on both sides. RESET_B and CLK lie left of the core,
+    /// CLK nearest it, because its first stage is the clock buffer. Q_N rises through the core
+    /// near its inverter, so that its wire does not run along sb and S.
     pub fn slots(self) -> [(&'static str, i64); 3] {
-        [(self.control(), 8000), ("CLK", 12000), ("Q_N", 36000)]
+        [(self.control(), 4000), ("CLK", 8000), ("Q_N", 36000)]
     }
 }
 
@@ -90,16 +91,16 @@ pub fn register(frame: &Frame, schematic: &Schematic) -> Result<Cell> {
     let reserved: Vec<i64> = risers.iter().map(|(_, x)| *x).collect();
     let last_column = axis - core::RISER_SPACE;
     let mut start = last_column.div_euclid(core::PITCH) * core::PITCH;
-    for _ in 0..8 {
+    loop {
+        ensure!(start >= CORE_START, "{}: the core is too wide to fit between the pin slots and the axis", schematic.name);
         let mut trial = Cell::new("trial", frame.width, frame::HEIGHT);
         let placed = core::place(&mut trial, frame, &core_devices, &reserved, start)?;
         let right = placed.iter().map(|island| island.right_column()).max().unwrap_or(start);
         if right <= last_column {
             break;
         }
-        start -= (right - last_column + core::PITCH - 1).div_euclid(core::PITCH) * core::PITCH;
+        start -= core::PITCH;
     }
-    ensure!(start >= CORE_START, "{}: the core is too wide to fit between the pin slots and the axis", schematic.name);
     let islands: Vec<Island> = core::place(&mut cell, frame, &core_devices, &reserved, start)?;
     let core_right = islands.iter().map(|island| island.mos.active.x1).max().unwrap_or(start);
     ensure!(core_right < axis, "{}: the core crosses the axis", schematic.name);

@@ -43,16 +43,18 @@ Every deck simulates once, except the hazard and setup decks, which run one tran
 | ring | benches/ring.sp | three sf_inv_4 and three sf_inv_4_cmos, 0.3 pF a stage, both started with stage 1 held at 0 V for the operating point | speedup_pct, both periods and both swings |
 | levels | benches/levels.sp | the three inverters with 10 uA drawn from Y high and pushed into Y low; both NAND2 cells in the three input states that give Y high and in A = B = 1; both registers with Q high and Q low, each with CLK held high and held low, 10 uA drawn or pushed in | inv_4_high_frac, inv_4_low_frac, the same for the twin and sg13g2_inv_4, nand2_4_high_frac (the lowest of the three high states), nand2_4_low_frac, the twin's, dfrbp_4_high_frac (the lower of the two CLK states), dfrbp_4_low_frac, the twin's, and each state's level |
 | leakage | benches/leakage.sp | the three inverters with A held low and high, both NAND2 cells in all four input states, both registers and sg13g2_dfrbp_1 with Q = 0 and Q = 1, each with CLK held high and held low and D at the stored value, each on its own source | inv_4_ratio, nand2_4_ratio, dfrbp_4_ratio (worst state over the twin's worst state), dfrbp_4_stock_ratio and every state's current |
-| clk2q | benches/clk2q.sp, at 0.3, 0.5 and 1.0 pF | sf_dfrbp_4, sf_dfrbp_4_cmos and sg13g2_dfrbp_1, each on its own source, with CLK, D and RESET_B each driven through two sg13g2_inv_1 and RESET_B high except in the reset cases, in one 180 ns transient: Q rising, falling, rising, held at 1 and held at 0 on five rising CLK edges, then RESET_B low for 4 ns with CLK high and again with CLK low, each followed by a rising CLK with D = 1 | speedup_pct, stock_ratio, t90_ratio; per cell the rise, fall and average CLK to Q, t90, energy per output cycle (two clock cycles), energy per idle clock cycle with Q held at 1 and at 0, and the CLK and RESET_B pin capacitances (charge over swing); for both registers the clear delay (RESET_B at 50 percent to Q at 10 percent of VDD) in each CLK phase and dfrbp_4_reset_frac and dfrbp_4_cmos_reset_frac, the highest Q at the release and until the next rising CLK, and for sf_dfrbp_4 G from 2 ns into the reset, over VDD; the lag of G after RESET_B |
+| clk2q | benches/clk2q.sp, at 0.3, 0.5 and 1.0 pF | sf_dfrbp_4, sf_dfrbp_4_cmos and sg13g2_dfrbp_1, each on its own source, with CLK, D and RESET_B each driven through two sg13g2_inv_1 and RESET_B high except in the reset cases, in one 240 ns transient: Q rising, falling, rising, held at 1 and held at 0 on five rising CLK edges, then RESET_B low for 4 ns with CLK high and again with CLK low, each followed by a rising CLK with D = 1, then RESET_B held low across a rising and a falling CLK with D = 1 and again with D = 0; a second run of the same deck from the schematic netlists over its first two rising CLK edges, with sg13g2_dfrbp_1 followed by sg13g2_buf_8 and sg13g2_dfrbp_2 followed by sg13g2_buf_16 added, each driven as sg13g2_dfrbp_1 with the load on the buffer | speedup_pct, stock_ratio, t90_ratio; per cell the rise, fall and average CLK to Q, t90, energy per output cycle (two clock cycles), energy per idle clock cycle with Q held at 1 and at 0, and the CLK and RESET_B pin capacitances (charge over swing); for both registers the clear delay (RESET_B at 50 percent to Q at 10 percent of VDD) in each CLK phase and dfrbp_4_reset_frac and dfrbp_4_cmos_reset_frac, the highest Q at the release and until the next rising CLK, and for sf_dfrbp_4 G from 2 ns into the reset, over VDD; the lag of G after RESET_B; dfrbp_4_reset_hold_frac and dfrbp_4_cmos_reset_hold_frac, the largest rise of Q and fall of Q_N from 4 ns after RESET_B falls to its release, over VDD, the worse of D = 1 and D = 0, with each case; CLK to the core's output S (dfrbp_4_clk2s_ps and the twin's, S falling as Q rises and rising as Q falls), extracted and schematic; per register the schematic CLK to Q beside the extracted and their difference; the rise, fall and average CLK to Q of both kit pairs, and dfrbp_4_pair8_ratio and dfrbp_4_pair16_ratio, the average CLK to Q of sf_dfrbp_4 over each pair's |
 | hazard | benches/hazard.sp, at 0.01 and 1.0 pF | sf_dfrbp_4 and sf_dfrbp_4_cmos, each tried five ways in one transient for each of 16 listed offsets tau of D or RESET_B from the rising CLK (-1000 to +2000 ps at the sources): D arriving with Q = 0 and with Q = 1, D leaving again with Q = 0 and with Q = 1, and RESET_B released with D = 1 | dfrbp_4_excursion_frac and dfrbp_4_cmos_excursion_frac, the largest excursion of Q from its old rail, over VDD, at the points where Q did not take the new value cleanly, with the pin offset of that point; the same for each way, and how many points held |
 | falling | benches/falling.sp, at 0.01 pF | sf_dfrbp_4 and sf_dfrbp_4_cmos with CLK straight from a ramp at the pin, 0.0186 and 2.5074 ns from 20 to 80 percent, and D changing while CLK is high, with Q = 0 and with Q = 1 | dfrbp_4_excursion_frac and dfrbp_4_cmos_excursion_frac, the largest excursion of Q from the D change to the next rising CLK, over VDD, and each case's |
 | setup | benches/setup.sp, at 1.0 pF | sf_dfrbp_4 and sf_dfrbp_4_cmos, Q rising and Q falling, driven as in clk2q; ten halvings of D's offset from the rising CLK between 0.2 ns after it and 1.5 ns before it | dfrbp_4_setup_ps and dfrbp_4_cmos_setup_ps, the worse of Q rising and Q falling, the offset at the pins at which Q still crosses 50 percent no later than 1.1 times its delay far from the edge and settles; dfrbp_4_setup_ratio; each edge's setup and reference delay, and the step |
 | frame | benches/frame.sp with benches/frame.py | sf_tap, sf_fill | band resistance from the drawn GDS |
 | rows | benches/rows.sp | the eight abutment rows | standby current with held inputs, the register rows storing 0, 1, 0 and 1 with CLK held high in the first two and low in the others |
 
+The kit pairs of the clk2q bench are simulated from the kit's schematic netlists (`libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` in `$PDK_ROOT`, read at run time), which carry diffusion but no wiring, while sf_dfrbp_4 is extracted with wire resistance, so dff_pair_1p0 and the pair ratios favour the kit. Sign-off runs a deck only on the netlists that it extracts, so the post script writes the schematic deck from the run's own `run.sp` into `schematic/` of the run folder, runs ngspice on it once, and voids the run if ngspice fails or a measure is missing.
+
 Every register state is set in a transient, never left to an operating point: RESET_B is pulsed low from 1 to 2 ns, CLK rises at 4 ns with D held, and in the CLK-low states falls again at 7 ns. The levels are read at 20 ns and the currents averaged from 180 to 200 us, because the stack nodes between off devices take tens of microseconds to settle at 25 C. A run is void unless every latch node (m1, m2, sl and sb of our registers, net2, net4, net5 and net6 of sg13g2_dfrbp_1) lies within 0.1 VDD of the rail that its state gives it. The post script checks this for levels and leakage, and the rows deck itself stops with an error before it prints a current. The levels, leakage and rows decks therefore run one transient each, and the gates in them are read at its end, where their values agree with an operating point to 5e-7 V and 2e-4 of the current. The decks use Gear integration, because the trapezoidal rule keeps ringing from the CLK edges in the latch nodes.
 
-`make check` runs tests/hand after sign-off. These tests check each bench at one point against a hand calculation or a second simulation, and bind our own energy-delay rows and output-path rows. For the register timing benches (`tests/hand/test_clk2q.py`, tt and 1.0 pF) they recompute the locked ratios from the printed delays, read the delays, t90, energies, clear delays and the lag of G again from the waveforms of a second run of the clk2q deck, hold the CLK and RESET_B capacitances to gate area plus the pin's extracted wiring, hold the twin's setup time to a finer bisection of the same deck and the worst hazard point to a second run of it, and bind the hazard rows, that of sf_dfrbp_4 as a listed miss. The output-path rows hold the series resistance from the Y pin to every output device at 5 ohm or less and from every output device to its supply port at 10 ohm or less (through the stack net YN for the NAND2's series pull-down), solved by `benches/paths.py` from the netlists that sign-off extracts. doc/sizing.md lists the figures and the hand values.
+`make check` runs tests/hand after sign-off. These tests check each bench at one point against a hand calculation or a second simulation, and bind our own energy-delay rows and output-path rows. For the register timing benches (`tests/hand/test_clk2q.py`, tt and 1.0 pF) they recompute the locked ratios from the printed delays, read the delays, t90, energies, clear delays and the lag of G again from the waveforms of a second run of the clk2q deck, hold the CLK and RESET_B capacitances to gate area plus the pin's extracted wiring, hold CLK to S and the delays of both kit pairs within 2 percent to decks of their own (the same extracted netlist, and the kit's schematic netlists), hold the twin's setup time to a finer bisection of the same deck and the worst hazard point to a second run of it, and bind the hazard rows, that of sf_dfrbp_4 as a listed miss. The output-path rows hold the series resistance from the Y pin to every output device at 5 ohm or less and from every output device to its supply port at 10 ohm or less (through the stack net YN for the NAND2's series pull-down), solved by `benches/paths.py` from the netlists that sign-off extracts. doc/sizing.md lists the figures and the hand values.
 
 ## Building and testing
 
