@@ -12,7 +12,7 @@ MACRO sf_dfrbp_4
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 36.5682 LAYER Metal1 ;
+    ANTENNADIFFAREA 41.7735 LAYER Metal1 ;
     PORT
       LAYER Metal2 ;
         RECT 50.420 21.720 53.580 22.680 ;
@@ -266,25 +266,30 @@ MACRO sf_dfrbp_4
       RECT 40.600 1.550 49.965 3.850 ;
       RECT 40.600 18.830 49.965 21.010 ;
       RECT 41.055 8.455 41.345 11.280 ;
-      RECT 41.200 11.020 45.090 11.280 ;
-      RECT 42.305 5.295 43.005 9.580 ;
-      RECT 42.305 12.720 43.005 16.530 ;
-      RECT 42.715 5.295 43.005 9.580 ;
-      RECT 42.715 12.720 43.005 16.530 ;
-      RECT 43.030 11.020 45.090 11.280 ;
+      RECT 41.200 11.020 46.290 11.280 ;
+      RECT 42.305 5.440 43.005 9.580 ;
+      RECT 42.305 12.720 43.005 16.865 ;
+      RECT 42.715 5.440 43.005 9.580 ;
+      RECT 42.715 12.720 43.005 16.865 ;
+      RECT 43.030 11.020 46.290 11.280 ;
       RECT 43.315 3.750 43.605 9.580 ;
-      RECT 43.315 5.295 43.605 9.580 ;
-      RECT 43.315 12.720 43.605 16.530 ;
+      RECT 43.315 5.440 43.605 9.580 ;
+      RECT 43.315 12.720 43.605 16.865 ;
       RECT 43.315 12.720 43.605 18.930 ;
-      RECT 43.915 5.295 44.205 9.580 ;
-      RECT 43.915 12.720 44.205 16.530 ;
+      RECT 43.915 5.440 44.205 9.580 ;
+      RECT 43.915 12.720 44.205 16.865 ;
       RECT 44.515 3.750 44.805 9.580 ;
-      RECT 44.515 5.295 44.805 9.580 ;
-      RECT 44.515 12.720 44.805 16.530 ;
+      RECT 44.515 5.440 44.805 9.580 ;
+      RECT 44.515 12.720 44.805 16.865 ;
       RECT 44.515 12.720 44.805 18.930 ;
-      RECT 45.115 5.295 45.405 9.580 ;
-      RECT 45.115 5.295 45.815 9.580 ;
-      RECT 50.420 5.445 53.580 22.045 ;
+      RECT 45.115 5.440 45.405 9.580 ;
+      RECT 45.115 12.720 45.405 16.865 ;
+      RECT 45.115 12.720 45.815 16.865 ;
+      RECT 45.715 3.750 46.005 9.580 ;
+      RECT 45.715 5.440 46.005 9.580 ;
+      RECT 46.315 5.440 46.605 9.580 ;
+      RECT 46.315 5.440 47.015 9.580 ;
+      RECT 50.420 5.460 53.580 22.045 ;
       RECT 54.035 1.550 79.700 3.850 ;
       RECT 54.035 18.830 79.700 21.010 ;
       RECT 54.285 9.805 54.575 11.295 ;
@@ -377,9 +382,9 @@ MACRO sf_dfrbp_4
       RECT 34.205 9.955 38.875 10.245 ;
       RECT 37.055 7.455 38.695 7.745 ;
       RECT 37.055 12.955 38.695 13.245 ;
-      RECT 42.305 5.445 67.575 9.440 ;
-      RECT 42.305 12.840 53.580 16.410 ;
-      RECT 50.420 5.445 53.580 18.240 ;
+      RECT 42.305 5.460 67.575 9.500 ;
+      RECT 42.305 12.800 53.580 16.780 ;
+      RECT 50.420 5.460 53.580 18.240 ;
       RECT 54.080 11.005 54.780 11.295 ;
     LAYER Metal3 ;
       RECT 16.805 5.455 17.095 15.245 ;

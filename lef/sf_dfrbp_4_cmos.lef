@@ -12,7 +12,7 @@ MACRO sf_dfrbp_4_cmos
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 14.3352 LAYER Metal1 ;
+    ANTENNADIFFAREA 16.0436 LAYER Metal1 ;
     PORT
       LAYER Metal2 ;
         RECT 50.420 21.720 53.580 22.680 ;
@@ -223,27 +223,31 @@ MACRO sf_dfrbp_4_cmos
       RECT 40.600 1.550 49.965 3.850 ;
       RECT 40.600 18.830 49.965 21.010 ;
       RECT 41.055 7.455 41.345 11.280 ;
-      RECT 41.200 11.020 45.690 11.280 ;
+      RECT 41.200 11.020 46.890 11.280 ;
       RECT 42.305 6.020 43.005 9.580 ;
-      RECT 42.305 12.720 43.005 17.000 ;
+      RECT 42.305 12.720 43.005 17.310 ;
       RECT 42.715 6.020 43.005 9.580 ;
-      RECT 42.715 12.720 43.005 17.000 ;
-      RECT 43.030 11.020 45.690 11.280 ;
+      RECT 42.715 12.720 43.005 17.310 ;
+      RECT 43.030 11.020 46.890 11.280 ;
       RECT 43.315 3.750 43.605 9.580 ;
       RECT 43.315 6.020 43.605 9.580 ;
-      RECT 43.315 12.720 43.605 17.000 ;
+      RECT 43.315 12.720 43.605 17.310 ;
       RECT 43.315 12.720 43.605 18.930 ;
       RECT 43.915 6.020 44.205 9.580 ;
-      RECT 43.915 12.720 44.205 17.000 ;
+      RECT 43.915 12.720 44.205 17.310 ;
       RECT 44.515 3.750 44.805 9.580 ;
       RECT 44.515 6.020 44.805 9.580 ;
-      RECT 44.515 12.720 44.805 17.000 ;
+      RECT 44.515 12.720 44.805 17.310 ;
       RECT 44.515 12.720 44.805 18.930 ;
       RECT 45.115 6.020 45.405 9.580 ;
-      RECT 45.115 6.020 45.815 9.580 ;
-      RECT 45.115 12.720 45.405 17.000 ;
-      RECT 45.715 12.720 46.005 17.000 ;
+      RECT 45.115 12.720 45.405 17.310 ;
+      RECT 45.715 3.750 46.005 9.580 ;
+      RECT 45.715 6.020 46.005 9.580 ;
+      RECT 45.715 12.720 46.005 17.310 ;
       RECT 45.715 12.720 46.005 18.930 ;
+      RECT 46.315 12.720 46.605 17.310 ;
+      RECT 46.915 12.720 47.205 17.310 ;
+      RECT 46.915 12.720 47.205 18.930 ;
       RECT 50.420 6.220 53.580 22.045 ;
       RECT 54.035 1.550 79.700 3.850 ;
       RECT 54.035 18.830 79.700 21.010 ;
@@ -285,7 +289,7 @@ MACRO sf_dfrbp_4_cmos
       RECT 36.455 7.455 41.345 7.745 ;
       RECT 36.455 13.955 38.095 14.245 ;
       RECT 42.305 6.220 53.580 9.380 ;
-      RECT 42.305 12.870 53.580 16.850 ;
+      RECT 42.305 12.820 53.580 17.210 ;
       RECT 50.420 6.220 53.580 18.240 ;
     LAYER Metal3 ;
       RECT 23.405 5.455 23.695 15.245 ;

@@ -40,6 +40,6 @@ XNX_PC X RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 XNG_N G X VSS VSS sg13_lv_nmos w=2.50u l=0.13u ng=1
 XNG_P G X VDD VDD sg13_lv_pmos w=10.00u l=0.13u ng=4
 XMPU VDD G Q VSS sg13_lv_nmos w=90.30u l=0.13u ng=21
-XMPP Q S VDD VDD sg13_lv_pmos w=11.55u l=0.13u ng=3
-XMPD Q S VSS VSS sg13_lv_nmos w=17.30u l=0.13u ng=4
+XMPP Q S VDD VDD sg13_lv_pmos w=16.74u l=0.13u ng=4
+XMPD Q S VSS VSS sg13_lv_nmos w=25.08u l=0.13u ng=6
 .ends

@@ -31,6 +31,6 @@ XSS_N S sb VSS VSS sg13_lv_nmos w=3.72u l=0.13u ng=3
 XSS_P S sb VDD VDD sg13_lv_pmos w=5.58u l=0.13u ng=3
 XQN_N Q_N sb VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XQN_P Q_N sb VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
-XMPP Q S VDD VDD sg13_lv_pmos w=21.60u l=0.13u ng=5
-XMPD Q S VSS VSS sg13_lv_nmos w=14.40u l=0.13u ng=4
+XMPP Q S VDD VDD sg13_lv_pmos w=32.41u l=0.13u ng=7
+XMPD Q S VSS VSS sg13_lv_nmos w=18.00u l=0.13u ng=5
 .ends
