@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries the findings of the design review of the architecture (rows 1 to 11), the cases of the second review of the plan (rows S1 to S5), the review of the second output-stage topology (rows T1 to T5, added as their parts are built) faults found by our own probes (rows P1 and up), the review of the register plan (rows R1 to R5) and of the lead-gate stage (rows L1 to L5), the review of the views as a chip team adopting the library would use them (rows V1 and up), and the findings from the drawn inverter and NAND2 (rows F1 to F3) and from the drawn registers (rows F4 to F6). Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the release step that will cover it, and its open item stands in ``signoff/pending``.
+This table carries the findings of the design review of the architecture (rows 1 to 11), the cases of the second review of the plan (rows S1 to S5), the review of the second output-stage topology (rows T1 to T5, added as their parts are built) faults found by our own probes (rows P1 and up), the review of the register plan (rows R1 to R5) and of the lead-gate stage (rows L1 to L5), the review of the views as a chip team adopting the library would use them (rows V1 and up), the findings from the drawn inverter and NAND2 (rows F1 to F3) and from the drawn registers (rows F4 to F8), and the review of the redrawn register core (rows C1 to C3). Each row names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the release step that will cover it, and its open item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -218,6 +218,31 @@ This table carries the findings of the design review of the architecture (rows 1
      - low
      - The clk2q deck takes a largest step of 25 ps, with which every run ends. The other decks keep 20 ps and end at both corners.
      - The clk2q bench in ``signoff run`` on 3c479db, six runs at tt and ss.
+   * - F7
+     - A chip team that needs a flop to drive 1 pF would otherwise place sg13g2_dfrbp_1 followed by sg13g2_buf_8, and on the first core that pair (589 ps at 1.0 pF and tt, kit schematics) was faster than sf_dfrbp_4 (745 ps extracted), 1.26 times at tt and 1.31 at ss.
+     - high
+     - The core was redrawn (rows F8 and C1 to C3). The clk2q bench simulates the kit pairs sg13g2_dfrbp_1 with sg13g2_buf_8 and sg13g2_dfrbp_2 with sg13g2_buf_16 from the kit's schematic netlists, driven as our registers are, and the own row dff_pair_1p0 binds sf_dfrbp_4 at 1.0 pF to at most 1.0 of the first pair. The pairs carry no wiring, which favours the kit, and the row's text says so.
+     - ``signoff run`` on 24bfddb: dff_pair_1p0 reads 0.500 (tt) and 0.492 (ss), met; against sg13g2_dfrbp_2 with sg13g2_buf_16 0.625 and 0.620. On 13d7241 (the clk2q deck of this issue) it read 1.264 and 1.308. ``test_kit_pair_against_an_own_deck`` in ``tests/hand/test_clk2q.py`` holds both pairs' delays within 2 percent to a deck of its own on the kit netlists.
+   * - F8
+     - The first core's slave read the storage node m1, which only the 0.42 um keeper holds, through 0.42 um gates, S sat two inverters behind the slave node, and each of the 32 devices had its own active. The twin took 570 ps on the schematic and 818 ps extracted at 1.0 pF and tt.
+     - high
+     - The slave reads m2, S and Q_N are one inverter on sb, and the gates, the master's forward gate, the S inverter and the clock buffers are sized by listed sweeps. The own row dff_twin_clk2q_1p0 binds the twin at 1.0 pF and tt to at most 500 ps, as the architecture states it.
+     - ``study/register_core/sweep.py`` (``sweep_results.csv``, 360 schematic points) and the clock-buffer axis on extracted layouts, in ``doc/sizing.md``, "Sizing the core". ``signoff run`` on 24bfddb: the twin reads 329.8 ps (tt, met) and 514.9 ps (ss, printed). The core sweep and the twin's stage sweep both pick on the upper edge of some axes.
+   * - C1
+     - RESET_B held low across a rising CLK with D = 1: with the slave reading m2, reset had to raise m1 through two 0.42 um PMOS in series while the slave opened onto the driven m2, and in the review's runs Q_N fell to 0 V for 111 to 217 ps.
+     - high
+     - The master's input became NAND2(D, RESET_B), so reset holds the master at 0 in both clock phases.
+     - The reset-hold case of the clk2q bench (RESET_B low across a rising and a falling CLK, with D = 1 and with D = 0), rows dfrbp_4_reset_hold and dfrbp_4_cmos_reset_hold, at most 0.1 of VDD. On the first core (13d7241) 0.0024 and 0.0007 (tt); in ``signoff run`` on 24bfddb 0.0080 and 0.0037 (tt), 0.0080 and 0.0041 (ss), met at every load. Its post-script tests in ``tests/test_timing.py``.
+   * - C2
+     - With the slave reading m2, sb carries D and sl its complement, so an inverter on sl would give Q_N = Q and an S taken from sl would give Q = not D.
+     - medium
+     - S and Q_N are both inverters on sb, which reset holds in either phase through the C1 fix.
+     - logic in ``signoff run`` on 24bfddb (Q_N against not Q in every state, tt and ss) and lvs against schematics that name sb as the input of both inverters. The latch-node check of the levels and leakage benches now expects m2 and sb to follow Q.
+   * - C3
+     - The 500 ps target for the extracted twin was not supported by the figures: the first core lost 251 ps to extraction, and where it went was not known.
+     - medium
+     - The first release's extraction cost was broken down by net before the redraw. It was capacitance (all capacitors 327 ps, all resistors 8 ps), led by sb, cn, D, sd and S. The core now shares diffusion, ends at the axis, keeps Q_N beside its inverter and fills every other track first. Both rows bind, and the pair's basis is stated beside it.
+     - ``study/register_core/breakdown.py`` with ``breakdown_first_release.csv`` and ``breakdown_redrawn.csv`` (extraction cost 247.8 ps before, 28.2 ps after), its tests in ``tests/test_breakdown.py``; the clk2q bench printing schematic and extracted CLK to Q and CLK to S side by side (``doc/sizing.md``, "The redrawn registers in sign-off"); ``test_clk2s_against_an_own_deck`` in ``tests/hand/test_clk2q.py``.
    * - P10
      - The first register core took D straight into the master's transmission gate. D then reached no gate, so the LEF writer stopped the build (an input with no ANTENNAGATEAREA), and the pad-side net would have driven the master node itself.
      - medium
@@ -257,7 +282,7 @@ This table carries the findings of the design review of the architecture (rows 1
      - A D edge inside the setup or hold window, or a RESET_B release just after the rising edge, leaves m2 moving while cp is high, so XMPU can fight XMPD with Q held at 0.
      - high
      - The D-arrival, hold and removal sweeps run in both directions at 0.01 and 1.0 pF and both ends of the CLK slew range, and any point where Q should hold but moves by more than 10 percent of VDD fails.
-     - The hazard bench in ``signoff run`` on 3c479db: D arriving and leaving with Q = 0 and Q = 1, and RESET_B released, at 16 offsets from -1000 to +2000 ps, 0.01 and 1.0 pF, tt and ss, with CLK through two sg13g2_inv_1. The twin moves Q by at most 0.0013 of VDD (row dfrbp_4_cmos_hazard, met). sf_dfrbp_4 lifts Q to 0.363 (tt) and 0.356 (ss) of VDD inside its setup window and just past its removal edge (stretch row dfrbp_4_hazard, ``miss:dfrbp_4_hazard``, bound by a strict xfail in ``tests/hand/test_clk2q.py``); the register study must remove it. The sweeps did not run at the ends of the CLK slew range, and a fixed list of 16 offsets can step over a narrow window. Release step 4: the characteriser's constraint tests.
+     - The hazard bench in ``signoff run`` on 3c479db: D arriving and leaving with Q = 0 and Q = 1, and RESET_B released, at 16 offsets from -1000 to +2000 ps, 0.01 and 1.0 pF, tt and ss, with CLK through two sg13g2_inv_1. The twin moves Q by at most 0.0013 of VDD (row dfrbp_4_cmos_hazard, met). On the first core sf_dfrbp_4 lifted Q to 0.363 (tt) and 0.356 (ss) of VDD inside its setup window and just past its removal edge. On the redrawn core (``signoff run`` on 24bfddb) it moves Q by at most 0.033 (tt) and 0.030 (ss) of VDD, and the row dfrbp_4_hazard binds. The sweeps did not run at the ends of the CLK slew range, and a fixed list of 16 offsets can step over a narrow window. Release step 4: the characteriser's constraint tests.
    * - L3
      - With CLK high and Q = 1, G follows RESET_B through the NAND3's 0.42 um PMOS and XMPU holds Q up for 0.5 to 0.75 ns, so clear depends on the clock phase.
      - medium

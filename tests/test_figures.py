@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "hand"))
 
-from benches import figures  # noqa: E402
+from benches import figures, timing  # noqa: E402
 from benches.figures import FigureError  # noqa: E402
 import hand  # noqa: E402
 
@@ -447,7 +447,7 @@ def test_missing_latch_node_fails(tmp_path, bench, case, name):
 
 # each node on the rail of the other stored value
 @pytest.mark.parametrize("bench, case, name, word", [
-    ("levels", LEVELS_LOG, "sl_dfrbp_q0clk1", "1.2"),
+    ("levels", LEVELS_LOG, "sl_dfrbp_q1clk0", "1.2"),
     ("levels", LEVELS_LOG, "m1_dfrbpcmos_q1clk0", "1.19"),
     ("leakage", LEAKAGE_LOG, "m2_dfrbp_q1clk1", "0"),
     ("leakage", LEAKAGE_LOG, "net2_dfrbpstock_q0clk0", "1e-3"),
@@ -481,11 +481,11 @@ def test_garbled_latch_node_fails(tmp_path, word):
 
 def test_register_levels_of_the_committed_run():
     result = register_case(None, "levels", LEVELS_LOG)
-    assert result["dfrbp_4_high_frac"] == pytest.approx(1.198267 / VDD, rel=1e-6)
-    assert result["dfrbp_4_low_frac"] == pytest.approx(3.613454e-4 / VDD, rel=1e-6)
-    assert result["dfrbp_4_cmos_high_frac"] == pytest.approx(1.199072 / VDD, rel=1e-6)
-    assert result["dfrbp_4_cmos_q0clk1_frac"] == pytest.approx(4.391345e-4 / VDD, rel=1e-6)
-    assert result["inv_4_high_frac"] == pytest.approx(1.197495 / VDD, rel=1e-6)
+    assert result["dfrbp_4_high_frac"] == pytest.approx(1.198215 / VDD, rel=1e-6)
+    assert result["dfrbp_4_low_frac"] == pytest.approx(4.021746e-4 / VDD, rel=1e-6)
+    assert result["dfrbp_4_cmos_high_frac"] == pytest.approx(1.199033 / VDD, rel=1e-6)
+    assert result["dfrbp_4_cmos_q0clk1_frac"] == pytest.approx(4.843586e-4 / VDD, rel=1e-6)
+    assert result["inv_4_high_frac"] == pytest.approx(1.197437 / VDD, rel=1e-6)
 
 
 @pytest.mark.parametrize("key, name", [("dfrbp", "dfrbp_4"), ("dfrbpcmos", "dfrbp_4_cmos")])
@@ -522,13 +522,14 @@ def test_levels_bench_refuses_a_log_without_registers():
 
 def test_register_leakage_of_the_committed_run():
     result = register_case(None, "leakage", LEAKAGE_LOG)
-    assert result["sf_dfrbp_4_q0clk1_na"] == pytest.approx(5.393464, rel=1e-6)
-    assert result["sf_dfrbp_4_worst_na"] == pytest.approx(5.393464, rel=1e-6)
-    assert result["sf_dfrbp_4_cmos_worst_na"] == pytest.approx(1.615300, rel=1e-6)
-    assert result["sg13g2_dfrbp_1_q1clk0_na"] == pytest.approx(0.4502212, rel=1e-6)
-    assert result["dfrbp_4_ratio"] == pytest.approx(5.393464 / 1.615300, rel=1e-6)
-    assert result["dfrbp_4_stock_ratio"] == pytest.approx(5.393464 / 0.4502212, rel=1e-6)
-    assert result["inv_4_ratio"] == pytest.approx(5.550168 / 1.687242, rel=1e-5)
+    assert result["sf_dfrbp_4_q0clk1_na"] == pytest.approx(5.845059, rel=1e-6)
+    assert result["sf_dfrbp_4_worst_na"] == pytest.approx(5.875822, rel=1e-6)
+    assert result["sf_dfrbp_4_cmos_worst_na"] == pytest.approx(2.170925, rel=1e-6)
+    assert result["sg13g2_dfrbp_1_q1clk0_na"] == pytest.approx(0.4365716, rel=1e-6)
+    assert result["sg13g2_dfrbp_1_worst_na"] == pytest.approx(0.4365716, rel=1e-6)
+    assert result["dfrbp_4_ratio"] == pytest.approx(5.875822 / 2.170925, rel=1e-6)
+    assert result["dfrbp_4_stock_ratio"] == pytest.approx(5.875822 / 0.4365716, rel=1e-6)
+    assert result["inv_4_ratio"] == pytest.approx(5.466560 / 1.591551, rel=1e-5)
 
 
 # the worst state first, last and in between, for each register
@@ -541,7 +542,7 @@ def test_register_leakage_takes_the_worst_state(tmp_path, currents, key, cell):
     assert result[f"{cell}_worst_na"] == pytest.approx(6.0)
     for state, current in zip(figures.REGISTER_STATES, currents):
         assert result[f"{cell}_{state}_na"] == pytest.approx(current * 1e9)
-    others = {"dfrbp": 5.393464, "dfrbpcmos": 1.615300, "dfrbpstock": 0.4502212} | {key: 6.0}
+    others = {"dfrbp": 5.875822, "dfrbpcmos": 2.170925, "dfrbpstock": 0.4365716} | {key: 6.0}
     assert result["dfrbp_4_ratio"] == pytest.approx(others["dfrbp"] / others["dfrbpcmos"], rel=1e-6)
     assert result["dfrbp_4_stock_ratio"] == pytest.approx(others["dfrbp"] / others["dfrbpstock"], rel=1e-6)
 
@@ -585,7 +586,7 @@ def test_command_prints_the_register_figures(monkeypatch, capsys):
     assert figures.main(["leakage", "--log", str(CASES / LEAKAGE_LOG)]) == 0
     out = capsys.readouterr().out
     assert "inv_4_ratio = " in out
-    assert "dfrbp_4_ratio = 3.33" in out
+    assert "dfrbp_4_ratio = 2.706" in out
     assert "sg13g2_dfrbp_1_q0clk0_na = " in out
 
 
@@ -729,11 +730,15 @@ def test_twin_levels_cover_every_net_of_the_schematic(state):
     nodes = {line.split()[0]: line.split()[1:5] for line in lines}
     assert nodes["XMPD"] == (["vdd_output", "0", "0", "0"] if stored else ["0", "vdd_output", "0", "0"])
     assert nodes["XTM_N"][1] == ("vdd_core" if not clock else "0")
+    assert nodes["XSS_N"][1] == nodes["XQN_N"][1] == ("vdd_core" if stored else "0")
+    assert nodes["XDI_NB"][:3] == ["free_dia", "inputs", "0"]
+    assert nodes["XIS_NA"][2] == nodes["XIS_NB"][0] == "free_isa"
+    assert nodes["XKS_NA"][2] == nodes["XKS_NB"][0] == "free_ksb"
 
 
-# the hand map of the twin against its latch nodes in the schematic run
+# the hand map of the twin against its latch nodes in the committed run
 @pytest.mark.parametrize("state", figures.REGISTER_STATES)
-def test_twin_levels_agree_with_the_schematic_run(state):
+def test_twin_levels_agree_with_the_committed_run(state):
     values = figures.read_log(CASES / LEAKAGE_LOG)
     levels = hand.twin_levels(*hand.stored_and_clock(state))
     for node in figures.LATCH_NODES["dfrbpcmos"]:
@@ -742,9 +747,77 @@ def test_twin_levels_agree_with_the_schematic_run(state):
 
 def test_twin_net_without_a_level_fails():
     levels = hand.twin_levels(1, 0)
-    del levels["sd"]
-    with pytest.raises(hand.HandError, match="net sd of"):
+    del levels["sb"]
+    with pytest.raises(hand.HandError, match="net sb of"):
         hand.bias_lines("sf_dfrbp_4_cmos", hand.schematic_devices("sf_dfrbp_4_cmos"), levels, {})
+
+
+@pytest.mark.parametrize("net", ["dia", "isa", "ksp"])
+def test_stack_net_held_to_no_level_fails(net):
+    with pytest.raises(hand.HandError, match=f"net {net} of"):
+        hand.bias_lines("sf_dfrbp_4_cmos", hand.schematic_devices("sf_dfrbp_4_cmos"), hand.twin_levels(0, 1), {},
+                        floating=hand.STACK_NETS - {net})
+
+
+# Three points of a made-up hazard run. arr0 and ret1 move D at the same offsets, as in the bench,
+# and the worst point of each lies at -50 ps, so the offset alone cannot name the way.
+def hazard_point_case(worst_way, worst=0.03, second=0.01):
+    raw, figures = {}, {}
+    for k, offset in enumerate((-100, -50, 10), start=1):
+        raw[f"tclk_dfrbp_{k}"] = 6.58e-9
+        for way in timing.WAYS:
+            shift = 0 if way in ("arr0", "ret1") else 1
+            raw[f"tmove_{way}_dfrbp_{k}"] = 6.58e-9 + (offset + shift) * 1e-12
+    for way in timing.WAYS:
+        figures[f"dfrbp_4_{way}_excursion_frac"], figures[f"dfrbp_4_{way}_excursion_at_ps"] = 0.001, -99.0
+    figures |= {"dfrbp_4_arr0_excursion_frac": second, "dfrbp_4_arr0_excursion_at_ps": -50.0,
+                "dfrbp_4_ret1_excursion_frac": second, "dfrbp_4_ret1_excursion_at_ps": -50.0,
+                f"dfrbp_4_{worst_way}_excursion_frac": worst,
+                "dfrbp_4_excursion_frac": worst, "dfrbp_4_excursion_at_ps": -50.0}
+    return figures, raw
+
+
+@pytest.mark.parametrize("way", ["arr0", "ret1"])
+def test_worst_hazard_point_takes_the_way_of_the_worst(way):
+    assert hand.worst_hazard_point(*hazard_point_case(way), 3) == (way, 2)
+
+
+@pytest.mark.parametrize("shift, found", [(0.009, True), (-0.009, True), (0.011, False), (-0.011, False)])
+def test_worst_hazard_point_within_a_hundredth_of_a_picosecond(shift, found):
+    figures, raw = hazard_point_case("arr0")
+    raw["tmove_arr0_dfrbp_2"] += shift * 1e-12
+    if found:
+        assert hand.worst_hazard_point(figures, raw, 3) == ("arr0", 2)
+    else:
+        with pytest.raises(hand.HandError, match="names 0 points"):
+            hand.worst_hazard_point(figures, raw, 3)
+
+
+def test_worst_hazard_point_of_two_equal_ways_fails():
+    with pytest.raises(hand.HandError, match="names 2 points"):
+        hand.worst_hazard_point(*hazard_point_case("arr0", second=0.03), 3)
+
+
+def test_worst_hazard_point_at_no_printed_offset_fails():
+    figures, raw = hazard_point_case("ret1")
+    figures["dfrbp_4_excursion_at_ps"] = figures["dfrbp_4_ret1_excursion_at_ps"] = -60.0
+    with pytest.raises(hand.HandError, match="names 0 points"):
+        hand.worst_hazard_point(figures, raw, 3)
+
+
+@pytest.mark.parametrize("name", ["dfrbp_4_rem_excursion_at_ps", "tmove_ret1_dfrbp_3", "tclk_dfrbp_2"])
+def test_worst_hazard_point_without_a_value_fails(name):
+    figures, raw = hazard_point_case("arr0")
+    (figures if name in figures else raw).pop(name)
+    with pytest.raises(hand.HandError, match=name):
+        hand.worst_hazard_point(figures, raw, 3)
+
+
+def test_worst_hazard_point_of_a_garbled_time_fails():
+    figures, raw = hazard_point_case("arr0")
+    raw["tclk_dfrbp_2"] = float("nan")
+    with pytest.raises(hand.HandError, match="tclk_dfrbp_2"):
+        hand.worst_hazard_point(figures, raw, 3)
 
 
 # ENERGY-DELAY ROWS

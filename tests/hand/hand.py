@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches import paths  # noqa: E402
+from benches import paths, timing  # noqa: E402
 from benches.figures import FigureError, need, read_log  # noqa: E402
 from benches.paths import DEVICE, PathError, PathMiss, net_piece  # noqa: E402
 from sfkit import kit  # noqa: E402
@@ -312,8 +312,9 @@ def edp_ratios(load, figure="inv_edp_ratio"):
 
 # REGISTER STATES
 
-# the keepers' stack nodes of both registers, left to settle between their own devices
-KEEPER_STACKS = {"kmb", "kmr", "kmp", "ksb", "ksr", "ksp"}
+# Stack nodes between series devices of both registers: the NAND2 input (dia), the slave's NAND
+# gate (isa) and the two keepers. Each is left to settle between its own devices.
+STACK_NETS = {"dia", "isa", "kmb", "kmr", "kmp", "ksb", "ksp"}
 REGISTER_INPUTS = ("CLK", "D", "RESET_B")
 
 
@@ -326,13 +327,13 @@ def stored_and_clock(state):
 
 
 def twin_levels(stored, clock):
-    """Level of every net of sf_dfrbp_4_cmos but the keepers' stack nodes, D held at the stored value."""
+    """Level of every net of sf_dfrbp_4_cmos but the stack nodes, D held at the stored value."""
     return {"VDD": 1, "VSS": 0, "CLK": clock, "D": stored, "RESET_B": 1, "cn": 1 - clock, "cp": clock,
-            "dn": 1 - stored, "m1": 1 - stored, "m2": stored, "sb": 1 - stored, "sl": stored, "sd": stored,
+            "dn": 1 - stored, "m1": 1 - stored, "m2": stored, "sb": stored, "sl": 1 - stored,
             "S": 1 - stored, "Q": stored, "Q_N": 1 - stored}
 
 
-def bias_lines(cell, devices, levels, groups, floating=KEEPER_STACKS, inputs=REGISTER_INPUTS):
+def bias_lines(cell, devices, levels, groups, floating=STACK_NETS, inputs=REGISTER_INPUTS):
     """Each device alone, its nets held at the rails of their levels, one supply node per group.
 
     A net in floating settles between its own devices. A high input port is fed from inputs, a
@@ -367,3 +368,26 @@ def devices_at_bias(cell, devices, levels, groups, corner, folder):
     lines.append(".endc")
     values = ngspice(folder, f"devices of {cell} alone", lines, corner)
     return {group: value(values, f"idd_{group}") for group in names}
+
+
+# HAZARD POINTS
+
+def worst_hazard_point(figures, raw, count, key="dfrbp"):
+    """The way and point (1 to count) of the worst printed excursion of a hazard run.
+
+    The way is the one whose own worst is the register's, because ways whose D moves at the same
+    time share their offsets (arr0 and ret1 both have D falling at 6.5 ns plus tau). The point is
+    then the one of that way at the printed offset.
+    """
+    cell = timing.name(timing.REGISTERS[key])
+    worst, offset = value(figures, f"{cell}_excursion_frac"), value(figures, f"{cell}_excursion_at_ps")
+    hits = []
+    for way in timing.WAYS:
+        own = (value(figures, f"{cell}_{way}_excursion_frac"), value(figures, f"{cell}_{way}_excursion_at_ps"))
+        for k in range(1, count + 1):
+            at = (value(raw, f"tmove_{way}_{key}_{k}") - value(raw, f"tclk_{key}_{k}")) * 1e12
+            if own == (worst, offset) and abs(at - offset) < 0.01:
+                hits.append((way, k))
+    if len(hits) != 1:
+        raise HandError(f"the worst excursion of {cell}, {worst:g} at {offset:g} ps, names {len(hits)} points")
+    return hits[0]

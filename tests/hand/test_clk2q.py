@@ -2,7 +2,7 @@
 a test says otherwise: the locked ratios from the printed delays, a second simulation of the clk2q
 and hazard decks that writes waveforms read here, CLK to S and the kit pairs from decks of their
 own, a finer bisection of the setup deck, the pin capacitances against gate area and wiring, and
-the hazard row that sf_dfrbp_4 misses."""
+the hazard rows of both registers."""
 import re
 import shutil
 import sys
@@ -18,7 +18,6 @@ from benches import timing  # noqa: E402
 CORNER = "tt"
 VDD = hand.CORNERS[CORNER]["vdd"]
 KEYS = {"dfrbp": "sf_dfrbp_4", "dfrbpcmos": "sf_dfrbp_4_cmos", "dfrbpstock": "sg13g2_dfrbp_1"}
-HAZARD_MISS = pytest.mark.xfail(strict=True, raises=HandMiss, reason="miss:dfrbp_4_hazard in signoff/pending")
 
 
 @pytest.fixture(scope="module")
@@ -177,7 +176,7 @@ def test_setup_of_the_twin_against_a_finer_bisection(tmp_path):
         raise HandMiss(f"setup of the twin {coarse:.2f} ps against {fine:.2f} ps from the finer bisection")
 
 
-# HAZARDS: THE WORST POINT RUN AGAIN, AND THE ROW THAT SF_DFRBP_4 MISSES
+# HAZARDS: THE WORST POINT RUN AGAIN, AND THE ROWS
 
 def test_worst_hazard_point_from_its_waveform(tmp_path):
     folder = hand.run_folder("hazard", f"{CORNER}_cload_1p")
@@ -187,13 +186,7 @@ def test_worst_hazard_point_from_its_waveform(tmp_path):
     if not listed:
         raise HandError(f"{folder / 'run.sp'} has no list of tau")
     taus = listed.group(1).split()
-    offset = value(figures, "dfrbp_4_excursion_at_ps")
-    # the way and point of the worst excursion, from the printed offsets
-    hits = [(way, k) for way in timing.WAYS for k in range(1, len(taus) + 1)
-            if abs((value(raw, f"tmove_{way}_dfrbp_{k}") - value(raw, f"tclk_dfrbp_{k}")) * 1e12 - offset) < 0.01]
-    if len(hits) != 1:
-        raise HandError(f"the worst offset {offset:g} ps names {len(hits)} points")
-    way, k = hits[0]
+    way, k = hand.worst_hazard_point(figures, raw, len(taus))
     control = ["set num_threads=1", "option method=gear", f"alterparam tau = {taus[k - 1]}", "reset",
                "tran 5p 11.4n 0 20p", "set wr_singlescale", "set wr_vecnames", f"wrdata wave.txt v(q_{way}_dfrbp)"]
     work = tmp_path / "hazard_point"
@@ -214,14 +207,8 @@ def hazard_runs(bench, loads):
     return runs
 
 
-@HAZARD_MISS
-def test_sf_dfrbp_4_holds_q_in_the_sweeps():
-    where, worst = timing.worst(hazard_runs("hazard", ("0.01p", "1p")), "dfrbp_4_excursion_frac", least=False)
-    if not timing.holds(worst):
-        raise HandMiss(f"sf_dfrbp_4 moves a Q that should hold by {worst:.3f} of VDD at {where}")
-
-
 @pytest.mark.parametrize("bench, figure, loads", [
+    ("hazard", "dfrbp_4_excursion_frac", ("0.01p", "1p")),
     ("hazard", "dfrbp_4_cmos_excursion_frac", ("0.01p", "1p")),
     ("falling", "dfrbp_4_excursion_frac", ("0.01p",)),
     ("falling", "dfrbp_4_cmos_excursion_frac", ("0.01p",)),
@@ -282,10 +269,11 @@ def test_clk2s_against_an_own_deck(clk2q, own_clk2s, key):
     _, figures, _ = clk2q
     fall, rise = two_edges(own_clk2s, f"v(clk_{key})", f"v(x{key}.S)", False)
     cell = timing.name(timing.REGISTERS[key])
-    # The two decks agreed within 0.2 percent on the first release, and S rises in 0.6 of its fall
-    # time, so 2 percent still catches a swapped edge.
+    # On 24bfddb the two decks agreed within 0.6 percent on each edge and 0.3 percent on rise over
+    # fall. S of the twin rises in 0.993 of its fall time, so a swap moves that ratio by only 1.2
+    # percent, and the ratio is held to 1 percent.
     hand.check_edges(value(figures, f"{cell}_clk2s_rise_ps"), value(figures, f"{cell}_clk2s_fall_ps"), rise, fall,
-                     edge_tolerance=0.02, ratio_tolerance=0.02)
+                     edge_tolerance=0.02, ratio_tolerance=0.01)
 
 
 @pytest.fixture(scope="module")

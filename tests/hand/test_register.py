@@ -45,8 +45,9 @@ def test_register_high_level_against_mpp(levels, mpp_drop, figure):
 # LEAKAGE
 
 # The bench's latch nodes lie within microvolts of their rails, so the devices alone at rail bias
-# give the twin's current to a few percent. At tt XMPP and XMPD each draw more than a quarter of it
-# in every state, so 10 percent still catches a missing output device.
+# give the twin's current to a few percent (2.4 to 4.9 percent over the bench on 24bfddb), with the
+# stack nets of the NAND gates and keepers left to settle. At tt XMPP and XMPD each draw at least 23
+# percent of it in every state, so 10 percent still catches a missing output device.
 def test_twin_leakage_in_its_worst_state_against_devices(leakage, work):
     currents = {state: value(leakage, f"{TWIN}_{state}_na") for state in REGISTER_STATES}
     state = max(currents, key=currents.get)

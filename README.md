@@ -25,7 +25,7 @@ Every other cell of the specification, with every unmet figure, is listed in `si
 | A, Y | core side | Metal2 | slots every 4.00 um (A at 40.00, 0.68 um wide; Y at 48.00, 3.16 um wide over eight Via1 cuts) |
 | B | core side | Metal2 | at 56.00, 0.68 um wide, in sf_nand2_4 and its twin |
 | D | pad side and core side | Metal2 | as A of the logic cells, in sf_dfrbp_4 and its twin |
-| CLK, RESET_B, Q_N | core side | Metal2 | at 4.00, 16.00 and 32.00, 0.68 um wide |
+| CLK, RESET_B, Q_N | core side | Metal2 | at 8.00, 4.00 and 36.00, 0.68 um wide |
 | Q | core side | Metal2 | at 52.00, 3.16 um wide over eight Via1 cuts |
 | VDD, VSS | both long sides | Metal3 | the bands, x = 0 to 80 |
 
@@ -54,7 +54,7 @@ The kit pairs of the clk2q bench are simulated from the kit's schematic netlists
 
 Every register state is set in a transient, never left to an operating point: RESET_B is pulsed low from 1 to 2 ns, CLK rises at 4 ns with D held, and in the CLK-low states falls again at 7 ns. The levels are read at 20 ns and the currents averaged from 180 to 200 us, because the stack nodes between off devices take tens of microseconds to settle at 25 C. A run is void unless every latch node (m1, m2, sl and sb of our registers, net2, net4, net5 and net6 of sg13g2_dfrbp_1) lies within 0.1 VDD of the rail that its state gives it. The post script checks this for levels and leakage, and the rows deck itself stops with an error before it prints a current. The levels, leakage and rows decks therefore run one transient each, and the gates in them are read at its end, where their values agree with an operating point to 5e-7 V and 2e-4 of the current. The decks use Gear integration, because the trapezoidal rule keeps ringing from the CLK edges in the latch nodes.
 
-`make check` runs tests/hand after sign-off. These tests check each bench at one point against a hand calculation or a second simulation, and bind our own energy-delay rows and output-path rows. For the register timing benches (`tests/hand/test_clk2q.py`, tt and 1.0 pF) they recompute the locked ratios from the printed delays, read the delays, t90, energies, clear delays and the lag of G again from the waveforms of a second run of the clk2q deck, hold the CLK and RESET_B capacitances to gate area plus the pin's extracted wiring, hold CLK to S and the delays of both kit pairs within 2 percent to decks of their own (the same extracted netlist, and the kit's schematic netlists), hold the twin's setup time to a finer bisection of the same deck and the worst hazard point to a second run of it, and bind the hazard rows, that of sf_dfrbp_4 as a listed miss. The output-path rows hold the series resistance from the Y pin to every output device at 5 ohm or less and from every output device to its supply port at 10 ohm or less (through the stack net YN for the NAND2's series pull-down), solved by `benches/paths.py` from the netlists that sign-off extracts. doc/sizing.md lists the figures and the hand values.
+`make check` runs tests/hand after sign-off. These tests check each bench at one point against a hand calculation or a second simulation, and bind our own energy-delay rows and output-path rows. For the register timing benches (`tests/hand/test_clk2q.py`, tt and 1.0 pF) they recompute the locked ratios from the printed delays, read the delays, t90, energies, clear delays and the lag of G again from the waveforms of a second run of the clk2q deck, hold the CLK and RESET_B capacitances to gate area plus the pin's extracted wiring, hold CLK to S and the delays of both kit pairs within 2 percent to decks of their own (the same extracted netlist, and the kit's schematic netlists), hold the twin's setup time to a finer bisection of the same deck and the worst hazard point to a second run of it, and bind the hazard rows of both registers. The output-path rows hold the series resistance from the Y pin to every output device at 5 ohm or less and from every output device to its supply port at 10 ohm or less (through the stack net YN for the NAND2's series pull-down), solved by `benches/paths.py` from the netlists that sign-off extracts. doc/sizing.md lists the figures and the hand values.
 
 ## Building and testing
 
@@ -81,7 +81,7 @@ make check    # runs the unit tests, sign-off and the hand checks of the benches
 
 The layout comes from our own code. Rule values are read from the kit's `sg13g2_tech_default.json` by their names (Mn_b, Cnt_a, pSD_b and so on) and layer numbers from the kit's `sg13g2.lyp`. The cell width and the pad-side pin span are read from the kit's sg13g2_io LEF. Device sizes are read from the hand-written schematics in `cells/NAME/NAME.spice`. No kit cell or PCell is used in a library cell.
 
-`signoff/cells.toml` is the one list of library cells and abutment rows. `sfcells build`, the Makefile, the pad-ring example and sign-off all read it, so a new cell is added there once. The NCMOS output stage is one module, `crates/sfcells/src/cells/output_stage/`, which draws the pre-driver, the H inverter, the pull-up, MPP and MPD of every topology of the study and reads which topology a cell has from its schematic. The twin is the same module with MPP and MPD alone. For the NAND2 the same module draws the series pull-down (A at Y, B at VSS) and the pre-driver's series NMOS on one active each, and the twin's two PMOS side by side, and takes B from its core-side pin to both B fingers on Metal3. The registers are drawn by `crates/sfcells/src/cells/register/`. Their core is every device of the schematic that is not an output device, placed left to right in schematic order, NMOS under the channel and PMOS over it, each on its own active, with the devices of a stage (the name up to its first underscore) starting together. A device moves one column right where its gate would fall in line with a gate of another net on the other row. Every core net is routed on one Metal2 track in each region that it has pins in (27 tracks at 0.50 um pitch: under the NMOS, in the channel of gate pads, over the PMOS), and the tracks of a net are joined by its pin's Metal1 riser or by a Metal3 riser. The output stage is the same module as the logic cells', with its input S arriving on Metal1 right of the core and G brought on a 0.60 um Metal3 wire from its inverter to the pull-up. The generator knows its core by the pins: RESET_B draws a reset core and SET_B a set core, and any other set of pins is refused. Inner nets carry text labels, so that a bench can probe them after a layout fault.
+`signoff/cells.toml` is the one list of library cells and abutment rows. `sfcells build`, the Makefile, the pad-ring example and sign-off all read it, so a new cell is added there once. The NCMOS output stage is one module, `crates/sfcells/src/cells/output_stage/`, which draws the pre-driver, the H inverter, the pull-up, MPP and MPD of every topology of the study and reads which topology a cell has from its schematic. The twin is the same module with MPP and MPD alone. For the NAND2 the same module draws the series pull-down (A at Y, B at VSS) and the pre-driver's series NMOS on one active each, and the twin's two PMOS side by side, and takes B from its core-side pin to both B fingers on Metal3. The registers are drawn by `crates/sfcells/src/cells/register/`. Their core is every device of the schematic that is not an output device, placed left to right in schematic order, NMOS under the channel and PMOS over it, with the devices of a stage (the name up to its first underscore) starting together. A device whose source or drain is the net of the last column on its row shares that column on the same active, turned so that the shared net faces left; otherwise it starts on an active of its own one column on, turned so that its right end carries a net of the next device on its row. A device moves one column right where its gate would fall in line with a gate of another net on the other row. The core is placed so that it ends just left of the D riser on the axis. Every core net is routed on one Metal2 track in each region that it has pins in (27 tracks at 0.50 um pitch: under the NMOS, in the channel of gate pads, over the PMOS), every other track first so that neighbouring tracks couple only where a region is full, and the tracks of a net are joined by its pin's Metal1 riser or by a Metal3 riser. The output stage is the same module as the logic cells', with its input S arriving on Metal1 right of the core and G brought on a 0.60 um Metal3 wire from its inverter to the pull-up. The generator knows its core by the pins: RESET_B draws a reset core and SET_B a set core, and any other set of pins is refused. Inner nets carry text labels, so that a bench can probe them after a layout fault.
 
 Every output device is drawn in one or two fingers, as its schematic asks, or in the fewest that its row allows where that is more, and the module refuses any other count and a finger too narrow for two contacts. Two output devices of two fingers on one active are mirrored (A B B A): a series pull-down in two fingers has Y at both ends and VSS in the middle, and its two middle columns are joined on Metal2 under the row. The pre-driver's series NMOS keeps one finger a device.
 

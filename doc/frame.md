@@ -46,9 +46,9 @@ Registers take the pad-side D in the same place as A, and their other pins on th
 
 | cell | CLK | RESET_B | Q_N | D | Q |
 |---|---|---|---|---|---|
-| sf_dfrbp_4, sf_dfrbp_4_cmos | 4.000 | 16.000 | 32.000 | 40.000, and the pad side | 52.000, 3.160 wide |
+| sf_dfrbp_4, sf_dfrbp_4_cmos | 8.000 | 4.000 | 36.000 | 40.000, and the pad side | 52.000, 3.160 wide |
 
-Q sits one slot further right than Y of the logic cells, because the twin's parallel PMOS (21.6 um in five fingers) needs the room, and the NCMOS register keeps the same slot. CLK, RESET_B, Q_N and D each run down on Metal1 from the pin to every core track of their net, so no core device is placed within 0.60 of these slots.
+Q sits one slot further right than Y of the logic cells, because the twin's parallel PMOS needs the room, and the NCMOS register keeps the same slot. The core ends just left of the D riser on the axis, so that S and the stage's inputs stay short. RESET_B and CLK sit left of the core, CLK nearer, because the clock buffer is the core's first stage. Q_N sits beside its inverter at the core's right end, because a Q_N wire along the core coupled into sb and S. CLK, RESET_B, Q_N and D each run down on Metal1 from the pin to every core track of their net, so no core device is placed within 0.60 of these slots.
 
 B is taken two slots right of the Y column. It runs down on Metal1 across the VDD band to a Metal3 wire under the A trunk, which drops to the B finger of the pull-down stack and of the pre-driver. A slot further right is taken only when the pull-up would leave no room there, and the generator refuses a B riser that reaches the cell's side.
 

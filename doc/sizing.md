@@ -341,19 +341,130 @@ The study and sign-off agree. tests/hand/test_study.py compares the chosen point
 
 ## The registers
 
-sf_dfrbp_4 and sf_dfrbp_4_cmos share one core: an input inverter on D, a transmission gate into each latch, and in each latch a forward inverter and a clocked NAND2 keeper with RESET_B. The master's keeper holds while CLK is high and the slave's while CLK is low, so reset clears whichever latch is holding and the open one passes the cleared value. CLK is buffered twice (cn, cp). The slave drives the S buffer (0.74/1.12 um, then 1.48/2.24 um) and the Q_N inverter (0.74/1.12 um) from sd, which reset forces low through sb. Its other devices are 0.42 um NMOS and 0.42 or 0.64 um PMOS. The first point of each output stage is the schematic probe of the architecture, drawn and measured but not studied yet:
+sf_dfrbp_4 and sf_dfrbp_4_cmos share one core. CLK is buffered twice (cn, cp). The master takes NAND2(D, RESET_B) through a transmission gate into m1, its forward gate drives m2, and its keeper is a clocked NAND2 of m2 and RESET_B that holds while CLK is high. The slave's transmission gate reads m2 into sb, its forward gate is sl = NAND(sb, RESET_B), and its keeper is a clocked inverter from sl to sb that holds while CLK is low. S and Q_N are both inverters on sb. Reset therefore holds the master and the slave at 0 in either clock phase. The lead-gate stage of sf_dfrbp_4 takes X = NAND3(cp, m2, RESET_B) and G = inv(X). Every size below is from the schematics of 24bfddb:
 
 | device | sf_dfrbp_4 | sf_dfrbp_4_cmos |
 |---|---|---|
+| clock buffers XCN, XCP (NMOS / PMOS) | 2.96 / 4.44 um in 2 fingers | the same |
+| transmission gates XTM, XTS | 1.86 / 2.79 um in 2 fingers | the same |
+| master forward gate XIM | 2.96 / 4.44 um in 2 fingers | the same |
+| S inverter XSS | 3.72 / 5.58 um in 3 fingers | the same |
+| Q_N inverter XQN | 0.74 / 1.12 um | the same |
+| input NAND2 XDI, NMOS / PMOS | 0.74 / 0.64 um | the same |
+| keepers and slave NAND | 0.42 um | the same |
 | XMPU (gate G) | 90.30 um in 21 fingers | none |
-| XMPP (gate S) | 11.55 um in 3 fingers | 21.60 um in 5 fingers |
-| XMPD (gate S) | 17.30 um in 4 fingers | 14.40 um in 4 fingers |
+| XMPP (gate S) | 16.74 um in 4 fingers | 32.41 um in 7 fingers |
+| XMPD (gate S) | 25.08 um in 6 fingers | 18.00 um in 5 fingers |
 | NAND3 X of cp, m2, RESET_B | NMOS 3.00, 3.00, 6.00 um, PMOS 0.60, 0.60, 0.42 um | none |
 | G inverter on X | NMOS 2.50 um, PMOS 10.00 um in 4 fingers | none |
 
-The probe's widths were rounded to whole nanometres a finger on the 5 nm grid in the fewest fingers that the rows allow (XMPU 90 to 90.30 um, XMPP 11.5 to 11.55 um). The core and the lead gate are drawn left of the axis and the output stage right of it, with Q on the slot at 52.00 in both cells.
+The core is drawn left of the axis, ending just left of the D riser, and the output stage right of it, with Q on the slot at 52.00 in both cells.
 
-Sign-off on 255c6c7 reads these figures at tt and ss:
+### Redrawing the core
+
+The first release's core read the slave from the storage node m1 through 0.42 um gates, took S two inverters behind the slave node, and drew every device on its own active. Its twin took 570 ps at 1.0 pF and tt on the schematic and 818 ps extracted. Before the redraw the extraction cost was broken down by net with `study/register_core/breakdown.py`, which adds one net's wiring at a time to the extracted devices without wiring and runs the clk2q stimulus at 1.0 pF and tt (`breakdown_first_release.csv`). Nearly all of the cost was capacitance: all capacitors alone added 327 ps, all resistors alone 8 ps. The largest single nets were sb (+112 ps), cn (+55 ps), D (+35 ps, from its coupling into cn, S and sb), sd (+25 ps) and S (+16 ps), and cp's wiring alone stopped the twin from capturing D at all, because cp coupled 3.25 fF into m1, the node that the slave read.
+
+The redrawn generator shares diffusion between neighbouring devices of one row, places the core so that it ends at the axis, moves Q_N's slot beside its inverter, and fills every other Metal2 track first. Each step was measured on the twin at tt and 1.0 pF with the breakdown script while the sizes were still the first probe's:
+
+| step | twin extracted (ps) |
+|---|---|
+| shared diffusion, core beside the axis | 557 |
+| every other track first | 516 |
+| Q_N beside its inverter | 507 |
+
+The same figures on the chosen sizes (`breakdown_redrawn.csv`, 24bfddb):
+
+| figure | first release (13d7241) | redrawn (24bfddb) |
+|---|---|---|
+| core width of the twin, sf_dfrbp_4 (um) | 24.9, 34.5 | 19.5, 26.1 |
+| twin at 1.0 pF, tt: schematic, extracted (ps) | 570.0, 817.9 | 302.0, 330.2 |
+| extraction cost (ps) | 247.8 | 28.2 |
+| largest single nets (ps) | sb 112, cn 55, D 35, sd 25, S 16 | sb 15, cn 9, S 8, CLK 7, cp 4 |
+| worst path resistance cn / cp / m1 / m2 / sb / S (ohm) | 66 / 66 / 73 / 69 / 72 / 53 | 60 / 60 / 55 / 57 / 63 / 48 |
+| wiring capacitance cn / cp / m1 / m2 / sb / S (fF) | 14.5 / 14.6 / 8.5 / 2.4 / 7.4 / 9.7 | 9.7 / 7.1 / 6.9 / 4.7 / 7.2 / 6.8 |
+
+About 25 ohm of each path sits at the device terminals, and 60 ohm into 10 fF is under 1 ps, so the resistance is not where the delay went.
+
+### Sizing the core
+
+The transmission gates (both at one size), the master's forward gate and the S inverter were swept on the schematics with the twin's first stage (XMPP 21.6, XMPD 14.4 um) by `study/register_core/sweep.py` over `sweep.toml`, whose objective is the least average CLK to Q of the twin at 1.0 pF and tt, and in a flat optimum (within 1 percent) the smallest core. The planned grid had three widths an axis from 0.42 um. Its pick sat on the upper edge of three axes, so three blocks extended them, 360 points in all, every one clean at tt (`sweep_results.csv`, base 1d353c7):
+
+| point | twin at 0.3 / 0.5 / 1.0 pF, tt (ps) | twin at 1.0 pF, ss (ps) |
+|---|---|---|
+| gates 0.74 / 1.12, master 0.74 / 1.12, S 1.48 / 2.24 (the first probe's) | 346.0 / 375.2 / 439.7 | 684.0 |
+| pick: gates 1.86 / 2.79, master 2.96 / 4.44, S 3.72 / 5.58 | 248.4 / 274.0 / 335.8 | 525.6 |
+| gates 1.48 / 2.22 | 255.0 / 280.7 / 342.4 | 535.8 |
+| gate PMOS ratio 2.0 | 248.6 / 274.2 / 336.1 | 526.7 |
+| master 2.22 / 3.33 | 254.7 / 280.4 / 342.3 | 535.1 |
+| S 2.96 / 4.44 | 253.4 / 279.4 / 341.7 | 533.8 |
+| S 4.44 / 6.66 | 247.0 / 272.5 / 334.1 | 523.0 |
+
+The pick still sits on the upper edge of the gate and master axes, where the last steps gained about 1.9 percent each, so the grid does not bracket the optimum. On the layout the larger gates cost diffusion and the clock buffers, which the grid held at 0.74 / 1.12 um, became the limit. The clock buffers were then run as one more axis on the extracted layouts of the pick, each point with `sfcells draw`, `signoff extract` and `signoff sim signoff/sfcells.toml clk2q --corner tt` in its own copy of the project (outside the sweep script):
+
+| clock buffers (NMOS / PMOS, um) | twin at 1.0 pF, tt (ps) | sf_dfrbp_4 (ps) | twin's CLK pin charge (fF) |
+|---|---|---|---|
+| 0.74 / 1.12 | 392 | 384 | |
+| 1.48 / 2.22 | 358 | 325 | |
+| 2.22 / 3.33 | 352 | 308 | 13.1 |
+| 2.96 / 4.44 (chosen) | 348 | 300 | 15.9 |
+| 3.72 / 5.58 | 348 | 297 | 18.9 |
+
+2.96 / 4.44 um is within 1 percent of the least and the smaller of the two. The CLK pin now carries 15.9 fF against the first release's 7.9 fF and sg13g2_dfrbp_1's 3.6 fF, which a clock tree must drive.
+
+### The twin's stage and the matched lead-gate stage
+
+On the new core the twin's XMPP and XMPD were swept on extracted layouts by `study/register_core/stage.py` over `stage.toml` (nine points, `stage_results.csv`). The pick, XMPD 18.0 um with XMPP 1.8 times it, reads 329.7 ps at 1.0 pF and tt (515.0 ps at ss), 1.2 percent ahead of the next point. It also sits on the upper edge of both axes, so a larger twin may be faster still.
+
+The stage input charge is measured on the schematics by charge over swing, with S, m2 and cp split from the core by 0 V sources: the twin's stage draws 83.0 fF from S. With the NAND3, the G inverter and XMPU unchanged, the lead-gate stage's XMPP and XMPD were scaled together, and a factor of 1.45 gives 70.5 fF at S, 6.1 fF at m2 and 7.5 fF at cp, 84.2 fF in all, 1.014 of the twin's. This is a schematic measurement, not one on a drawn study cell, so `miss:register_stage_cin` stays open.
+
+### The redrawn registers in sign-off
+
+`signoff run` on 24bfddb (a clean clone, eight cores) passes drc, lvs, pex, lef, original, rebuilt, logic and all six faults, and leaves spec open only on the pending rows. CLK to Q in ps, CLK and D through two sg13g2_inv_1:
+
+| figure | tt 0.3 pF | tt 0.5 pF | tt 1.0 pF | ss 0.3 pF | ss 0.5 pF | ss 1.0 pF |
+|---|---|---|---|---|---|---|
+| sf_dfrbp_4 rise / fall, extracted | 247 / 256 | 259 / 271 | 284 / 304 | 385 / 398 | 404 / 421 | 444 / 472 |
+| sf_dfrbp_4_cmos rise / fall, extracted | 263 / 262 | 284 / 282 | 334 / 325 | 410 / 407 | 444 / 437 | 523 / 506 |
+| average: sf_dfrbp_4, twin, extracted | 251.6, 262.2 | 264.8, 282.8 | 293.8, 329.8 | 391.6, 408.5 | 412.3, 440.5 | 457.7, 514.9 |
+| average: sf_dfrbp_4, twin, schematic | 215.1, 235.0 | 227.8, 254.7 | 254.2, 300.3 | 333.3, 362.2 | 353.1, 393.5 | 396.2, 466.7 |
+| CLK to S, sf_dfrbp_4 and twin, extracted | 187.0, 186.8 | 186.8, 186.8 | 186.6, 186.8 | 290.6, 290.9 | 290.5, 290.9 | 290.3, 291.0 |
+| CLK to S, schematic | 163.9, 166.5 | 163.6, 166.5 | 163.3, 166.5 | 249.8, 254.0 | 249.5, 254.1 | 249.2, 254.1 |
+| sg13g2_dfrbp_1 + sg13g2_buf_8, kit schematics | 370.5 | 432.7 | 587.3 | 580.7 | 680.7 | 930.0 |
+| sg13g2_dfrbp_2 + sg13g2_buf_16, kit schematics | 361.1 | 392.5 | 470.0 | 562.0 | 612.6 | 737.8 |
+| sg13g2_dfrbp_1 alone | 917.7 | 1411.9 | 2647.4 | 1474.2 | 2271.9 | 4259.3 |
+| speedup_pct (rows 5, 10 and 15) | 4.06 | 6.35 | 10.91 | 4.15 | 6.40 | 11.11 |
+| over the buf_8 pair (dff_pair_1p0, at most 1.0) | 0.679 | 0.612 | 0.500 | 0.674 | 0.606 | 0.492 |
+| over the buf_16 pair | 0.697 | 0.675 | 0.625 | 0.697 | 0.673 | 0.620 |
+| t90_ratio (row 1.25 at 1.0 pF) | 1.108 | 1.127 | 1.158 | 1.120 | 1.138 | 1.167 |
+| energy per output cycle: sf_dfrbp_4, twin, sg13g2_dfrbp_1 (pJ) | 1.22, 0.94, 0.54 | 1.50, 1.23, 0.83 | 2.22, 1.96, 1.55 | 0.99, 0.75, 0.44 | 1.22, 0.99, 0.67 | 1.80, 1.58, 1.25 |
+
+The kit pairs are simulated from the kit's schematic netlists, which carry no wiring, while our registers are extracted with wire resistance, so the comparison favours the kit. The twin meets dff_twin_clk2q_1p0 at 329.8 ps (tt, limit 500 ps); at ss it reads 514.9 ps, beside a row that the architecture states at tt only. sf_dfrbp_4 meets dff_pair_1p0 at 0.500 (tt) and 0.492 (ss). The extraction now costs the twin 30 ps and sf_dfrbp_4 40 ps at 1.0 pF and tt, against 250 and 267 ps on the first core.
+
+The three speed-up rows are still missed (4.1, 6.3 and 10.9 percent at tt). Both registers gained from the core, but the twin gained more: CLK to S fell from 615 to 187 ps, while the lead-gate path through cp, the NAND3 and G was sized for the first core. The register stage study starts from this core.
+
+Beside the values before the change (`signoff run` on 3c479db; the reset-hold case on 13d7241 with the new clk2q deck):
+
+| figure | before, tt / ss | redrawn, tt / ss |
+|---|---|---|
+| setup time of sf_dfrbp_4, twin (ps) | 331, 261 / 531, 415 | 207, 189 / 333, 306 |
+| setup ratio (stretch row, probe 1.10) | 1.27 / 1.28 | 1.095 / 1.088 |
+| hazard excursion of sf_dfrbp_4, twin, 0.01 pF (of VDD) | 0.363, 0.0013 / 0.354, 0.0010 | 0.033, 0.0004 / 0.030, 0.0003 |
+| hazard excursion, 1.0 pF | 0.363, 0.0003 / 0.356, 0.0003 | 0.019, 0.0002 / 0.018, 0.0002 |
+| falling-edge excursion, 0.01 pF | 0.038, 0.0003 / 0.034, 0.0002 | 0.033, 0.0002 / 0.030, 0.0002 |
+| reset held across CLK, worst move of Q or Q_N, sf_dfrbp_4, twin (of VDD) | 0.0024, 0.0007 / 0.0020, 0.0007 | 0.0080, 0.0037 / 0.0080, 0.0041 |
+| clear delay at 1.0 pF, CLK high and low, sf_dfrbp_4 (ps) | 1252, 838 / 2014, 1333 | 825, 691 / 1315, 1122 |
+| lag of G after RESET_B, CLK high (ps) | 564 / 894 | 549 / 868 |
+| CLK pin, sf_dfrbp_4 and twin (fF) | 7.91, 7.91 / 7.93, 7.93 | 15.2, 15.9 / 14.7, 15.4 |
+| RESET_B pin, sf_dfrbp_4 and twin (fF) | 20.6, 8.1 / 19.7, 7.9 | 25.1, 14.4 / 24.2, 13.9 |
+| idle clock, Q = 1, sf_dfrbp_4 and twin (fJ) | 314, 99 / 251, 80 | 327, 115 / 260, 91 |
+| worst-state leakage over the twin's (limit 5) | 3.37 / 3.72 | 2.39 / 2.41 |
+| Q high and low of sf_dfrbp_4, 10 uA (of VDD) | 0.99851, 0.00034 / 0.99762, 0.00054 | 0.99897, 0.00024 / 0.99835, 0.00038 |
+
+The hazard row of sf_dfrbp_4, a listed miss on the first core, is met at every point and is now binding. We take the cause to be m2, now driven by the sized forward gate, which keeps a late value under the NAND3's load; this is reasoned, not simulated apart. With reset held low across a rising and a falling CLK, Q and Q_N stay within 0.008 of VDD of their reset levels in both cells (rows dfrbp_4_reset_hold and dfrbp_4_cmos_reset_hold), and Q_N accounts for the larger move.
+
+### The first core
+
+The first core's sf_dfrbp_4 and twin had the first probe's output stages (XMPP 11.55 and XMPD 17.30 um, and XMPP 21.60 and XMPD 14.40 um). Sign-off on 255c6c7 read these figures at tt and ss:
 
 | figure | tt | ss |
 |---|---|---|
@@ -378,7 +489,7 @@ The output paths of both registers meet their limits (``benches/paths.py`` on th
 | XMPP of sf_dfrbp_4_cmos | 2.21 | 1.34 |
 | XMPD of sf_dfrbp_4_cmos | 2.27 | 1.92 |
 
-### CLK to Q, reset and hazards
+#### CLK to Q, reset and hazards on the first core
 
 `signoff run` on 3c479db runs the clk2q, hazard, falling and setup benches (README, "Benches") on the extracted registers. CLK to Q, in ps, with CLK and D through two sg13g2_inv_1:
 
@@ -436,4 +547,4 @@ The re-pick on the redrawn output path (f2e23db) ran the tail, split and control
 
 ## Not covered here
 
-Only the tt and ss corners were simulated. The inverter study ran the tail, split and control topologies only, and ran the controls for the six best candidates and for the finger blocks only. The first and chain topologies were not run again on the redrawn stage. The finger axis was run at the chosen sizes only, not over the whole grid. The NAND2 study ran the tail topology only. The registers' output stages are drawn at the schematic probe's first point, and their twin sweep and stage study are not run yet. The hazard sweeps ran with CLK through two sg13g2_inv_1 only, not at the ends of the slew index, and on a fixed list of offsets. Q_N is no output path in the rule's sense and reads 26 ohm from its pin to its inverter.
+Only the tt and ss corners were simulated. The inverter study ran the tail, split and control topologies only, and ran the controls for the six best candidates and for the finger blocks only. The first and chain topologies were not run again on the redrawn stage. The finger axis was run at the chosen sizes only, not over the whole grid. The NAND2 study ran the tail topology only. The lead-gate stage is the schematic probe's, scaled in XMPP and XMPD to the twin's input charge, and its stage study is not run yet. The core sweep and the twin's stage sweep both pick on the upper edge of some axes, and the clock-buffer axis ran outside the sweep script. The hazard sweeps ran with CLK through two sg13g2_inv_1 only, not at the ends of the slew index, and on a fixed list of offsets. Q_N is no output path in the rule's sense and reads 26 ohm from its pin to its inverter.
