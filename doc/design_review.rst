@@ -188,10 +188,10 @@ This table carries the findings of the design review of the architecture (rows 1
      - The frame bench refuses a GDS without a top cell of the requested name. The slews and the ring levels are measured again from the waveform of a second simulation, and the gain over the control is worked out again from the study's tables. Four of five mutated bounds of the LEF reader in ``benches/frame.py`` are equivalent, because they differ only when the pair of tokens is the last of the file, where the original sets a value that is never read.
      - ``test_gds_of_another_cell_fails`` in ``tests/test_frame_bench.py``; ``test_slews_against_the_waveform`` and ``test_ring_swing_against_the_waveform`` in ``tests/hand/test_hand.py``; ``test_gain_over_control_of_the_chosen_point`` in ``tests/hand/test_study.py``; ``test_lef_cut_after_the_macro_name`` for the fifth bound.
    * - V6
-     - The README gave RESET_B of sf_dfrbp_4 the twin's input capacitance; the NAND3 makes it 25.1 against 14.4 fF at tt.
+     - The README claimed equal input capacitance at RESET_B of sf_dfrbp_4, which carries 25.1 against 14.4 fF at tt.
      - low
-     - The README's first paragraph names the exception.
-     - ``signoff run`` on 24bfddb, the RESET_B pin row of the sizing note.
+     - The README names each twin's capacitance row and RESET_B's figures.
+     - ``signoff run`` on 24bfddb (sizing note, The redrawn registers in sign-off).
 
    * - F1
      - The fewest-finger rule drew the twin's 4.48 um PMOS in one finger. The kit's model gives it 1.4 percent less current than two fingers of 2.24 um, so part of the inverter's speed-up was the twin's handicap, and the register twin is drawn by the same generator.

@@ -1,6 +1,6 @@
 # sfcells
 
-sfcells is a library of I/O-side cells for IHP SG13G2. The cells are placed in a row along the core side of the sg13g2_io pad ring, one per pad pitch, and drive long nets of 0.3 to 1.0 pF. Each logic cell has an NCMOS output: a CMOS pre-driver drives the gate of an sg13_lv_nmos pull-up (a source follower), and an sg13_lv_pmos in parallel takes the output the rest of the way to VDD. Every NCMOS cell has a CMOS twin of equal input capacitance, drawn and extracted the same way, except at RESET_B of sf_dfrbp_4, which also drives the lead-gate NAND3 and carries 25.1 fF against the twin's 14.4 fF at tt (24.2 and 13.9 fF at ss; `signoff run` on 24bfddb, in [doc/sizing.md](doc/sizing.md)). Each cell and its twin are compared with the kit's sg13g2_inv_4 or sg13g2_dfrbp_1.
+sfcells is a library of I/O-side cells for IHP SG13G2. The cells are placed in a row along the core side of the sg13g2_io pad ring, one per pad pitch, and drive long nets of 0.3 to 1.0 pF. Each logic cell has an NCMOS output: a CMOS pre-driver drives the gate of an sg13_lv_nmos pull-up (a source follower), and an sg13_lv_pmos in parallel takes the output the rest of the way to VDD. Every NCMOS cell has a CMOS twin drawn and extracted the same way. The twins of sf_inv_4 and sf_nand2_4 are held to the input capacitance of A within 0.95 to 1.05 (rows inv_cin and nand2_cin). The twin of sf_dfrbp_4 has the same core, and the input capacitance of its output stage is to be within 0.95 to 1.05 of the lead-gate stage's (row register_stage_cin, still open in `signoff/pending`); the register pins are not held to a ratio. RESET_B of sf_dfrbp_4 also drives the lead-gate NAND3 and carries 25.1 fF against the twin's 14.4 fF at tt (24.2 and 13.9 fF at ss; `signoff run` on 24bfddb, in [Output-stage studies of sf_inv_4 and sf_nand2_4](doc/sizing.md), section The redrawn registers in sign-off). Each logic cell and its twin are compared with the kit's sg13g2_inv_4, and each register and its twin with sg13g2_dfrbp_1 alone and followed by sg13g2_buf_8.
 
 Every cell is an 80 um by 22.68 um block with supply bands on Metal2 and Metal3 along both long sides, so that cells join their bands by abutment. The frame, the legal orientations on each side of the die and the way a block feeds the bands are described in [doc/frame.md](doc/frame.md), the output-stage study that sized sf_inv_4 and sf_nand2_4 in [doc/sizing.md](doc/sizing.md) and the review findings in [doc/design_review.rst](doc/design_review.rst).
 
